@@ -1,0 +1,14 @@
+** bridge netlist with three units per arm of Rn, which a 1-D two-label row cannot centre (test case, tests/cases)
+.subckt bridge vdd vss sump sumn
+*.PININFO vdd:B vss:B sump:B sumn:B
+XRP1A p1m vdd vdd sky130_fd_pr__res_iso_pw W=2.65 L=32 m=1
+XRP1B sump p1m vdd sky130_fd_pr__res_iso_pw W=2.65 L=32 m=1
+XRN1A n1m sump vss sky130_fd_pr__res_xhigh_po_1p41 L=28 mult=1 m=1
+XRN1B n1n n1m vss sky130_fd_pr__res_xhigh_po_1p41 L=28 mult=1 m=1
+XRN1C vss n1n vss sky130_fd_pr__res_xhigh_po_1p41 L=28 mult=1 m=1
+XRN2A n2m vdd vss sky130_fd_pr__res_xhigh_po_1p41 L=28 mult=1 m=1
+XRN2B n2n n2m vss sky130_fd_pr__res_xhigh_po_1p41 L=28 mult=1 m=1
+XRN2C sumn n2n vss sky130_fd_pr__res_xhigh_po_1p41 L=28 mult=1 m=1
+XRP2A p2m sumn vdd sky130_fd_pr__res_iso_pw W=2.65 L=32 m=1
+XRP2B vss p2m vdd sky130_fd_pr__res_iso_pw W=2.65 L=32 m=1
+.ends
