@@ -1,0 +1,40 @@
+"""Listed misses: a test case that fails and stays in.
+
+A case marked `@pytest.mark.miss("durloom:miss:NAME")` is a known failing case of the project's
+own. It runs every time; its failure is reported as expected (xfail, strict) and does not fail
+the suite, but only while `signoff/pending` lists the same key. If the case starts to pass, the
+strict xfail fails the suite, so the row leaves the list with the fix. A miss whose row is
+missing from the list fails at collection.
+"""
+
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def pending_keys(path: Path = ROOT / "signoff" / "pending") -> set[str]:
+    keys = set()
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        if line and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "miss(key): a failing case of the project's own, listed in signoff/pending")
+
+
+def pytest_collection_modifyitems(config, items):
+    listed = pending_keys()
+    for item in items:
+        marker = item.get_closest_marker("miss")
+        if marker is None:
+            continue
+        key = marker.args[0] if marker.args else ""
+        if not key.startswith("durloom:miss:") or key not in listed:
+            raise pytest.UsageError(f"{item.nodeid}: miss {key!r} is not a durloom:miss: row of signoff/pending")
+        # The listed miss: run it, expect the failure, and fail the suite if it passes.
+        item.add_marker(pytest.mark.xfail(strict=True, reason=f"listed miss {key}"))

@@ -1,0 +1,324 @@
+"""The resistor temperature study: the TC fit against synthetic R(T), one kit resistor against its
+model card in ngspice, the choice in both input orders, the model cards read from the kit, the
+geometry limits, and the failures that must stop the study (garbled or truncated output, a wrong
+kit, an unknown device, the command line)."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from durloom import spice
+from durloom.study import bridge, tempco
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+TEMPS = np.arange(-55.0, 126.0, 10.0)
+
+
+@pytest.fixture
+def kit_root():
+    """The kit's root: $PDK_ROOT or /opt/pdk. Missing is a failure, not a skip."""
+    root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+    assert (root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice").is_file(), \
+        f"the sky130A kit is not under {root}"
+    return root
+
+
+# --- TC fit -----------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("r0, tc1, tc2", [(40e3, 3.525e-3, 7.3e-6), (89e3, -2.47e-3, 2.7e-6)])
+def test_fit_recovers_known_tcs(r0, tc1, tc2):
+    r = r0 * (1 + tc1 * (TEMPS - 27) + tc2 * (TEMPS - 27) ** 2)
+    fit = tempco.fit_tc(TEMPS, r)
+    assert fit.r0 == pytest.approx(r0, rel=1e-12)
+    assert fit.tc1 == pytest.approx(tc1, rel=1e-9)
+    assert fit.tc2 == pytest.approx(tc2, rel=1e-7)
+    assert fit.max_residual < 1e-12
+
+
+def test_fit_with_fixed_seed_noise():
+    rng = np.random.default_rng(20261220)
+    r = 50e3 * (1 + 1.26e-3 * (TEMPS - 27) + 2.2e-6 * (TEMPS - 27) ** 2)
+    r *= 1 + 1e-6 * rng.standard_normal(len(TEMPS))
+    fit = tempco.fit_tc(TEMPS, r)
+    assert fit.tc1 == pytest.approx(1.26e-3, rel=1e-3)
+    assert fit.tc2 == pytest.approx(2.2e-6, rel=5e-2)
+
+
+def test_fit_about_another_reference_matches_reexpansion():
+    r = 10e3 * (1 + 1.259e-3 * (TEMPS - 30) + 2.204e-6 * (TEMPS - 30) ** 2)
+    fit = tempco.fit_tc(TEMPS, r, t0=27.0)
+    tc1, tc2 = tempco.reexpand(1.259e-3, 2.204e-6, 30.0, 27.0)
+    assert fit.tc1 == pytest.approx(tc1, rel=1e-9)
+    assert fit.tc2 == pytest.approx(tc2, rel=1e-7)
+    # and back again
+    assert tempco.reexpand(tc1, tc2, 27.0, 30.0) == pytest.approx((1.259e-3, 2.204e-6), rel=1e-12)
+
+
+@pytest.mark.parametrize("temps, r", [
+    ([0.0, 27.0], [1.0, 1.1]),                   # two points
+    ([0.0, 27.0, 27.0], [1.0, 1.1, 1.1]),        # two distinct temperatures
+    ([0.0, 27.0, 50.0], [1.0, -1.1, 1.2]),       # a negative resistance
+    ([0.0, 27.0, 50.0], [1.0, math.nan, 1.2]),   # a garbled value
+])
+def test_fit_refuses_bad_input(temps, r):
+    with pytest.raises(ValueError):
+        tempco.fit_tc(temps, r)
+
+
+# --- model cards ------------------------------------------------------------------------------
+
+def test_card_tcs_from_the_kit(kit_root):
+    # xhigh_po: tc1 = -1.47e-3 - 5e-7 * rs with rs = 2000, 2300, 1700 ohm/sq in tt, hh, ll; tnom 25
+    for section, rs in (("tt", 2000.0), ("hh", 2300.0), ("ll", 1700.0)):
+        card = tempco.card_tc("xhigh_po", section, kit_root)
+        assert card.tc1 == pytest.approx(-1.47e-3 - 5e-7 * rs, rel=1e-12)
+        assert card.tc2 == pytest.approx(2.7e-6) and card.tnom == 25
+    pd = tempco.card_tc("generic_pd", "tt", kit_root)
+    assert (pd.tc1, pd.tc2, pd.tnom) == (pytest.approx(1.259e-3), pytest.approx(2.204e-6), 30)
+    iso = tempco.card_tc("iso_pw", "tt", kit_root)
+    assert (iso.tc1, iso.tc2, iso.tnom) == (pytest.approx(3.531e-3), pytest.approx(7.238e-6), 30)
+    po = tempco.card_tc("generic_po", "tt", kit_root)
+    assert po.tnom is None and po.tc1_27 == po.tc1 == pytest.approx(8.916e-4)
+
+
+def test_card_unknown_device_or_kit_raises(kit_root):
+    with pytest.raises(ValueError, match="unknown device"):
+        tempco.card_tc("res_nonesuch", "tt", kit_root)
+    with pytest.raises(spice.SpiceError, match="not found"):
+        tempco.card_tc("xhigh_po", "tt", kit_root, kit="nokit")
+
+
+# --- one kit resistor in ngspice against its card -----------------------------------------------
+
+def test_generic_pd_in_ngspice_against_its_card(kit_root, tmp_path):
+    # 5 temperatures; ngspice applies the card's tc1 = 1.259e-3 /K (about 27 °C, see the report)
+    sweep = tempco.run_sweep("generic_pd", 0.42, 21.0, "tt", tmp_path / "pd", noise=True, root=kit_root,
+                             t_step=45.0)
+    assert sweep.temps == (-55.0, -10.0, 35.0, 80.0, 125.0)
+    fit = tempco.fit_tc(sweep.temps, sweep.r)
+    card = tempco.card_tc("generic_pd", "tt", kit_root)
+    # within 2 %: a factor 2 or a sign error is far outside
+    assert fit.tc1 == pytest.approx(card.tc1_27, rel=0.02)
+    assert fit.tc2 == pytest.approx(card.tc2_27, rel=0.05)
+    # the body's current noise is 4kT/R (hand calculation at 300.15 K)
+    r27 = sweep.op["r27_ret"]
+    assert sweep.noise == pytest.approx(math.sqrt(4 * bridge.BOLTZMANN * 300.15 / r27), rel=0.02)
+    # R by hand: 197 ohm/sq, 21 µm over 0.42 µm less the card's width loss, within 5 %
+    assert r27 == pytest.approx(197 * 21 / 0.42, rel=0.05)
+
+
+# --- choice -----------------------------------------------------------------------------------
+
+def _candidates():
+    return [tempco.Candidate("generic_pd", 0.42, 21.0, 1.259e-3),
+            tempco.Candidate("xhigh_po", 1.41, 20.0, -2.0e-6),
+            tempco.Candidate("iso_pw", 2.65, 26.5, 3.525e-3),
+            tempco.Candidate("xhigh_po", 0.35, 10.0, -1.0e-6),
+            tempco.Candidate("generic_nd", 0.42, 21.0, 1.422e-3)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_most_positive_and_most_negative_in_both_orders(order):
+    positive, negative = tempco.choose(_candidates()[::order])
+    assert (positive.device, positive.w) == ("iso_pw", 2.65)
+    assert (negative.device, negative.w) == ("xhigh_po", 1.41)
+
+
+def test_choose_needs_two_different_candidates():
+    with pytest.raises(ValueError):
+        tempco.choose(_candidates()[:1])
+    with pytest.raises(ValueError):
+        tempco.choose([tempco.Candidate("a", 1, 1, 1e-3), tempco.Candidate("b", 1, 1, 1e-3)])
+
+
+# --- geometry ---------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("device, w, l", [
+    ("iso_pw", 2.64, 26.5), ("iso_pw", 2.65, 26.4), ("generic_nd", 0.41, 21.0),
+    ("generic_po", 0.32, 16.5), ("xhigh_po", 0.34, 10.0), ("xhigh_po", 1.0, 10.0),
+    ("high_po", 0.35, 0.49),
+])
+def test_geometry_just_past_a_limit_raises(device, w, l):
+    with pytest.raises(ValueError, match="minimum|widths"):
+        tempco.check_geometry(device, w, l)
+
+
+def test_geometry_at_the_limit_passes():
+    for name, dev in tempco.DEVICES.items():
+        assert tempco.check_geometry(name, dev.wmin, dev.lmin) is dev
+
+
+def test_unknown_device_raises(tmp_path):
+    with pytest.raises(ValueError, match="unknown device"):
+        tempco.check_geometry("res_nonesuch", 1.0, 10.0)
+    with pytest.raises(ValueError, match="unknown device"):
+        tempco.run_sweep("res_nonesuch", 1.0, 10.0, "tt", tmp_path)
+
+
+def test_below_minimum_width_raises_before_any_run(tmp_path):
+    with pytest.raises(ValueError, match="below the minimum"):
+        tempco.run_sweep("iso_pw", 2.0, 26.5, "tt", tmp_path / "w")
+    assert not (tmp_path / "w").exists()
+
+
+# --- output files that must stop the study --------------------------------------------------------
+
+@pytest.mark.parametrize("case", ["tempco_sweep_garbled.txt", "tempco_sweep_truncated.txt"])
+def test_garbled_or_truncated_sweep_raises(case):
+    with pytest.raises(spice.SpiceError):
+        spice.read_wrdata(CASES / case, ("i(vret)", "i(vtop)"), rows=19)
+
+
+def test_wrong_kit_raises_before_any_run(tmp_path):
+    with pytest.raises(spice.SpiceError, match="not found"):
+        tempco.run_sweep("generic_pd", 0.42, 21.0, "tt", tmp_path / "k", kit="nokit")
+    with pytest.raises(spice.SpiceError):
+        tempco.run_sweep("generic_pd", 0.42, 21.0, "tt", tmp_path / "k", root=tmp_path / "nowhere")
+    assert not (tmp_path / "k").exists()
+
+
+# --- corners and the bridge ---------------------------------------------------------------------
+
+def test_spec_corners():
+    corners = {c.name: c for c in tempco.spec_corners(REPO / "signoff" / "frontend.limits.toml")}
+    assert len(corners) == 10
+    assert (corners["ss_125"].section, corners["ss_125"].temp) == ("hh", 125.0)
+    assert (corners["ff_m55"].section, corners["ff_m55"].temp) == ("ll", -55.0)
+    assert (corners["tt_27_1v6"].section, corners["tt_27_1v6"].vdd) == ("tt", 1.6)
+
+
+def _flat_curve(device, tc1, card_tc1=None):
+    fits = {s: tempco.TcFit(1.0, tc1, 0.0, 27.0, 0.0) for s in tempco.SECTIONS}
+    card = {s: tempco.CardTc(device, s, card_tc1 or tc1, 0.0, 27.0, card_tc1 or tc1, 0.0, "", "")
+            for s in tempco.SECTIONS}
+    ratio = {s: tuple(1 + tc1 * (TEMPS - 27)) for s in tempco.SECTIONS}
+    return tempco.Curve(device, 1.0, 10.0, 1.0, tuple(TEMPS), ratio, fits, card)
+
+
+def test_corner_figures_against_hand():
+    pos = _flat_curve("iso_pw", 3.5e-3)
+    neg = _flat_curve("xhigh_po", 0.0, card_tc1=-2.5e-3)
+    f = tempco.corner_figures(100e3, 80e3, 120e3, pos, neg, "tt_27", "tt", "tt", 27.0, 1.8)
+    # the paper's values at 27 °C: X = 4 * 120k * (1/80k - 1/100k) = 1.2
+    assert f.x == pytest.approx(1.2)
+    assert f.current == pytest.approx(0.9 * (1 / 100e3 + 1 / 80e3 + 1 / 120e3) + 0.9 / (16 * 120e3))
+    assert f.resolution_bridge == pytest.approx(
+        bridge.resolution(100e3, 80e3, 120e3, 3.5e-3, 0.0, 1.8, 5e-3, 300.15))
+    # at 125 °C with the card's TC the negative resistor falls: Rn = 80k (1 - 2.5e-3 * 98)
+    g = tempco.corner_figures(100e3, 80e3, 120e3, pos, neg, "tt_125", "tt", "tt", 125.0, 1.8, "card")
+    assert g.rn == pytest.approx(80e3 * (1 - 2.5e-3 * 98))
+    assert g.rp == pytest.approx(100e3 * (1 + 3.5e-3 * 98), rel=1e-9)
+    assert g.tcn == pytest.approx(-2.5e-3 / (1 - 2.5e-3 * 98))
+
+
+# --- the command line -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("extra, message", [
+    (["--pdk-root", "/nonexistent/pdk"], "PDK_ROOT"),
+    (["--kit", "nokit"], "not found"),
+    (["--jobs", "5"], "jobs"),
+])
+def test_cli_fails_with_a_message(tmp_path, kit_root, extra, message):
+    args = [sys.executable, "-m", "durloom.study.tempco", "--build", str(tmp_path / "b"),
+            "--report", str(tmp_path / "r")]
+    if "--pdk-root" not in extra:
+        args += ["--pdk-root", str(kit_root)]
+    proc = subprocess.run(args + extra, cwd=REPO, capture_output=True, text=True, timeout=120)
+    assert proc.returncode != 0
+    assert "error" in proc.stderr and message in proc.stderr
+    assert not (tmp_path / "r" / "resistor_study.md").exists()
+
+
+def _curve(device, w, l, r27, tc1, card_tc1, spread):
+    """A synthetic curve: R(T) linear with tc1, sections scaled by `spread` (hh up, ll down)."""
+    fits = {s: tempco.TcFit(1.0, tc1, 0.0, 27.0, 0.0) for s in tempco.SECTIONS}
+    card = {s: tempco.CardTc(device, s, card_tc1, 0.0, 27.0, card_tc1, 0.0, "", "") for s in tempco.SECTIONS}
+    scale = {"tt": 1.0, "hh": 1 + spread, "ll": 1 - spread}
+    ratio = {s: tuple(scale[s] * (1 + tc1 * (TEMPS - 27))) for s in tempco.SECTIONS}
+    return tempco.Curve(device, w, l, r27, tuple(TEMPS), ratio, fits, card)
+
+
+def test_x_constraint_just_past_the_margin():
+    # R flat in T (the fits still give the TCs the resolution needs): X = 4 RDAC (1/80k - 1/100k)
+    flat = {s: tuple(np.ones(len(TEMPS))) for s in tempco.SECTIONS}
+    fits_p = {s: tempco.TcFit(1.0, 3.5e-3, 0.0, 27.0, 0.0) for s in tempco.SECTIONS}
+    fits_n = {s: tempco.TcFit(1.0, -1e-3, 0.0, 27.0, 0.0) for s in tempco.SECTIONS}
+    card = {s: tempco.CardTc("x", s, 0.0, 0.0, 27.0, 0.0, 0.0, "", "") for s in tempco.SECTIONS}
+    pos = tempco.Curve("iso_pw", 2.65, 26.5, 1.0, tuple(TEMPS), flat, fits_p, card)
+    neg = tempco.Curve("xhigh_po", 1.41, 20.0, 1.0, tuple(TEMPS), flat, fits_n, card)
+    corners = tempco.spec_corners(REPO / "signoff" / "frontend.limits.toml")
+    assert tempco._design_score(100e3, 80e3, 299e3, pos, neg, corners, margin=1.0) is not None   # X = 2.99
+    assert tempco._design_score(100e3, 80e3, 301e3, pos, neg, corners, margin=1.0) is None       # X = 3.01
+
+
+def test_proposal_keeps_x_and_current():
+    pos = _curve("iso_pw", 2.65, 26.5, 40e3, 3.5e-3, 3.5e-3, 0.27)
+    neg = _curve("xhigh_po", 1.41, 20.0, 30e3, 0.0, -2.47e-3, 0.15)
+    corners = tempco.spec_corners(REPO / "signoff" / "frontend.limits.toml")
+    prop = tempco.propose(pos, neg, corners)
+    figs = tempco.evaluate_design(prop.rp, prop.rn, prop.rdac, pos, neg, corners)
+    for version in ("sim", "card"):
+        assert all(abs(f.x) <= 3.0 + 1e-9 for f in figs[version]), version
+    tt27 = next(f for f in figs["sim"] if f.corner == "tt_27")
+    assert tt27.current <= tempco.CURRENT_BUDGET
+    # units: whole series units no shorter than the kit allows, adding up to the values used
+    for key, dev in (("rp", "iso_pw"), ("rn", "xhigh_po"), ("dac_unit", "xhigh_po")):
+        unit = prop.units[key]
+        assert unit["device"] == dev and unit["count"] >= 1 and unit["l"] >= tempco.DEVICES[dev].lmin
+        assert unit["r_total"] == pytest.approx(unit["count"] * unit["r_unit"])
+    assert prop.rdac == pytest.approx(prop.units["dac_unit"]["r_total"] / 8)
+
+
+# --- the screens' limits ----------------------------------------------------------------------
+
+def _fake(tc1=1.0e-3, card_tc1=1.0e-3, noise_ratio=1.0, current_error=0.0):
+    """One device's sweeps in three sections, built by hand, with chosen errors."""
+    temps = tuple(TEMPS)
+    r27 = 10e3
+    r = tuple(r27 * (1 + tc1 * (TEMPS - 27)))
+    i_ret = tuple(0.1 / np.array(r))
+    i_sup = tuple(np.array(i_ret) * (1 + current_error))
+    thermal = math.sqrt(4 * bridge.BOLTZMANN * 300.15 / r27)
+    i_true = 0.9 / r27
+    op = {"r27_ret": r27, "r27_sup": r27, "i_body": 0.0, "i_up_sup": i_true, "i_up_sense": i_true,
+          "i_up_ret": i_true, "i_up_ref": i_true, "v_up": 0.9, "i_lo_sup": i_true * (1 + current_error),
+          "i_lo_ret": i_true}
+    sweeps = {s: tempco.Sweep("generic_nd", 0.42, 21.0, s, temps, r, i_ret, i_sup, op,
+                              thermal * noise_ratio if s == "tt" else None, (), "")
+              for s in tempco.SECTIONS}
+    fits = {s: tempco.fit_tc(temps, r) for s in tempco.SECTIONS}
+    card = tempco.CardTc("generic_nd", "tt", card_tc1, 0.0, 27.0, card_tc1, 0.0, "", "")
+    return tempco.screens({"fits": fits}, sweeps, card)
+
+
+def test_screens_pass_when_all_agree():
+    result = _fake()
+    assert all(result[k]["pass"] for k in "abcd")
+
+
+@pytest.mark.parametrize("card_tc1, ok", [(1.0e-3 / 1.099, True), (1.0e-3 / 1.101, False),
+                                          (1.0e-3 / 0.901, True), (1.0e-3 / 0.899, False)])
+def test_screen_a_just_inside_and_past_ten_percent(card_tc1, ok):
+    # the tolerance is 10 % of the card's TC1
+    assert _fake(card_tc1=card_tc1)["a"]["pass"] is ok
+
+
+def test_screen_a_flat_against_a_negative_card_fails():
+    assert _fake(tc1=-2e-6, card_tc1=-2.47e-3)["a"]["pass"] is False
+
+
+@pytest.mark.parametrize("ratio, ok", [(1.099, True), (1.101, False), (0.901, True), (0.899, False),
+                                       (0.001, False)])
+def test_screen_b_just_inside_and_past_ten_percent(ratio, ok):
+    assert _fake(noise_ratio=ratio)["b"]["pass"] is ok
+
+
+@pytest.mark.parametrize("error, ok", [(0.0099, True), (0.0101, False), (-0.0101, False)])
+def test_screen_d_just_inside_and_past_one_percent(error, ok):
+    assert _fake(current_error=error)["d"]["pass"] is ok
