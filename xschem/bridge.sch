@@ -17,7 +17,7 @@ C {devices/iopin.sym} 40 -640 0 0 {name=p3 lab=sump}
 C {devices/iopin.sym} 40 -610 0 0 {name=p4 lab=sumn}
 C {sky130_fd_pr/res_iso_pw.sym} 300 -700 0 0 {name=RP1A
 W=2.65
-L=32
+L=34.18
 model=res_iso_pw
 spiceprefix=X
 mult=1}
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 300 -670 0 1 {name=l2 lab=p1m}
 C {devices/lab_pin.sym} 280 -700 0 0 {name=l3 lab=vdd}
 C {sky130_fd_pr/res_iso_pw.sym} 300 -580 0 0 {name=RP1B
 W=2.65
-L=32
+L=34.18
 model=res_iso_pw
 spiceprefix=X
 mult=1}
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 300 -610 0 1 {name=l4 lab=p1m}
 C {devices/lab_pin.sym} 300 -550 0 1 {name=l5 lab=sump}
 C {devices/lab_pin.sym} 280 -580 0 0 {name=l6 lab=vdd}
 C {sky130_fd_pr/res_xhigh_po_1p41.sym} 300 -460 0 0 {name=RN1A
-L=28
+L=30.14
 model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 300 -490 0 1 {name=l7 lab=sump}
 C {devices/lab_pin.sym} 300 -430 0 1 {name=l8 lab=n1m}
 C {devices/lab_pin.sym} 280 -460 0 0 {name=l9 lab=vss}
 C {sky130_fd_pr/res_xhigh_po_1p41.sym} 300 -340 0 0 {name=RN1B
-L=28
+L=30.14
 model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 300 -370 0 1 {name=l10 lab=n1m}
 C {devices/lab_pin.sym} 300 -310 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 280 -340 0 0 {name=l12 lab=vss}
 C {sky130_fd_pr/res_xhigh_po_1p41.sym} 700 -700 0 0 {name=RN2A
-L=28
+L=30.14
 model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 700 -730 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 700 -670 0 1 {name=l14 lab=n2m}
 C {devices/lab_pin.sym} 680 -700 0 0 {name=l15 lab=vss}
 C {sky130_fd_pr/res_xhigh_po_1p41.sym} 700 -580 0 0 {name=RN2B
-L=28
+L=30.14
 model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 700 -550 0 1 {name=l17 lab=sumn}
 C {devices/lab_pin.sym} 680 -580 0 0 {name=l18 lab=vss}
 C {sky130_fd_pr/res_iso_pw.sym} 700 -460 0 0 {name=RP2A
 W=2.65
-L=32
+L=34.18
 model=res_iso_pw
 spiceprefix=X
 mult=1}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 700 -430 0 1 {name=l20 lab=p2m}
 C {devices/lab_pin.sym} 680 -460 0 0 {name=l21 lab=vdd}
 C {sky130_fd_pr/res_iso_pw.sym} 700 -340 0 0 {name=RP2B
 W=2.65
-L=32
+L=34.18
 model=res_iso_pw
 spiceprefix=X
 mult=1}
