@@ -1,7 +1,8 @@
 """The resistor temperature study: the TC fit against synthetic R(T), one kit resistor against its
-model card in ngspice, the choice in both input orders, the model cards read from the kit, the
-geometry limits, and the failures that must stop the study (garbled or truncated output, a wrong
-kit, an unknown device, the command line)."""
+model card in ngspice (with the diode rs repair, and screen d on that run), the choice in both
+input orders, the model cards read from the kit, the geometry limits, the decks' diode card, the
+supply sensitivity against hand figures, and the failures that must stop the study (garbled or
+truncated output, a wrong kit, an unknown device, the command line)."""
 
 import math
 import os
@@ -12,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from durloom import spice
+from durloom import models, spice
 from durloom.study import bridge, tempco
 
 REPO = Path(__file__).resolve().parents[1]
@@ -98,8 +99,10 @@ def test_card_unknown_device_or_kit_raises(kit_root):
 
 def test_generic_pd_in_ngspice_against_its_card(kit_root, tmp_path):
     # 5 temperatures; ngspice applies the card's tc1 = 1.259e-3 /K (about 27 °C, see the report)
+    repair = models.diode_rs_repair(tmp_path / "rep", kit_root)
     sweep = tempco.run_sweep("generic_pd", 0.42, 21.0, "tt", tmp_path / "pd", noise=True, root=kit_root,
-                             t_step=45.0)
+                             t_step=45.0, repair=repair)
+    assert sweep.card == "repaired"
     assert sweep.temps == (-55.0, -10.0, 35.0, 80.0, 125.0)
     fit = tempco.fit_tc(sweep.temps, sweep.r)
     card = tempco.card_tc("generic_pd", "tt", kit_root)
@@ -111,6 +114,34 @@ def test_generic_pd_in_ngspice_against_its_card(kit_root, tmp_path):
     assert sweep.noise == pytest.approx(math.sqrt(4 * bridge.BOLTZMANN * 300.15 / r27), rel=0.02)
     # R by hand: 197 ohm/sq, 21 µm over 0.42 µm less the card's width loss, within 5 %
     assert r27 == pytest.approx(197 * 21 / 0.42, rel=0.05)
+    # Screen d with the repaired card: the true copy carries the sense circuit's own current
+    # (the last report's copy had no sense resistor), and every reading agrees within 1e-4.
+    op = sweep.op
+    for name in ("i_up_sup", "i_up_sense", "i_up_ret"):
+        assert op[name] == pytest.approx(op["i_up_ref"], rel=1e-4), name
+    assert op["v_up"] / op["i_up_ref"] == pytest.approx(r27, rel=0.01)
+    assert tempco.screen_d({"tt": sweep})["worst"] < 1e-3
+    # the arms at VDD/2 across: generic_pd is linear, so R is the sweep's within 0.1 %
+    for v in tempco.VDD_STEPS:
+        k = tempco._vdd_tag(v)
+        assert v / 2 / op[f"i_u{k}"] == pytest.approx(r27, rel=1e-3)
+        assert v / 2 / op[f"i_l{k}"] == pytest.approx(r27, rel=1e-3)
+
+
+def test_deck_includes_the_repair_before_the_kit_library():
+    lib = ".lib /k/sky130.lib.spice tt"
+    include = ".include /r/diode_rs_repair.spice"
+    deck = tempco.sweep_deck("iso_pw", 2.65, 26.5, lib, False, repair=include).splitlines()
+    assert deck.index(include) < deck.index(lib)
+    plain = tempco.sweep_deck("iso_pw", 2.65, 26.5, lib, False).splitlines()
+    assert not any(line.startswith(".include") for line in plain)
+    # the true copy: top at 0 V, bottom and well copied from the sense circuit
+    assert "eub ub 0 ud su 1" in deck and "eba ba 0 hu su 1" in deck and "vua ua 0 0" in deck
+    # a substrate terminal is copied from 0 V, a body-less resistor has none
+    assert "eba ba 0 0 su 1" in tempco.sweep_deck("xhigh_po", 1.41, 20.0, lib, False)
+    assert "eba" not in tempco.sweep_deck("generic_po", 0.33, 16.5, lib, False)
+    with pytest.raises(ValueError, match="not an .include"):
+        tempco.sweep_deck("iso_pw", 2.65, 26.5, lib, False, repair=lib)
 
 
 # --- choice -----------------------------------------------------------------------------------
@@ -158,12 +189,12 @@ def test_unknown_device_raises(tmp_path):
     with pytest.raises(ValueError, match="unknown device"):
         tempco.check_geometry("res_nonesuch", 1.0, 10.0)
     with pytest.raises(ValueError, match="unknown device"):
-        tempco.run_sweep("res_nonesuch", 1.0, 10.0, "tt", tmp_path)
+        tempco.run_sweep("res_nonesuch", 1.0, 10.0, "tt", tmp_path, repair=None)
 
 
 def test_below_minimum_width_raises_before_any_run(tmp_path):
     with pytest.raises(ValueError, match="below the minimum"):
-        tempco.run_sweep("iso_pw", 2.0, 26.5, "tt", tmp_path / "w")
+        tempco.run_sweep("iso_pw", 2.0, 26.5, "tt", tmp_path / "w", repair=None)
     assert not (tmp_path / "w").exists()
 
 
@@ -177,9 +208,11 @@ def test_garbled_or_truncated_sweep_raises(case):
 
 def test_wrong_kit_raises_before_any_run(tmp_path):
     with pytest.raises(spice.SpiceError, match="not found"):
-        tempco.run_sweep("generic_pd", 0.42, 21.0, "tt", tmp_path / "k", kit="nokit")
+        tempco.run_sweep("generic_pd", 0.42, 21.0, "tt", tmp_path / "k", kit="nokit", repair=None)
     with pytest.raises(spice.SpiceError):
-        tempco.run_sweep("generic_pd", 0.42, 21.0, "tt", tmp_path / "k", root=tmp_path / "nowhere")
+        tempco.run_sweep("generic_pd", 0.42, 21.0, "tt", tmp_path / "k", root=tmp_path / "nowhere", repair=None)
+    with pytest.raises(models.DiodeRepairError, match="not found"):
+        tempco.run_sweep("generic_pd", 0.42, 21.0, "tt", tmp_path / "k", repair=tmp_path / "no_repair.spice")
     assert not (tmp_path / "k").exists()
 
 
@@ -271,35 +304,56 @@ def test_proposal_keeps_x_and_current():
     for key, dev in (("rp", "iso_pw"), ("rn", "xhigh_po"), ("dac_unit", "xhigh_po")):
         unit = prop.units[key]
         assert unit["device"] == dev and unit["count"] >= 1 and unit["l"] >= tempco.DEVICES[dev].lmin
+        assert tempco.on_grid(unit["l"], tempco.UNIT_STEP) and tempco.on_grid(unit["w"], tempco.UNIT_STEP)
         assert unit["r_total"] == pytest.approx(unit["count"] * unit["r_unit"])
     assert prop.rdac == pytest.approx(prop.units["dac_unit"]["r_total"] / 8)
 
 
 # --- the screens' limits ----------------------------------------------------------------------
 
-def _fake(tc1=1.0e-3, card_tc1=1.0e-3, noise_ratio=1.0, current_error=0.0):
+def _op(i_true, upper=None, lower_error=0.0):
+    """An op record in which every reading of the upper arm is i_true unless `upper` says otherwise."""
+    op = {"r27_ret": 0.9 / i_true, "r27_sup": 0.9 / i_true, "i_body": 0.0, "i_up_sup": i_true,
+          "i_up_sense": i_true, "i_up_ret": i_true, "i_up_ref": i_true, "v_up": 0.9,
+          "i_lo_sup": i_true * (1 + lower_error), "i_lo_ret": i_true}
+    for v in tempco.VDD_STEPS:
+        k = tempco._vdd_tag(v)
+        op[f"i_u{k}"] = op[f"i_l{k}"] = i_true * v / 1.8
+    op.update(upper or {})
+    return op
+
+
+def _sweeps(tc1=1.0e-3, noise_ratio=1.0, current_error=0.0, card="repaired", upper=None, section_error=None):
     """One device's sweeps in three sections, built by hand, with chosen errors."""
     temps = tuple(TEMPS)
     r27 = 10e3
     r = tuple(r27 * (1 + tc1 * (TEMPS - 27)))
     i_ret = tuple(0.1 / np.array(r))
-    i_sup = tuple(np.array(i_ret) * (1 + current_error))
     thermal = math.sqrt(4 * bridge.BOLTZMANN * 300.15 / r27)
     i_true = 0.9 / r27
-    op = {"r27_ret": r27, "r27_sup": r27, "i_body": 0.0, "i_up_sup": i_true, "i_up_sense": i_true,
-          "i_up_ret": i_true, "i_up_ref": i_true, "v_up": 0.9, "i_lo_sup": i_true * (1 + current_error),
-          "i_lo_ret": i_true}
-    sweeps = {s: tempco.Sweep("generic_nd", 0.42, 21.0, s, temps, r, i_ret, i_sup, op,
-                              thermal * noise_ratio if s == "tt" else None, (), "")
-              for s in tempco.SECTIONS}
-    fits = {s: tempco.fit_tc(temps, r) for s in tempco.SECTIONS}
+    out = {}
+    for s in tempco.SECTIONS:
+        err = current_error if section_error in (None, s) else 0.0
+        i_sup = tuple(np.array(i_ret) * (1 + err))
+        op = _op(i_true, {k: v * i_true for k, v in (upper or {}).items()} if section_error in (None, s) else None,
+                 err)
+        out[s] = tempco.Sweep("generic_nd", 0.42, 21.0, s, temps, r, i_ret, i_sup, op,
+                              thermal * noise_ratio if s == "tt" else None, (), "", card)
+    return out
+
+
+def _fake(tc1=1.0e-3, card_tc1=1.0e-3, noise_ratio=1.0, current_error=0.0, kit_error=None):
+    sweeps = _sweeps(tc1, noise_ratio, current_error)
+    kit = _sweeps(tc1, noise_ratio, kit_error, card="kit") if kit_error is not None else None
+    fits = {s: tempco.fit_tc(sw.temps, sw.r) for s, sw in sweeps.items()}
     card = tempco.CardTc("generic_nd", "tt", card_tc1, 0.0, 27.0, card_tc1, 0.0, "", "")
-    return tempco.screens({"fits": fits}, sweeps, card)
+    return tempco.screens({"fits": fits}, sweeps, card, kit)
 
 
 def test_screens_pass_when_all_agree():
     result = _fake()
     assert all(result[k]["pass"] for k in "abcd")
+    assert "d_kit" not in result
 
 
 @pytest.mark.parametrize("card_tc1, ok", [(1.0e-3 / 1.099, True), (1.0e-3 / 1.101, False),
@@ -321,4 +375,126 @@ def test_screen_b_just_inside_and_past_ten_percent(ratio, ok):
 
 @pytest.mark.parametrize("error, ok", [(0.0099, True), (0.0101, False), (-0.0101, False)])
 def test_screen_d_just_inside_and_past_one_percent(error, ok):
+    # the sweep's and the lower arm's supply-side reading off by `error`
     assert _fake(current_error=error)["d"]["pass"] is ok
+
+
+@pytest.mark.parametrize("reading", ["i_up_sup", "i_up_sense", "i_up_ret"])
+@pytest.mark.parametrize("factor, ok", [(1.0099, True), (1.0101, False), (0.9899, False)])
+def test_screen_d_each_upper_reading_against_the_true_current(reading, factor, ok):
+    result = tempco.screen_d(_sweeps(upper={reading: factor}))
+    assert result["pass"] is ok
+    assert result["worst"] == pytest.approx(abs(factor - 1), rel=1e-6)
+
+
+@pytest.mark.parametrize("bad, good", [("tt", "hh"), ("hh", "tt")])
+def test_screen_d_worst_of_the_sections_in_both_orders(bad, good):
+    result = tempco.screen_d(_sweeps(current_error=0.02, section_error=bad))
+    assert result["pass"] is False and result["worst"] == pytest.approx(0.02, rel=1e-6)
+    assert result["by_section"][good]["sweep_supply_vs_return"] == 0.0
+
+
+def test_screen_d_kit_card_reported_apart_from_the_repaired():
+    result = _fake(kit_error=0.3)
+    assert result["d"]["pass"] is True
+    assert result["d_kit"]["pass"] is False and result["d_kit"]["worst"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_screens_refuse_sweeps_of_the_wrong_card():
+    kit = _sweeps(card="kit")
+    fits = {s: tempco.fit_tc(sw.temps, sw.r) for s, sw in kit.items()}
+    card = tempco.CardTc("generic_nd", "tt", 1e-3, 0.0, 27.0, 1e-3, 0.0, "", "")
+    with pytest.raises(ValueError, match="kit diode card"):
+        tempco.screens({"fits": fits}, kit, card)
+    with pytest.raises(ValueError, match="repaired diode card"):
+        tempco.screens({"fits": fits}, _sweeps(), card, _sweeps())
+
+
+# --- supply dependence --------------------------------------------------------------------------
+
+def test_voltage_terms_from_the_kit(kit_root):
+    terms = tempco.voltage_terms(kit_root)
+    assert (terms.av, terms.bv) == (pytest.approx(0.0133), pytest.approx(0.0302))
+
+
+def test_card_arm_slopes_against_hand():
+    terms = tempco.VoltageTerms(0.0133, 0.0302, "")
+    slopes = tempco.card_arm_slopes(terms, 1.8)
+    # upper: -av/2 / (1 - 0.9 av) + bv/2 / (1 + 0.9 bv); lower: the well term bv / (1 + 1.8 bv)
+    assert slopes["upper"] == pytest.approx(-0.00665 / 0.98803 + 0.0151 / 1.02718, rel=1e-9)
+    assert slopes["lower"] == pytest.approx(-0.00665 / 0.98803 + 0.0302 / 1.05436, rel=1e-9)
+    # with no well term the two arms move alike
+    flat = tempco.card_arm_slopes(tempco.VoltageTerms(0.0133, 0.0, ""), 1.8)
+    assert flat["upper"] == flat["lower"] < 0
+
+
+def _row(upper, lower):
+    """A row whose arms' R at each VDD is (1 + slope (VDD - 1.8)) of the sweep's."""
+    return {"vdd_bias": {f"{v:g}": {"upper": 1 + upper * (v - 1.8), "lower": 1 + lower * (v - 1.8)}
+                         for v in tempco.VDD_STEPS}}
+
+
+def test_supply_sensitivity_against_hand():
+    pos = _curve("iso_pw", 2.65, 26.5, 40e3, 3.5e-3, 3.5e-3, 0.0)
+    neg = _curve("xhigh_po", 1.41, 20.0, 30e3, 0.0, -2.47e-3, 0.0)
+    rp, rn, rdac = 100e3, 90e3, 110e3
+    # Rp up 1 %/V in both arms, Rn flat: X = 4 RDAC (1/Rn - 1/Rp); dX/dV = 4 RDAC / Rp * 0.01 at 1.8 V
+    # (the finite step 1.6 to 2.0 V: 4 RDAC/Rp (1/0.998 - 1/1.002) / 0.4)
+    out = tempco.supply_sensitivity(rp, rn, rdac, _row(0.01, 0.01), _row(0.0, 0.0), pos, neg)
+    dxdv = 4 * rdac / rp * (1 / 0.998 - 1 / 1.002) / 0.4
+    dxdt = 4 * rdac / rp * (1 / (1 - 3.5e-3) - 1 / (1 + 3.5e-3)) / 2
+    for node in ("sump", "sumn", "bridge"):
+        assert out[node]["dx_dv"] == pytest.approx(dxdv, rel=1e-9)
+        assert out[node]["dx_dt"] == pytest.approx(dxdt, rel=1e-6)
+        assert out[node]["k_per_v"] == pytest.approx(dxdv / dxdt, rel=1e-6)
+    # the arms unequal, in both orders: sump takes Rp's upper arm, sumn its lower
+    a = tempco.supply_sensitivity(rp, rn, rdac, _row(0.02, 0.0), _row(0.0, 0.0), pos, neg)
+    b = tempco.supply_sensitivity(rp, rn, rdac, _row(0.0, 0.02), _row(0.0, 0.0), pos, neg)
+    assert a["sump"]["dx_dv"] == pytest.approx(b["sumn"]["dx_dv"]) and a["sumn"]["dx_dv"] == pytest.approx(0.0)
+    assert a["bridge"]["k_per_v"] == pytest.approx(b["bridge"]["k_per_v"])
+    # with the card's TC for Rn (and RDAC) the bridge senses more per kelvin, and the same per volt
+    c = tempco.supply_sensitivity(rp, rn, rdac, _row(0.01, 0.01), _row(0.0, 0.0), pos, neg, "card")
+
+    def x_at(dt):
+        fp, fn = 1 + 3.5e-3 * dt, 1 - 2.47e-3 * dt
+        return 4 * rdac * fn * (1 / (rn * fn) - 1 / (rp * fp))
+    assert c["bridge"]["dx_dt"] == pytest.approx((x_at(1) - x_at(-1)) / 2, rel=1e-6)
+    assert c["bridge"]["dx_dv"] == pytest.approx(dxdv, rel=1e-9)
+    assert 0 < c["bridge"]["k_per_v"] < out["bridge"]["k_per_v"]
+
+
+def test_supply_sensitivity_of_a_bridge_that_senses_nothing_raises():
+    flat = _curve("iso_pw", 2.65, 26.5, 40e3, 0.0, 0.0, 0.0)
+    with pytest.raises(ValueError, match="does not move with temperature"):
+        tempco.supply_sensitivity(100e3, 90e3, 110e3, _row(0.01, 0.01), _row(0.0, 0.0), flat, flat)
+
+
+def test_spec_limit_of_supply_sensitivity(tmp_path):
+    limit = tempco.spec_limit(REPO / "signoff" / "frontend.limits.toml", "supply_sensitivity")
+    assert limit == {"min": -20.0, "max": 20.0, "unit": "mK/V"}
+    with pytest.raises(ValueError, match="not one"):
+        tempco.spec_limit(REPO / "signoff" / "frontend.limits.toml", "no_such_row")
+    bad = tmp_path / "spec.toml"
+    bad.write_text('[[spec]]\nname = "supply_sensitivity"\nmin = -20\nunit = "mK/V"\n')
+    with pytest.raises(ValueError, match="no max"):
+        tempco.spec_limit(bad, "supply_sensitivity")
+
+
+# --- the 5 nm grid ---------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value, snapped", [(34.1824, 34.18), (34.1826, 34.185), (30.135, 30.135),
+                                            (0.0024, 0.0), (0.0026, 0.005)])
+def test_snap_to_the_5nm_grid(value, snapped):
+    assert tempco.snap(value) == snapped
+    assert tempco.on_grid(tempco.snap(value))
+
+
+@pytest.mark.parametrize("value, snapped", [(30.135, 30.14), (30.1349, 30.13), (34.18, 34.18)])
+def test_snap_units_to_the_10nm_step(value, snapped):
+    assert tempco.snap(value, tempco.UNIT_STEP) == snapped
+    assert tempco.on_grid(snapped, tempco.UNIT_STEP) and not tempco.on_grid(30.135, tempco.UNIT_STEP)
+
+
+def test_on_grid_just_off():
+    assert tempco.on_grid(2.65) and tempco.on_grid(1.41)
+    assert not tempco.on_grid(2.651) and not tempco.on_grid(1.4125)

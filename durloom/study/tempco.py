@@ -5,23 +5,27 @@ Command: `python -m durloom.study.tempco --build build/study --report reports [-
 Writes reports/resistor_study.md, reports/resistor_study.png and build/study/study.json; the
 Python API (run_study) returns the same records.
 
-Bench (one deck per device, width and model section, `durloom.spice`):
+Bench (one deck per device, width, model section and diode card, `durloom.spice`):
 - Sweep: the resistor from a 0.1 V source to a 0 V ammeter, `.dc temp -55 125 10`; R = 0.1 V over
   the ammeter's current. 0.1 V keeps the bias-dependent models (xhigh_po's body, iso_pw's av
   term) within 0.2 % of their zero-bias value and the dissipation below 2 µW (no self-heating in
   the models anyway), so the fit sees temperature only. Bodies: generic_nd's p-substrate at 0 V;
   generic_pd's n-well and iso_pw's deep n-well at 1.8 V, the highest voltage (at 0 V the
   deep-n-well junction conducts: design review DR10); the poly resistors' substrate at 0 V.
-- The current is read where the resistor's terminal sits at 0 V. The kit's pd2nw and pw2dn
-  parasitic diodes carry rs = 900e-12 ohm (models_diodes.spice); at a terminal away from 0 V the
-  solution then violates KCL by 0.1 to several µA (probe decks of 2026-12-20; screen d shows it).
+- Diode card: every deck includes durloom.models' diode rs repair (the kit's pw2dn and pd2nw
+  subcircuits with rs = 0) before the kit's library. With the kit's rs = {900*1e-12}, which
+  ngspice divides by the area in µm², the solution breaks KCL by microamperes at any terminal away
+  from 0 V. Screen d runs a second time with the kit's card as is, to show that fault per device.
+- Supply: each deck also holds both bridge arms at VDD = 1.6, 1.8 and 2.0 V (wells at VDD), for
+  the arms' R against the sweep's and iso_pw's change of R per volt of VDD.
 - Screen a: simulated TC1 against the model card's (both about 27 °C).
 - Screen b: `.noise` of the return current at 1 kHz, 27 °C, tt, against sqrt(4kT/R).
 - Screen c: `.op` at 27 °C converges, and its R equals the sweep's R interpolated at 27 °C.
-- Screen d: supply current against a 1 kOhm sense resistor, at the bridge's upper-arm bias
-  (1.8 V through the sense resistor to the resistor, 0.9 V below), against the resistor's own
-  current read with its top terminal at 0 V (the same bias shifted by -1.8 V), and the sweep's
-  and the lower arm's supply-side against return-side currents; all within 1 %.
+- Screen d: at the bridge's upper-arm bias (1.8 V through a 1 kOhm sense resistor, 0.9 V below)
+  the supply, sense-resistor and return currents against the true current, read in a copy with
+  the same terminal voltages shifted so that the top terminal sits at 0 V (unity VCVSs copy the
+  bottom and the body); and the sweep's and the lower arm's supply-side against return-side
+  currents; all within 1 %, with the repaired card and, separately, with the kit's.
 
 Bridge (the paper, sections II.A, II.B and III.A, through durloom.study.bridge): values chosen
 so that the DAC's balancing point X stays within -3..3 (one unit of margin for the zoom's n-1/n+1
@@ -49,7 +53,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from durloom import spice
+from durloom import models, spice
 from durloom.study import bridge
 
 __all__ = [
@@ -85,7 +89,7 @@ T_CONV = 5e-3                # s, the specification's conversion time
 OTA_NOISE = 0.3              # the paper, section III.B: OTA noise power 30 % of the resistors'
 SINC2_BANDWIDTH = 1.33       # the paper, section III.B
 CURRENT_BUDGET = 28.2e-6     # A, 45 µA less 16.8 µA for OTA, CMFB and bias (architecture section 2)
-CURRENT_TARGET = 27.0e-6     # A: 1.2 µA under the budget, for the bias effects that screen d shows
+CURRENT_TARGET = 27.0e-6     # A: 1.2 µA under the budget, for the bias effects of the bias table
 DAC_UNITS = 8                # units per side
 X_MARGIN = 1.0               # units: X within -3..3 leaves n-1 and n+1 inside the DAC
 TC_TOLERANCE = 0.10          # screen a: relative
@@ -156,8 +160,18 @@ def check_geometry(device: str, w: float, l: float) -> Device:
 # Decks and runs
 # ---------------------------------------------------------------------------------------------
 
+VDD_STEPS = (1.6, 1.8, 2.0)   # V: the specification's supply step (supply_sensitivity), and 1.8 V
+
+
+def _vdd_tag(vdd: float) -> str:
+    return f"{round(vdd * 10):d}"
+
+
 _OP_NAMES = ("r27_ret", "r27_sup", "i_body", "i_up_sup", "i_up_sense", "i_up_ret", "i_up_ref",
-             "v_up", "i_lo_sup", "i_lo_ret")
+             "v_up", "i_lo_sup", "i_lo_ret") + tuple(
+    f"i_{arm}{_vdd_tag(v)}" for v in VDD_STEPS for arm in ("u", "l"))
+
+CARDS = ("repaired", "kit")   # the diode card: rs set to 0 by durloom.models, or the kit's as is
 
 
 def _instance(tag: str, plus: str, minus: str, body: str, dev: Device, w: float, l: float) -> str:
@@ -166,17 +180,29 @@ def _instance(tag: str, plus: str, minus: str, body: str, dev: Device, w: float,
 
 
 def sweep_deck(device: str, w: float, l: float, lib: str, noise: bool,
-               t_start: float = T_START, t_stop: float = T_STOP, t_step: float = T_STEP) -> str:
-    """The deck of one device, width and model section (`lib` is its `.lib` line)."""
+               t_start: float = T_START, t_stop: float = T_STOP, t_step: float = T_STEP,
+               repair: str | None = None) -> str:
+    """The deck of one device, width and model section (`lib` is its `.lib` line).
+
+    `repair` is the `.include` line of the diode rs repair (durloom.models.repair_include); it goes
+    before the `.lib` line, where it replaces the kit's diode subcircuits. None keeps the kit's card.
+    """
     dev = check_geometry(device, w, l)
+    if repair is not None and not repair.lower().startswith(".include "):
+        raise ValueError(f"repair {repair!r} is not an .include line")
     well = dev.body == "well"
     # Body node per copy: a well goes to the highest voltage, a substrate terminal to the lowest.
     body_sweep = "hs" if well else "0"
     body_up = "hu" if well else "0"
-    body_ref = "0" if well else "ssa"
     body_lo = "hl" if well else "0"
     lines = [
         f"* durloom resistor study: {dev.subckt} w={w:g} l={l:g} (um)",
+        ("* Diode card: the kit's pw2dn and pd2nw with rs = 0 (durloom.models), before the kit library."
+         if repair is not None else "* Diode card: the kit's as is (rs = {900*1e-12}); screen d only."),
+    ]
+    if repair is not None:
+        lines.append(repair)
+    lines += [
         lib,
         f".options temp={T0:g}",
         "* Sweep: 0.1 V across, the low terminal at 0 V through the ammeter vret.",
@@ -192,16 +218,35 @@ def sweep_deck(device: str, w: float, l: float, lib: str, noise: bool,
         _instance("u", "su", "ud", body_up, dev, w, l),
         f"vhu hu 0 {V_HIGH:g}",
         f"vud ud 0 {V_MID:g}",
-        "* The same bias shifted by -1.8 V: the top terminal at 0 V, where the current reads true.",
+        "* The same terminal voltages shifted by -v(su): the top terminal at 0 V through vua, the",
+        "* bottom and the body copied from the sense circuit by unity VCVSs, so both carry one current.",
         "vua ua 0 0",
-        _instance("a", "ua", "ub", body_ref, dev, w, l),
-        f"vub ub 0 {V_MID - V_HIGH:g}",
-        f"vssa ssa 0 {-V_HIGH:g}",
+    ]
+    if dev.body == "none":
+        lines.append(_instance("a", "ua", "ub", "", dev, w, l))
+    else:
+        lines += [_instance("a", "ua", "ub", "ba", dev, w, l),
+                  f"eba ba 0 {body_up} su 1"]
+    lines += [
+        "eub ub 0 ud su 1",
         "* The lower arm's bias: 0.9 V to the resistor, its low terminal at 0 V.",
         f"vla la 0 {V_MID:g}",
         _instance("l", "la", "lb", body_lo, dev, w, l),
         f"vhl hl 0 {V_HIGH:g}",
         "vlb lb 0 0",
+        "* Both arms' bias at each supply of the step, no sense resistor: upper VDD to VDD/2, lower",
+        "* VDD/2 to 0 V; a well at VDD, a substrate terminal at 0 V. Currents at the bottom source.",
+    ]
+    for vdd in VDD_STEPS:
+        k = _vdd_tag(vdd)
+        body = f"pt{k}" if well else "0"
+        lines += [f"vpt{k} pt{k} 0 {vdd:g}",
+                  _instance(f"p{k}", f"pt{k}", f"pm{k}", body, dev, w, l),
+                  f"vpm{k} pm{k} 0 {vdd / 2:g}",
+                  f"vqt{k} qt{k} 0 {vdd / 2:g}",
+                  _instance(f"q{k}", f"qt{k}", f"qb{k}", body, dev, w, l),
+                  f"vqb{k} qb{k} 0 0"]
+    lines += [
         ".control",
         "set numdgt=12",
         "set wr_singlescale",
@@ -217,8 +262,11 @@ def sweep_deck(device: str, w: float, l: float, lib: str, noise: bool,
         f"let v_up = v(su)-{V_MID:g}",
         "let i_lo_sup = -i(vla)",
         "let i_lo_ret = i(vlb)",
-        "print " + " ".join(_OP_NAMES) + " > op.txt",
     ]
+    for vdd in VDD_STEPS:
+        k = _vdd_tag(vdd)
+        lines += [f"let i_u{k} = i(vpm{k})", f"let i_l{k} = i(vqb{k})"]
+    lines.append("print " + " ".join(_OP_NAMES) + " > op.txt")
     if noise:
         lines += [f"noise v(nz) vtop lin 1 {F_NOISE:g} {F_NOISE:g}",
                   "print noise1.onoise_spectrum > noise.txt"]
@@ -246,6 +294,7 @@ class Sweep:
     noise: float | None             # A/sqrt(Hz) at 1 kHz, 27 °C (tt only)
     warnings: tuple[str, ...]
     run_dir: str
+    card: str                       # "repaired" (diode rs = 0, durloom.models) or "kit" (as is)
 
 
 def _temps(t_start: float, t_stop: float, t_step: float) -> np.ndarray:
@@ -257,17 +306,27 @@ def _temps(t_start: float, t_stop: float, t_step: float) -> np.ndarray:
 
 def run_sweep(device: str, w: float, l: float, section: str, run_dir: str | os.PathLike,
               noise: bool = False, root: str | os.PathLike | None = None, kit: str = "sky130A",
-              t_start: float = T_START, t_stop: float = T_STOP, t_step: float = T_STEP) -> Sweep:
-    """Run one device, width and section in its own folder and read its results strictly."""
+              t_start: float = T_START, t_stop: float = T_STOP, t_step: float = T_STEP, *,
+              repair: str | os.PathLike | None) -> Sweep:
+    """Run one device, width and section in its own folder and read its results strictly.
+
+    `repair` is the diode rs repair file (durloom.models.diode_rs_repair), included before the
+    kit's library; None runs the kit's diode card as is (the study does so for screen d only).
+    The run's log must show that ngspice took the repair (the kit's two subcircuits ignored as
+    redefinitions), or, without it, that nothing redefined them.
+    """
     check_geometry(device, w, l)
     if section not in SECTIONS:
         raise ValueError(f"section {section!r} is not one of {SECTIONS}")
     temps = _temps(t_start, t_stop, t_step)
     lib = spice.lib_statement(section, root, kit)
+    include = models.repair_include(repair) if repair is not None else None
     folder = Path(run_dir)
     for stale in ("op.txt", "noise.txt", "sweep.txt"):
         (folder / stale).unlink(missing_ok=True)
-    run = spice.run_deck(sweep_deck(device, w, l, lib, noise, t_start, t_stop, t_step), folder, "sweep")
+    deck = sweep_deck(device, w, l, lib, noise, t_start, t_stop, t_step, include)
+    run = spice.run_deck(deck, folder, "sweep")
+    models.check_repair_taken(deck, run.warnings, include, str(run.log))
     op = spice.read_values(folder / "op.txt", _OP_NAMES)
     data = spice.read_wrdata(folder / "sweep.txt", ("i(vret)", "i(vtop)"), rows=len(temps))
     if not np.allclose(data["scale"], temps, atol=1e-6):
@@ -284,7 +343,8 @@ def run_sweep(device: str, w: float, l: float, section: str, run_dir: str | os.P
                  r=tuple(float(v) for v in V_SWEEP / i_ret),
                  i_return=tuple(float(v) for v in i_ret), i_supply=tuple(float(v) for v in i_sup),
                  op=op, noise=density,
-                 warnings=run.warnings, run_dir=str(folder))
+                 warnings=run.warnings, run_dir=str(folder),
+                 card="repaired" if include is not None else "kit")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -591,6 +651,21 @@ def spec_corners(path: str | os.PathLike) -> list[Corner]:
     return corners
 
 
+def spec_limit(path: str | os.PathLike, name: str) -> dict:
+    """One [[spec]] row of the specification: min, max and unit."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"specification {path} not found")
+    rows = [r for r in tomllib.loads(path.read_text()).get("spec", []) if r.get("name") == name]
+    if len(rows) != 1:
+        raise ValueError(f"{path}: {len(rows)} [[spec]] rows named {name!r}, not one")
+    row = rows[0]
+    for key in ("min", "max", "unit"):
+        if key not in row:
+            raise ValueError(f"{path}: row {name} has no {key}")
+    return {"min": float(row["min"]), "max": float(row["max"]), "unit": str(row["unit"])}
+
+
 @dataclass(frozen=True)
 class Curve:
     """R(T) of one device and width per section, normalised to R(tt, 27 °C), and its fits."""
@@ -730,6 +805,19 @@ class Proposal:
     rdac: float
 
 
+GRID = 0.005                 # µm, the kit's manufacturing grid (5 nm)
+UNIT_STEP = 0.010            # µm: res_array centres each unit, so half of every size stays on GRID
+
+
+def snap(value: float, step: float = GRID) -> float:
+    """value (µm) on a grid of `step`, nearest; exact to the third decimal."""
+    return round(round(value / step) * step, 3)
+
+
+def on_grid(value: float, step: float = GRID) -> bool:
+    return abs(value / step - round(value / step)) < 1e-6
+
+
 def _units(total: float, curve: Curve, lmin: float, count: int | None = None) -> dict:
     """`total` ohms as series units of the curve's width; each unit's l scaled from the swept one."""
     dev = DEVICES[curve.device]
@@ -739,7 +827,7 @@ def _units(total: float, curve: Curve, lmin: float, count: int | None = None) ->
         count = max(1, min(round(total / curve.r27_tt), int(total // (per_um * (lmin + dev.dl)))))
 
     def length(n: int) -> float:
-        return round((total / n / per_um - dev.dl) / 0.005) * 0.005   # the kit's 5 nm grid
+        return snap(total / n / per_um - dev.dl, UNIT_STEP)
 
     while count > 1 and length(count) < lmin:
         count -= 1
@@ -805,6 +893,96 @@ def propose(pos: Curve, neg: Curve, corners: list[Corner]) -> Proposal:
 
 
 # ---------------------------------------------------------------------------------------------
+# Supply dependence
+# ---------------------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class VoltageTerms:
+    """iso_pw's card: R scales by (1 - av |V(r0) - V(r1)|) (1 + bv (V(b) - min(V(r0), V(r1))))."""
+
+    av: float        # 1/V, on the voltage across the body
+    bv: float        # 1/V, on the deep n-well above the lower terminal
+    source: str
+
+
+def voltage_terms(root: str | os.PathLike | None = None, kit: str = "sky130A") -> VoltageTerms:
+    """av and bv of iso_pw, read from the kit's models_resistors.spice."""
+    lib = spice.model_library("tt", root, kit)
+    path = lib.parent / "continuous" / "models_resistors.spice"
+    if not path.is_file():
+        raise spice.SpiceError(f"model file {path} not found")
+    params, _ = _parse_cards(path.read_text(errors="replace"))
+    scope = "sky130_fd_pr__res_iso_pw"
+    values = {}
+    for key in ("av", "bv"):
+        if (scope, key) not in params:
+            raise ValueError(f"{path}: subckt {scope} states no {key}")
+        values[key] = _evaluate(params[(scope, key)], {})
+    return VoltageTerms(values["av"], values["bv"],
+                        f"libs.tech/combined/continuous/models_resistors.spice, subckt {scope} .param: "
+                        f"av = {params[(scope, 'av')]}, bv = {params[(scope, 'bv')]}")
+
+
+def card_arm_slopes(terms: VoltageTerms, vdd: float) -> dict:
+    """d ln R / d VDD of each arm by the card's formula, the deep n-well at VDD, the summing node at VDD/2.
+
+    Upper arm: VDD/2 across, the well VDD/2 above the lower terminal; lower arm: VDD/2 across, the
+    well VDD above it.
+    """
+    across = -terms.av / 2 / (1 - terms.av * vdd / 2)
+    return {"upper": across + terms.bv / 2 / (1 + terms.bv * vdd / 2),
+            "lower": across + terms.bv / (1 + terms.bv * vdd)}
+
+
+def supply_sensitivity(rp: float, rn: float, rdac: float, row_p: dict, row_n: dict,
+                       pos: "Curve", neg: "Curve", neg_version: str = "sim") -> dict:
+    """The balance point's move per volt of VDD from 1.6 to 2.0 V, in kelvin per volt (tt, 27 °C).
+
+    Each resistor takes R at its arm's simulated bias at each VDD (row["vdd_bias"], relative to
+    the sweep's R at 27 °C): sump has Rp on top and Rn below, sumn the reverse. A DAC unit sits
+    between VDD or VSS and a summing node, so RDAC takes the mean of Rn's upper and lower factors.
+    dX/dT comes from the sweep's R(T) at the same bias, with the negative resistor's TC simulated
+    (neg_version "sim", version i) or its card's ("card", version ii). The bridge's figure is the
+    mean of the two nodes, which the differential integrator balances together.
+    """
+    lo_v, hi_v = f"{VDD_STEPS[0]:g}", f"{VDD_STEPS[-1]:g}"
+    mid = f"{V_HIGH:g}"
+
+    def x_nodes(v: str, fp: float = 1.0, fn: float = 1.0) -> dict:
+        bp, bn = row_p["vdd_bias"][v], row_n["vdd_bias"][v]
+        fdac = (bn["upper"] + bn["lower"]) / 2 * fn
+        return {"sump": bridge.x_ratio(rp * bp["upper"] * fp, rn * bn["lower"] * fn, rdac * fdac, units=DAC_UNITS),
+                "sumn": bridge.x_ratio(rp * bp["lower"] * fp, rn * bn["upper"] * fn, rdac * fdac, units=DAC_UNITS)}
+
+    x_lo, x_hi, x_mid = x_nodes(lo_v), x_nodes(hi_v), x_nodes(mid)
+    step = VDD_STEPS[-1] - VDD_STEPS[0]
+    dt = 1.0
+    x_cold = x_nodes(mid, ratio_at(pos, "tt", T0 - dt) / ratio_at(pos, "tt", T0),
+                     ratio_at(neg, "tt", T0 - dt, neg_version) / ratio_at(neg, "tt", T0, neg_version))
+    x_warm = x_nodes(mid, ratio_at(pos, "tt", T0 + dt) / ratio_at(pos, "tt", T0),
+                     ratio_at(neg, "tt", T0 + dt, neg_version) / ratio_at(neg, "tt", T0, neg_version))
+    out = {}
+    for node in ("sump", "sumn"):
+        dxdv = (x_hi[node] - x_lo[node]) / step
+        dxdt = (x_warm[node] - x_cold[node]) / (2 * dt)
+        if dxdt == 0:
+            raise ValueError(f"supply_sensitivity: X at {node} does not move with temperature")
+        out[node] = {"x": x_mid[node], "dx_dv": dxdv, "dx_dt": dxdt, "k_per_v": dxdv / dxdt}
+    dxdv = (out["sump"]["dx_dv"] + out["sumn"]["dx_dv"]) / 2
+    dxdt = (out["sump"]["dx_dt"] + out["sumn"]["dx_dt"]) / 2
+    out["bridge"] = {"x": (out["sump"]["x"] + out["sumn"]["x"]) / 2, "dx_dv": dxdv, "dx_dt": dxdt,
+                     "k_per_v": dxdv / dxdt}
+    return out
+
+
+def arm_slopes(row: dict) -> dict:
+    """d ln R / d VDD of each arm from the simulated biases at 1.6 and 2.0 V (tt, 27 °C)."""
+    lo, hi = row["vdd_bias"][f"{VDD_STEPS[0]:g}"], row["vdd_bias"][f"{VDD_STEPS[-1]:g}"]
+    step = VDD_STEPS[-1] - VDD_STEPS[0]
+    return {arm: math.log(hi[arm] / lo[arm]) / step for arm in ("upper", "lower")}
+
+
+# ---------------------------------------------------------------------------------------------
 # Screens
 # ---------------------------------------------------------------------------------------------
 
@@ -812,8 +990,53 @@ def _rel(a: float, b: float) -> float:
     return abs(a - b) / abs(b) if b else math.inf
 
 
-def screens(row: dict, sweeps: dict, card: CardTc) -> dict:
-    """Screens a to d of one device and width; sweeps is {section: Sweep}."""
+def screen_d(sweeps: dict) -> dict:
+    """Screen d: each reading of one current against the others, within CURRENT_TOLERANCE.
+
+    Upper arm (1.8 V through the sense resistor, 0.9 V below): supply, sense resistor and return
+    against the true current, read in a copy of the same terminal voltages with the top at 0 V.
+    Lower arm (0.9 V to 0 V) and the sweep (0.1 V to 0 V): supply against return.
+    """
+    worst_d = {}
+    for section, sw in sweeps.items():
+        op = sw.op
+        true = op["i_up_ref"]
+        worst_d[section] = {
+            "upper_supply_vs_true": _rel(op["i_up_sup"], true),
+            "upper_sense_vs_true": _rel(op["i_up_sense"], true),
+            "upper_return_vs_true": _rel(op["i_up_ret"], true),
+            "lower_supply_vs_return": _rel(op["i_lo_sup"], op["i_lo_ret"]),
+            "sweep_supply_vs_return": max(_rel(a, b) for a, b in zip(sw.i_supply, sw.i_return)),
+        }
+    worst_all = max(max(v.values()) for v in worst_d.values())
+    ok = worst_all <= CURRENT_TOLERANCE
+    first = next(iter(sweeps))
+    op, t = sweeps[first].op, worst_d[first]
+    upper = max(t["upper_supply_vs_true"], t["upper_sense_vs_true"], t["upper_return_vs_true"])
+    return {"pass": bool(ok), "worst": worst_all, "by_section": worst_d,
+            "text": ("agrees" if ok else "MISREADS") +
+                    f": {first} upper arm supply {_ua(op['i_up_sup'])}, sense {_ua(op['i_up_sense'])}, "
+                    f"return {_ua(op['i_up_ret'])}, true {_ua(op['i_up_ref'])} µA ({upper * 100:.2f} %);"
+                    f" lower arm supply against return {t['lower_supply_vs_return'] * 100:.2f} %;"
+                    f" sweep supply against return {t['sweep_supply_vs_return'] * 100:.2f} %;"
+                    f" worst {worst_all * 100:.2f} % ({'/'.join(sweeps)})"}
+
+
+def _ua(value: float) -> str:
+    return f"{value * 1e6:.3f}"
+
+
+def screens(row: dict, sweeps: dict, card: CardTc, kit_sweeps: dict | None = None) -> dict:
+    """Screens a to d of one device and width; sweeps is {section: Sweep} with the repaired card.
+
+    kit_sweeps, the same runs with the kit's diode card as is, adds screen d against that card
+    as "d_kit".
+    """
+    for label, group, card_name in (("sweeps", sweeps, "repaired"), ("kit_sweeps", kit_sweeps or {}, "kit")):
+        wrong = [s for s, sw in group.items() if sw.card != card_name]
+        if wrong:
+            raise ValueError(f"screens: {label} in {wrong} ran with the {group[wrong[0]].card} diode card, "
+                             f"not the {card_name} one")
     tt = sweeps["tt"]
     fit = row["fits"]["tt"]
     out = {}
@@ -844,31 +1067,10 @@ def screens(row: dict, sweeps: dict, card: CardTc) -> dict:
                 "text": ("converges" if ok else "DISAGREES") +
                         f" in {'/'.join(sweeps)}; op R(27 °C) against the sweep within {worst * 1e6:.1f} ppm"
                         + (f"; {len(stepping)} stepping notes" if stepping else "")}
-    # (d) supply current against the sense resistor, and the resistance each current reading
-    # gives at the upper arm's bias against the true one (read with the top terminal at 0 V)
-    worst_d = {}
-    for section, sw in sweeps.items():
-        op = sw.op
-        r_true = V_MID / op["i_up_ref"]
-        worst_d[section] = {
-            "sweep_supply_vs_return": max(_rel(a, b) for a, b in zip(sw.i_supply, sw.i_return)),
-            "upper_supply_vs_sense": _rel(op["i_up_sup"], op["i_up_sense"]),
-            "upper_r_by_supply_vs_true": _rel(op["v_up"] / op["i_up_sup"], r_true),
-            "upper_r_by_return_vs_true": _rel(op["v_up"] / op["i_up_ret"], r_true),
-            "lower_supply_vs_return": _rel(op["i_lo_sup"], op["i_lo_ret"]),
-        }
-    worst_all = max(max(v.values()) for v in worst_d.values())
-    ok = worst_all <= CURRENT_TOLERANCE
-    op = tt.op
-    t = worst_d["tt"]
-    out["d"] = {"pass": bool(ok), "worst": worst_all, "by_section": worst_d,
-                "text": ("agrees" if ok else "MISREADS") +
-                        f": tt upper arm supply {op['i_up_sup'] * 1e6:.3f} µA, sense {op['i_up_sense'] * 1e6:.3f} µA;"
-                        f" R by supply {_si(op['v_up'] / op['i_up_sup'], 'Ω')}, by return "
-                        f"{_si(op['v_up'] / op['i_up_ret'], 'Ω')}, true {_si(V_MID / op['i_up_ref'], 'Ω')};"
-                        f" lower arm supply against return {t['lower_supply_vs_return'] * 100:.2f} %;"
-                        f" sweep supply against return {t['sweep_supply_vs_return'] * 100:.2f} %;"
-                        f" worst {worst_all * 100:.2f} % (all sections)"}
+    # (d) every reading of one current agrees (see screen_d)
+    out["d"] = screen_d(sweeps)
+    if kit_sweeps is not None:
+        out["d_kit"] = screen_d(kit_sweeps)
     return out
 
 
@@ -911,6 +1113,8 @@ class Study:
     proposal: dict | None = None
     figures: dict | None = None
     alternative: dict | None = None
+    supply: dict | None = None
+    repair: str = ""
     json_path: str = ""
     report_path: str = ""
     plot_path: str = ""
@@ -926,34 +1130,48 @@ def run_study(build: str | os.PathLike, report: str | os.PathLike, jobs: int = 2
     build, report = Path(build), Path(report)
     libs = {s: spice.model_library(s, root, kit) for s in SECTIONS}   # fail before any run
     corners = spec_corners(spec)
-    tasks = [(name, w, l, s) for name, dev in DEVICES.items() for (w, l) in dev.rows for s in SECTIONS]
+    # The diode rs repair, from the kit's own text; every study deck includes it, except the
+    # screen-d runs with the kit's card as is.
+    repair = models.diode_rs_repair(build, root, kit)
+    tasks = [(name, w, l, s, card) for card in CARDS for name, dev in DEVICES.items()
+             for (w, l) in dev.rows for s in SECTIONS]
 
     def work(task):
-        name, w, l, section = task
-        folder = build / "runs" / f"{name}_w{w:g}_{section}"
-        return task, run_sweep(name, w, l, section, folder, noise=(section == "tt"), root=root, kit=kit)
+        name, w, l, section, card = task
+        suffix = "" if card == "repaired" else "_kitcard"
+        folder = build / "runs" / f"{name}_w{w:g}_{section}{suffix}"
+        return task, run_sweep(name, w, l, section, folder, noise=(section == "tt" and card == "repaired"),
+                               root=root, kit=kit, repair=repair if card == "repaired" else None)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = dict(pool.map(work, tasks))
 
     study = Study(command=command, state=_git_state(Path.cwd()),
                   date=_dt.datetime.now().strftime("%Y-%m-%d %H:%M"), ngspice=_ngspice_version(),
-                  library=str(libs["tt"]))
+                  library=str(libs["tt"]), repair=str(repair))
     curves = {}
     for name, dev in DEVICES.items():
         cards = {s: card_tc(name, s, root, kit) for s in SECTIONS}
         for (w, l) in dev.rows:
-            sweeps = {s: results[(name, w, l, s)] for s in SECTIONS}
+            sweeps = {s: results[(name, w, l, s, "repaired")] for s in SECTIONS}
+            kit_sweeps = {s: results[(name, w, l, s, "kit")] for s in SECTIONS}
             fits = {s: fit_tc(sw.temps, sw.r) for s, sw in sweeps.items()}
             r27_tt = float(CubicSpline(sweeps["tt"].temps, sweeps["tt"].r)(T0))
+            op = sweeps["tt"].op
+            vdd_bias = {f"{v:g}": {"upper": v / 2 / op[f"i_u{_vdd_tag(v)}"] / op["r27_ret"],
+                                   "lower": v / 2 / op[f"i_l{_vdd_tag(v)}"] / op["r27_ret"]}
+                        for v in VDD_STEPS}
             row = {"device": name, "w": w, "l": l, "fits": fits, "cards": cards,
                    "r27": {s: float(CubicSpline(sw.temps, sw.r)(T0)) for s, sw in sweeps.items()},
-                   "bias_upper": V_MID / sweeps["tt"].op["i_up_ref"] / sweeps["tt"].op["r27_ret"],
-                   "bias_lower": V_MID / sweeps["tt"].op["i_lo_ret"] / sweeps["tt"].op["r27_ret"],
-                   "body_current": sweeps["tt"].op["i_body"],
+                   "bias_upper": vdd_bias[f"{V_HIGH:g}"]["upper"],
+                   "bias_lower": vdd_bias[f"{V_HIGH:g}"]["lower"],
+                   "vdd_bias": vdd_bias,
+                   "body_current": op["i_body"],
+                   "kit_r_shift": max(max(_rel(a, b) for a, b in zip(kit_sweeps[s].r, sweeps[s].r))
+                                      for s in SECTIONS),
                    "warnings": sorted({wn for sw in sweeps.values() for wn in sw.warnings}),
                    "sweeps": sweeps}
-            row["screens"] = screens(row, sweeps, cards["tt"])
+            row["screens"] = screens(row, sweeps, cards["tt"], kit_sweeps)
             study.rows.append(row)
             curves[(name, w)] = Curve(name, w, l, r27_tt, sweeps["tt"].temps,
                                       {s: tuple(np.array(sw.r) / r27_tt) for s, sw in sweeps.items()},
@@ -967,6 +1185,15 @@ def run_study(build: str | os.PathLike, report: str | os.PathLike, jobs: int = 2
         "target": evaluate_design(proposal.rp_target, proposal.rn_target, proposal.rdac_target, cp, cn, corners),
         "units": evaluate_design(proposal.rp, proposal.rn, proposal.rdac, cp, cn, corners),
     }
+    row_p = next(r for r in study.rows if r["device"] == pos.device and r["w"] == pos.w)
+    row_n = next(r for r in study.rows if r["device"] == neg.device and r["w"] == neg.w)
+    study.supply = {"bridge": supply_sensitivity(proposal.rp, proposal.rn, proposal.rdac, row_p, row_n, cp, cn),
+                    "bridge_card": supply_sensitivity(proposal.rp, proposal.rn, proposal.rdac, row_p, row_n, cp, cn,
+                                                      "card"),
+                    "slopes": {f"{r['device']} w{r['w']:g}": arm_slopes(r) for r in study.rows},
+                    "terms": asdict(voltage_terms(root, kit)),
+                    "card_slopes": card_arm_slopes(voltage_terms(root, kit), V_HIGH),
+                    "limit": spec_limit(spec, "supply_sensitivity")}
     # If the chosen positive resistor misreads its current (screen d), the bridge with the most
     # positive candidate that reads true, for comparison.
     row_pos = next(r for r in study.rows if r["device"] == pos.device and r["w"] == pos.w)
@@ -1026,7 +1253,8 @@ def _write_plot(study: Study, curves: dict, path: Path) -> None:
             label=f"{study.negative['device']} by its model card (not simulated)")
     ax.set_xlabel("temperature (°C)")
     ax.set_ylabel("R(T) / R(27 °C)")
-    ax.set_title("Kit resistors in ngspice, tt, 0.1 V across, wells at 1.8 V (both widths of a device overlap)\n"
+    ax.set_title("Kit resistors in ngspice, tt, 0.1 V across, wells at 1.8 V, diode rs repaired "
+                 "(both widths of a device overlap)\n"
                  f"{study.ngspice}, run {study.date}, {study.state}", fontsize=9)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=7, ncol=2)
@@ -1053,6 +1281,11 @@ def _tc(value: float | None) -> str:
 
 def _tc2(value: float | None) -> str:
     return "—" if value is None else f"{value * 1e6:+.2f}e-6"
+
+
+def _pct_per_v(value: float) -> str:
+    """A relative change per volt in %/V to 0.001 %; below that, 0 (no sign)."""
+    return "0.000 %/V" if abs(value) < 5e-6 else f"{value * 100:+.3f} %/V"
 
 
 def _mk(value: float | None) -> str:
@@ -1103,8 +1336,9 @@ def render_report(study: Study, corners: list[Corner]) -> str:
     add("")
     add("## Bench")
     add("")
-    add(f"- One deck per device, width and section: {len(rows) * len(SECTIONS)} decks, each one ngspice "
-        f"process with one thread in its own folder under `{Path(study.json_path).parent}/runs/`.")
+    add(f"- One deck per device, width, section and diode card: {len(rows) * len(SECTIONS) * len(CARDS)} decks "
+        f"({len(rows) * len(SECTIONS)} with the repaired card, as many with the kit's card as is), each one "
+        f"ngspice process with one thread in its own folder under `{Path(study.json_path).parent}/runs/`.")
     p_max = max(V_SWEEP ** 2 / min(r["r27"].values()) for r in rows)
     add(f"- Sweep: `.dc temp {T_START:g} {T_STOP:g} {T_STEP:g}` ({int((T_STOP - T_START) / T_STEP) + 1} "
         f"temperatures). The resistor sits between a {V_SWEEP:g} V source and a 0 V ammeter; "
@@ -1115,9 +1349,21 @@ def render_report(study: Study, corners: list[Corner]) -> str:
     add(f"- Bodies: generic_nd's p-substrate at 0 V; generic_pd's n-well and iso_pw's deep n-well at "
         f"{V_HIGH:g} V, the highest voltage (at 0 V the deep-n-well junction conducts, design review DR10); "
         "high_po's and xhigh_po's substrate terminal at 0 V; generic_po has none.")
-    add("- The current is read at the terminal that sits at 0 V. The kit's pd2nw and pw2dn parasitic "
-        "diodes (`models_diodes.spice`) carry rs = 900e-12 Ω, scaled by area; at a terminal away from "
-        "0 V the solution then misses KCL by 0.1 to several µA (screen d). Both SPARSE and KLU do so.")
+    add("- Diode card. The kit's pw2dn and pd2nw parasitic diodes (`libs.tech/combined/continuous/"
+        "models_diodes.spice`, subcircuits `sky130_fd_pr__model__parasitic__diode_pw2dn` and "
+        "`sky130_fd_pr__model__parasitic__diode_pd2nw`) carry `rs = {900*1e-12}`, which ngspice divides by "
+        "the instance area given in µm² as a plain number: about 1e-11 Ω, a conductance near 1e11 S. With "
+        "it the solution breaks KCL by microamperes at any terminal away from 0 V (SPARSE and KLU alike; "
+        "design review, \"Met on the way: iso_pw breaks Kirchhoff's current law\"). Every deck of this "
+        f"study includes `{Path(study.repair).name}` before the kit's `.lib` line: the two subcircuits cut out "
+        "of the kit file at run time by `durloom.models.diode_rs_repair`, with only that rs line set to 0. "
+        "ngspice keeps the first definition of a subcircuit; each deck is checked to hold the include before "
+        "its `.lib` line and each run's log to report the kit's two subcircuits as ignored redefinitions, or "
+        "the run fails. The only decks without the repair "
+        "are the screen-(d) runs \"kit card as is\" (the same deck, no noise), kept to show the fault per "
+        f"device; they run in `{Path(study.json_path).parent}/runs/*_kitcard/`. The repair also reaches the "
+        "kit's 16 V drain-extended FETs (nfet_g5v0d16v0, pfet_g5v0d16v0), whose drain diodes use the same "
+        "subcircuits; this study uses neither.")
     add(f"- Fit: least squares of R(T) = R27 (1 + TC1 (T − 27) + TC2 (T − 27)²) over all "
         f"{int((T_STOP - T_START) / T_STEP) + 1} points. The model cards state their TCs about 25 °C "
         "(xhigh_po), 30 °C (generic_nd, generic_pd, high_po, iso_pw) or no temperature (generic_po); "
@@ -1126,11 +1372,16 @@ def render_report(study: Study, corners: list[Corner]) -> str:
     add(f"- Screens: (a) simulated TC1 against the card's TC1 about 27 °C, agreeing within "
         f"{TC_TOLERANCE:.0%} or {TC_FLOOR:g} /K; (b) `.noise` of the return current at {F_NOISE:g} Hz, 27 °C, "
         f"tt, against √(4kT/R) within {NOISE_TOLERANCE:.0%}; (c) the `.op` at 27 °C converges in every "
-        "section and equals the sweep's R interpolated at 27 °C within 100 ppm; (d) the supply current "
-        f"against a {R_SENSE:g} Ω sense resistor in series, at the bridge's upper-arm bias ({V_HIGH:g} V through "
-        f"the sense resistor, {V_MID:g} V below), against the return current and the true current (the same "
-        f"bias shifted by −{V_HIGH:g} V so that the top terminal sits at 0 V), plus the sweep's and the lower "
-        f"arm's ({V_MID:g} V to 0 V) supply-side against return-side currents: all within {CURRENT_TOLERANCE:.0%}.")
+        "section and equals the sweep's R interpolated at 27 °C within 100 ppm; (d) at the bridge's "
+        f"upper-arm bias ({V_HIGH:g} V through a {R_SENSE:g} Ω sense resistor, {V_MID:g} V below) the supply "
+        "current, the sense resistor's and the return current against the true current, read in a copy of "
+        "the same terminal voltages shifted so that the top terminal sits at 0 V (bottom and body copied "
+        "from the sense circuit by unity VCVSs, so that both copies carry one current), plus the sweep's "
+        f"and the lower arm's ({V_MID:g} V to 0 V) supply-side against return-side currents: all within "
+        f"{CURRENT_TOLERANCE:.0%}. Screen (d) runs twice: with the repaired diode card (every candidate must "
+        "pass) and with the kit's card as is (the fault). The last report's true copy had no sense "
+        "resistor, so it carried a different current from the sense circuit (generic_po: 310.1 against "
+        "230.6 µA); the copy now has the sense circuit's own terminal voltages.")
     add("")
     add("## Candidates")
     add("")
@@ -1164,24 +1415,42 @@ def render_report(study: Study, corners: list[Corner]) -> str:
     add("")
     add("## Screens")
     add("")
-    add("| device | w (µm) | (a) TC against card | (b) noise at 1 kHz, 27 °C, tt | (c) `.op` | (d) supply current |")
-    add("|---|---|---|---|---|---|")
+    add("Screens a to c and the repaired column of d: the repaired diode card. Currents in µA, tt, 27 °C.")
+    add("")
+    add("| device | w (µm) | (a) TC against card | (b) noise at 1 kHz, 27 °C, tt | (c) `.op` | "
+        "(d) currents, repaired diode card | (d) currents, kit's diode card as is |")
+    add("|---|---|---|---|---|---|---|")
     for r in rows:
         s = r["screens"]
-        add(f"| {r['device']} | {r['w']:g} | {s['a']['text']} | {s['b']['text']} | {s['c']['text']} | {s['d']['text']} |")
+        add(f"| {r['device']} | {r['w']:g} | {s['a']['text']} | {s['b']['text']} | {s['c']['text']} | "
+            f"{s['d']['text']} | {s['d_kit']['text']} |")
     add("")
-    add("Bias: R at the bridge's own bias against R in the sweep (tt, 27 °C; true currents, read at a 0 V "
-        f"terminal). Upper arm: {V_HIGH:g} V to {V_MID:g} V; lower arm: {V_MID:g} V to 0 V; wells at {V_HIGH:g} V.")
+    shift = max(r["kit_r_shift"] for r in rows)
+    same = ("identical as written (13 significant digits) for every candidate" if shift == 0
+            else f"within {shift * 1e6:.2g} ppm over all candidates")
+    add(f"The sweep's R, read at its 0 V terminal, with the kit's card as is against the repaired card, all "
+        f"{int((T_STOP - T_START) / T_STEP) + 1} temperatures and sections: {same}. The R, TC and bridge figures "
+        "of the last report, all read at a 0 V terminal, stand; the repair changes the readings at terminals "
+        "away from 0 V.")
     add("")
-    add("| device | w (µm) | upper arm / sweep | lower arm / sweep | upper / lower | body current at 27 °C (sweep) |")
-    add("|---|---|---|---|---|---|")
+    add("Bias: R at the bridge's own bias against R in the sweep (tt, 27 °C, repaired diode card). Upper arm: "
+        "VDD to VDD/2; lower arm: VDD/2 to 0 V; wells at VDD, substrate terminals at 0 V; no sense resistor. "
+        f"The ratios are at VDD = {V_HIGH:g} V; the slopes are ln(R(2.0 V)/R(1.6 V))/0.4 V, the supply step of "
+        "the specification's supply_sensitivity row.")
+    add("")
+    add("| device | w (µm) | upper arm / sweep | lower arm / sweep | upper / lower | upper arm, per V of VDD | "
+        "lower arm, per V of VDD | body current at 27 °C (sweep) |")
+    add("|---|---|---|---|---|---|---|---|")
     for r in rows:
+        sl = study.supply["slopes"][f"{r['device']} w{r['w']:g}"]
         add(f"| {r['device']} | {r['w']:g} | {r['bias_upper']:.4f} | {r['bias_lower']:.4f} | "
-            f"{r['bias_upper'] / r['bias_lower']:.4f} | {_si(r['body_current'], 'A', 3)} |")
+            f"{r['bias_upper'] / r['bias_lower']:.4f} | {_pct_per_v(sl['upper'])} | {_pct_per_v(sl['lower'])} | "
+            f"{_si(r['body_current'], 'A', 3)} |")
     add("")
     add("## Choice")
     add("")
-    add(f"On the simulated TC1 at tt (every row of the specification is judged in simulation): positive "
+    add(f"On the simulated TC1 at tt, from the runs with the repaired diode card (every row of the "
+        "specification is judged in simulation, and the sign-off's benches include the same repair): positive "
         f"**{pos['device']} w = {pos['w']:g} µm** ({_tc(pos['tc1'])} /K), negative **{neg['device']} w = "
         f"{neg['w']:g} µm** ({_tc(neg['tc1'])} /K). A tie within 1e-9 /K goes to the row listed first "
         "(the narrower width).")
@@ -1219,13 +1488,18 @@ def render_report(study: Study, corners: list[Corner]) -> str:
     add(f"- Continuous optimum (tt, 27 °C, sweep bias): Rp {_si(prop['rp_target'], 'Ω')}, Rn "
         f"{_si(prop['rn_target'], 'Ω')}, RDAC {_si(prop['rdac_target'], 'Ω')} (DAC unit "
         f"{_si(DAC_UNITS * prop['rdac_target'], 'Ω')}); worst resolution {_mk(prop['worst_resolution_target'])} mK rms.")
-    add(f"- Rp: {u['rp']['count']} × {u['rp']['device']} w {u['rp']['w']:g} µm, l {u['rp']['l']:g} µm "
+    add(f"- Rp: {u['rp']['count']} × {u['rp']['device']} w {u['rp']['w']:.3f} µm, l {u['rp']['l']:.3f} µm "
         f"({_si(u['rp']['r_unit'], 'Ω')} each, {_si(u['rp']['r_total'], 'Ω')}).")
-    add(f"- Rn: {u['rn']['count']} × {u['rn']['device']} w {u['rn']['w']:g} µm, l {u['rn']['l']:g} µm "
+    add(f"- Rn: {u['rn']['count']} × {u['rn']['device']} w {u['rn']['w']:.3f} µm, l {u['rn']['l']:.3f} µm "
         f"({_si(u['rn']['r_unit'], 'Ω')} each, {_si(u['rn']['r_total'], 'Ω')}).")
     add(f"- DAC unit (proposal only): {u['dac_unit']['count']} × the Rn unit in series, "
         f"{_si(u['dac_unit']['r_total'], 'Ω')}; RDAC = unit / 8 = {_si(prop['rdac'], 'Ω')}. The ½-LSB unit is "
         "two DAC units in series.")
+    grid_ok = all(on_grid(u[k][d], UNIT_STEP) for k in ("rp", "rn") for d in ("w", "l"))
+    add(f"- For the schematic, in steps of {UNIT_STEP * 1e3:g} nm (the array primitive centres each unit on the "
+        f"kit's {GRID * 1e3:g} nm grid): Rp unit w = {u['rp']['w']:.3f} µm, "
+        f"l = {u['rp']['l']:.3f} µm; Rn and DAC unit w = {u['rn']['w']:.3f} µm, l = {u['rn']['l']:.3f} µm" +
+        (" (all four on that step)." if grid_ok else " — **not all on that step**."))
     add("- Unit resistances are scaled from the swept geometry by effective length (the card's length offset; "
         "heads and contacts ignored, under 1 %). They are a proposal for the schematic; the benches use the "
         "extracted netlist.")
@@ -1258,6 +1532,8 @@ def render_report(study: Study, corners: list[Corner]) -> str:
         f"against {x_sweep:+.2f} from the sweep: the two arms differ by {abs(x_sump - x_sumn):.2f} units in "
         "simulation.")
     add("")
+    out.extend(_supply_section(study))
+    add("")
     add("### Version (i): simulated TCs, the ten corners (values of the units above)")
     add("")
     out.extend(_corner_table(units["sim"]))
@@ -1284,6 +1560,54 @@ def render_report(study: Study, corners: list[Corner]) -> str:
     return "\n".join(out)
 
 
+def _supply_section(study: Study) -> list[str]:
+    """The supply dependence of the chosen pair: iso_pw's voltage terms and the bridge in K/V."""
+    sup = study.supply
+    terms, card = sup["terms"], sup["card_slopes"]
+    pos, neg = study.positive, study.negative
+    b = sup["bridge"]
+    sl_p = sup["slopes"][f"{pos['device']} w{pos['w']:g}"]
+    sl_n = sup["slopes"][f"{neg['device']} w{neg['w']:g}"]
+    row_p = next(r for r in study.rows if r["device"] == pos["device"] and r["w"] == pos["w"])
+    limit = max(abs(sup["limit"]["min"]), abs(sup["limit"]["max"]))
+    mk = b["bridge"]["k_per_v"] * 1e3
+    out = ["### Supply dependence: iso_pw's voltage terms and the supply_sensitivity row", ""]
+    out.append(f"iso_pw's card ({terms['source']}) scales R by (1 − av·|V(r0) − V(r1)|)·(1 + bv·(V(b) − "
+               f"min(V(r0), V(r1)))): av = {terms['av']:g} /V on the voltage across the body, bv = {terms['bv']:g} /V "
+               "on the deep n-well above the lower terminal. With the deep n-well at VDD and the summing nodes at "
+               "VDD/2, the upper arm has VDD/2 across and the well VDD/2 above its lower terminal; the lower arm "
+               "VDD/2 across and the well VDD above.")
+    out.append("")
+    out.append(f"- Upper arm against lower arm ({pos['device']} w {pos['w']:g} µm, tt, 27 °C, 1.8 V): "
+               f"{row_p['bias_upper'] / row_p['bias_lower']:.4f} simulated; the card's formula gives "
+               f"{(1 + terms['bv'] * V_HIGH / 2) / (1 + terms['bv'] * V_HIGH):.4f} (the av term is the same in both).")
+    out.append(f"- R per volt of VDD (1.6 to 2.0 V, tt, 27 °C): upper arm {sl_p['upper'] * 100:+.3f} %/V, lower "
+               f"arm {sl_p['lower'] * 100:+.3f} %/V simulated; the card's formula at 1.8 V: "
+               f"{card['upper'] * 100:+.3f} and {card['lower'] * 100:+.3f} %/V. For {neg['device']} "
+               f"w {neg['w']:g} µm: {sl_n['upper'] * 100:+.3f} and {sl_n['lower'] * 100:+.3f} %/V.")
+    out.append(f"- The proposed bridge (Rp {_si(study.proposal['rp'], 'Ω')}, Rn {_si(study.proposal['rn'], 'Ω')}, "
+               f"RDAC {_si(study.proposal['rdac'], 'Ω')}), tt, 27 °C: X moves {b['sump']['dx_dv']:+.4f} /V at sump "
+               f"and {b['sumn']['dx_dv']:+.4f} /V at sumn against {b['sump']['dx_dt']:+.4f} and "
+               f"{b['sumn']['dx_dt']:+.4f} /K: {b['sump']['k_per_v']:+.2f} and {b['sumn']['k_per_v']:+.2f} K/V; "
+               f"the bridge (the mean of the two nodes, which the differential integrator balances together): "
+               f"**{b['bridge']['k_per_v']:+.2f} K/V** ({mk:+.0f} mK/V). The second review's probe found about "
+               "4.3 K/V for its bridge.")
+    bc = sup["bridge_card"]["bridge"]
+    out.append(f"- With the card's TC for {neg['device']} (version ii) the bridge senses {bc['dx_dt']:+.4f} /K and the "
+               f"figure is {bc['k_per_v']:+.2f} K/V ({bc['k_per_v'] * 1e3:+.0f} mK/V).")
+    out.append(f"- The stretch row supply_sensitivity allows {sup['limit']['min']:g} … {sup['limit']['max']:g} "
+               f"{sup['limit']['unit']} (the specification); this is {abs(mk) / limit:.0f} times "
+               f"that (version ii: {abs(bc['k_per_v']) * 1e3 / limit:.0f} times). With the deep n-well at VDD the "
+               "row is plainly out of reach: the figure comes from the card's own voltage terms, not from a "
+               "numerical effect, and to first order it is Rp's mean change per volt over (TCp − TCn), whatever "
+               "the values of Rp, Rn and RDAC. Only a change of design moves it (how the deep n-well is biased, or "
+               "another positive resistor); this study does not size one.")
+    out.append("- Method: R of each resistor at its arm's bias at 1.6, 1.8 and 2.0 V from the same decks "
+               "(no sense resistor, repaired card); RDAC takes the mean of Rn's upper and lower factors (a DAC "
+               "unit sits between VDD or VSS and a node); dX/dT from the sweep's R(T) at ±1 K about 27 °C.")
+    return out
+
+
 def _summary(study: Study) -> list[str]:
     pos, neg, prop = study.positive, study.negative, study.proposal
     rows = {(r["device"], r["w"]): r for r in study.rows}
@@ -1307,13 +1631,32 @@ def _summary(study: Study) -> list[str]:
     noiseless = sorted({r["device"] for r in study.rows if not r["screens"]["b"]["pass"]})
     if noiseless:
         lines.append(f"Noiseless bodies in ngspice: {', '.join(noiseless)}. The noise bench must add 4kT/R of each.")
-    misread = [r for r in study.rows if not r["screens"]["d"]["pass"]]
-    if misread:
-        parts = [f"{r['device']} w {r['w']:g} µm up to {r['screens']['d']['worst']:.1%}" for r in misread]
-        lines.append("Currents misread at a terminal away from 0 V (screen d): " + "; ".join(parts) +
-                     ". ngspice's solution misses KCL there by 0.1 to several µA, so any bench that reads a current "
-                     "through, or balances a node beside, such a terminal (the bridge's summing nodes at VDD/2) is "
-                     "wrong by that much. Every study figure here is read at a 0 V terminal.")
+    kit_bad = [r for r in study.rows if not r["screens"]["d_kit"]["pass"]]
+    if kit_bad:
+        parts = [f"{r['device']} w {r['w']:g} µm up to {r['screens']['d_kit']['worst']:.1%}" for r in kit_bad]
+        lines.append("Screen (d) with the kit's diode card as is: currents misread at a terminal away from 0 V for " +
+                     "; ".join(parts) + ". With that card no bench may read a current through, or balance a node "
+                     "beside, such a terminal.")
+    else:
+        lines.append("Screen (d) with the kit's diode card as is: every candidate agrees within 1 % in this run.")
+    fixed_bad = [r for r in study.rows if not r["screens"]["d"]["pass"]]
+    worst = max(r["screens"]["d"]["worst"] for r in study.rows)
+    if fixed_bad:
+        lines.append("Screen (d) with the repaired diode card FAILS for " +
+                     ", ".join(f"{r['device']} w {r['w']:g} µm ({r['screens']['d']['worst']:.2%})"
+                               for r in fixed_bad) +
+                     ": the repair does not restore KCL there.")
+    else:
+        lines.append(f"Screen (d) with the repaired diode card (`durloom.models`, rs = 0 on pw2dn and pd2nw): "
+                     f"every candidate agrees within 1 % (worst {worst:.3%}). The choice, the fits and the bridge "
+                     "below come from the repaired runs; the sign-off's benches are to include the same repair.")
+    b = study.supply["bridge"]["bridge"]
+    bc = study.supply["bridge_card"]["bridge"]
+    lim = study.supply["limit"]
+    lines.append(f"Supply: iso_pw's voltage terms (av, bv) with the deep n-well at VDD move the proposed bridge's "
+                 f"balance by {b['k_per_v']:+.2f} K/V (tt, 27 °C, 1.6 to 2.0 V; {bc['k_per_v']:+.2f} K/V with the "
+                 f"card's TC for {neg['device']}); the stretch row supply_sensitivity ({lim['min']:g} … "
+                 f"{lim['max']:g} {lim['unit']}) is plainly out of reach unless the design changes.")
     return lines
 
 
@@ -1329,10 +1672,20 @@ def _disagreements(study: Study) -> list[str]:
         if not s["c"]["pass"]:
             lines.append(f"{name}: `.op` {s['c']['text']}.")
         if not s["d"]["pass"]:
-            lines.append(f"{name}: current {s['d']['text']}.")
-    lines.append("Design review DR10 compared the supply branch with the sense resistor only. Those two agree here "
-                 "too, for every device: they share a node with no kit diode on it. The resistor's own current, read "
-                 "at its return or at a 0 V terminal, is what differs (screen d).")
+            lines.append(f"{name}: current with the REPAIRED diode card {s['d']['text']}.")
+        if not s["d_kit"]["pass"]:
+            lines.append(f"{name}: current with the kit's diode card as is {s['d_kit']['text']} "
+                         "(the kit's fault; the repaired card agrees).")
+    lines.append("Design review DR10 compared the supply branch with the sense resistor only. With the kit's card "
+                 "those two agree for every device (one branch, no kit diode on its node); the resistor's own "
+                 "current, read at its return or at a 0 V terminal, is what differs (screen d, kit card).")
+    lines.append("The repair is generated from the kit at run time and checked strictly (both subcircuits once each, "
+                 "the rs line exactly once in each and exactly as expected, the include before the `.lib` line in "
+                 "every deck, ngspice's redefinition warnings in every log). A kit whose diode text changes stops "
+                 "the study until the repair is looked at again. ngspice's warning names the subcircuit, not the "
+                 "definition it kept: that the first one is kept rests on ngspice's behaviour, which "
+                 "tests/test_models.py checks (included after the `.lib` line the repair leaves the fault), and on "
+                 "screen (d) passing with the repaired card.")
     lines.append("ngspice ignores `tref = 30` on the diffusion resistors' R models (it warns 'unrecognized "
                  "parameter (tref) - ignored') and applies their TCs about TNOM 27 °C; their R(27 °C) is "
                  "therefore the card's R(30 °C).")
