@@ -38,7 +38,7 @@ build/gds/%.gds: build/netlist/%.spice $(LAYOUT_SOURCES)
 signoff: netlists layout
 	signoff run signoff/frontend.toml
 
-test:
+test: netlists
 	$(PY) -m pytest -q tests
 
 study:

@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 300 -610 0 1 {name=l4 lab=p1m}
 C {devices/lab_pin.sym} 300 -550 0 1 {name=l5 lab=sump}
 C {devices/lab_pin.sym} 280 -580 0 0 {name=l6 lab=vdd}
 C {sky130_fd_pr/res_xhigh_po_1p41.sym} 300 -460 0 0 {name=RN1A
-L=30.14
+L=30.13
 model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 300 -490 0 1 {name=l7 lab=sump}
 C {devices/lab_pin.sym} 300 -430 0 1 {name=l8 lab=n1m}
 C {devices/lab_pin.sym} 280 -460 0 0 {name=l9 lab=vss}
 C {sky130_fd_pr/res_xhigh_po_1p41.sym} 300 -340 0 0 {name=RN1B
-L=30.14
+L=30.13
 model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 300 -370 0 1 {name=l10 lab=n1m}
 C {devices/lab_pin.sym} 300 -310 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 280 -340 0 0 {name=l12 lab=vss}
 C {sky130_fd_pr/res_xhigh_po_1p41.sym} 700 -700 0 0 {name=RN2A
-L=30.14
+L=30.13
 model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 700 -730 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 700 -670 0 1 {name=l14 lab=n2m}
 C {devices/lab_pin.sym} 680 -700 0 0 {name=l15 lab=vss}
 C {sky130_fd_pr/res_xhigh_po_1p41.sym} 700 -580 0 0 {name=RN2B
-L=30.14
+L=30.13
 model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}

@@ -2,8 +2,9 @@
 screen each candidate, choose the positive and negative bridge resistors and size the bridge.
 
 Command: `python -m durloom.study.tempco --build build/study --report reports [--jobs N]`.
-Writes reports/resistor_study.md, reports/resistor_study.png and build/study/study.json; the
-Python API (run_study) returns the same records.
+Writes reports/resistor_study.md, reports/resistor_study.png, reports/resistor_study.json (the
+chosen pair, the proposed units and the per-corner figures, committed for the range tests) and
+build/study/study.json (everything); the Python API (run_study) returns the same records.
 
 Bench (one deck per device, width, model section and diode card, `durloom.spice`):
 - Sweep: the resistor from a 0.1 V source to a 0 V ammeter, `.dc temp -55 125 10`; R = 0.1 V over
@@ -1219,7 +1220,25 @@ def run_study(build: str | os.PathLike, report: str | os.PathLike, jobs: int = 2
     _write_plot(study, curves, Path(study.plot_path))
     Path(study.json_path).write_text(json.dumps(_jsonable(study), indent=1))
     Path(study.report_path).write_text(render_report(study, corners))
+    Path(report / "resistor_study.json").write_text(json.dumps(summary(study), indent=1) + "\n")
     return study
+
+
+def summary(study: Study) -> dict:
+    """The part of the study that the sizing tests read: the pair, the units and every corner's X,
+    resolution and current in the three versions (simulated TCs, the card's TC for the negative
+    resistor, the two types spread apart)."""
+    keep = ("corner", "version", "section_p", "section_n", "temp", "vdd", "rp", "rn", "rdac", "x",
+            "resolution", "current", "note")
+    figures = _jsonable(study.figures)
+    return {
+        "generated_by": "durloom.study.tempco (python -m durloom.study.tempco); do not edit",
+        "command": study.command, "state": study.state, "date": study.date, "ngspice": study.ngspice,
+        "positive": _jsonable(study.positive), "negative": _jsonable(study.negative),
+        "units": _jsonable(study.proposal["units"]) if study.proposal else None,
+        "figures": {version: [{key: row[key] for key in keep} for row in rows]
+                    for version, rows in (figures or {}).get("units", {}).items()},
+    }
 
 
 def _jsonable(obj):

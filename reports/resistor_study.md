@@ -1,22 +1,24 @@
 # Resistor temperature study
 
-Run: `python -m durloom.study.tempco --build build/study --report reports`; commit 288f472, uncommitted work tree; 2026-12-20 17:00; ngspice-45; models `/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice`, sections tt, hh (high resistors) and ll (low). Machine-readable results: `build/study/study.json`. Figures below are from this run only.
+Run: `python -m durloom.study.tempco --build build/study --report reports --jobs 2`; commit 915fc18, uncommitted work tree; 2026-12-20 17:36; ngspice-45; models `/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice`, sections tt, hh (high resistors) and ll (low). Machine-readable results: `build/study/study.json`. Figures below are from this run only.
 
 ## Summary
 
 - Positive: iso_pw w 2.65 µm, simulated TC1 +3.525e-3 /K about 27 °C (card +3.525e-3). Negative: xhigh_po w 1.41 µm, simulated TC1 -0.002e-3 /K — flat in ngspice — against -2.471e-3 /K by its card.
-- Proposed (tt, 27 °C): Rp 104.1 kΩ, Rn 89.26 kΩ, RDAC 111.6 kΩ (DAC unit 892.6 kΩ); bridge and DAC 27.3 µA at 1.8 V; worst resolution 0.391 mK rms at ss_125 with the paper's factors (limit 0.5 mK); X -1.53 … +2.26 with simulated TCs, -2.89 … +2.89 with the card's TC for xhigh_po, -5.90 … +3.38 with the two types spread apart (out of −4…4).
+- Proposed (tt, 27 °C): Rp 104.1 kΩ, Rn 89.25 kΩ, RDAC 111.6 kΩ (DAC unit 892.5 kΩ); bridge and DAC 27.3 µA at 1.8 V; worst resolution 0.391 mK rms at ss_125 with the paper's factors (limit 0.5 mK); X -1.53 … +2.26 with simulated TCs, -2.89 … +2.89 with the card's TC for xhigh_po, -5.90 … +3.38 with the two types spread apart (out of −4…4).
 - Noiseless bodies in ngspice: iso_pw, xhigh_po. The noise bench must add 4kT/R of each.
-- Currents misread at a terminal away from 0 V (screen d): generic_pd w 0.42 µm up to 1.5%; generic_pd w 1 µm up to 4.6%; iso_pw w 2.65 µm up to 220.8%; iso_pw w 5.3 µm up to 214.8%. ngspice's solution misses KCL there by 0.1 to several µA, so any bench that reads a current through, or balances a node beside, such a terminal (the bridge's summing nodes at VDD/2) is wrong by that much. Every study figure here is read at a 0 V terminal.
+- Screen (d) with the kit's diode card as is: currents misread at a terminal away from 0 V for generic_pd w 0.42 µm up to 1.5%; generic_pd w 1 µm up to 4.6%; iso_pw w 2.65 µm up to 97.3%; iso_pw w 5.3 µm up to 172.4%. With that card no bench may read a current through, or balance a node beside, such a terminal.
+- Screen (d) with the repaired diode card (`durloom.models`, rs = 0 on pw2dn and pd2nw): every candidate agrees within 1 % (worst 0.019%). The choice, the fits and the bridge below come from the repaired runs; the sign-off's benches are to include the same repair.
+- Supply: iso_pw's voltage terms (av, bv) with the deep n-well at VDD move the proposed bridge's balance by +4.32 K/V (tt, 27 °C, 1.6 to 2.0 V; +2.54 K/V with the card's TC for xhigh_po); the stretch row supply_sensitivity (-20 … 20 mK/V) is plainly out of reach unless the design changes.
 
 ## Bench
 
-- One deck per device, width and section: 36 decks, each one ngspice process with one thread in its own folder under `build/study/runs/`.
+- One deck per device, width, section and diode card: 72 decks (36 with the repaired card, as many with the kit's card as is), each one ngspice process with one thread in its own folder under `build/study/runs/`.
 - Sweep: `.dc temp -55 125 10` (19 temperatures). The resistor sits between a 0.1 V source and a 0 V ammeter; R = 0.1 V / I(ammeter). 0.1 V keeps the voltage terms of xhigh_po's body and of iso_pw's (av) within 0.2 % of zero bias and the dissipation at most 4.5 µW (27 °C), so the fit sees temperature only. iso_pw's well term (bv) adds 3.02 %/V of well-to-terminal voltage: +5.4% here, the same at every temperature.
 - Bodies: generic_nd's p-substrate at 0 V; generic_pd's n-well and iso_pw's deep n-well at 1.8 V, the highest voltage (at 0 V the deep-n-well junction conducts, design review DR10); high_po's and xhigh_po's substrate terminal at 0 V; generic_po has none.
-- The current is read at the terminal that sits at 0 V. The kit's pd2nw and pw2dn parasitic diodes (`models_diodes.spice`) carry rs = 900e-12 Ω, scaled by area; at a terminal away from 0 V the solution then misses KCL by 0.1 to several µA (screen d). Both SPARSE and KLU do so.
+- Diode card. The kit's pw2dn and pd2nw parasitic diodes (`libs.tech/combined/continuous/models_diodes.spice`, subcircuits `sky130_fd_pr__model__parasitic__diode_pw2dn` and `sky130_fd_pr__model__parasitic__diode_pd2nw`) carry `rs = {900*1e-12}`, which ngspice divides by the instance area given in µm² as a plain number: about 1e-11 Ω, a conductance near 1e11 S. With it the solution breaks KCL by microamperes at any terminal away from 0 V (SPARSE and KLU alike; design review, "Met on the way: iso_pw breaks Kirchhoff's current law"). Every deck of this study includes `diode_rs_repair.spice` before the kit's `.lib` line: the two subcircuits cut out of the kit file at run time by `durloom.models.diode_rs_repair`, with only that rs line set to 0. ngspice keeps the first definition of a subcircuit; each deck is checked to hold the include before its `.lib` line and each run's log to report the kit's two subcircuits as ignored redefinitions, or the run fails. The only decks without the repair are the screen-(d) runs "kit card as is" (the same deck, no noise), kept to show the fault per device; they run in `build/study/runs/*_kitcard/`. The repair also reaches the kit's 16 V drain-extended FETs (nfet_g5v0d16v0, pfet_g5v0d16v0), whose drain diodes use the same subcircuits; this study uses neither.
 - Fit: least squares of R(T) = R27 (1 + TC1 (T − 27) + TC2 (T − 27)²) over all 19 points. The model cards state their TCs about 25 °C (xhigh_po), 30 °C (generic_nd, generic_pd, high_po, iso_pw) or no temperature (generic_po); each is re-expanded here about 27 °C, the same quadratic: TC1' = (TC1 + 2 TC2 d)/(1 + TC1 d + TC2 d²), TC2' = TC2/(1 + TC1 d + TC2 d²), d = 27 °C − Tnom.
-- Screens: (a) simulated TC1 against the card's TC1 about 27 °C, agreeing within 10% or 5e-05 /K; (b) `.noise` of the return current at 1000 Hz, 27 °C, tt, against √(4kT/R) within 10%; (c) the `.op` at 27 °C converges in every section and equals the sweep's R interpolated at 27 °C within 100 ppm; (d) the supply current against a 1000 Ω sense resistor in series, at the bridge's upper-arm bias (1.8 V through the sense resistor, 0.9 V below), against the return current and the true current (the same bias shifted by −1.8 V so that the top terminal sits at 0 V), plus the sweep's and the lower arm's (0.9 V to 0 V) supply-side against return-side currents: all within 1%.
+- Screens: (a) simulated TC1 against the card's TC1 about 27 °C, agreeing within 10% or 5e-05 /K; (b) `.noise` of the return current at 1000 Hz, 27 °C, tt, against √(4kT/R) within 10%; (c) the `.op` at 27 °C converges in every section and equals the sweep's R interpolated at 27 °C within 100 ppm; (d) at the bridge's upper-arm bias (1.8 V through a 1000 Ω sense resistor, 0.9 V below) the supply current, the sense resistor's and the return current against the true current, read in a copy of the same terminal voltages shifted so that the top terminal sits at 0 V (bottom and body copied from the sense circuit by unity VCVSs, so that both copies carry one current), plus the sweep's and the lower arm's (0.9 V to 0 V) supply-side against return-side currents: all within 1%. Screen (d) runs twice: with the repaired diode card (every candidate must pass) and with the kit's card as is (the fault). The last report's true copy had no sense resistor, so it carried a different current from the sense circuit (generic_po: 310.1 against 230.6 µA); the copy now has the sense circuit's own terminal voltages.
 
 ## Candidates
 
@@ -48,90 +50,104 @@ Where each card states its TC (kit file `libs.tech/combined/continuous/models_re
 
 ## Screens
 
-| device | w (µm) | (a) TC against card | (b) noise at 1 kHz, 27 °C, tt | (c) `.op` | (d) supply current |
-|---|---|---|---|---|---|
-| generic_nd | 0.42 | agrees: +1.422e-3 against +1.424e-3 /K | thermal: 1.695 pA/√Hz against √(4kT/R) 1.695 pA/√Hz (1.000) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 133.006 µA, sense 133.006 µA; R by supply 5.767 kΩ, by return 5.767 kΩ, true 5.767 kΩ; lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (all sections) |
-| generic_nd | 1 | agrees: +1.422e-3 against +1.424e-3 /K | thermal: 1.676 pA/√Hz against √(4kT/R) 1.676 pA/√Hz (1.000) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 130.440 µA, sense 130.440 µA; R by supply 5.9 kΩ, by return 5.9 kΩ, true 5.9 kΩ; lower arm supply against return 0.00 %; sweep supply against return 0.01 %; worst 0.01 % (all sections) |
-| generic_pd | 0.42 | agrees: +1.259e-3 against +1.250e-3 /K | thermal: 1.303 pA/√Hz against √(4kT/R) 1.303 pA/√Hz (1.000) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | MISREADS: tt upper arm supply 83.600 µA, sense 83.600 µA; R by supply 9.766 kΩ, by return 9.677 kΩ, true 9.757 kΩ; lower arm supply against return 0.75 %; sweep supply against return 0.85 %; worst 1.45 % (all sections) |
-| generic_pd | 1 | agrees: +1.259e-3 against +1.250e-3 /K | thermal: 1.300 pA/√Hz against √(4kT/R) 1.300 pA/√Hz (1.000) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | MISREADS: tt upper arm supply 84.058 µA, sense 84.058 µA; R by supply 9.707 kΩ, by return 10.26 kΩ, true 9.811 kΩ; lower arm supply against return 3.96 %; sweep supply against return 4.38 %; worst 4.57 % (all sections) |
-| generic_po | 0.33 | agrees: +0.892e-3 against +0.892e-3 /K | thermal: 2.390 pA/√Hz against √(4kT/R) 2.390 pA/√Hz (1.000) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 230.618 µA, sense 230.618 µA; R by supply 2.903 kΩ, by return 2.903 kΩ, true 2.903 kΩ; lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (all sections) |
-| generic_po | 1 | agrees: +0.892e-3 against +0.892e-3 /K | thermal: 2.548 pA/√Hz against √(4kT/R) 2.548 pA/√Hz (1.000) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 253.309 µA, sense 253.309 µA; R by supply 2.553 kΩ, by return 2.553 kΩ, true 2.553 kΩ; lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (all sections) |
-| high_po | 0.35 | agrees: +0.488e-3 against +0.507e-3 /K | thermal: 0.950 pA/√Hz against √(4kT/R) 0.950 pA/√Hz (1.000) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 46.452 µA, sense 46.452 µA; R by supply 18.37 kΩ, by return 18.37 kΩ, true 18.37 kΩ; lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (all sections) |
-| high_po | 1.41 | agrees: +0.501e-3 against +0.507e-3 /K | thermal: 1.002 pA/√Hz against √(4kT/R) 1.002 pA/√Hz (1.000) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 51.386 µA, sense 51.386 µA; R by supply 16.51 kΩ, by return 16.51 kΩ, true 16.51 kΩ; lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (all sections) |
-| xhigh_po | 0.35 | DISAGREES: -0.001e-3 against -2.471e-3 /K | NOISELESS: 0.026 pA/√Hz against √(4kT/R) 0.475 pA/√Hz (0.055) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 12.081 µA, sense 12.081 µA; R by supply 73.49 kΩ, by return 73.49 kΩ, true 73.49 kΩ; lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (all sections) |
-| xhigh_po | 1.41 | DISAGREES: -0.002e-3 against -2.471e-3 /K | NOISELESS: 0.051 pA/√Hz against √(4kT/R) 0.748 pA/√Hz (0.068) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 29.441 µA, sense 29.441 µA; R by supply 29.57 kΩ, by return 29.57 kΩ, true 29.57 kΩ; lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (all sections) |
-| iso_pw | 2.65 | agrees: +3.525e-3 against +3.525e-3 /K | NOISELESS: 0.001 pA/√Hz against √(4kT/R) 0.639 pA/√Hz (0.001) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | MISREADS: tt upper arm supply 29.503 µA, sense 29.503 µA; R by supply 29.51 kΩ, by return 56.86 kΩ, true 39.07 kΩ; lower arm supply against return 35.99 %; sweep supply against return 23.08 %; worst 220.75 % (all sections) |
-| iso_pw | 5.3 | agrees: +3.524e-3 against +3.525e-3 /K | NOISELESS: 0.001 pA/√Hz against √(4kT/R) 0.643 pA/√Hz (0.001) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | MISREADS: tt upper arm supply 42.316 µA, sense 42.316 µA; R by supply 20.27 kΩ, by return 55.68 kΩ, true 38.7 kΩ; lower arm supply against return 34.68 %; sweep supply against return 41.79 %; worst 214.83 % (all sections) |
+Screens a to c and the repaired column of d: the repaired diode card. Currents in µA, tt, 27 °C.
 
-Bias: R at the bridge's own bias against R in the sweep (tt, 27 °C; true currents, read at a 0 V terminal). Upper arm: 1.8 V to 0.9 V; lower arm: 0.9 V to 0 V; wells at 1.8 V.
+| device | w (µm) | (a) TC against card | (b) noise at 1 kHz, 27 °C, tt | (c) `.op` | (d) currents, repaired diode card | (d) currents, kit's diode card as is |
+|---|---|---|---|---|---|---|
+| generic_nd | 0.42 | agrees: +1.422e-3 against +1.424e-3 /K | thermal: 1.695 pA/√Hz against √(4kT/R) 1.695 pA/√Hz (1.000) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 133.006, sense 133.006, return 133.006, true 133.006 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (tt/hh/ll) | agrees: tt upper arm supply 133.006, sense 133.006, return 133.006, true 133.006 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (tt/hh/ll) |
+| generic_nd | 1 | agrees: +1.422e-3 against +1.424e-3 /K | thermal: 1.676 pA/√Hz against √(4kT/R) 1.676 pA/√Hz (1.000) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 130.440, sense 130.440, return 130.440, true 130.440 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.01 %; worst 0.01 % (tt/hh/ll) | agrees: tt upper arm supply 130.440, sense 130.440, return 130.440, true 130.440 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.01 %; worst 0.01 % (tt/hh/ll) |
+| generic_pd | 0.42 | agrees: +1.259e-3 against +1.250e-3 /K | thermal: 1.303 pA/√Hz against √(4kT/R) 1.303 pA/√Hz (1.000) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 83.666, sense 83.666, return 83.666, true 83.666 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (tt/hh/ll) | MISREADS: tt upper arm supply 83.600, sense 83.600, return 84.361, true 83.673 µA (0.82 %); lower arm supply against return 0.75 %; sweep supply against return 0.85 %; worst 1.48 % (tt/hh/ll) |
+| generic_pd | 1 | agrees: +1.259e-3 against +1.250e-3 /K | thermal: 1.300 pA/√Hz against √(4kT/R) 1.300 pA/√Hz (1.000) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 83.250, sense 83.250, return 83.250, true 83.250 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (tt/hh/ll) | MISREADS: tt upper arm supply 84.058, sense 84.058, return 79.537, true 83.168 µA (4.37 %); lower arm supply against return 3.96 %; sweep supply against return 4.38 %; worst 4.55 % (tt/hh/ll) |
+| generic_po | 0.33 | agrees: +0.892e-3 against +0.892e-3 /K | thermal: 2.390 pA/√Hz against √(4kT/R) 2.390 pA/√Hz (1.000) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 230.618, sense 230.618, return 230.618, true 230.618 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (tt/hh/ll) | agrees: tt upper arm supply 230.618, sense 230.618, return 230.618, true 230.618 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (tt/hh/ll) |
+| generic_po | 1 | agrees: +0.892e-3 against +0.892e-3 /K | thermal: 2.548 pA/√Hz against √(4kT/R) 2.548 pA/√Hz (1.000) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 253.309, sense 253.309, return 253.309, true 253.309 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (tt/hh/ll) | agrees: tt upper arm supply 253.309, sense 253.309, return 253.309, true 253.309 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (tt/hh/ll) |
+| high_po | 0.35 | agrees: +0.488e-3 against +0.507e-3 /K | thermal: 0.950 pA/√Hz against √(4kT/R) 0.950 pA/√Hz (1.000) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 46.452, sense 46.452, return 46.452, true 46.452 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (tt/hh/ll) | agrees: tt upper arm supply 46.452, sense 46.452, return 46.452, true 46.452 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (tt/hh/ll) |
+| high_po | 1.41 | agrees: +0.501e-3 against +0.507e-3 /K | thermal: 1.002 pA/√Hz against √(4kT/R) 1.002 pA/√Hz (1.000) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 51.386, sense 51.386, return 51.386, true 51.386 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (tt/hh/ll) | agrees: tt upper arm supply 51.386, sense 51.386, return 51.386, true 51.386 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (tt/hh/ll) |
+| xhigh_po | 0.35 | DISAGREES: -0.001e-3 against -2.471e-3 /K | NOISELESS: 0.026 pA/√Hz against √(4kT/R) 0.475 pA/√Hz (0.055) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 12.081, sense 12.081, return 12.081, true 12.081 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (tt/hh/ll) | agrees: tt upper arm supply 12.081, sense 12.081, return 12.081, true 12.081 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (tt/hh/ll) |
+| xhigh_po | 1.41 | DISAGREES: -0.002e-3 against -2.471e-3 /K | NOISELESS: 0.051 pA/√Hz against √(4kT/R) 0.748 pA/√Hz (0.068) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 29.441, sense 29.441, return 29.441, true 29.441 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (tt/hh/ll) | agrees: tt upper arm supply 29.441, sense 29.441, return 29.441, true 29.441 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.00 %; worst 0.00 % (tt/hh/ll) |
+| iso_pw | 2.65 | agrees: +3.525e-3 against +3.525e-3 /K | NOISELESS: 0.001 pA/√Hz against √(4kT/R) 0.639 pA/√Hz (0.001) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 22.453, sense 22.453, return 22.453, true 22.453 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.01 %; worst 0.01 % (tt/hh/ll) | MISREADS: tt upper arm supply 29.503, sense 29.503, return 15.308, true 22.270 µA (32.48 %); lower arm supply against return 35.99 %; sweep supply against return 23.08 %; worst 97.35 % (tt/hh/ll) |
+| iso_pw | 5.3 | agrees: +3.524e-3 against +3.525e-3 /K | NOISELESS: 0.001 pA/√Hz against √(4kT/R) 0.643 pA/√Hz (0.001) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 22.665, sense 22.665, return 22.665, true 22.665 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.02 %; worst 0.02 % (tt/hh/ll) | MISREADS: tt upper arm supply 42.316, sense 42.316, return 15.403, true 22.152 µA (91.03 %); lower arm supply against return 34.68 %; sweep supply against return 41.79 %; worst 172.41 % (tt/hh/ll) |
 
-| device | w (µm) | upper arm / sweep | lower arm / sweep | upper / lower | body current at 27 °C (sweep) |
-|---|---|---|---|---|---|
-| generic_nd | 0.42 | 1.0000 | 1.0000 | 1.0000 | 0 A |
-| generic_nd | 1 | 1.0000 | 1.0000 | 1.0000 | 0 A |
-| generic_pd | 0.42 | 1.0000 | 1.0000 | 1.0000 | 3.5 pA |
-| generic_pd | 1 | 1.0000 | 1.0000 | 1.0000 | 3.5 pA |
-| generic_po | 0.33 | 1.0000 | 1.0000 | 1.0000 | 0 A |
-| generic_po | 1 | 1.0000 | 1.0000 | 1.0000 | 0 A |
-| high_po | 0.35 | 1.0000 | 1.0000 | 1.0000 | 0 A |
-| high_po | 1.41 | 1.0000 | 1.0000 | 1.0000 | 0 A |
-| xhigh_po | 0.35 | 0.9993 | 0.9998 | 0.9995 | 0 A |
-| xhigh_po | 1.41 | 0.9993 | 0.9998 | 0.9995 | 0 A |
-| iso_pw | 2.65 | 0.9638 | 0.9893 | 0.9742 | 3.5 pA |
-| iso_pw | 5.3 | 0.9638 | 0.9893 | 0.9742 | 3.5 pA |
+The sweep's R, read at its 0 V terminal, with the kit's card as is against the repaired card, all 19 temperatures and sections: identical as written (13 significant digits) for every candidate. The R, TC and bridge figures of the last report, all read at a 0 V terminal, stand; the repair changes the readings at terminals away from 0 V.
+
+Bias: R at the bridge's own bias against R in the sweep (tt, 27 °C, repaired diode card). Upper arm: VDD to VDD/2; lower arm: VDD/2 to 0 V; wells at VDD, substrate terminals at 0 V; no sense resistor. The ratios are at VDD = 1.8 V; the slopes are ln(R(2.0 V)/R(1.6 V))/0.4 V, the supply step of the specification's supply_sensitivity row.
+
+| device | w (µm) | upper arm / sweep | lower arm / sweep | upper / lower | upper arm, per V of VDD | lower arm, per V of VDD | body current at 27 °C (sweep) |
+|---|---|---|---|---|---|---|---|
+| generic_nd | 0.42 | 1.0000 | 1.0000 | 1.0000 | 0.000 %/V | 0.000 %/V | 0 A |
+| generic_nd | 1 | 1.0000 | 1.0000 | 1.0000 | 0.000 %/V | 0.000 %/V | 0 A |
+| generic_pd | 0.42 | 1.0000 | 1.0000 | 1.0000 | 0.000 %/V | 0.000 %/V | 3.5 pA |
+| generic_pd | 1 | 1.0000 | 1.0000 | 1.0000 | 0.000 %/V | 0.000 %/V | 3.5 pA |
+| generic_po | 0.33 | 1.0000 | 1.0000 | 1.0000 | 0.000 %/V | 0.000 %/V | 0 A |
+| generic_po | 1 | 1.0000 | 1.0000 | 1.0000 | 0.000 %/V | 0.000 %/V | 0 A |
+| high_po | 0.35 | 1.0000 | 1.0000 | 1.0000 | 0.000 %/V | 0.000 %/V | 0 A |
+| high_po | 1.41 | 1.0000 | 1.0000 | 1.0000 | 0.000 %/V | 0.000 %/V | 0 A |
+| xhigh_po | 0.35 | 0.9993 | 0.9998 | 0.9995 | -0.053 %/V | -0.026 %/V | 0 A |
+| xhigh_po | 1.41 | 0.9993 | 0.9998 | 0.9995 | -0.053 %/V | -0.027 %/V | 0 A |
+| iso_pw | 2.65 | 0.9638 | 0.9893 | 0.9742 | +0.797 %/V | +2.191 %/V | 3.5 pA |
+| iso_pw | 5.3 | 0.9638 | 0.9893 | 0.9742 | +0.797 %/V | +2.191 %/V | 3.5 pA |
 
 ## Choice
 
-On the simulated TC1 at tt (every row of the specification is judged in simulation): positive **iso_pw w = 2.65 µm** (+3.525e-3 /K), negative **xhigh_po w = 1.41 µm** (-0.002e-3 /K). A tie within 1e-9 /K goes to the row listed first (the narrower width).
+On the simulated TC1 at tt, from the runs with the repaired diode card (every row of the specification is judged in simulation, and the sign-off's benches include the same repair): positive **iso_pw w = 2.65 µm** (+3.525e-3 /K), negative **xhigh_po w = 1.41 µm** (-0.002e-3 /K). A tie within 1e-9 /K goes to the row listed first (the narrower width).
 
 The negative resistor's card states -2.471e-3 /K about 27 °C; ngspice gives -0.002e-3 /K. The simulated bridge therefore senses temperature through iso_pw alone, and the silicon's sensitivity would be larger than the simulation's.
-
-iso_pw misreads its current in ngspice (screen d). For comparison, the most positive candidate that reads true, generic_nd w = 0.42 µm (+1.422e-3 /K), with xhigh_po under the same search: Rp 87.9 kΩ, Rn 87.16 kΩ, RDAC 148.2 kΩ; worst resolution 0.619 mK rms with the factors (0.471 mK bridge only) at ss_125, against the 0.5 mK row.
 
 ## Proposed bridge and DAC
 
 Search: Rn/Rp and RDAC/Rn on a grid, Rp set so that the bridge and DAC draw 27 µA at 1.8 V, tt, 27 °C with the ½-LSB unit (budget 28.2 µA, architecture section 2; the 1.2 µA left covers the bias effects above). Constraint: X within ±3 at all ten corners with the simulated TCs (version i) and with the card's TC for the negative resistor (version ii). Objective: the least worst-corner resolution of version (i) with the paper's factors (OTA noise 30% of the resistors' power, sinc² 1.33× bandwidth; the paper, section III.B), at 5 ms.
 
 - Continuous optimum (tt, 27 °C, sweep bias): Rp 104.1 kΩ, Rn 89.26 kΩ, RDAC 115.6 kΩ (DAC unit 924.7 kΩ); worst resolution 0.388 mK rms.
-- Rp: 2 × iso_pw w 2.65 µm, l 34.18 µm (52.06 kΩ each, 104.1 kΩ).
-- Rn: 2 × xhigh_po w 1.41 µm, l 30.135 µm (44.63 kΩ each, 89.26 kΩ).
-- DAC unit (proposal only): 20 × the Rn unit in series, 892.6 kΩ; RDAC = unit / 8 = 111.6 kΩ. The ½-LSB unit is two DAC units in series.
+- Rp: 2 × iso_pw w 2.650 µm, l 34.180 µm (52.06 kΩ each, 104.1 kΩ).
+- Rn: 2 × xhigh_po w 1.410 µm, l 30.130 µm (44.62 kΩ each, 89.25 kΩ).
+- DAC unit (proposal only): 20 × the Rn unit in series, 892.5 kΩ; RDAC = unit / 8 = 111.6 kΩ. The ½-LSB unit is two DAC units in series.
+- For the schematic, in steps of 10 nm (the array primitive centres each unit on the kit's 5 nm grid): Rp unit w = 2.650 µm, l = 34.180 µm; Rn and DAC unit w = 1.410 µm, l = 30.130 µm (all four on that step).
 - Unit resistances are scaled from the swept geometry by effective length (the card's length offset; heads and contacts ignored, under 1 %). They are a proposal for the schematic; the benches use the extracted netlist.
 - Worst DAC error current of one step, VDD / (8 RDAC), over the ten corners and both versions: 2.97 µA (half a step: 1.485 µA).
-- Bridge and DAC current at 1.8 V, tt, 27 °C: 27.3 µA against the budget 28.2 µA; the most at any corner: 37.44 µA at ff_m55 (the specification's supply row holds at tt_27 only).
+- Bridge and DAC current at 1.8 V, tt, 27 °C: 27.3 µA against the budget 28.2 µA; the most at any corner: 37.45 µA at ff_m55 (the specification's supply row holds at tt_27 only).
 - Worst resolution, version (i): 0.391 mK rms with the factors (0.297 mK bridge only) at ss_125; the row's limit is 0.5 mK.
 - X: version (i) -1.53 … +2.26; version (ii) -2.89 … +2.89; version (iii) -5.90 … +3.38 — **version (iii) leaves −4…4**.
 - Bias (tt, 27 °C): with R at the bridge's own bias (table above; RDAC left at the sweep's) X is +0.55 on the arm with iso_pw on top and +0.67 on the arm with it below, against +0.71 from the sweep: the two arms differ by 0.12 units in simulation.
+
+### Supply dependence: iso_pw's voltage terms and the supply_sensitivity row
+
+iso_pw's card (libs.tech/combined/continuous/models_resistors.spice, subckt sky130_fd_pr__res_iso_pw .param: av = 0.0133, bv = 0.0302) scales R by (1 − av·|V(r0) − V(r1)|)·(1 + bv·(V(b) − min(V(r0), V(r1)))): av = 0.0133 /V on the voltage across the body, bv = 0.0302 /V on the deep n-well above the lower terminal. With the deep n-well at VDD and the summing nodes at VDD/2, the upper arm has VDD/2 across and the well VDD/2 above its lower terminal; the lower arm VDD/2 across and the well VDD above.
+
+- Upper arm against lower arm (iso_pw w 2.65 µm, tt, 27 °C, 1.8 V): 0.9742 simulated; the card's formula gives 0.9742 (the av term is the same in both).
+- R per volt of VDD (1.6 to 2.0 V, tt, 27 °C): upper arm +0.797 %/V, lower arm +2.191 %/V simulated; the card's formula at 1.8 V: +0.797 and +2.191 %/V. For xhigh_po w 1.41 µm: -0.053 and -0.027 %/V.
+- The proposed bridge (Rp 104.1 kΩ, Rn 89.25 kΩ, RDAC 111.6 kΩ), tt, 27 °C: X moves +0.0365 /V at sump and +0.0973 /V at sumn against +0.0157 and +0.0153 /K: +2.33 and +6.37 K/V; the bridge (the mean of the two nodes, which the differential integrator balances together): **+4.32 K/V** (+4324 mK/V). The second review's probe found about 4.3 K/V for its bridge.
+- With the card's TC for xhigh_po (version ii) the bridge senses +0.0263 /K and the figure is +2.54 K/V (+2544 mK/V).
+- The stretch row supply_sensitivity allows -20 … 20 mK/V (the specification); this is 216 times that (version ii: 127 times). With the deep n-well at VDD the row is plainly out of reach: the figure comes from the card's own voltage terms, not from a numerical effect, and to first order it is Rp's mean change per volt over (TCp − TCn), whatever the values of Rp, Rn and RDAC. Only a change of design moves it (how the deep n-well is biased, or another positive resistor); this study does not size one.
+- Method: R of each resistor at its arm's bias at 1.6, 1.8 and 2.0 V from the same decks (no sense resistor, repaired card); RDAC takes the mean of Rn's upper and lower factors (a DAC unit sits between VDD or VSS and a node); dX/dT from the sweep's R(T) at ±1 K about 27 °C.
 
 ### Version (i): simulated TCs, the ten corners (values of the units above)
 
 | corner | Rp section | Rn section | T (°C) | VDD (V) | Rp | Rn | RDAC | TCp local (/K) | TCn local (/K) | X | resolution, bridge (mK rms) | with OTA and sinc² (mK rms) | bridge + DAC at 1.8 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | tt | tt | 27 | 1.8 | 104.1 kΩ | 89.26 kΩ | 111.6 kΩ | +3.525e-3 | -0.002e-3 | +0.71 | 0.163 | 0.214 | 27.3 µA |
-| tt_m55 | tt | tt | -55 | 1.8 | 79.15 kΩ | 89.24 kΩ | 111.6 kΩ | +3.059e-3 | +0.008e-3 | -0.64 | 0.128 | 0.168 | 30.03 µA |
-| tt_125 | tt | tt | 125 | 1.8 | 147.4 kΩ | 89.19 kΩ | 111.5 kΩ | +3.502e-3 | -0.014e-3 | +1.97 | 0.254 | 0.333 | 24.77 µA |
-| ss_m55 | hh | hh | -55 | 1.8 | 100.6 kΩ | 102.6 kΩ | 128.3 kΩ | +3.059e-3 | +0.007e-3 | -0.10 | 0.149 | 0.196 | 25.17 µA |
-| ss_27 | hh | hh | 27 | 1.8 | 132.3 kΩ | 102.6 kΩ | 128.3 kΩ | +3.525e-3 | -0.002e-3 | +1.12 | 0.190 | 0.250 | 23.02 µA |
-| ss_125 | hh | hh | 125 | 1.8 | 187.3 kΩ | 102.6 kΩ | 128.2 kΩ | +3.502e-3 | -0.014e-3 | +2.26 | 0.297 | 0.391 | 21.04 µA |
-| ff_m55 | ll | ll | -55 | 1.8 | 58.08 kΩ | 75.86 kΩ | 94.83 kΩ | +3.059e-3 | +0.008e-3 | -1.53 | 0.105 | 0.138 | 37.44 µA |
-| ff_27 | ll | ll | 27 | 1.8 | 76.4 kΩ | 75.88 kΩ | 94.85 kΩ | +3.525e-3 | -0.002e-3 | +0.03 | 0.133 | 0.175 | 33.72 µA |
-| ff_125 | ll | ll | 125 | 1.8 | 108.2 kΩ | 75.82 kΩ | 94.77 kΩ | +3.502e-3 | -0.014e-3 | +1.49 | 0.206 | 0.271 | 30.28 µA |
-| tt_27_1v6 | tt | tt | 27 | 1.6 | 104.1 kΩ | 89.26 kΩ | 111.6 kΩ | +3.525e-3 | -0.002e-3 | +0.71 | 0.183 | 0.241 | 27.3 µA |
+| tt_27 | tt | tt | 27 | 1.8 | 104.1 kΩ | 89.25 kΩ | 111.6 kΩ | +3.525e-3 | -0.002e-3 | +0.71 | 0.163 | 0.214 | 27.3 µA |
+| tt_m55 | tt | tt | -55 | 1.8 | 79.15 kΩ | 89.23 kΩ | 111.5 kΩ | +3.059e-3 | +0.008e-3 | -0.64 | 0.128 | 0.168 | 30.03 µA |
+| tt_125 | tt | tt | 125 | 1.8 | 147.4 kΩ | 89.17 kΩ | 111.5 kΩ | +3.502e-3 | -0.014e-3 | +1.98 | 0.254 | 0.333 | 24.78 µA |
+| ss_m55 | hh | hh | -55 | 1.8 | 100.6 kΩ | 102.6 kΩ | 128.2 kΩ | +3.059e-3 | +0.007e-3 | -0.10 | 0.149 | 0.196 | 25.17 µA |
+| ss_27 | hh | hh | 27 | 1.8 | 132.3 kΩ | 102.6 kΩ | 128.3 kΩ | +3.525e-3 | -0.002e-3 | +1.12 | 0.190 | 0.250 | 23.03 µA |
+| ss_125 | hh | hh | 125 | 1.8 | 187.3 kΩ | 102.5 kΩ | 128.2 kΩ | +3.502e-3 | -0.014e-3 | +2.26 | 0.297 | 0.391 | 21.04 µA |
+| ff_m55 | ll | ll | -55 | 1.8 | 58.08 kΩ | 75.85 kΩ | 94.81 kΩ | +3.059e-3 | +0.008e-3 | -1.53 | 0.105 | 0.138 | 37.45 µA |
+| ff_27 | ll | ll | 27 | 1.8 | 76.4 kΩ | 75.87 kΩ | 94.84 kΩ | +3.525e-3 | -0.002e-3 | +0.03 | 0.133 | 0.175 | 33.73 µA |
+| ff_125 | ll | ll | 125 | 1.8 | 108.2 kΩ | 75.81 kΩ | 94.76 kΩ | +3.502e-3 | -0.014e-3 | +1.50 | 0.206 | 0.271 | 30.29 µA |
+| tt_27_1v6 | tt | tt | 27 | 1.6 | 104.1 kΩ | 89.25 kΩ | 111.6 kΩ | +3.525e-3 | -0.002e-3 | +0.71 | 0.183 | 0.241 | 27.3 µA |
 
 ### Version (ii): the card's TC for xhigh_po (Rn and RDAC), simulated for iso_pw
 
 | corner | Rp section | Rn section | T (°C) | VDD (V) | Rp | Rn | RDAC | TCp local (/K) | TCn local (/K) | X | resolution, bridge (mK rms) | with OTA and sinc² (mK rms) | bridge + DAC at 1.8 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | tt | tt | 27 | 1.8 | 104.1 kΩ | 89.26 kΩ | 111.6 kΩ | +3.525e-3 | -2.471e-3 | +0.71 | 0.096 | 0.126 | 27.3 µA |
+| tt_27 | tt | tt | 27 | 1.8 | 104.1 kΩ | 89.25 kΩ | 111.6 kΩ | +3.525e-3 | -2.471e-3 | +0.71 | 0.096 | 0.126 | 27.3 µA |
 | tt_m55 | tt | tt | -55 | 1.8 | 79.15 kΩ | 109 kΩ | 136.2 kΩ | +3.059e-3 | -2.389e-3 | -1.88 | 0.068 | 0.089 | 26.65 µA |
-| tt_125 | tt | tt | 125 | 1.8 | 147.4 kΩ | 69.97 kΩ | 87.46 kΩ | +3.502e-3 | -2.474e-3 | +2.63 | 0.164 | 0.215 | 29.9 µA |
+| tt_125 | tt | tt | 125 | 1.8 | 147.4 kΩ | 69.96 kΩ | 87.45 kΩ | +3.502e-3 | -2.474e-3 | +2.63 | 0.164 | 0.215 | 29.91 µA |
 | ss_m55 | hh | hh | -55 | 1.8 | 100.6 kΩ | 126.6 kΩ | 158.2 kΩ | +3.059e-3 | -2.488e-3 | -1.29 | 0.077 | 0.101 | 22.1 µA |
-| ss_27 | hh | hh | 27 | 1.8 | 132.3 kΩ | 102.6 kΩ | 128.3 kΩ | +3.525e-3 | -2.623e-3 | +1.12 | 0.109 | 0.143 | 23.02 µA |
-| ss_125 | hh | hh | 125 | 1.8 | 187.3 kΩ | 78.93 kΩ | 98.66 kΩ | +3.502e-3 | -2.719e-3 | +2.89 | 0.186 | 0.245 | 25.9 µA |
-| ff_m55 | ll | ll | -55 | 1.8 | 58.08 kΩ | 91.7 kΩ | 114.6 kΩ | +3.059e-3 | -2.288e-3 | -2.89 | 0.057 | 0.075 | 33.65 µA |
-| ff_27 | ll | ll | 27 | 1.8 | 76.4 kΩ | 75.88 kΩ | 94.85 kΩ | +3.525e-3 | -2.320e-3 | +0.03 | 0.080 | 0.105 | 33.72 µA |
-| ff_125 | ll | ll | 125 | 1.8 | 108.2 kΩ | 60.61 kΩ | 75.76 kΩ | +3.502e-3 | -2.239e-3 | +2.20 | 0.137 | 0.180 | 35.79 µA |
-| tt_27_1v6 | tt | tt | 27 | 1.6 | 104.1 kΩ | 89.26 kΩ | 111.6 kΩ | +3.525e-3 | -2.471e-3 | +0.71 | 0.108 | 0.142 | 27.3 µA |
+| ss_27 | hh | hh | 27 | 1.8 | 132.3 kΩ | 102.6 kΩ | 128.3 kΩ | +3.525e-3 | -2.623e-3 | +1.12 | 0.109 | 0.143 | 23.03 µA |
+| ss_125 | hh | hh | 125 | 1.8 | 187.3 kΩ | 78.92 kΩ | 98.65 kΩ | +3.502e-3 | -2.719e-3 | +2.89 | 0.186 | 0.245 | 25.9 µA |
+| ff_m55 | ll | ll | -55 | 1.8 | 58.08 kΩ | 91.69 kΩ | 114.6 kΩ | +3.059e-3 | -2.288e-3 | -2.89 | 0.057 | 0.075 | 33.66 µA |
+| ff_27 | ll | ll | 27 | 1.8 | 76.4 kΩ | 75.87 kΩ | 94.84 kΩ | +3.525e-3 | -2.320e-3 | +0.03 | 0.080 | 0.105 | 33.73 µA |
+| ff_125 | ll | ll | 125 | 1.8 | 108.2 kΩ | 60.6 kΩ | 75.75 kΩ | +3.502e-3 | -2.239e-3 | +2.20 | 0.137 | 0.180 | 35.8 µA |
+| tt_27_1v6 | tt | tt | 27 | 1.6 | 104.1 kΩ | 89.25 kΩ | 111.6 kΩ | +3.525e-3 | -2.471e-3 | +0.71 | 0.108 | 0.142 | 27.3 µA |
 
 ### Version (iii): the two resistor types spread apart, 1.8 V
 
@@ -139,18 +155,18 @@ iso_pw in one section and xhigh_po in the other; sim and card (the negative resi
 
 | corner | Rp section | Rn section | T (°C) | VDD (V) | Rp | Rn | RDAC | TCp local (/K) | TCn local (/K) | X | resolution, bridge (mK rms) | with OTA and sinc² (mK rms) | bridge + DAC at 1.8 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| phh_nll_-55 | hh | ll | -55 | 1.8 | 100.6 kΩ | 75.86 kΩ | 94.83 kΩ | +3.059e-3 | +0.008e-3 | +1.23 | 0.165 | 0.217 | 30.89 µA |
-| phh_nll_-55 | hh | ll | -55 | 1.8 | 100.6 kΩ | 91.7 kΩ | 114.6 kΩ | +3.059e-3 | -2.288e-3 | +0.44 | 0.088 | 0.116 | 27.1 µA |
-| phh_nll_27 | hh | ll | 27 | 1.8 | 132.3 kΩ | 75.88 kΩ | 94.85 kΩ | +3.525e-3 | -0.002e-3 | +2.13 | 0.212 | 0.279 | 28.74 µA |
-| phh_nll_27 | hh | ll | 27 | 1.8 | 132.3 kΩ | 75.88 kΩ | 94.85 kΩ | +3.525e-3 | -2.320e-3 | +2.13 | 0.128 | 0.168 | 28.74 µA |
-| phh_nll_125 | hh | ll | 125 | 1.8 | 187.3 kΩ | 75.82 kΩ | 94.77 kΩ | +3.502e-3 | -0.014e-3 | +2.98 | 0.335 | 0.440 | 26.76 µA |
-| phh_nll_125 | hh | ll | 125 | 1.8 | 187.3 kΩ | 60.61 kΩ | 75.76 kΩ | +3.502e-3 | -2.239e-3 | +3.38 | 0.225 | 0.296 | 32.28 µA |
-| pll_nhh_-55 | ll | hh | -55 | 1.8 | 58.08 kΩ | 102.6 kΩ | 128.3 kΩ | +3.059e-3 | +0.007e-3 | -3.83 | 0.097 | 0.127 | 31.72 µA |
+| phh_nll_-55 | hh | ll | -55 | 1.8 | 100.6 kΩ | 75.85 kΩ | 94.81 kΩ | +3.059e-3 | +0.008e-3 | +1.23 | 0.165 | 0.217 | 30.9 µA |
+| phh_nll_-55 | hh | ll | -55 | 1.8 | 100.6 kΩ | 91.69 kΩ | 114.6 kΩ | +3.059e-3 | -2.288e-3 | +0.44 | 0.088 | 0.116 | 27.11 µA |
+| phh_nll_27 | hh | ll | 27 | 1.8 | 132.3 kΩ | 75.87 kΩ | 94.84 kΩ | +3.525e-3 | -0.002e-3 | +2.13 | 0.212 | 0.279 | 28.75 µA |
+| phh_nll_27 | hh | ll | 27 | 1.8 | 132.3 kΩ | 75.87 kΩ | 94.84 kΩ | +3.525e-3 | -2.320e-3 | +2.13 | 0.128 | 0.168 | 28.75 µA |
+| phh_nll_125 | hh | ll | 125 | 1.8 | 187.3 kΩ | 75.81 kΩ | 94.76 kΩ | +3.502e-3 | -0.014e-3 | +2.98 | 0.335 | 0.440 | 26.77 µA |
+| phh_nll_125 | hh | ll | 125 | 1.8 | 187.3 kΩ | 60.6 kΩ | 75.75 kΩ | +3.502e-3 | -2.239e-3 | +3.38 | 0.225 | 0.296 | 32.28 µA |
+| pll_nhh_-55 | ll | hh | -55 | 1.8 | 58.08 kΩ | 102.6 kΩ | 128.2 kΩ | +3.059e-3 | +0.007e-3 | -3.83 | 0.097 | 0.127 | 31.73 µA |
 | pll_nhh_-55 | ll | hh | -55 | 1.8 | 58.08 kΩ | 126.6 kΩ | 158.2 kΩ | +3.059e-3 | -2.488e-3 | -5.90 **out of range** | — [1] | — [1] | 28.65 µA |
 | pll_nhh_27 | ll | hh | 27 | 1.8 | 76.4 kΩ | 102.6 kΩ | 128.3 kΩ | +3.525e-3 | -0.002e-3 | -1.72 | 0.121 | 0.159 | 28 µA |
 | pll_nhh_27 | ll | hh | 27 | 1.8 | 76.4 kΩ | 102.6 kΩ | 128.3 kΩ | +3.525e-3 | -2.623e-3 | -1.72 | 0.070 | 0.091 | 28 µA |
-| pll_nhh_125 | ll | hh | 125 | 1.8 | 108.2 kΩ | 102.6 kΩ | 128.2 kΩ | +3.502e-3 | -0.014e-3 | +0.26 | 0.186 | 0.244 | 24.56 µA |
-| pll_nhh_125 | ll | hh | 125 | 1.8 | 108.2 kΩ | 78.93 kΩ | 98.66 kΩ | +3.502e-3 | -2.719e-3 | +1.35 | 0.115 | 0.151 | 29.42 µA |
+| pll_nhh_125 | ll | hh | 125 | 1.8 | 108.2 kΩ | 102.5 kΩ | 128.2 kΩ | +3.502e-3 | -0.014e-3 | +0.26 | 0.186 | 0.244 | 24.56 µA |
+| pll_nhh_125 | ll | hh | 125 | 1.8 | 108.2 kΩ | 78.92 kΩ | 98.65 kΩ | +3.502e-3 | -2.719e-3 | +1.35 | 0.115 | 0.151 | 29.42 µA |
 
 [1] the DAC cannot balance this bridge: 1/Rn - 1/Rp + 1/RDAC is not positive.
 
@@ -158,17 +174,18 @@ The continuous optimum before rounding to units gives 0.388 mK at ss_125.
 
 ## What disagrees, and what is not covered
 
-- generic_pd w 0.42 µm: current MISREADS: tt upper arm supply 83.600 µA, sense 83.600 µA; R by supply 9.766 kΩ, by return 9.677 kΩ, true 9.757 kΩ; lower arm supply against return 0.75 %; sweep supply against return 0.85 %; worst 1.45 % (all sections).
-- generic_pd w 1 µm: current MISREADS: tt upper arm supply 84.058 µA, sense 84.058 µA; R by supply 9.707 kΩ, by return 10.26 kΩ, true 9.811 kΩ; lower arm supply against return 3.96 %; sweep supply against return 4.38 %; worst 4.57 % (all sections).
+- generic_pd w 0.42 µm: current with the kit's diode card as is MISREADS: tt upper arm supply 83.600, sense 83.600, return 84.361, true 83.673 µA (0.82 %); lower arm supply against return 0.75 %; sweep supply against return 0.85 %; worst 1.48 % (tt/hh/ll) (the kit's fault; the repaired card agrees).
+- generic_pd w 1 µm: current with the kit's diode card as is MISREADS: tt upper arm supply 84.058, sense 84.058, return 79.537, true 83.168 µA (4.37 %); lower arm supply against return 3.96 %; sweep supply against return 4.38 %; worst 4.55 % (tt/hh/ll) (the kit's fault; the repaired card agrees).
 - xhigh_po w 0.35 µm: TC disagrees with its card: DISAGREES: -0.001e-3 against -2.471e-3 /K.
 - xhigh_po w 0.35 µm: noise NOISELESS: 0.026 pA/√Hz against √(4kT/R) 0.475 pA/√Hz (0.055). The noise bench must add 4kT/R of this body.
 - xhigh_po w 1.41 µm: TC disagrees with its card: DISAGREES: -0.002e-3 against -2.471e-3 /K.
 - xhigh_po w 1.41 µm: noise NOISELESS: 0.051 pA/√Hz against √(4kT/R) 0.748 pA/√Hz (0.068). The noise bench must add 4kT/R of this body.
 - iso_pw w 2.65 µm: noise NOISELESS: 0.001 pA/√Hz against √(4kT/R) 0.639 pA/√Hz (0.001). The noise bench must add 4kT/R of this body.
-- iso_pw w 2.65 µm: current MISREADS: tt upper arm supply 29.503 µA, sense 29.503 µA; R by supply 29.51 kΩ, by return 56.86 kΩ, true 39.07 kΩ; lower arm supply against return 35.99 %; sweep supply against return 23.08 %; worst 220.75 % (all sections).
+- iso_pw w 2.65 µm: current with the kit's diode card as is MISREADS: tt upper arm supply 29.503, sense 29.503, return 15.308, true 22.270 µA (32.48 %); lower arm supply against return 35.99 %; sweep supply against return 23.08 %; worst 97.35 % (tt/hh/ll) (the kit's fault; the repaired card agrees).
 - iso_pw w 5.3 µm: noise NOISELESS: 0.001 pA/√Hz against √(4kT/R) 0.643 pA/√Hz (0.001). The noise bench must add 4kT/R of this body.
-- iso_pw w 5.3 µm: current MISREADS: tt upper arm supply 42.316 µA, sense 42.316 µA; R by supply 20.27 kΩ, by return 55.68 kΩ, true 38.7 kΩ; lower arm supply against return 34.68 %; sweep supply against return 41.79 %; worst 214.83 % (all sections).
-- Design review DR10 compared the supply branch with the sense resistor only. Those two agree here too, for every device: they share a node with no kit diode on it. The resistor's own current, read at its return or at a 0 V terminal, is what differs (screen d).
+- iso_pw w 5.3 µm: current with the kit's diode card as is MISREADS: tt upper arm supply 42.316, sense 42.316, return 15.403, true 22.152 µA (91.03 %); lower arm supply against return 34.68 %; sweep supply against return 41.79 %; worst 172.41 % (tt/hh/ll) (the kit's fault; the repaired card agrees).
+- Design review DR10 compared the supply branch with the sense resistor only. With the kit's card those two agree for every device (one branch, no kit diode on its node); the resistor's own current, read at its return or at a 0 V terminal, is what differs (screen d, kit card).
+- The repair is generated from the kit at run time and checked strictly (both subcircuits once each, the rs line exactly once in each and exactly as expected, the include before the `.lib` line in every deck, ngspice's redefinition warnings in every log). A kit whose diode text changes stops the study until the repair is looked at again. ngspice's warning names the subcircuit, not the definition it kept: that the first one is kept rests on ngspice's behaviour, which tests/test_models.py checks (included after the `.lib` line the repair leaves the fault), and on screen (d) passing with the repaired card.
 - ngspice ignores `tref = 30` on the diffusion resistors' R models (it warns 'unrecognized parameter (tref) - ignored') and applies their TCs about TNOM 27 °C; their R(27 °C) is therefore the card's R(30 °C).
 - R, TC and the bridge figures come from the sweep bias (0.1 V across); the bias table above gives the change at the bridge's own bias. Where upper and lower arm differ, the two bridge arms are not equal in simulation.
 - The bridge figures use the paper's equations with R and TC from the swept units scaled by length; interconnect, the DAC switches and mismatch are not in them.
