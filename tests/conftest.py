@@ -38,3 +38,13 @@ def pytest_collection_modifyitems(config, items):
             raise pytest.UsageError(f"{item.nodeid}: miss {key!r} is not a durloom:miss: row of signoff/pending")
         # The listed miss: run it, expect the failure, and fail the suite if it passes.
         item.add_marker(pytest.mark.xfail(strict=True, reason=f"listed miss {key}"))
+
+
+@pytest.fixture
+def kit_root():
+    """The kit's root: $PDK_ROOT or /opt/pdk. Missing is a failure, not a skip."""
+    import os
+    root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+    assert (root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice").is_file(), \
+        f"the sky130A kit is not under {root}"
+    return root

@@ -16,12 +16,6 @@ from durloom import models, spice
 PW2DN, PD2NW = models.REPAIRED_SUBCKTS
 
 
-@pytest.fixture
-def kit_root():
-    """The kit's root: $PDK_ROOT or /opt/pdk. Missing is a failure, not a skip."""
-    root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
-    assert (root / "sky130A" / models.KIT_DIODE_FILE).is_file(), f"the sky130A kit is not under {root}"
-    return root
 
 
 def _block(lines: list[str], name: str) -> list[str]:

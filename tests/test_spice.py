@@ -159,11 +159,3 @@ def test_sections(kit_root):
         spice.model_library("tt; rm", root=kit_root)
 
 
-@pytest.fixture
-def kit_root():
-    """The kit's root: $PDK_ROOT or /opt/pdk. Missing is a failure, not a skip."""
-    import os
-    root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
-    assert (root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice").is_file(), \
-        f"the sky130A kit is not under {root}"
-    return root

@@ -5,7 +5,6 @@ supply sensitivity against hand figures, and the failures that must stop the stu
 truncated output, a wrong kit, an unknown device, the command line)."""
 
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -21,13 +20,6 @@ CASES = Path(__file__).parent / "cases"
 TEMPS = np.arange(-55.0, 126.0, 10.0)
 
 
-@pytest.fixture
-def kit_root():
-    """The kit's root: $PDK_ROOT or /opt/pdk. Missing is a failure, not a skip."""
-    root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
-    assert (root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice").is_file(), \
-        f"the sky130A kit is not under {root}"
-    return root
 
 
 # --- TC fit -----------------------------------------------------------------------------------
