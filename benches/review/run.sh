@@ -48,7 +48,7 @@ run() {
     return 1
   fi
   local got
-  got=$(grep -c "^RESULT" "$dir/log.txt" || true)
+  got=$(awk '/^RESULT/ {n++} END {print n+0}' "$dir/log.txt")
   if [ "$got" != "$expect" ]; then
     echo "run.sh: $name: $got RESULT lines, expected $expect, see $dir/log.txt" >&2
     return 1
