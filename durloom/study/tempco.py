@@ -410,13 +410,13 @@ class CardTc:
 
 
 # Where each card states its TC (file under libs.tech/combined, scope, statement, keys).
+_NO_TREF = ("ngspice's R model has no tref: it warns 'unrecognized parameter (tref)' "
+            "and applies the TC about TNOM 27 °C")
 _CARD = {
     "generic_nd": dict(scope="", model="rndiff", keys=("tc1", "tc2", "tref"),
-                       note="ngspice's R model has no tref: it warns 'unrecognized parameter (tref)' "
-                            "and applies the TC about TNOM 27 °C"),
+                       note=_NO_TREF),
     "generic_pd": dict(scope="", model="rpdiff", keys=("tc1", "tc2", "tref"),
-                       note="ngspice's R model has no tref: it warns 'unrecognized parameter (tref)' "
-                            "and applies the TC about TNOM 27 °C"),
+                       note=_NO_TREF),
     "generic_po": dict(scope="sky130_fd_pr__res_generic_po", model=None, keys=("tc1", "tc2", None),
                        note="instance tc1/tc2 with no reference stated; ngspice applies them about TNOM 27 °C"),
     "high_po": dict(scope="sky130_fd_pr__res_high_po", model="rbody_model", keys=("tc1", "tc2", "tnom"),
