@@ -1,10 +1,14 @@
 """The resistor temperature study: the TC fit against synthetic R(T), one kit resistor against its
 model card in ngspice (with the diode rs repair, and screen d on that run), the choice in both
 input orders, the model cards read from the kit, the geometry limits, the decks' diode card, the
-supply sensitivity against hand figures, and the failures that must stop the study (garbled or
-truncated output, a wrong kit, an unknown device, the command line)."""
+supply sensitivity against hand figures, the limits and the current budget read from the
+specification, the report's words rendered from a study made by hand (the limits it carries, what
+the sign-off takes of the repair, no machine path), and the failures that must stop the study
+(garbled or truncated output, a missing or garbled row of the specification, a wrong kit, an
+unknown device, the command line)."""
 
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -106,8 +110,8 @@ def test_generic_pd_in_ngspice_against_its_card(kit_root, tmp_path):
     assert sweep.noise == pytest.approx(math.sqrt(4 * bridge.BOLTZMANN * 300.15 / r27), rel=0.02)
     # R by hand: 197 ohm/sq, 21 µm over 0.42 µm less the card's width loss, within 5 %
     assert r27 == pytest.approx(197 * 21 / 0.42, rel=0.05)
-    # Screen d with the repaired card: the true copy carries the sense circuit's own current
-    # (the last report's copy had no sense resistor), and every reading agrees within 1e-4.
+    # Screen d with the repaired card: the true copy carries the sense circuit's own current, and
+    # every reading agrees within 1e-4.
     op = sweep.op
     for name in ("i_up_sup", "i_up_sense", "i_up_ret"):
         assert op[name] == pytest.approx(op["i_up_ref"], rel=1e-4), name
@@ -286,12 +290,13 @@ def test_proposal_keeps_x_and_current():
     pos = _curve("iso_pw", 2.65, 26.5, 40e3, 3.5e-3, 3.5e-3, 0.27)
     neg = _curve("xhigh_po", 1.41, 20.0, 30e3, 0.0, -2.47e-3, 0.15)
     corners = tempco.spec_corners(REPO / "signoff" / "frontend.limits.toml")
-    prop = tempco.propose(pos, neg, corners)
+    budget = tempco.current_budget(REPO / "signoff" / "frontend.limits.toml")
+    prop = tempco.propose(pos, neg, corners, budget.target)
     figs = tempco.evaluate_design(prop.rp, prop.rn, prop.rdac, pos, neg, corners)
     for version in ("sim", "card"):
         assert all(abs(f.x) <= 3.0 + 1e-9 for f in figs[version]), version
     tt27 = next(f for f in figs["sim"] if f.corner == "tt_27")
-    assert tt27.current <= tempco.CURRENT_BUDGET
+    assert tt27.current <= budget.budget
     # units: whole series units no shorter than the kit allows, adding up to the values used
     for key, dev in (("rp", "iso_pw"), ("rn", "xhigh_po"), ("dac_unit", "xhigh_po")):
         unit = prop.units[key]
@@ -490,3 +495,182 @@ def test_snap_units_to_the_10nm_step(value, snapped):
 def test_on_grid_just_off():
     assert tempco.on_grid(2.65) and tempco.on_grid(1.41)
     assert not tempco.on_grid(2.651) and not tempco.on_grid(1.4125)
+
+
+# --- limits and the budget from the specification ---------------------------------------------------
+
+SPEC = REPO / "signoff" / "frontend.limits.toml"
+
+
+def test_limits_from_the_project_specification():
+    assert tempco.resolution_limit(SPEC) == {"min": None, "max": 0.5, "unit": "mK"}
+    budget = tempco.current_budget(SPEC)
+    # 45 µA less 16.8 µA for OTA, CMFB and bias (durloom design note, section 3), less 1.2 µA margin
+    assert budget.supply_max == pytest.approx(45e-6)
+    assert budget.budget == pytest.approx(28.2e-6, rel=1e-12)
+    assert budget.target == 27.0e-6          # exact: the sizing's figure of the committed report
+
+
+def test_budget_follows_the_file():
+    budget = tempco.current_budget(CASES / "study_spec_supply_40ua.toml")
+    assert budget.budget == pytest.approx(23.2e-6, rel=1e-12)
+    assert budget.target == pytest.approx(22.0e-6, rel=1e-12)
+    assert tempco.resolution_limit(CASES / "study_spec_supply_40ua.toml")["max"] == 0.7
+
+
+def test_budget_just_above_and_at_the_margin():
+    assert tempco.current_budget(CASES / "study_spec_supply_18p1ua.toml").target == pytest.approx(0.1e-6, rel=1e-6)
+    with pytest.raises(ValueError, match="leaves no current"):
+        tempco.current_budget(CASES / "study_spec_supply_18ua.toml")
+
+
+@pytest.mark.parametrize("case, read, message", [
+    ("study_spec_no_resolution.toml", "resolution", "0 \\[\\[spec\\]\\] rows named 'resolution'"),
+    ("study_spec_resolution_max_string.toml", "resolution", "max = '0.5' is not a number"),
+    ("study_spec_resolution_twice.toml", "resolution", "2 \\[\\[spec\\]\\] rows"),
+    ("study_spec_resolution_zero.toml", "resolution", "not positive"),
+    ("study_spec_resolution_in_k.toml", "resolution", "not mK"),
+    ("study_spec_garbled.toml", "resolution", "not a TOML file"),
+    ("study_spec_supply_no_max.toml", "budget", "has no max"),
+    ("study_spec_supply_in_ma.toml", "budget", "not µA"),
+    ("study_spec_resolution_max_string.toml", "budget-of-no-row", "0 \\[\\[spec\\]\\] rows named 'supply_sensitivity'"),
+    ("study_spec_supply_min_above_max.toml", "budget-of-no-row", "is above max"),
+    ("no_such_spec.toml", "resolution", "not found"),
+])
+def test_missing_or_garbled_row_raises(case, read, message):
+    path = CASES / case
+    with pytest.raises(ValueError, match=message):
+        if read == "resolution":
+            tempco.resolution_limit(path)
+        elif read == "budget":
+            tempco.current_budget(path)
+        else:
+            tempco.spec_limit(path, "supply_sensitivity")
+
+
+def test_study_stops_on_a_bad_specification_before_any_run(tmp_path, kit_root):
+    with pytest.raises(ValueError, match="resolution"):
+        tempco.run_study(tmp_path / "b", tmp_path / "r", 1, kit_root, spec=CASES / "study_spec_no_resolution.toml")
+    assert not (tmp_path / "b").exists() and not (tmp_path / "r").exists()
+
+
+def test_devices_that_hold_the_repaired_diodes(kit_root):
+    # generic_pd holds pd2nw, iso_pw pw2dn; the poly resistors and generic_nd (pw2nd) hold neither
+    assert tempco.repaired_devices(kit_root) == ("generic_pd", "iso_pw")
+    with pytest.raises(spice.SpiceError, match="not found"):
+        tempco.repaired_devices(kit_root, kit="nokit")
+
+
+def test_shown_path_has_no_machine_path(tmp_path, monkeypatch):
+    kit = tmp_path / "pdk"
+    lib = kit / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert tempco.shown_path(lib, kit) == "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+    assert tempco.shown_path(kit, kit) == "$PDK_ROOT"
+    monkeypatch.chdir(tmp_path)
+    assert tempco.shown_path(tmp_path / "build" / "study" / "study.json", kit) == "build/study/study.json"
+    assert tempco.shown_path("build/study", None) == "build/study"
+
+
+# --- the report, rendered from a study made by hand ------------------------------------------------
+
+def _synthetic_study(spec, bv=0.0302):
+    """A study record of two rows (iso_pw and xhigh_po) with synthetic curves and screens, limits
+    and budget read from `spec`; no ngspice run."""
+    pos = _curve("iso_pw", 2.65, 26.5, 40e3, 3.5e-3, 3.5e-3, 0.27)
+    neg = _curve("xhigh_po", 1.41, 20.0, 30e3, 0.0, -2.47e-3, 0.15)
+    corners = tempco.spec_corners(spec)
+    budget = tempco.current_budget(spec)
+    limits = {"resolution": tempco.resolution_limit(spec),
+              "supply_current": tempco.spec_limit(spec, "supply_current", need=("max",)),
+              "supply_sensitivity": tempco.spec_limit(spec, "supply_sensitivity"),
+              "budget": tempco.asdict(budget)}
+    prop = tempco.propose(pos, neg, corners, budget.target)
+    terms = tempco.VoltageTerms(0.0133, bv, f"models_resistors.spice, subckt iso_pw: av = 0.0133, bv = {bv}")
+    slopes = {"iso_pw": _row(0.008, 0.022), "xhigh_po": _row(0.0, 0.0)}
+    rows = []
+    for curve in (pos, neg):
+        card = curve.card["tt"]
+        card = tempco.CardTc(curve.device, "tt", card.tc1, card.tc2, 27.0, card.tc1_27, card.tc2_27,
+                             "kit file, .model x: tc1 = 1", "a note")
+        row = {"device": curve.device, "w": curve.w, "l": curve.l, "fits": curve.fits,
+               "cards": {s: card for s in tempco.SECTIONS},
+               "r27": {s: curve.r27_tt * tempco.ratio_at(curve, s, 27.0) for s in tempco.SECTIONS},
+               "bias_upper": 1.0, "bias_lower": 1.0, "vdd_bias": slopes[curve.device]["vdd_bias"],
+               "body_current": 0.0, "kit_r_shift": 0.0, "warnings": [],
+               # as the kit in ngspice: iso_pw's body noiseless, xhigh_po flat and noiseless
+               "screens": (_fake(tc1=3.5e-3, card_tc1=3.5e-3, noise_ratio=0.001, kit_error=0.3)
+                           if curve.device == "iso_pw" else
+                           _fake(tc1=-2e-6, card_tc1=-2.47e-3, noise_ratio=0.06, kit_error=0.0))}
+        rows.append(row)
+    supply = {"bridge": tempco.supply_sensitivity(prop.rp, prop.rn, prop.rdac, slopes["iso_pw"], slopes["xhigh_po"],
+                                                  pos, neg),
+              "bridge_card": tempco.supply_sensitivity(prop.rp, prop.rn, prop.rdac, slopes["iso_pw"],
+                                                       slopes["xhigh_po"], pos, neg, "card"),
+              "slopes": {f"{r['device']} w{r['w']:g}": tempco.arm_slopes(r) for r in rows},
+              "terms": tempco.asdict(terms), "card_slopes": tempco.card_arm_slopes(terms, 1.8),
+              "limit": limits["supply_sensitivity"]}
+    study = tempco.Study(command="python -m durloom.study.tempco --build build/study --report reports",
+                         state="0000000", date="2026-01-01 00:00", ngspice="ngspice-45",
+                         library="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice", rows=rows,
+                         positive=tempco.asdict(tempco.Candidate("iso_pw", 2.65, 26.5, 3.5e-3)),
+                         negative=tempco.asdict(tempco.Candidate("xhigh_po", 1.41, 20.0, 0.0)),
+                         proposal=tempco.asdict(prop),
+                         figures={"target": tempco.evaluate_design(prop.rp_target, prop.rn_target, prop.rdac_target,
+                                                                   pos, neg, corners),
+                                  "units": tempco.evaluate_design(prop.rp, prop.rn, prop.rdac, pos, neg, corners)},
+                         supply=supply, limits=limits, repaired_devices=("generic_pd", "iso_pw"),
+                         repair="build/study/diode_rs_repair.spice", json_path="build/study/study.json")
+    return study, corners
+
+
+def test_report_carries_the_limits_and_bv_read_from_their_sources():
+    spec = CASES / "study_spec_supply_40ua.toml"
+    study, corners = _synthetic_study(spec, bv=0.05)
+    text = tempco.render_report(study, corners)
+    assert "limit 0.7 mK" in text and "limit is 0.7 mK" in text
+    assert "0.5 mK" not in text
+    assert "budget 23.2 µA" in text and "supply_current max 40 µA less 16.8 µA" in text
+    assert "durloom design note, section 3" in text and "architecture" not in text
+    assert "bv = 0.05 /V, the kit's card) adds 5.00 %/V" in text and "+9.0% here" in text
+    assert "3.02" not in text
+
+
+def test_report_says_what_the_signoff_takes_and_no_history():
+    study, corners = _synthetic_study(SPEC)
+    text = tempco.render_report(study, corners)
+    assert "last report" not in text and "are to include" not in text
+    assert "sign-off's benches include" not in text
+    assert "Only a command bench whose deck includes the repair before the sign-off's model header" in text
+    assert "Every later bench that simulates generic_pd, xhigh_po or iso_pw must be one too" in text
+    assert "generic_pd and iso_pw hold pw2dn or pd2nw" in text
+    assert "xhigh_po's TC and noise and iso_pw's noise disagree with the cards" in text
+    # a run in which xhigh_po agrees with its card names only the diodes' devices
+    for row in study.rows:
+        row["screens"] = _fake(kit_error=0.0)
+    text = tempco.render_report(study, corners)
+    assert "Every later bench that simulates generic_pd or iso_pw must be one too" in text
+    assert "not repaired yet" not in text
+    assert "limit 0.5 mK" in text and "budget 28.2 µA" in text
+
+
+def test_report_holds_no_machine_path():
+    study, corners = _synthetic_study(SPEC)
+    text = tempco.render_report(study, corners)
+    assert "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" in text
+    assert not re.search(r"(?<![\w$.])/(opt|work|tmp|home|root|usr)/", text)
+
+
+def test_report_says_whether_the_limit_and_the_budget_are_met():
+    # the project's 0.5 mK against a synthetic worst of 0.528 mK; the case's 0.7 mK against 0.365 mK
+    study, corners = _synthetic_study(SPEC)
+    worst = max(f.resolution for f in study.figures["units"]["sim"] if f.resolution is not None)
+    assert 0.5e-3 < worst < 0.7e-3
+    text = tempco.render_report(study, corners)
+    assert "limit is 0.5 mK (the specification): **not met**." in text
+    loose, corners_loose = _synthetic_study(CASES / "study_spec_supply_40ua.toml")
+    assert "limit is 0.7 mK (the specification): met." in tempco.render_report(loose, corners_loose)
+    # the budget: 27.27 µA drawn within 28.2 µA; against a budget just under the draw, over it
+    i_tt = next(f.current for f in study.figures["units"]["sim"] if f.corner == "tt_27")
+    assert "against the budget 28.2 µA, within it" in text
+    study.limits["budget"]["budget"] = i_tt * (1 - 1e-6)
+    assert "**over it**" in tempco.render_report(study, corners)

@@ -33,6 +33,11 @@ so that the DAC's balancing point X stays within -3..3 (one unit of margin for t
 fine range, the paper section II.E) at the specification's ten corners with the simulated TCs
 and with the model card's TC for the negative resistor, the bridge and DAC current stays within
 the budget at 1.8 V tt 27 °C, and the worst-corner resolution is least.
+
+Limits: the resolution, supply_current and supply_sensitivity rows of the specification
+(signoff/frontend.limits.toml), read by spec_limit; a missing or garbled row stops the study
+before any run. The bridge and DAC budget is the supply_current row's max less the OTA, CMFB and
+bias allowance of the durloom design note, section 3; iso_pw's av and bv come from the kit's card.
 """
 
 from __future__ import annotations
@@ -89,8 +94,12 @@ SECTION_OF_RES = {None: "tt", "nominal": "tt", "high": "hh", "low": "ll"}
 T_CONV = 5e-3                # s, the specification's conversion time
 OTA_NOISE = 0.3              # the paper, section III.B: OTA noise power 30 % of the resistors'
 SINC2_BANDWIDTH = 1.33       # the paper, section III.B
-CURRENT_BUDGET = 28.2e-6     # A, 45 µA less 16.8 µA for OTA, CMFB and bias (architecture section 2)
-CURRENT_TARGET = 27.0e-6     # A: 1.2 µA under the budget, for the bias effects of the bias table
+# The supply_current row covers bridge, DAC and OTA. The OTA, its CMFB and the bias take this share
+# of it (durloom design note, section 3); the rest is the bridge's and the DAC's budget.
+OTA_CMFB_BIAS_UA = 16.8      # µA, a design figure, not a limit
+# The sizing aims this far under the budget: the bridge's own bias moves R from the sweep's
+# (the bias table of the report), and the margin keeps the current within the budget there.
+BIAS_MARGIN_UA = 1.2         # µA
 DAC_UNITS = 8                # units per side
 X_MARGIN = 1.0               # units: X within -3..3 leaves n-1 and n+1 inside the DAC
 TC_TOLERANCE = 0.10          # screen a: relative
@@ -652,19 +661,118 @@ def spec_corners(path: str | os.PathLike) -> list[Corner]:
     return corners
 
 
-def spec_limit(path: str | os.PathLike, name: str) -> dict:
-    """One [[spec]] row of the specification: min, max and unit."""
+def spec_limit(path: str | os.PathLike, name: str, need: tuple[str, ...] = ("min", "max")) -> dict:
+    """One [[spec]] row of the specification: min and max (None where the row states none) and unit.
+
+    `need` names the bounds the caller uses. A file that is not TOML, a row missing or doubled, a
+    needed bound missing, a bound that is not a finite number, min above max, or no unit: an error.
+    """
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"specification {path} not found")
-    rows = [r for r in tomllib.loads(path.read_text()).get("spec", []) if r.get("name") == name]
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as exc:
+        raise ValueError(f"{path}: not a TOML file: {exc}") from None
+    specs = data.get("spec", [])
+    if not isinstance(specs, list):
+        raise ValueError(f"{path}: 'spec' is not a list of [[spec]] rows")
+    rows = [r for r in specs if isinstance(r, dict) and r.get("name") == name]
     if len(rows) != 1:
         raise ValueError(f"{path}: {len(rows)} [[spec]] rows named {name!r}, not one")
     row = rows[0]
-    for key in ("min", "max", "unit"):
-        if key not in row:
-            raise ValueError(f"{path}: row {name} has no {key}")
-    return {"min": float(row["min"]), "max": float(row["max"]), "unit": str(row["unit"])}
+    out: dict = {}
+    for key in ("min", "max"):
+        value = row.get(key)
+        if value is None:
+            if key in need:
+                raise ValueError(f"{path}: row {name} has no {key}")
+            out[key] = None
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{path}: row {name}: {key} = {value!r} is not a number")
+        out[key] = float(value)
+    unit = row.get("unit")
+    if not isinstance(unit, str) or not unit.strip():
+        raise ValueError(f"{path}: row {name} has no unit")
+    out["unit"] = unit
+    if out["min"] is not None and out["max"] is not None and out["min"] > out["max"]:
+        raise ValueError(f"{path}: row {name}: min {out['min']:g} is above max {out['max']:g}")
+    return out
+
+
+_MICROAMPERE = ("µA", "\u03bcA", "uA")     # the micro sign, the Greek mu, or a plain u
+
+
+@dataclass(frozen=True)
+class CurrentBudget:
+    """The bridge and DAC share of the supply_current row, at 1.8 V, tt, 27 °C (amperes)."""
+
+    supply_max: float        # the row's max: bridge, DAC and OTA
+    ota_cmfb_bias: float     # OTA_CMFB_BIAS_UA, the design note's allowance
+    budget: float            # supply_max less the allowance: the bridge's and the DAC's
+    target: float            # the budget less BIAS_MARGIN_UA: what the sizing draws
+    source: str
+
+
+def current_budget(spec: str | os.PathLike) -> CurrentBudget:
+    """The budget from the specification's supply_current max (in µA) less OTA_CMFB_BIAS_UA.
+
+    The sums run in µA, the row's unit, so that 45 µA gives 28.2 and 27.0 µA exactly as written.
+    A row in another unit, or one that leaves no current above the margin, is an error.
+    """
+    row = spec_limit(spec, "supply_current", need=("max",))
+    if row["unit"] not in _MICROAMPERE:
+        raise ValueError(f"{spec}: row supply_current is in {row['unit']!r}, not µA")
+    budget_ua = row["max"] - OTA_CMFB_BIAS_UA
+    target_ua = budget_ua - BIAS_MARGIN_UA
+    if not target_ua > 0:
+        raise ValueError(f"{spec}: supply_current max {row['max']:g} µA less {OTA_CMFB_BIAS_UA:g} µA for OTA, CMFB "
+                         f"and bias and {BIAS_MARGIN_UA:g} µA of margin leaves no current for the bridge")
+    return CurrentBudget(row["max"] * 1e-6, OTA_CMFB_BIAS_UA * 1e-6, budget_ua * 1e-6, target_ua * 1e-6,
+                         f"supply_current max {row['max']:g} µA less {OTA_CMFB_BIAS_UA:g} µA for OTA, CMFB and "
+                         "bias (durloom design note, section 3)")
+
+
+def resolution_limit(spec: str | os.PathLike) -> dict:
+    """The specification's resolution row: a positive max in mK."""
+    row = spec_limit(spec, "resolution", need=("max",))
+    if row["unit"] != "mK":
+        raise ValueError(f"{spec}: row resolution is in {row['unit']!r}, not mK")
+    if not row["max"] > 0:
+        raise ValueError(f"{spec}: row resolution: max {row['max']:g} mK is not positive")
+    return row
+
+
+def shown_path(path: str | os.PathLike, kit_root: str | os.PathLike | None = None) -> str:
+    """A path as a committed file prints it: under the kit's root as $PDK_ROOT/..., else relative
+    to the working folder. No machine path goes into a report."""
+    here = Path(os.path.abspath(path))
+    if kit_root is not None:
+        for root in {Path(os.path.abspath(kit_root)), Path(kit_root).resolve()}:
+            for candidate in (here, here.resolve()):
+                if candidate.is_relative_to(root):
+                    rel = candidate.relative_to(root).as_posix()
+                    return "$PDK_ROOT" if rel == "." else "$PDK_ROOT/" + rel
+    return Path(os.path.relpath(here, Path.cwd())).as_posix()
+
+
+def repaired_devices(root: str | os.PathLike | None = None, kit: str = "sky130A") -> tuple[str, ...]:
+    """The studied devices whose kit subcircuit holds one of the diodes the rs repair replaces
+    (durloom.models.REPAIRED_SUBCKTS), read from the kit's models_resistors.spice."""
+    lib = spice.model_library("tt", root, kit)
+    path = lib.parent / "continuous" / "models_resistors.spice"
+    if not path.is_file():
+        raise spice.SpiceError(f"model file {path} not found")
+    statements = list(_statements(path.read_text(errors="replace")))
+    repaired = {name.lower() for name in models.REPAIRED_SUBCKTS}
+    holders = {scope for scope, statement in statements
+               if statement[:1].lower() == "x" and repaired & set(statement.lower().split())}
+    scopes = {scope for scope, _ in statements}
+    missing = [dev.subckt for dev in DEVICES.values() if dev.subckt.lower() not in scopes]
+    if missing:
+        raise ValueError(f"{path}: no subckt {', '.join(missing)}")
+    return tuple(name for name, dev in DEVICES.items() if dev.subckt.lower() in holders)
 
 
 @dataclass(frozen=True)
@@ -788,9 +896,9 @@ def _design_score(rp0, rn0, rdac0, pos, neg, corners, margin):
     return worst
 
 
-def _scale_for_current(a: float, b: float) -> float:
-    """Rp(tt, 27 °C) that draws CURRENT_TARGET at 1.8 V for Rn = a Rp and RDAC = b Rn."""
-    return V_HIGH / 2 * (1 + 1 / a + 1 / (a * b) + 1 / (2 * DAC_UNITS * a * b)) / CURRENT_TARGET
+def _scale_for_current(a: float, b: float, target: float) -> float:
+    """Rp(tt, 27 °C) that draws `target` (A) at 1.8 V for Rn = a Rp and RDAC = b Rn."""
+    return V_HIGH / 2 * (1 + 1 / a + 1 / (a * b) + 1 / (2 * DAC_UNITS * a * b)) / target
 
 
 @dataclass(frozen=True)
@@ -840,8 +948,11 @@ def _units(total: float, curve: Curve, lmin: float, count: int | None = None) ->
             "r_total": count * r_unit}
 
 
-def propose(pos: Curve, neg: Curve, corners: list[Corner]) -> Proposal:
-    """Search Rn/Rp and RDAC/Rn on a grid (Rp from the current target), then units for layout."""
+def propose(pos: Curve, neg: Curve, corners: list[Corner], target: float) -> Proposal:
+    """Search Rn/Rp and RDAC/Rn on a grid, Rp drawing `target` amperes at 1.8 V, tt, 27 °C (the
+    CurrentBudget's target), then units for layout."""
+    if not (isinstance(target, (int, float)) and math.isfinite(target) and target > 0):
+        raise ValueError(f"current target {target!r} A is not a positive number")
     best = None
     for margin in (X_MARGIN, 0.5, 0.0):
         a_grid = np.geomspace(0.25, 4.0, 73)
@@ -850,7 +961,7 @@ def propose(pos: Curve, neg: Curve, corners: list[Corner]) -> Proposal:
             found = None
             for a in a_grid:
                 for b in b_grid:
-                    rp0 = _scale_for_current(a, b)
+                    rp0 = _scale_for_current(a, b, target)
                     score = _design_score(rp0, a * rp0, a * b * rp0, pos, neg, corners, margin)
                     if score is not None and (found is None or score < found[0]):
                         found = (score, a, b)
@@ -867,7 +978,7 @@ def propose(pos: Curve, neg: Curve, corners: list[Corner]) -> Proposal:
     if best is None:
         raise ValueError("no bridge keeps X within -4..4 at every corner in versions (i) and (ii)")
     score, a, b = best
-    rp0 = _scale_for_current(a, b)
+    rp0 = _scale_for_current(a, b, target)
     rn0, rdac0 = a * rp0, a * b * rp0
     dev_p, dev_n = DEVICES[pos.device], DEVICES[neg.device]
     up = _units(rp0, pos, dev_p.lmin)
@@ -1115,6 +1226,8 @@ class Study:
     figures: dict | None = None
     alternative: dict | None = None
     supply: dict | None = None
+    limits: dict | None = None        # the specification's rows used here, and the current budget
+    repaired_devices: tuple = ()      # devices whose kit subcircuit holds a diode the repair replaces
     repair: str = ""
     json_path: str = ""
     report_path: str = ""
@@ -1130,7 +1243,17 @@ def run_study(build: str | os.PathLike, report: str | os.PathLike, jobs: int = 2
         raise ValueError(f"jobs = {jobs}: use 1 to {MAX_JOBS} workers (the machine's cores are shared)")
     build, report = Path(build), Path(report)
     libs = {s: spice.model_library(s, root, kit) for s in SECTIONS}   # fail before any run
+    kit_root = spice.pdk_root(root)
     corners = spec_corners(spec)
+    # Every limit and the budget from the specification, before any run: a missing or garbled row
+    # stops the study here.
+    budget = current_budget(spec)
+    limits = {"resolution": resolution_limit(spec),
+              "supply_current": spec_limit(spec, "supply_current", need=("max",)),
+              "supply_sensitivity": spec_limit(spec, "supply_sensitivity"),
+              "budget": asdict(budget)}
+    terms = voltage_terms(root, kit)
+    repaired = repaired_devices(root, kit)
     # The diode rs repair, from the kit's own text; every study deck includes it, except the
     # screen-d runs with the kit's card as is.
     repair = models.diode_rs_repair(build, root, kit)
@@ -1149,7 +1272,8 @@ def run_study(build: str | os.PathLike, report: str | os.PathLike, jobs: int = 2
 
     study = Study(command=command, state=_git_state(Path.cwd()),
                   date=_dt.datetime.now().strftime("%Y-%m-%d %H:%M"), ngspice=_ngspice_version(),
-                  library=str(libs["tt"]), repair=str(repair))
+                  library=shown_path(libs["tt"], kit_root), repair=str(repair), limits=limits,
+                  repaired_devices=repaired)
     curves = {}
     for name, dev in DEVICES.items():
         cards = {s: card_tc(name, s, root, kit) for s in SECTIONS}
@@ -1180,7 +1304,7 @@ def run_study(build: str | os.PathLike, report: str | os.PathLike, jobs: int = 2
     pos, neg = choose(Candidate(r["device"], r["w"], r["l"], r["fits"]["tt"].tc1) for r in study.rows)
     study.positive, study.negative = asdict(pos), asdict(neg)
     cp, cn = curves[(pos.device, pos.w)], curves[(neg.device, neg.w)]
-    proposal = propose(cp, cn, corners)
+    proposal = propose(cp, cn, corners, budget.target)
     study.proposal = asdict(proposal)
     study.figures = {
         "target": evaluate_design(proposal.rp_target, proposal.rn_target, proposal.rdac_target, cp, cn, corners),
@@ -1192,9 +1316,9 @@ def run_study(build: str | os.PathLike, report: str | os.PathLike, jobs: int = 2
                     "bridge_card": supply_sensitivity(proposal.rp, proposal.rn, proposal.rdac, row_p, row_n, cp, cn,
                                                       "card"),
                     "slopes": {f"{r['device']} w{r['w']:g}": arm_slopes(r) for r in study.rows},
-                    "terms": asdict(voltage_terms(root, kit)),
-                    "card_slopes": card_arm_slopes(voltage_terms(root, kit), V_HIGH),
-                    "limit": spec_limit(spec, "supply_sensitivity")}
+                    "terms": asdict(terms),
+                    "card_slopes": card_arm_slopes(terms, V_HIGH),
+                    "limit": limits["supply_sensitivity"]}
     # If the chosen positive resistor misreads its current (screen d), the bridge with the most
     # positive candidate that reads true, for comparison.
     row_pos = next(r for r in study.rows if r["device"] == pos.device and r["w"] == pos.w)
@@ -1204,7 +1328,7 @@ def run_study(build: str | os.PathLike, report: str | os.PathLike, jobs: int = 2
             best = max(true_rows, key=lambda r: r["fits"]["tt"].tc1)
             ca = curves[(best["device"], best["w"])]
             try:
-                alt = propose(ca, cn, corners)
+                alt = propose(ca, cn, corners, budget.target)
                 figs = evaluate_design(alt.rp, alt.rn, alt.rdac, ca, cn, corners)
                 worst = max((f for f in figs["sim"] if f.resolution is not None), key=lambda f: f.resolution)
                 study.alternative = {"device": best["device"], "w": best["w"], "tc1": best["fits"]["tt"].tc1,
@@ -1333,6 +1457,52 @@ def _corner_table(figs: list) -> list[str]:
     return lines
 
 
+def _limit_text(row: dict) -> str:
+    """A one-sided row's limit as the specification writes it, e.g. '0.5 mK'."""
+    return f"{row['max']:g} {row['unit']}"
+
+
+def _signoff_repair_text(study: Study) -> str:
+    """What the sign-off's benches take of the repair (durloom design note, sections 4 and 7).
+
+    The devices named are those this run finds wrong in ngspice: a kit subcircuit that holds a
+    diode the repair replaces, or a TC or noise that disagrees with the card (screens a and b).
+    """
+    held = set(study.repaired_devices)
+    faults: dict[str, list[str]] = {}
+    for r in study.rows:
+        kinds = faults.setdefault(r["device"], [])
+        for screen, kind in (("a", "TC"), ("b", "noise")):
+            if not r["screens"][screen]["pass"] and kind not in kinds:
+                kinds.append(kind)
+    must = [d for d in DEVICES if d in held or faults.get(d)]
+    text = ("The sign-off and the repair. In the sign-off a plain deck gets the kit's models first, and an "
+            "include after them is ignored (ngspice keeps the first definition of a subcircuit), so a plain "
+            "bench runs the kit's diode card as is. Only a command bench whose deck includes the repair before "
+            "the sign-off's model header ($SIGNOFF_HEADER) takes it. The project's `bridge` bench "
+            "(signoff/frontend.toml) is such a command bench.")
+    if must:
+        text += (f" Every later bench that simulates {_either(must)} must be one too (durloom design note, "
+                 "sections 4 and 7).")
+    in_kit = [d for d in DEVICES if d in held]
+    if in_kit:
+        text += (f" {_both(in_kit)} hold pw2dn or pd2nw in their kit subcircuits, which the diode repair "
+                 "replaces.")
+    unrepaired = [f"{d}'s {' and '.join(faults[d])}" for d in DEVICES if faults.get(d)]
+    if unrepaired:
+        text += (f" {_both(unrepaired)} disagree with the cards in ngspice (screens a and b) and are not "
+                 "repaired yet.")
+    return text
+
+
+def _either(names: list[str]) -> str:
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " or " + names[-1]
+
+
+def _both(names: list[str]) -> str:
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def render_report(study: Study, corners: list[Corner]) -> str:
     """reports/resistor_study.md: the run, the candidates, the screens, the choice, the bridge."""
     rows = study.rows
@@ -1340,13 +1510,17 @@ def render_report(study: Study, corners: list[Corner]) -> str:
     prop = study.proposal
     units = study.figures["units"]
     target = study.figures["target"]
+    bv = study.supply["terms"]["bv"]
+    res_limit = _limit_text(study.limits["resolution"])
+    budget = study.limits["budget"]
     out: list[str] = []
     add = out.append
     add("# Resistor temperature study")
     add("")
+    runs = shown_path(Path(study.json_path).parent / "runs")
     add(f"Run: `{study.command}`; commit {study.state}; {study.date}; {study.ngspice}; models "
         f"`{study.library}`, sections tt, hh (high resistors) and ll (low). Machine-readable results: "
-        f"`{study.json_path}`. Figures below are from this run only.")
+        f"`{shown_path(study.json_path)}`. Figures below are from this run only.")
     add("")
     add("## Summary")
     add("")
@@ -1357,14 +1531,14 @@ def render_report(study: Study, corners: list[Corner]) -> str:
     add("")
     add(f"- One deck per device, width, section and diode card: {len(rows) * len(SECTIONS) * len(CARDS)} decks "
         f"({len(rows) * len(SECTIONS)} with the repaired card, as many with the kit's card as is), each one "
-        f"ngspice process with one thread in its own folder under `{Path(study.json_path).parent}/runs/`.")
+        f"ngspice process with one thread in its own folder under `{runs}/`.")
     p_max = max(V_SWEEP ** 2 / min(r["r27"].values()) for r in rows)
     add(f"- Sweep: `.dc temp {T_START:g} {T_STOP:g} {T_STEP:g}` ({int((T_STOP - T_START) / T_STEP) + 1} "
         f"temperatures). The resistor sits between a {V_SWEEP:g} V source and a 0 V ammeter; "
         f"R = {V_SWEEP:g} V / I(ammeter). {V_SWEEP:g} V keeps the voltage terms of xhigh_po's body and of "
         f"iso_pw's (av) within 0.2 % of zero bias and the dissipation at most {_si(p_max, 'W', 2)} (27 °C), so the "
-        f"fit sees temperature only. iso_pw's well term (bv) adds 3.02 %/V of well-to-terminal voltage: "
-        f"+{0.0302 * V_HIGH:.1%} here, the same at every temperature.")
+        f"fit sees temperature only. iso_pw's well term (bv = {bv:g} /V, the kit's card) adds {bv * 100:.2f} %/V of "
+        f"well-to-terminal voltage: +{bv * V_HIGH:.1%} here, the same at every temperature.")
     add(f"- Bodies: generic_nd's p-substrate at 0 V; generic_pd's n-well and iso_pw's deep n-well at "
         f"{V_HIGH:g} V, the highest voltage (at 0 V the deep-n-well junction conducts, design review DR10); "
         "high_po's and xhigh_po's substrate terminal at 0 V; generic_po has none.")
@@ -1380,7 +1554,7 @@ def render_report(study: Study, corners: list[Corner]) -> str:
         "its `.lib` line and each run's log to report the kit's two subcircuits as ignored redefinitions, or "
         "the run fails. The only decks without the repair "
         "are the screen-(d) runs \"kit card as is\" (the same deck, no noise), kept to show the fault per "
-        f"device; they run in `{Path(study.json_path).parent}/runs/*_kitcard/`. The repair also reaches the "
+        f"device; they run in `{runs}/*_kitcard/`. The repair also reaches the "
         "kit's 16 V drain-extended FETs (nfet_g5v0d16v0, pfet_g5v0d16v0), whose drain diodes use the same "
         "subcircuits; this study uses neither.")
     add(f"- Fit: least squares of R(T) = R27 (1 + TC1 (T − 27) + TC2 (T − 27)²) over all "
@@ -1398,9 +1572,7 @@ def render_report(study: Study, corners: list[Corner]) -> str:
         "from the sense circuit by unity VCVSs, so that both copies carry one current), plus the sweep's "
         f"and the lower arm's ({V_MID:g} V to 0 V) supply-side against return-side currents: all within "
         f"{CURRENT_TOLERANCE:.0%}. Screen (d) runs twice: with the repaired diode card (every candidate must "
-        "pass) and with the kit's card as is (the fault). The last report's true copy had no sense "
-        "resistor, so it carried a different current from the sense circuit (generic_po: 310.1 against "
-        "230.6 µA); the copy now has the sense circuit's own terminal voltages.")
+        "pass) and with the kit's card as is (the fault).")
     add("")
     add("## Candidates")
     add("")
@@ -1448,9 +1620,8 @@ def render_report(study: Study, corners: list[Corner]) -> str:
     same = ("identical as written (13 significant digits) for every candidate" if shift == 0
             else f"within {shift * 1e6:.2g} ppm over all candidates")
     add(f"The sweep's R, read at its 0 V terminal, with the kit's card as is against the repaired card, all "
-        f"{int((T_STOP - T_START) / T_STEP) + 1} temperatures and sections: {same}. The R, TC and bridge figures "
-        "of the last report, all read at a 0 V terminal, stand; the repair changes the readings at terminals "
-        "away from 0 V.")
+        f"{int((T_STOP - T_START) / T_STEP) + 1} temperatures and sections: {same}. R, TC and the bridge figures "
+        "are all read at a 0 V terminal; the repair changes the readings at terminals away from 0 V (screen d).")
     add("")
     add("Bias: R at the bridge's own bias against R in the sweep (tt, 27 °C, repaired diode card). Upper arm: "
         "VDD to VDD/2; lower arm: VDD/2 to 0 V; wells at VDD, substrate terminals at 0 V; no sense resistor. "
@@ -1468,8 +1639,8 @@ def render_report(study: Study, corners: list[Corner]) -> str:
     add("")
     add("## Choice")
     add("")
-    add(f"On the simulated TC1 at tt, from the runs with the repaired diode card (every row of the "
-        "specification is judged in simulation, and the sign-off's benches include the same repair): positive "
+    add(f"On the simulated TC1 at tt, from the runs with the repaired diode card (each of their decks "
+        "includes the repair, and each run's log shows it taken): positive "
         f"**{pos['device']} w = {pos['w']:g} µm** ({_tc(pos['tc1'])} /K), negative **{neg['device']} w = "
         f"{neg['w']:g} µm** ({_tc(neg['tc1'])} /K). A tie within 1e-9 /K goes to the row listed first "
         "(the narrower width).")
@@ -1478,6 +1649,8 @@ def render_report(study: Study, corners: list[Corner]) -> str:
     add(f"The negative resistor's card states {_tc(neg_card.tc1_27)} /K about 27 °C; ngspice gives "
         f"{_tc(neg['tc1'])} /K. The simulated bridge therefore senses temperature through "
         f"{pos['device']} alone, and the silicon's sensitivity would be larger than the simulation's.")
+    add("")
+    add(_signoff_repair_text(study))
     alt = study.alternative
     if alt is not None:
         add("")
@@ -1491,14 +1664,14 @@ def render_report(study: Study, corners: list[Corner]) -> str:
                 f"candidate that reads true, {alt['device']} w = {alt['w']:g} µm ({_tc(alt['tc1'])} /K), with "
                 f"{neg['device']} under the same search: Rp {_si(a['rp'], 'Ω')}, Rn {_si(a['rn'], 'Ω')}, RDAC "
                 f"{_si(a['rdac'], 'Ω')}; worst resolution {_mk(wf['resolution'])} mK rms with the factors "
-                f"({_mk(wf['resolution_bridge'])} mK bridge only) at {wf['corner']}, against the 0.5 mK row.")
+                f"({_mk(wf['resolution_bridge'])} mK bridge only) at {wf['corner']}, against the {res_limit} row.")
     add("")
     add("## Proposed bridge and DAC")
     add("")
     u = prop["units"]
     add(f"Search: Rn/Rp and RDAC/Rn on a grid, Rp set so that the bridge and DAC draw "
-        f"{_si(CURRENT_TARGET, 'A')} at 1.8 V, tt, 27 °C with the ½-LSB unit (budget {_si(CURRENT_BUDGET, 'A')}, "
-        "architecture section 2; the 1.2 µA left covers the bias effects above). Constraint: X within "
+        f"{_si(budget['target'], 'A')} at 1.8 V, tt, 27 °C with the ½-LSB unit (budget {_si(budget['budget'], 'A')}: "
+        f"the {budget['source']}; the {BIAS_MARGIN_UA:g} µA left covers the bias effects above). Constraint: X within "
         f"±{DAC_UNITS / 2 - prop['margin']:g} at all ten corners with the simulated TCs (version i) and with "
         "the card's TC for the negative resistor (version ii). Objective: the least worst-corner resolution "
         f"of version (i) with the paper's factors (OTA noise {OTA_NOISE:.0%} of the resistors' power, sinc² "
@@ -1528,11 +1701,14 @@ def render_report(study: Study, corners: list[Corner]) -> str:
     i_tt = next(f for f in units["sim"] if f.corner == "tt_27")
     i_max = max(units["sim"], key=lambda f: f.current)
     add(f"- Bridge and DAC current at 1.8 V, tt, 27 °C: {_si(i_tt.current, 'A')} against the budget "
-        f"{_si(CURRENT_BUDGET, 'A')}; the most at any corner: {_si(i_max.current, 'A')} at {i_max.corner} "
+        f"{_si(budget['budget'], 'A')}, " + ("within it" if i_tt.current <= budget["budget"] else "**over it**") +
+        f"; the most at any corner: {_si(i_max.current, 'A')} at {i_max.corner} "
         "(the specification's supply row holds at tt_27 only).")
     worst_i = max((f for f in units["sim"] if f.resolution is not None), key=lambda f: f.resolution)
     add(f"- Worst resolution, version (i): {_mk(worst_i.resolution)} mK rms with the factors "
-        f"({_mk(worst_i.resolution_bridge)} mK bridge only) at {worst_i.corner}; the row's limit is 0.5 mK.")
+        f"({_mk(worst_i.resolution_bridge)} mK bridge only) at {worst_i.corner}; the resolution row's limit is "
+        f"{res_limit} (the specification): " +
+        ("met." if worst_i.resolution * 1e3 <= study.limits["resolution"]["max"] else "**not met**."))
     x_i = [f.x for f in units["sim"]]
     x_ii = [f.x for f in units["card"]]
     x_iii = [f.x for f in units["split"]]
@@ -1641,7 +1817,8 @@ def _summary(study: Study) -> list[str]:
         f"{_tc(neg['tc1'])} /K — flat in ngspice — against {_tc(rn_row['cards']['tt'].tc1_27)} /K by its card.",
         f"Proposed (tt, 27 °C): Rp {_si(prop['rp'], 'Ω')}, Rn {_si(prop['rn'], 'Ω')}, RDAC {_si(prop['rdac'], 'Ω')} "
         f"(DAC unit {_si(DAC_UNITS * prop['rdac'], 'Ω')}); bridge and DAC {_si(i_tt.current, 'A')} at 1.8 V; worst "
-        f"resolution {_mk(worst.resolution)} mK rms at {worst.corner} with the paper's factors (limit 0.5 mK); "
+        f"resolution {_mk(worst.resolution)} mK rms at {worst.corner} with the paper's factors (limit "
+        f"{_limit_text(study.limits['resolution'])}, the specification's resolution row); "
         f"X {min(xs['sim']):+.2f} … {max(xs['sim']):+.2f} with simulated TCs, {min(xs['card']):+.2f} … "
         f"{max(xs['card']):+.2f} with the card's TC for {neg['device']}, {min(xs['split']):+.2f} … "
         f"{max(xs['split']):+.2f} with the two types spread apart" +
@@ -1668,7 +1845,9 @@ def _summary(study: Study) -> list[str]:
     else:
         lines.append(f"Screen (d) with the repaired diode card (`durloom.models`, rs = 0 on pw2dn and pd2nw): "
                      f"every candidate agrees within 1 % (worst {worst:.3%}). The choice, the fits and the bridge "
-                     "below come from the repaired runs; the sign-off's benches are to include the same repair.")
+                     "below come from these runs: each of their decks includes the repair, and each run's log "
+                     "shows it taken. In the sign-off only a command bench that includes the repair before the "
+                     "sign-off's model header takes it (Choice, below).")
     b = study.supply["bridge"]["bridge"]
     bc = study.supply["bridge_card"]["bridge"]
     lim = study.supply["limit"]
@@ -1728,7 +1907,18 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--kit", default="sky130A", help="the kit's name under PDK_ROOT (default sky130A)")
     parser.add_argument("--spec", default="signoff/frontend.limits.toml", help="the specification")
     args = parser.parse_args(argv)
-    command = "python -m durloom.study.tempco " + " ".join(argv if argv is not None else sys.argv[1:])
+    words = list(argv if argv is not None else sys.argv[1:])
+    try:
+        kit_root = spice.pdk_root(args.pdk_root)
+    except spice.SpiceError:
+        kit_root = None   # run_study stops on it with its own message
+
+    def shown(word: str) -> str:
+        # The command goes into committed files: no machine path in it.
+        key, eq, value = word.partition("=") if word.startswith("--") else ("", "", word)
+        return key + eq + (shown_path(value, kit_root) if os.path.isabs(value) else value)
+
+    command = "python -m durloom.study.tempco " + " ".join(shown(w) for w in words)
     try:
         study = run_study(args.build, args.report, args.jobs, args.pdk_root, args.kit, args.spec, command)
     except (spice.SpiceError, ValueError, OSError) as exc:
