@@ -1,24 +1,24 @@
 # Resistor temperature study
 
-Run: `python -m durloom.study.tempco --build build/study --report reports --jobs 2`; commit 915fc18, uncommitted work tree; 2026-12-20 17:36; ngspice-45; models `/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice`, sections tt, hh (high resistors) and ll (low). Machine-readable results: `build/study/study.json`. Figures below are from this run only.
+Run: `python -m durloom.study.tempco --build build/study --report reports --jobs 3`; commit 0107472; 2026-12-20 21:04; ngspice-45; models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, sections tt, hh (high resistors) and ll (low). Machine-readable results: `build/study/study.json`. Figures below are from this run only.
 
 ## Summary
 
 - Positive: iso_pw w 2.65 µm, simulated TC1 +3.525e-3 /K about 27 °C (card +3.525e-3). Negative: xhigh_po w 1.41 µm, simulated TC1 -0.002e-3 /K — flat in ngspice — against -2.471e-3 /K by its card.
-- Proposed (tt, 27 °C): Rp 104.1 kΩ, Rn 89.25 kΩ, RDAC 111.6 kΩ (DAC unit 892.5 kΩ); bridge and DAC 27.3 µA at 1.8 V; worst resolution 0.391 mK rms at ss_125 with the paper's factors (limit 0.5 mK); X -1.53 … +2.26 with simulated TCs, -2.89 … +2.89 with the card's TC for xhigh_po, -5.90 … +3.38 with the two types spread apart (out of −4…4).
+- Proposed (tt, 27 °C): Rp 104.1 kΩ, Rn 89.25 kΩ, RDAC 111.6 kΩ (DAC unit 892.5 kΩ); bridge and DAC 27.3 µA at 1.8 V; worst resolution 0.391 mK rms at ss_125 with the paper's factors (limit 0.5 mK, the specification's resolution row); X -1.53 … +2.26 with simulated TCs, -2.89 … +2.89 with the card's TC for xhigh_po, -5.90 … +3.38 with the two types spread apart (out of −4…4).
 - Noiseless bodies in ngspice: iso_pw, xhigh_po. The noise bench must add 4kT/R of each.
 - Screen (d) with the kit's diode card as is: currents misread at a terminal away from 0 V for generic_pd w 0.42 µm up to 1.5%; generic_pd w 1 µm up to 4.6%; iso_pw w 2.65 µm up to 97.3%; iso_pw w 5.3 µm up to 172.4%. With that card no bench may read a current through, or balance a node beside, such a terminal.
-- Screen (d) with the repaired diode card (`durloom.models`, rs = 0 on pw2dn and pd2nw): every candidate agrees within 1 % (worst 0.019%). The choice, the fits and the bridge below come from the repaired runs; the sign-off's benches are to include the same repair.
+- Screen (d) with the repaired diode card (`durloom.models`, rs = 0 on pw2dn and pd2nw): every candidate agrees within 1 % (worst 0.019%). The choice, the fits and the bridge below come from these runs: each of their decks includes the repair, and each run's log shows it taken. In the sign-off only a command bench that includes the repair before the sign-off's model header takes it (Choice, below).
 - Supply: iso_pw's voltage terms (av, bv) with the deep n-well at VDD move the proposed bridge's balance by +4.32 K/V (tt, 27 °C, 1.6 to 2.0 V; +2.54 K/V with the card's TC for xhigh_po); the stretch row supply_sensitivity (-20 … 20 mK/V) is plainly out of reach unless the design changes.
 
 ## Bench
 
 - One deck per device, width, section and diode card: 72 decks (36 with the repaired card, as many with the kit's card as is), each one ngspice process with one thread in its own folder under `build/study/runs/`.
-- Sweep: `.dc temp -55 125 10` (19 temperatures). The resistor sits between a 0.1 V source and a 0 V ammeter; R = 0.1 V / I(ammeter). 0.1 V keeps the voltage terms of xhigh_po's body and of iso_pw's (av) within 0.2 % of zero bias and the dissipation at most 4.5 µW (27 °C), so the fit sees temperature only. iso_pw's well term (bv) adds 3.02 %/V of well-to-terminal voltage: +5.4% here, the same at every temperature.
+- Sweep: `.dc temp -55 125 10` (19 temperatures). The resistor sits between a 0.1 V source and a 0 V ammeter; R = 0.1 V / I(ammeter). 0.1 V keeps the voltage terms of xhigh_po's body and of iso_pw's (av) within 0.2 % of zero bias and the dissipation at most 4.5 µW (27 °C), so the fit sees temperature only. iso_pw's well term (bv = 0.0302 /V, the kit's card) adds 3.02 %/V of well-to-terminal voltage: +5.4% here, the same at every temperature.
 - Bodies: generic_nd's p-substrate at 0 V; generic_pd's n-well and iso_pw's deep n-well at 1.8 V, the highest voltage (at 0 V the deep-n-well junction conducts, design review DR10); high_po's and xhigh_po's substrate terminal at 0 V; generic_po has none.
 - Diode card. The kit's pw2dn and pd2nw parasitic diodes (`libs.tech/combined/continuous/models_diodes.spice`, subcircuits `sky130_fd_pr__model__parasitic__diode_pw2dn` and `sky130_fd_pr__model__parasitic__diode_pd2nw`) carry `rs = {900*1e-12}`, which ngspice divides by the instance area given in µm² as a plain number: about 1e-11 Ω, a conductance near 1e11 S. With it the solution breaks KCL by microamperes at any terminal away from 0 V (SPARSE and KLU alike; design review, "Met on the way: iso_pw breaks Kirchhoff's current law"). Every deck of this study includes `diode_rs_repair.spice` before the kit's `.lib` line: the two subcircuits cut out of the kit file at run time by `durloom.models.diode_rs_repair`, with only that rs line set to 0. ngspice keeps the first definition of a subcircuit; each deck is checked to hold the include before its `.lib` line and each run's log to report the kit's two subcircuits as ignored redefinitions, or the run fails. The only decks without the repair are the screen-(d) runs "kit card as is" (the same deck, no noise), kept to show the fault per device; they run in `build/study/runs/*_kitcard/`. The repair also reaches the kit's 16 V drain-extended FETs (nfet_g5v0d16v0, pfet_g5v0d16v0), whose drain diodes use the same subcircuits; this study uses neither.
 - Fit: least squares of R(T) = R27 (1 + TC1 (T − 27) + TC2 (T − 27)²) over all 19 points. The model cards state their TCs about 25 °C (xhigh_po), 30 °C (generic_nd, generic_pd, high_po, iso_pw) or no temperature (generic_po); each is re-expanded here about 27 °C, the same quadratic: TC1' = (TC1 + 2 TC2 d)/(1 + TC1 d + TC2 d²), TC2' = TC2/(1 + TC1 d + TC2 d²), d = 27 °C − Tnom.
-- Screens: (a) simulated TC1 against the card's TC1 about 27 °C, agreeing within 10% or 5e-05 /K; (b) `.noise` of the return current at 1000 Hz, 27 °C, tt, against √(4kT/R) within 10%; (c) the `.op` at 27 °C converges in every section and equals the sweep's R interpolated at 27 °C within 100 ppm; (d) at the bridge's upper-arm bias (1.8 V through a 1000 Ω sense resistor, 0.9 V below) the supply current, the sense resistor's and the return current against the true current, read in a copy of the same terminal voltages shifted so that the top terminal sits at 0 V (bottom and body copied from the sense circuit by unity VCVSs, so that both copies carry one current), plus the sweep's and the lower arm's (0.9 V to 0 V) supply-side against return-side currents: all within 1%. Screen (d) runs twice: with the repaired diode card (every candidate must pass) and with the kit's card as is (the fault). The last report's true copy had no sense resistor, so it carried a different current from the sense circuit (generic_po: 310.1 against 230.6 µA); the copy now has the sense circuit's own terminal voltages.
+- Screens: (a) simulated TC1 against the card's TC1 about 27 °C, agreeing within 10% or 5e-05 /K; (b) `.noise` of the return current at 1000 Hz, 27 °C, tt, against √(4kT/R) within 10%; (c) the `.op` at 27 °C converges in every section and equals the sweep's R interpolated at 27 °C within 100 ppm; (d) at the bridge's upper-arm bias (1.8 V through a 1000 Ω sense resistor, 0.9 V below) the supply current, the sense resistor's and the return current against the true current, read in a copy of the same terminal voltages shifted so that the top terminal sits at 0 V (bottom and body copied from the sense circuit by unity VCVSs, so that both copies carry one current), plus the sweep's and the lower arm's (0.9 V to 0 V) supply-side against return-side currents: all within 1%. Screen (d) runs twice: with the repaired diode card (every candidate must pass) and with the kit's card as is (the fault).
 
 ## Candidates
 
@@ -67,7 +67,7 @@ Screens a to c and the repaired column of d: the repaired diode card. Currents i
 | iso_pw | 2.65 | agrees: +3.525e-3 against +3.525e-3 /K | NOISELESS: 0.001 pA/√Hz against √(4kT/R) 0.639 pA/√Hz (0.001) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 22.453, sense 22.453, return 22.453, true 22.453 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.01 %; worst 0.01 % (tt/hh/ll) | MISREADS: tt upper arm supply 29.503, sense 29.503, return 15.308, true 22.270 µA (32.48 %); lower arm supply against return 35.99 %; sweep supply against return 23.08 %; worst 97.35 % (tt/hh/ll) |
 | iso_pw | 5.3 | agrees: +3.524e-3 against +3.525e-3 /K | NOISELESS: 0.001 pA/√Hz against √(4kT/R) 0.643 pA/√Hz (0.001) | converges in tt/hh/ll; op R(27 °C) against the sweep within 0.0 ppm | agrees: tt upper arm supply 22.665, sense 22.665, return 22.665, true 22.665 µA (0.00 %); lower arm supply against return 0.00 %; sweep supply against return 0.02 %; worst 0.02 % (tt/hh/ll) | MISREADS: tt upper arm supply 42.316, sense 42.316, return 15.403, true 22.152 µA (91.03 %); lower arm supply against return 34.68 %; sweep supply against return 41.79 %; worst 172.41 % (tt/hh/ll) |
 
-The sweep's R, read at its 0 V terminal, with the kit's card as is against the repaired card, all 19 temperatures and sections: identical as written (13 significant digits) for every candidate. The R, TC and bridge figures of the last report, all read at a 0 V terminal, stand; the repair changes the readings at terminals away from 0 V.
+The sweep's R, read at its 0 V terminal, with the kit's card as is against the repaired card, all 19 temperatures and sections: identical as written (13 significant digits) for every candidate. R, TC and the bridge figures are all read at a 0 V terminal; the repair changes the readings at terminals away from 0 V (screen d).
 
 Bias: R at the bridge's own bias against R in the sweep (tt, 27 °C, repaired diode card). Upper arm: VDD to VDD/2; lower arm: VDD/2 to 0 V; wells at VDD, substrate terminals at 0 V; no sense resistor. The ratios are at VDD = 1.8 V; the slopes are ln(R(2.0 V)/R(1.6 V))/0.4 V, the supply step of the specification's supply_sensitivity row.
 
@@ -88,13 +88,15 @@ Bias: R at the bridge's own bias against R in the sweep (tt, 27 °C, repaired di
 
 ## Choice
 
-On the simulated TC1 at tt, from the runs with the repaired diode card (every row of the specification is judged in simulation, and the sign-off's benches include the same repair): positive **iso_pw w = 2.65 µm** (+3.525e-3 /K), negative **xhigh_po w = 1.41 µm** (-0.002e-3 /K). A tie within 1e-9 /K goes to the row listed first (the narrower width).
+On the simulated TC1 at tt, from the runs with the repaired diode card (each of their decks includes the repair, and each run's log shows it taken): positive **iso_pw w = 2.65 µm** (+3.525e-3 /K), negative **xhigh_po w = 1.41 µm** (-0.002e-3 /K). A tie within 1e-9 /K goes to the row listed first (the narrower width).
 
 The negative resistor's card states -2.471e-3 /K about 27 °C; ngspice gives -0.002e-3 /K. The simulated bridge therefore senses temperature through iso_pw alone, and the silicon's sensitivity would be larger than the simulation's.
 
+The sign-off and the repair. In the sign-off a plain deck gets the kit's models first, and an include after them is ignored (ngspice keeps the first definition of a subcircuit), so a plain bench runs the kit's diode card as is. Only a command bench whose deck includes the repair before the sign-off's model header ($SIGNOFF_HEADER) takes it. The project's `bridge` bench (signoff/frontend.toml) is such a command bench. Every later bench that simulates generic_pd, xhigh_po or iso_pw must be one too (durloom design note, sections 4 and 7). generic_pd and iso_pw hold pw2dn or pd2nw in their kit subcircuits, which the diode repair replaces. xhigh_po's TC and noise and iso_pw's noise disagree with the cards in ngspice (screens a and b) and are not repaired yet.
+
 ## Proposed bridge and DAC
 
-Search: Rn/Rp and RDAC/Rn on a grid, Rp set so that the bridge and DAC draw 27 µA at 1.8 V, tt, 27 °C with the ½-LSB unit (budget 28.2 µA, architecture section 2; the 1.2 µA left covers the bias effects above). Constraint: X within ±3 at all ten corners with the simulated TCs (version i) and with the card's TC for the negative resistor (version ii). Objective: the least worst-corner resolution of version (i) with the paper's factors (OTA noise 30% of the resistors' power, sinc² 1.33× bandwidth; the paper, section III.B), at 5 ms.
+Search: Rn/Rp and RDAC/Rn on a grid, Rp set so that the bridge and DAC draw 27 µA at 1.8 V, tt, 27 °C with the ½-LSB unit (budget 28.2 µA: the supply_current max 45 µA less 16.8 µA for OTA, CMFB and bias (durloom design note, section 3); the 1.2 µA left covers the bias effects above). Constraint: X within ±3 at all ten corners with the simulated TCs (version i) and with the card's TC for the negative resistor (version ii). Objective: the least worst-corner resolution of version (i) with the paper's factors (OTA noise 30% of the resistors' power, sinc² 1.33× bandwidth; the paper, section III.B), at 5 ms.
 
 - Continuous optimum (tt, 27 °C, sweep bias): Rp 104.1 kΩ, Rn 89.26 kΩ, RDAC 115.6 kΩ (DAC unit 924.7 kΩ); worst resolution 0.388 mK rms.
 - Rp: 2 × iso_pw w 2.650 µm, l 34.180 µm (52.06 kΩ each, 104.1 kΩ).
@@ -103,8 +105,8 @@ Search: Rn/Rp and RDAC/Rn on a grid, Rp set so that the bridge and DAC draw 27 �
 - For the schematic, in steps of 10 nm (the array primitive centres each unit on the kit's 5 nm grid): Rp unit w = 2.650 µm, l = 34.180 µm; Rn and DAC unit w = 1.410 µm, l = 30.130 µm (all four on that step).
 - Unit resistances are scaled from the swept geometry by effective length (the card's length offset; heads and contacts ignored, under 1 %). They are a proposal for the schematic; the benches use the extracted netlist.
 - Worst DAC error current of one step, VDD / (8 RDAC), over the ten corners and both versions: 2.97 µA (half a step: 1.485 µA).
-- Bridge and DAC current at 1.8 V, tt, 27 °C: 27.3 µA against the budget 28.2 µA; the most at any corner: 37.45 µA at ff_m55 (the specification's supply row holds at tt_27 only).
-- Worst resolution, version (i): 0.391 mK rms with the factors (0.297 mK bridge only) at ss_125; the row's limit is 0.5 mK.
+- Bridge and DAC current at 1.8 V, tt, 27 °C: 27.3 µA against the budget 28.2 µA, within it; the most at any corner: 37.45 µA at ff_m55 (the specification's supply row holds at tt_27 only).
+- Worst resolution, version (i): 0.391 mK rms with the factors (0.297 mK bridge only) at ss_125; the resolution row's limit is 0.5 mK (the specification): met.
 - X: version (i) -1.53 … +2.26; version (ii) -2.89 … +2.89; version (iii) -5.90 … +3.38 — **version (iii) leaves −4…4**.
 - Bias (tt, 27 °C): with R at the bridge's own bias (table above; RDAC left at the sweep's) X is +0.55 on the arm with iso_pw on top and +0.67 on the arm with it below, against +0.71 from the sweep: the two arms differ by 0.12 units in simulation.
 
