@@ -1,13 +1,14 @@
 """Reader of xschem's SPICE netlists: subcircuits, their device instances and sizes.
 
-The schematic is the one place a device size is typed (architecture, section 5); the layout
-generators learn every W, L, m and nf from here. Anything this reader does not understand is
-an error with the file and line, never a guess: a size read wrongly would be drawn wrongly and
+The schematic is the one place a device size is typed (durloom design note, section 5); the
+layout generators learn every W, L, m and nf from here. Anything this reader does not understand
+is an error with the file and line, never a guess: a size read wrongly would be drawn wrongly and
 then hidden by a layout that matches its own mistake.
 """
 
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -78,39 +79,57 @@ _NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)$"
 
 
 def parse_value(text: str) -> float:
-    """A SPICE number: 2.65, 2.65u, 1e-6, 10k. Expressions and names are refused."""
+    """A SPICE number: 2.65, 2.65u, 1e-6, 10k. Expressions, names and values past the range of
+    a double (1e999) are refused."""
     match = _NUMBER.match(text.strip())
     if not match:
         raise NetlistError(f"not a number: {text!r}")
     value = float(match.group(1))
     unit = match.group(2).lower()
-    if not unit:
-        return value
-    for suffix in ("meg", "mil", "t", "g", "k", "m", "u", "n", "p", "f"):
-        if unit.startswith(suffix):
-            return value * _SUFFIX[suffix]
-    raise NetlistError(f"not a number: {text!r} (unknown suffix {unit!r})")
+    if unit:
+        for suffix in ("meg", "mil", "t", "g", "k", "m", "u", "n", "p", "f"):
+            if unit.startswith(suffix):
+                value *= _SUFFIX[suffix]
+                break
+        else:
+            raise NetlistError(f"not a number: {text!r} (unknown suffix {unit!r})")
+    if not math.isfinite(value):
+        raise NetlistError(f"not a finite number: {text!r}")
+    return value
+
+
+# The kit's device models take W and L with a scale of 1e-6: ngspice reads l=10 as 10 µm and
+# stops on l=10u (ngspice 45, xhigh_po w=1.41, tt: a parse error). xschem writes sizes for the
+# kit as plain numbers, so a suffix here is a size typed by hand in another unit, never one to
+# convert.
+SIZE_RULE = "W and L are plain numbers in µm, as the kit's symbols write them"
+COUNT_RULE = "m, mult and nf are plain whole numbers, as the kit's symbols write them"
+
+
+def _plain(text: str, what: str, where: str, rule: str) -> float:
+    """A plain finite number (no suffix, no unit): 2.65, 1e1. Anything else names the rule."""
+    text = text.strip()
+    match = _NUMBER.match(text)
+    if not match:
+        raise NetlistError(f"{where}: {what}={text}: not a number; {rule}")
+    if match.group(2):
+        raise NetlistError(f"{where}: {what}={text}: {rule}; {text} is not")
+    value = float(text)
+    if not math.isfinite(value):
+        raise NetlistError(f"{where}: {what}={text} is not a finite number; {rule}")
+    return value
 
 
 def _size_um(text: str, what: str, where: str) -> float:
-    """W and L as xschem writes them for the kit: plain numbers in µm. A value with a
-    suffix is in metres (2.65u) and is turned into µm."""
-    try:
-        value = parse_value(text)
-    except NetlistError as err:
-        raise NetlistError(f"{where}: {what}={text}: {err}") from None
-    if re.search(r"[a-zA-Z]$", text.strip()):
-        value *= 1e6
+    """W or L in µm: a plain finite positive number."""
+    value = _plain(text, what, where, SIZE_RULE)
     if not value > 0:
         raise NetlistError(f"{where}: {what}={text} is not positive")
     return value
 
 
 def _count(text: str, what: str, where: str) -> int:
-    try:
-        value = parse_value(text)
-    except NetlistError as err:
-        raise NetlistError(f"{where}: {what}={text}: {err}") from None
+    value = _plain(text, what, where, COUNT_RULE)
     if value != int(value) or value < 1:
         raise NetlistError(f"{where}: {what}={text} is not a positive whole number")
     return int(value)
@@ -122,6 +141,10 @@ def _logical_lines(text: str, path: str):
     start = 0
     for number, raw in enumerate(text.splitlines(), start=1):
         line = raw.strip()
+        # xschem exits 0 where it cannot find a symbol and writes this comment in the device's
+        # place: a netlist that says so lacks devices and must not be read as complete.
+        if line.startswith("*") and "IS MISSING" in line:
+            raise NetlistError(f"{path}:{number}: xschem could not find a symbol: {line.lstrip('* ')}")
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from durloom.blocks.bridge import PORTS, TRACK_ORDER, bridge_layout
-from durloom.layout.build import LayoutError, build_cell
+from durloom.layout.build import build_cell
+from durloom.layout.record import LayoutError
 from durloom.layout.resarray import ResArrayError, device_rules
 from durloom.netlist import read_netlist
 

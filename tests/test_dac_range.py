@@ -15,10 +15,12 @@ from pathlib import Path
 
 import pytest
 
-from durloom.netlist import read_netlist
+from durloom.netlist import NetlistError, Subckt, find_resistor, read_netlist
+from durloom.study import tempco
 
 ROOT = Path(__file__).resolve().parent.parent
 SUMMARY = ROOT / "reports" / "resistor_study.json"
+CASES = Path(__file__).parent / "cases"
 CORNERS = {"tt_27", "tt_m55", "tt_125", "ss_m55", "ss_27", "ss_125", "ff_m55", "ff_27", "ff_125", "tt_27_1v6"}
 FULL_SCALE = 4.0
 
@@ -94,19 +96,91 @@ def test_garbled_missing_and_foreign_summaries_fail(tmp_path):
         load_summary(nan)
 
 
+# The bridge's four arms by their nets: Rp above sump and below sumn, Rn the other two.
+ARMS = {"rp": (("vdd", "sump"), ("sumn", "vss")), "rn": (("sump", "vss"), ("vdd", "sumn"))}
+# The study gives sizes to 10 nm; 1 pm only absorbs the printing of a float.
+SIZE_TOL = 1e-6
+
+
+def unit_model(unit: dict) -> tuple[str, bool]:
+    """The kit model of one of the study's units as the kit's xschem symbols name it, and
+    whether the name fixes the width: a fixed-width poly resistor carries it (…_1p41), iso_pw
+    takes W as a parameter. An unknown device or a width the kit does not make is a ValueError."""
+    try:
+        dev = tempco.DEVICES[unit["device"]]
+    except KeyError:
+        raise ValueError(f"unit {unit}: not a device of the study") from None
+    if dev.fixed_widths is None:
+        return dev.subckt, False
+    if not any(abs(unit["w"] - fixed) < SIZE_TOL for fixed in dev.fixed_widths):
+        raise ValueError(f"unit {unit}: w = {unit['w']} µm is not one of the kit's widths {dev.fixed_widths}")
+    return f"{dev.subckt}_{unit['w']:.2f}".replace(".", "p"), True
+
+
+def bridge_unit_problems(bridge: Subckt, units: dict) -> list[str]:
+    """What in the bridge subcircuit differs from the study's Rp and Rn units: a device of any
+    other model, a W or L off the study's, a wrong count, an arm not made of its own units."""
+    models = {key: unit_model(units[key]) for key in ARMS}
+    role = {models[key][0]: key for key in ARMS}
+    problems = []
+    counted = dict.fromkeys(ARMS, 0)
+    for dev in bridge.devices:
+        key = role.get(dev.model)
+        if key is None:
+            problems.append(f"{dev.name}: model {dev.model} is neither Rp's {models['rp'][0]} "
+                            f"nor Rn's {models['rn'][0]}")
+            continue
+        counted[key] += dev.m
+        unit, w_in_name = units[key], models[key][1]
+        # A width in the model's name may be restated as W, and then it must agree.
+        if (dev.w is None and not w_in_name) or (dev.w is not None and abs(dev.w - unit["w"]) > SIZE_TOL):
+            problems.append(f"{dev.name}: W = {dev.w} µm, the study's {key} unit is {unit['w']} µm")
+        if dev.l is None or abs(dev.l - unit["l"]) > SIZE_TOL:
+            problems.append(f"{dev.name}: L = {dev.l} µm, the study's {key} unit is {unit['l']} µm")
+    for key, arms in ARMS.items():
+        model, count = models[key][0], units[key]["count"]
+        if counted[key] != len(arms) * count:
+            problems.append(f"{counted[key]} units of {model}; the study has {len(arms)} arms of {count}")
+        for a, b in arms:
+            try:
+                arm = find_resistor(bridge, a, b)
+            except NetlistError as err:
+                problems.append(f"{key} arm {a}-{b}: {err}")
+                continue
+            if arm.model != model or len(arm.units) != count:
+                problems.append(f"{key} arm {a}-{b}: {len(arm.units)} units of {arm.model}; "
+                                f"the study has {count} of {model}")
+    return problems
+
+
 def test_bridge_schematic_uses_the_studys_units(study):
-    netlist = ROOT / "build" / "netlist" / "bridge.spice"
-    bridge = read_netlist(netlist).subckt("bridge")
-    units = study["units"]
-    found = {"iso_pw": [], "xhigh_po": []}
-    for device in bridge.devices:
-        kind = "iso_pw" if "iso_pw" in device.model else "xhigh_po"
-        found[kind].append(device)
-    for kind, key in (("iso_pw", "rp"), ("xhigh_po", "rn")):
-        # two arms, each of `count` units in series
-        assert len(found[kind]) == 2 * units[key]["count"], kind
-        for device in found[kind]:
-            assert device.l == pytest.approx(units[key]["l"], abs=1e-9), device.name
-            # xhigh_po carries its width in its name (…_1p41), iso_pw as W
-            w = device.w if device.w is not None else float(device.model.rsplit("_", 1)[1].replace("p", "."))
-            assert w == pytest.approx(units[key]["w"], abs=1e-9), device.name
+    bridge = read_netlist(ROOT / "build" / "netlist" / "bridge.spice").subckt("bridge")
+    assert bridge_unit_problems(bridge, study["units"]) == []
+
+
+def test_study_units_name_the_schematics_models(study):
+    # The names the bridge's symbols write, derived here only from the study's units.
+    rp, rn = study["units"]["rp"], study["units"]["rn"]
+    assert unit_model(rp) == ("sky130_fd_pr__res_" + rp["device"], False)
+    assert unit_model(rn) == (f"sky130_fd_pr__res_{rn['device']}_{rn['w']:.2f}".replace(".", "p"), True)
+
+
+def test_rn_of_another_poly_model_is_refused(study):
+    bridge = read_netlist(CASES / "bridge_rn_high_po.spice").subckt("bridge")
+    problems = bridge_unit_problems(bridge, study["units"])
+    refused = [p for p in problems if "model sky130_fd_pr__res_high_po_1p41 is neither" in p]
+    assert [p.split(":")[0] for p in refused] == ["XRN1A", "XRN1B", "XRN2A", "XRN2B"]
+
+
+def test_one_unit_just_past_the_studys_length_is_refused(study):
+    bridge = read_netlist(CASES / "bridge_rn_l_past.spice").subckt("bridge")
+    problems = bridge_unit_problems(bridge, study["units"])
+    assert any(p.startswith("XRN2B: L = 30.131 µm") for p in problems), problems
+    assert not any(p.startswith(("XRN1A", "XRN1B", "XRN2A", "XRP")) for p in problems), problems
+
+
+def test_a_study_unit_the_kit_does_not_make_is_refused(study):
+    bridge = read_netlist(ROOT / "build" / "netlist" / "bridge.spice").subckt("bridge")
+    for bad in ({**study["units"]["rn"], "w": 1.0}, {**study["units"]["rn"], "device": "no_such_res"}):
+        with pytest.raises(ValueError, match="kit's widths|not a device of the study"):
+            bridge_unit_problems(bridge, {**study["units"], "rn": bad})

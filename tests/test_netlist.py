@@ -1,5 +1,8 @@
 """durloom.netlist: reading xschem netlists, and finding a resistor's units between two nets."""
 
+import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -7,6 +10,8 @@ import pytest
 from durloom.netlist import NetlistError, find_resistor, parse_value, read_netlist
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+RULE = "W and L are plain numbers in µm, as the kit's symbols write them"
 
 
 def test_good_netlist_gives_ports_devices_and_sizes():
@@ -23,9 +28,8 @@ def test_good_netlist_gives_ports_devices_and_sizes():
     assert (r3.w, r3.l, r3.m) == (2.65, 26.5, 2)
     m1 = a.device("XM1")
     assert (m1.w, m1.l, m1.nf, m1.m) == (1.0, 0.15, 2, 1)
-    # Sizes with a suffix are in metres and come back in µm.
     r9 = net.subckt("cell_b").device("XR9")
-    assert r9.w == pytest.approx(0.42) and r9.l == pytest.approx(2.1)
+    assert (r9.w, r9.l) == (0.42, 2.1)
 
 
 def test_the_project_schematic_netlist_reads():
@@ -42,7 +46,8 @@ def test_spice_numbers(text, value):
     assert parse_value(text) == pytest.approx(value)
 
 
-@pytest.mark.parametrize("text", ["abc", "1O", "{w}", "2.65x", "", "1.2.3"])
+@pytest.mark.parametrize("text", ["abc", "1O", "{w}", "2.65x", "", "1.2.3", "1e999", "-1e999",
+                                  "1e308meg", "nan", "inf"])
 def test_spice_numbers_refused(text):
     with pytest.raises(NetlistError):
         parse_value(text)
@@ -55,6 +60,7 @@ def test_spice_numbers_refused(text):
     ("netlist_mult_mismatch.spice", "mult=2"),
     ("netlist_truncated.spice", "truncated"),
     ("netlist_empty.spice", "no subcircuit"),
+    ("netlist_symbol_missing.spice", "could not find a symbol: p1 -  iopin  IS MISSING"),
 ])
 def test_garbled_or_truncated_netlists_fail_with_the_reason(case, phrase):
     with pytest.raises(NetlistError, match=phrase) as info:
@@ -103,3 +109,44 @@ def test_units_that_differ_fail():
     sub = read_netlist(CASES / "netlist_unequal_units.spice").subckt("cell_a")
     with pytest.raises(NetlistError, match="differ"):
         find_resistor(sub, "p", "n")
+
+
+# ---- the units rule: W and L plain finite positive numbers in µm; counts plain whole numbers ----
+
+def test_sizes_with_a_suffix_once_read_as_metres_are_now_refused():
+    # W=0.42u L=2.1u was read as 0.42 µm and 2.1 µm; the kit's models scale by 1e-6, so ngspice
+    # stops on such a size, and the reader now refuses it too.
+    with pytest.raises(NetlistError, match=re.escape(f"W=0.42u: {RULE}; 0.42u is not")):
+        read_netlist(CASES / "netlist_w_suffix.spice")
+
+
+@pytest.mark.parametrize("case, phrase", [
+    ("netlist_l_suffix.spice", f"L=10u: {RULE}; 10u is not"),
+    ("netlist_l_overflow.spice", f"L=1e999 is not a finite number; {RULE}"),
+    ("netlist_l_nan.spice", f"L=nan: not a number; {RULE}"),
+    ("netlist_l_zero.spice", "L=0 is not positive"),
+    ("netlist_m_overflow.spice", "m=1e999 is not a finite number; m, mult and nf are plain whole"),
+    ("netlist_mult_nan.spice", "mult=nan: not a number; m, mult and nf are plain whole"),
+    ("netlist_m_suffix.spice", "m=1k: m, mult and nf are plain whole numbers, as the kit's symbols "
+                               "write them; 1k is not"),
+    ("netlist_nf_overflow.spice", "nf=1e999 is not a finite number"),
+])
+def test_sizes_and_counts_break_the_units_rule_with_the_file_line_and_rule(case, phrase):
+    with pytest.raises(NetlistError, match=re.escape(phrase)) as info:
+        read_netlist(CASES / case)
+    assert f"{case}:" in str(info.value)
+
+
+@pytest.mark.parametrize("case, rule", [
+    ("netlist_l_suffix.spice", f"L=10u: {RULE}; 10u is not"),
+    ("netlist_l_overflow.spice", f"L=1e999 is not a finite number; {RULE}"),
+])
+def test_layout_command_line_refuses_the_case_without_a_traceback(tmp_path, case, rule):
+    run = subprocess.run(
+        [sys.executable, "-m", "durloom.layout.build", "prim_res_array_2x4",
+         "--netlist", str(CASES / case), "--build", str(tmp_path)],
+        cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 1, (run.stdout, run.stderr)
+    assert rule in run.stderr
+    assert "Traceback" not in run.stdout + run.stderr
+    assert list(tmp_path.rglob("*.gds")) == []

@@ -9,7 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from durloom.layout.build import LayoutError, array_from_netlist, build_cell
+from durloom.layout.array_netlist import array_from_netlist
+from durloom.layout.build import build_cell
+from durloom.layout.record import LayoutError
 from durloom.layout.geometry import GRID
 from durloom.layout.magic import MagicError, run_magic
 from durloom.layout.resarray import (ResArrayError, centroid_offsets, res_array,
@@ -51,16 +53,20 @@ def test_centroids_sit_on_the_centre_and_dummies_at_both_ends(pattern, dummies, 
     assert steps == {rec.pitch}
 
 
-@pytest.mark.parametrize("pattern", ["ABBA", "ABBAABBA"])
+@pytest.mark.parametrize("pattern", ["ABBA", "ABBAABBA", two_label_row(6), "AABBBBAA", "ABCCBA"])
 def test_every_active_unit_has_a_unit_on_both_sides_and_its_mirror_has_its_label(pattern):
-    row = "D" + pattern + "D"
-    for i, c in enumerate(row):
+    rec = _array(pattern=pattern, connect=dict.fromkeys(set(pattern), "series"))
+    row = [c for c, _ in rec.units]
+    assert rec.pattern == pattern and "".join(row) == "D" + pattern + "D"
+    n = len(row)
+    for i, (c, x) in enumerate(rec.units):
         if c == "D":
             continue
-        assert 0 < i < len(row) - 1
-        assert row[len(row) - 1 - i] == c
+        assert 0 < i < n - 1, (pattern, i)
+        twin, twin_x = rec.units[n - 1 - i]
+        assert twin == c and abs(twin_x + x) < GRID, (pattern, i)
     # Across the labels the neighbours balance: as many A-B as B-A sides.
-    sides = [(row[i], row[i + 1]) for i in range(len(row) - 1)]
+    sides = list(zip(row, row[1:]))
     assert sides.count(("A", "B")) == sides.count(("B", "A"))
 
 
@@ -149,10 +155,21 @@ def test_limits_themselves_are_drawn():
     (dict(device=XHIGH, l=0.49), "below the minimum 0.5"),
     (dict(device=XHIGH, w=1.0), "1.41 µm wide by its name"),
     (dict(device=ISO, w=None, l=30), "no width"),
+    (dict(l=float("inf")), "l = inf µm is not a finite positive number"),
+    (dict(l=float("nan")), "l = nan µm is not a finite positive number"),
+    (dict(device=ISO, w=float("inf"), l=30), "w = inf µm is not a finite positive number"),
+    (dict(l=0), "l = 0 µm is not a finite positive number"),
     (dict(pattern=""), "empty pattern"),
     (dict(pattern="ABBAB"), "unequal counts"),
     (dict(pattern="AABBB"), "unequal counts"),
     (dict(pattern="ABAB"), "centroid"),
+    # Centroids on the centre, mirror images not: refused, in both orders.
+    (dict(pattern="ABBABAAB"),
+     "pattern 'ABBABAAB' is not mirror-symmetric: unit 1 is A but its mirror image about the "
+     "row's centre, unit 8, is B"),
+    (dict(pattern="BAABABBA"),
+     "pattern 'BAABABBA' is not mirror-symmetric: unit 1 is B but its mirror image about the "
+     "row's centre, unit 8, is A"),
     (dict(pattern="ADDA", connect={"A": "series", "D": "series"}), "dummies"),
     (dict(pattern="abba"), "capital"),
     (dict(dummies=-1), "dummies = -1"),

@@ -1,4 +1,4 @@
-"""bridge: the Wheatstone bridge of the front end (architecture, section 2), from res_array only.
+"""bridge: the Wheatstone bridge of the front end (durloom design note, section 2), from res_array only.
 
     vdd - Rp - sump - Rn - vss        vdd - Rn - sumn - Rp - vss
 
@@ -17,9 +17,10 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..layout.build import Layout, LayoutError, array_from_netlist
+from ..layout.array_netlist import array_from_netlist
 from ..layout.geometry import Pin, box, snap, union
 from ..layout.magic import render
+from ..layout.record import Layout, LayoutError
 from ..layout.resarray import TRACK, two_label_row
 from ..netlist import Subckt, find_resistor
 

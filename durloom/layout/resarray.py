@@ -1,5 +1,6 @@
 """res_array: a row of identical kit resistors, interdigitated by label, with dummies at both
-ends, one shared guard ring, and its own wiring.
+ends, one shared guard ring, and its own wiring. The pattern reads the same from either end
+(ABBA, ABBAABBA): each label's units sit mirrored about the row's centre.
 
 Floor plan (x to the right, y up, origin at the centre of the row):
 
@@ -26,6 +27,7 @@ difference, so a kit update cannot shift the wiring unseen.
 
 from __future__ import annotations
 
+import math
 from collections import Counter
 from dataclasses import dataclass
 
@@ -195,6 +197,17 @@ def _check_pattern(pattern: str) -> None:
                 f"pattern {pattern!r}: label {label}'s centroid lies {offset:+.2f} units from "
                 "the centre, so a linear gradient would part the labels; use a symmetric "
                 "pattern such as ABBA")
+    # Equal centroids cancel only the linear term of a gradient across the row. A row that is
+    # its own mirror image cancels every odd term within each label, and gives each unit's
+    # surroundings (neighbours, the dummies, the ring's sides) to its mirror twin. ABBABAAB has
+    # its centroids on the centre and is still refused.
+    mirror = pattern[::-1]
+    if mirror != pattern:
+        i = next(k for k, (c, d) in enumerate(zip(pattern, mirror)) if c != d)
+        raise ResArrayError(
+            f"pattern {pattern!r} is not mirror-symmetric: unit {i + 1} is {pattern[i]} but its "
+            f"mirror image about the row's centre, unit {len(pattern) - i}, is {mirror[i]}; "
+            "use a pattern that reads the same from both ends, such as ABBA or ABBAABBA")
 
 
 def res_array(
@@ -216,7 +229,8 @@ def res_array(
     name     Magic cell name of the array (the device cell becomes name_dev).
     device   kit resistor, e.g. sky130_fd_pr__res_xhigh_po_1p41 or sky130_fd_pr__res_iso_pw.
     w, l     unit width and length in µm, as the schematic gives them (l as extracted).
-    pattern  one letter per unit, left to right, e.g. "ABBA"; dummies are added outside it.
+    pattern  one letter per unit, left to right, the same read from either end, e.g. "ABBA";
+             dummies are added outside it.
     dummies  dummy units at each end.
     connect  label -> "series" or "parallel".
     nets     label -> (end a, end b); default (a0, a1) for label A and so on.
@@ -230,6 +244,12 @@ def res_array(
         if rules.w_fixed is None:
             raise ResArrayError(f"{device}: no width given")
         w = rules.w_fixed
+    for value, what in ((w, "w"), (l, "l")):
+        # An infinite or NaN size passes every comparison below and then breaks the grid's
+        # arithmetic: refuse it here, by name.
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value <= 0:
+            raise ResArrayError(f"{device}: {what} = {value!r} µm is not a finite positive number")
     if rules.w_fixed is not None and abs(w - rules.w_fixed) > 1e-6:
         raise ResArrayError(f"{device} is {rules.w_fixed} µm wide by its name; w = {w} µm")
     if w < rules.w_min - 1e-9:

@@ -1,0 +1,2 @@
+"""Import-circle case: a imports b."""
+from . import b  # the circle: b imports a

@@ -1,0 +1,2 @@
+"""Import-circle case: b imports a."""
+from .a import x

@@ -1,0 +1,2 @@
+"""Import-circle case: c imports nothing of the package."""
+import os
