@@ -33,6 +33,7 @@ from durloom import spice
 __all__ = [
     "DiodeRepairError",
     "KIT_DIODE_FILE",
+    "NEEDS_REPAIR",
     "REPAIRED_SUBCKTS",
     "RS_KIT",
     "RS_REPAIRED",
@@ -46,6 +47,11 @@ __all__ = [
 ]
 
 KIT_DIODE_FILE = Path("libs.tech") / "combined" / "continuous" / "models_diodes.spice"
+# The kit devices whose simulation needs the project's repairs, by model name: iso_pw and
+# generic_pd hold the repaired diodes; xhigh_po's body has no TC and no noise in ngspice (its
+# repair comes with the study's next issue, durloom design note, section 4). A bench on a cell
+# that holds one of them runs through durloom.bench.repaired.
+NEEDS_REPAIR = re.compile(r"^sky130_fd_pr__res_(iso_pw|xhigh_po\w*|generic_pd\w*)$", re.IGNORECASE)
 REPAIRED_SUBCKTS = ("sky130_fd_pr__model__parasitic__diode_pw2dn",
                     "sky130_fd_pr__model__parasitic__diode_pd2nw")
 RS_KIT = "+ rs = {900*1e-12}"
@@ -54,6 +60,9 @@ REPAIR_FILE = "diode_rs_repair.spice"
 
 # Any statement line that sets rs (not trs, not a comment): the kit's rs line must be the only one.
 _RS_ASSIGN = re.compile(r"(?<![\w.])rs\s*=", re.IGNORECASE)
+
+
+_KIT_MODEL_LINE = re.compile(r"^\.lib\s|^\.include\s+\"?\S*/libs\.tech/", re.IGNORECASE)
 
 
 class DiodeRepairError(spice.SpiceError):
@@ -193,7 +202,9 @@ def check_repair_taken(deck: str, lines, include: str | None, where: str = "the 
                                   re.IGNORECASE))
              for name in REPAIRED_SUBCKTS}
     statements = [line.strip() for line in deck.splitlines()]
-    libs = [i for i, line in enumerate(statements) if line.lower().startswith(".lib ")]
+    # The kit's models arrive by a `.lib` line (the project's decks) or by `.include` lines of the
+    # kit's model files (the sign-off's header); the repair must come before the first of either.
+    libs = [i for i, line in enumerate(statements) if _KIT_MODEL_LINE.match(line)]
     if include is None:
         if any(found.values()):
             raise DiodeRepairError(f"{where}: a diode subcircuit was redefined although the kit's card was asked for")
@@ -201,7 +212,10 @@ def check_repair_taken(deck: str, lines, include: str | None, where: str = "the 
     if include.strip() not in statements:
         raise DiodeRepairError(f"{where}: the deck does not hold the repair's line '{include.strip()}'")
     position = statements.index(include.strip())
-    if not libs or position > libs[0]:
+    if not libs:
+        raise DiodeRepairError(f"{where}: the deck loads no kit models (no .lib line and no .include of "
+                               "a file under libs.tech)")
+    if position > libs[0]:
         raise DiodeRepairError(f"{where}: the repair is not included before the kit's .lib line, so ngspice "
                                "keeps the kit's diode card")
     if not all(found.values()):

@@ -172,12 +172,27 @@ def _kcl_deck(lib: str, include: str | None, after: bool = False) -> str:
                       "print isup isense iret iwell > op.txt", ".endc", ".end", ""])
 
 
+def _kcl_residual(v: dict) -> float:
+    """KCL over the deck's sources, relative to the supply's current. What vsup and vhw deliver
+    (isup, iwell), vud absorbs (iret), as the deck's signs make them; and the sense resistor
+    carries the supply's current."""
+    return max(abs(v["isup"] + v["iwell"] - v["iret"]), abs(v["isup"] - v["isense"])) / abs(v["isup"])
+
+
 def _kcl_error(folder: Path, deck: str) -> dict:
     run = spice.run_deck(deck, folder, "kcl")
     v = spice.read_values(folder / "op.txt", ("isup", "isense", "iret", "iwell"))
-    # the sources' currents must add up to zero, and the sense resistor carries the supply's
-    error = max(abs(v["isup"] - v["iret"] - v["iwell"]), abs(v["isup"] - v["isense"])) / abs(v["isup"])
-    return {"error": error, "values": v, "warnings": run.warnings, "deck": deck}
+    return {"error": _kcl_residual(v), "values": v, "warnings": run.warnings, "deck": deck}
+
+
+def test_kcl_residual_adds_what_the_well_delivers():
+    # Hand figures: 10 µA from the supply and 1 µA from the well leave through vud as 11 µA.
+    v = {"isup": 10e-6, "isense": 10e-6, "iret": 11e-6, "iwell": 1e-6}
+    assert _kcl_residual(v) == pytest.approx(0, abs=1e-12)
+    # 9 µA through vud balances only a sum that subtracts the well's current: 20 % off. The
+    # sense resistor 1 µA off the supply: 10 % off.
+    assert _kcl_residual({**v, "iret": 9e-6}) == pytest.approx(0.2)
+    assert _kcl_residual({**v, "isense": 9e-6}) == pytest.approx(0.1)
 
 
 @pytest.fixture(scope="module")
@@ -213,3 +228,25 @@ def test_repair_after_the_kit_library_does_nothing(kcl_runs):
     assert after["error"] > 0.01
     with pytest.raises(models.DiodeRepairError, match="before the kit's .lib"):
         models.check_repair_taken(after["deck"], after["warnings"], kcl_runs["include"])
+
+
+def test_check_repair_taken_with_the_sign_offs_include_lines():
+    # The sign-off's header loads the kit by `.include` of its model files, not by `.lib`.
+    include = ".include diode_rs_repair.spice"
+    warned = [f"Warning: redefinition of .subckt {n}, ignored" for n in (PW2DN, PD2NW)]
+    kit = ".include /k/sky130A/libs.tech/combined/continuous/models_diodes.spice"
+    models.check_repair_taken(f"* t\n{include}\n.param x=1\n{kit}\n", warned, include)
+    with pytest.raises(models.DiodeRepairError, match="before the kit's .lib"):
+        models.check_repair_taken(f"* t\n{kit}\n{include}\n", warned, include)
+    # An include of a file outside the kit is not the kit's models.
+    with pytest.raises(models.DiodeRepairError, match="loads no kit models"):
+        models.check_repair_taken(f"* t\n{include}\n.include cells.spice\n", warned, include)
+
+
+@pytest.mark.parametrize("model, needs", [
+    ("sky130_fd_pr__res_iso_pw", True), ("sky130_fd_pr__res_xhigh_po_1p41", True),
+    ("sky130_fd_pr__res_generic_pd", True), ("sky130_fd_pr__res_high_po_1p41", False),
+    ("sky130_fd_pr__res_generic_nd", False), ("sky130_fd_pr__res_iso_pw_x", False),
+])
+def test_the_devices_that_need_the_repair(model, needs):
+    assert bool(models.NEEDS_REPAIR.match(model)) is needs

@@ -1,0 +1,4 @@
+# Repair rule case: a configuration cut off in a table header.
+kind = "analog"
+[library
+cells = ["bridge"]
