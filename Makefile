@@ -1,11 +1,21 @@
-# durloom: build every netlist and layout from source, then sign off.
-#   make            netlists, layouts and the sign-off run
-#   make test       the project's own tests (pytest)
+# durloom: set up, build every netlist and layout from source, then sign off.
+#   make            set-up (venv, packages, xschem's folder), netlists, layouts and the sign-off run
+#   make test       the project's own tests (pytest); sets up and builds what they read first
+#   make study      the resistor temperature study (minutes; rewrites reports/resistor_study.*)
 # One Magic process and one ngspice thread per cell; cells build in parallel with make -j.
+# durloom design note, section 9.
 
-PY      ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+# An empty, unset or unwritable HOME: the tools get one of their own inside the build folder.
+ifeq ($(shell h="$$HOME"; [ -n "$$h" ] && [ -d "$$h" ] && [ -w "$$h" ] && echo ok),)
+export HOME := $(CURDIR)/build/home
+endif
+
+VENV    := .venv
+PY      := $(VENV)/bin/python
+SETUP   := $(VENV)/.installed
+KIT_OK  := build/kit.ok
 XSCHEMRC := xschem/xschemrc
 
 PRIM_CELLS  := prim_res_array_2x4 prim_res_array_2x8
@@ -16,32 +26,60 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 LAYOUT_SOURCES := $(wildcard durloom/*.py durloom/layout/*.py durloom/layout/templates/*.j2 durloom/blocks/*.py)
 
-.PHONY: all netlists layout signoff test study clean
+# A recipe that fails leaves no target behind for the next run to reuse.
+.DELETE_ON_ERROR:
+.PHONY: all setup kit netlists layout signoff test study clean FORCE
+
 all: netlists layout signoff
+
+setup: $(SETUP) $(HOME)/.xschem
+
+# The venv with the package and its test extra; remade when pyproject.toml changes.
+$(SETUP): pyproject.toml | $(HOME)/.xschem
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# xschem in batch exits 1 with no netlist where $HOME/.xschem does not exist.
+$(HOME)/.xschem:
+	mkdir -p $@
+
+# The kit, checked before anything reads it, on every run: a wrong PDK_ROOT stops here with one
+# line. build/kit.ok names the kit and changes only when PDK_ROOT does, which remakes the netlists.
+kit: $(KIT_OK)
+$(KIT_OK): FORCE
+	@for f in libs.tech/combined/sky130.lib.spice libs.tech/xschem/xschemrc \
+	          libs.tech/magic/sky130A.magicrc libs.tech/combined/continuous/models_diodes.spice; do \
+	  [ -f "$(PDK_ROOT)/sky130A/$$f" ] || { echo "make: the sky130A kit is not under PDK_ROOT=$(PDK_ROOT) (no $$f)"; exit 1; }; \
+	done
+	@mkdir -p $(@D) && { [ "$$(cat $@ 2>/dev/null)" = "$(PDK_ROOT)" ] || echo "$(PDK_ROOT)" > $@; }
 
 netlists: $(NETLISTS)
 
 # xschem writes the top as a subcircuit (top_is_subckt) so that LVS and benches can instantiate it.
-# $HOME/.xschem must exist first, and runs started together keep their undo buffer in memory.
-build/netlist/%.spice: xschem/%.sch $(XSCHEMRC)
-	@mkdir -p $(@D) "$${HOME:-/tmp}/.xschem"
+# Runs started together keep their undo buffer in memory. xschem exits 0 when a symbol is missing
+# and writes "IS MISSING" in the netlist: that is an error here.
+build/netlist/%.spice: xschem/%.sch $(XSCHEMRC) $(KIT_OK) | $(HOME)/.xschem
+	@mkdir -p $(@D)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) --netlist_filename $(@F) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@! grep -n "IS MISSING" $@ || { echo "xschem: $< names a symbol it could not find (above)"; exit 1; }
 
 layout: $(LAYOUTS)
 
-# The layout generator reads every device size from the schematic's netlist (architecture, section 5).
-build/gds/%.gds: build/netlist/%.spice $(LAYOUT_SOURCES)
+# The layout generator reads every device size from the schematic's netlist (durloom design note,
+# section 5).
+build/gds/%.gds: build/netlist/%.spice $(LAYOUT_SOURCES) $(SETUP)
 	$(PY) -m durloom.layout.build $* --netlist $< --build build
 
-signoff: netlists layout
+signoff: netlists layout $(SETUP)
 	signoff run signoff/frontend.toml
 
-test: netlists
+test: $(SETUP) netlists layout
 	$(PY) -m pytest -q tests
 
-study:
+study: $(SETUP) $(KIT_OK)
 	$(PY) -m durloom.study.tempco --build build/study --report reports
 
 clean:

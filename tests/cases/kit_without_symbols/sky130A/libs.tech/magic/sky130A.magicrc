@@ -1,0 +1,1 @@
+# test case: an empty magicrc (tests/test_make.py)
