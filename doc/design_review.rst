@@ -2,7 +2,7 @@
 Design review of the plan, second round: four cases
 ======================================================
 
-Four cases were filed from a reading of the plan (architecture, sections 2 and 3) and of the
+Four cases were filed from a reading of the plan ("durloom — architecture", sections 2 and 3) and of the
 locked specification (``signoff/frontend.limits.toml``); none was simulated then. Each case
 below got the shortest simulation that shows it. The decks are review probes, not benches of
 the sign-off: the OTA, Cint, the chop bench and the loop bench are not built yet, so the decks

@@ -59,7 +59,8 @@ def test_x_ratio_against_hand_and_equation_2():
 
 
 def test_supply_current_against_paper_budget():
-    # Architecture section 2: 9 + 11.25 µA in the arms and 7.5 µA in the DAC at 1.8 V.
+    # The plan's budget (durloom design note, section 3): 9 + 11.25 µA in the arms and 7.5 µA
+    # in the DAC at 1.8 V.
     assert bridge.supply_current(100e3, 80e3, 120e3, 1.8) == pytest.approx(27.75e-6, rel=1e-6)
 
 

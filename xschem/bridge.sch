@@ -5,11 +5,11 @@ K {}
 V {}
 S {}
 E {}
-T {bridge: the Wheatstone bridge of the front end (architecture, section 2), two arms:
+T {bridge: the Wheatstone bridge of the front end (durloom design note, section 2), two arms:
 vdd - Rp - sump - Rn - vss and vdd - Rn - sumn - Rp - vss.
-Rp: iso_pw, two units in series per arm, W = 2.65 um, L = 32 um; deep n-well terminal to vdd.
-Rn: xhigh_po_1p41, two units in series per arm, L = 28 um; substrate terminal to vss.
-Provisional sizes until the resistor study proposes others. They are typed here only:
+Rp: iso_pw, two units in series per arm; deep n-well terminal to vdd.
+Rn: xhigh_po_1p41, two units in series per arm; substrate terminal to vss.
+Unit sizes are the resistor temperature study's proposal and are typed in the instances only:
 the layout generator (durloom/blocks/bridge.py) reads them from the netlist.} 0 -1000 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 40 -700 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 40 -670 0 0 {name=p2 lab=vss}

@@ -1,18 +1,43 @@
 # The project's review table
 
-One row for each finding of the design review of the plan (DR1 to DR10, held on 2026-12-20 before
-any work was filed), naming the test or run that shows it, or "not built yet" and the part of the
-plan that will build it. The second review's four cases are in `doc/design_review.rst`.
+One row for each finding of the design reviews of 2026-12-20: the review of the plan (DR1 to
+DR10, held before any work was filed), the review of the first landing (RV1 to RV8) and the review
+of the plan's integrator budget (PR1 to PR5). Each row names the test or run that shows it, or
+"not built yet" and the step of the order of work (durloom design note, section 10) that will build
+it. The second review's four cases are in `doc/design_review.rst`.
 
 | id | finding (short) | shown by | state |
 |---|---|---|---|
-| DR1 | xhigh_po and iso_pw bodies have no thermal noise in ngspice (B-sources); xhigh_po has no TC | Resistor study, screens (a) and (b) (`reports/resistor_study.md`, run named there): xhigh_po 0.055 to 0.068 and iso_pw 0.001 of √(4kT/R) at 1 kHz, 27 °C, tt; xhigh_po's simulated TC1 −0.002e-3 /K against its card's −2.471e-3 /K. Tests: `tests/test_tempco.py` (screens on fixed sweeps and one kit deck). | screen built. The noise bench's 4kT/R conversion is not built yet (plan, section 14, item 5: the `noise` bench). |
-| DR2 | a probe between the OTA's output and Cint sees no DC gain | not built yet | the `loop` bench and the `ota`/`cint` cells (plan, section 14, item 4). The second review's case 3 adds that the OTA's output drives Cint directly, bypassing Rcom (`signoff/pending`, durloom:bench:loop). |
-| DR3 | no DC path around Cint and no reset; benches rail | The `bridge` cell has `sump` and `sumn` as ports, labelled in its top cell; LVS of `bridge` passes in `signoff run signoff/frontend.toml` (ports vdd vss sump sumn). `tests/test_bridge_extracted.py` holds the summing nodes at VDD/2 on the extracted bridge and reads their currents (tt, 27 °C, 1.8 V): they agree with the schematic's netlist and with the study's unit values by hand. | ports built; `reset`, the bench DC paths and the swing checks are not built yet (plan, section 14, items 4 and 5). |
-| DR4 | the PMOS pair fits only as pfet_01v8_lvt; ss −55 °C at 1.6 V not among the corners | not built yet | gm/ID sizing report and the stretch rows (plan, section 14, items 3 and 5). |
-| DR5 | vcm must not hold the summing nodes | The `bridge` cell has no `vcm` port (xschem/bridge.sch, LVS in the sign-off run). | the frontend schematic and the `idd` bench are not built yet (plan, section 14, item 5). |
+| DR1 | xhigh_po and iso_pw bodies have no thermal noise in ngspice (B-sources); xhigh_po has no TC | Resistor study, screens (a) and (b) (`reports/resistor_study.md`, run named there): xhigh_po 0.055 to 0.068 and iso_pw 0.001 of √(4kT/R) at 1 kHz, 27 °C, tt; xhigh_po's simulated TC1 −0.002e-3 /K against its card's −2.471e-3 /K. Tests: `tests/test_tempco.py` (screens on fixed sweeps and one kit deck). | screen built. The noise bench's 4kT/R conversion is not built yet (durloom design note, section 10, item 7: the `noise` bench). |
+| DR2 | a probe between the OTA's output and Cint sees no DC gain | not built yet | the `loop` bench and the `ota`/`cint` cells (durloom design note, section 10, item 6). The second review's case 3 adds that the OTA's output drives Cint directly, bypassing Rcom (`signoff/pending`, durloom:bench:loop). |
+| DR3 | no DC path around Cint and no reset; benches rail | The `bridge` cell has `sump` and `sumn` as ports, labelled in its top cell; LVS of `bridge` passes in `signoff run signoff/frontend.toml` (ports vdd vss sump sumn). The sign-off's `bridge` bench holds the summing nodes at VDD/2 on the extracted bridge at every corner and reads their currents; `tests/test_bridge_extracted.py` runs its deck at tt, 27 °C, 1.8 V on the extracted and the schematic netlists: they agree with the schematic's netlist and with the study's unit values by hand. | ports built; `reset`, the bench DC paths and the swing checks are not built yet (durloom design note, section 10, items 6 and 7). |
+| DR4 | the PMOS pair fits only as pfet_01v8_lvt; ss −55 °C at 1.6 V not among the corners | not built yet | gm/ID sizing report and the stretch rows (durloom design note, section 10, items 5 and 7). |
+| DR5 | vcm must not hold the summing nodes | The `bridge` cell has no `vcm` port (xschem/bridge.sch, LVS in the sign-off run). | the frontend schematic and the `idd` bench are not built yet (durloom design note, section 10, item 7). |
 | DR6 | a planted fault judged on the unpatched build | `signoff run signoff/frontend.toml`, check faults: `bridge_unit_shorted` (build `make -B build/gds/bridge.gds`) fails lvs:bridge; `poly_spacing_cut` (build remakes the poly array and the bridge) fails drc:prim_res_array_2x4. Both are caught in the runs named in `reports/timing.md`. | held for both faults built so far. |
-| DR7 | a quarter input-pair W may not pull UGF below 8 MHz | not built yet | sizing report's prediction and the fault input_pair_quarter_w (plan, section 14, items 3 and 4). |
+| DR7 | a quarter input-pair W may not pull UGF below 8 MHz | not built yet | sizing report's prediction and the fault input_pair_quarter_w (durloom design note, section 10, items 5 and 6). |
 | DR8 | the CI budget on 2 cores | `reports/timing.md`: one whole `signoff run` with `-j 2` and one with all 8 cores, and one whole `.ci/run` on a clean clone. | timed; the budget is mended there with measured figures. |
-| DR9 | CACE's ss and ff sections carry nominal passives | not built yet | the datasheet issue (plan, section 14, item 7). |
-| DR10 | "iso_pw's supply current misreads" was marked not reproduced | **Reproduced.** The resistor study's screen (d) reads each candidate's current at the supply, at a sense resistor and at a terminal held at 0 V: with the kit's card as it is, iso_pw and generic_pd miss Kirchhoff's current law by microamperes at any terminal away from 0 V (`reports/resistor_study.md`). The review's probe compared the supply with a sense resistor in the same branch, which always agree. The cause is the kit's pw2dn and pd2nw diode cards (rs = 900e-12, which ngspice 45 divides by the unscaled area); the project's simulations include a repair generated from the kit's own file (`durloom/models.py`), shown by `tests/test_models.py`. | held; repaired in every simulation of the project. |
+| DR9 | CACE's ss and ff sections carry nominal passives | not built yet | the datasheet issue (durloom design note, section 10, item 8). |
+| DR10 | "iso_pw's supply current misreads" was marked not reproduced | **Reproduced.** The resistor study's screen (d) reads each candidate's current at the supply, at a sense resistor and at a terminal held at 0 V: with the kit's card as it is, iso_pw and generic_pd miss Kirchhoff's current law by microamperes at any terminal away from 0 V (`reports/resistor_study.md`). The review's probe compared the supply with a sense resistor in the same branch, which always agree. The cause is the kit's pw2dn and pd2nw diode cards (rs = 900e-12, which ngspice 45 divides by the unscaled area); a repair generated from the kit's own file (`durloom/models.py`) is shown by `tests/test_models.py`. | held. Repaired in the study's decks, in the tests' decks and in the sign-off's `bridge` bench, a command bench whose deck includes the repair before the sign-off's models (row RV1). Until that bench, the sign-off's own simulations did not carry it. |
+
+## Review of the first landing (RV1 to RV8)
+
+| id | finding (short) | shown by | state |
+|---|---|---|---|
+| RV1 | the sign-off simulated iso_pw with the kit's broken diode card | Bench `bridge` of `signoff/frontend.toml`: a command bench (`durloom.bench.repaired`, deck `benches/tb_bridge.spice`) whose deck includes the repair before the sign-off's header, at every corner; the project's row `bridge_kcl` holds the sources' KCL residual within ±1 nA (`signoff sim signoff/frontend.toml bridge`, 2026-12-20: −8.8e-9 to +7.3e-9 nA over the ten corners; tt_27: 19.08 µA, −1.13 µA, +1.37 µA). `tests/test_bench_repaired.py`: the same deck on the sign-off's header with the kit's card as is reads 3.24 µA and misses KCL by 20.2 µA (test: more than 1 µA); a plain deck or a command bench without the runner on a cell that holds iso_pw, xhigh_po or generic_pd is refused (`durloom.bench.repair_rule`, cases `tests/cases/rule_*`). | held |
+| RV2 | the schematic-to-study test ignored the model name | `tests/test_dac_range.py`: `bridge_unit_problems` compares model, W, L, count and arm of every unit with the study's units, the models derived from the study; cases `bridge_rn_high_po.spice` (every Rn high_po_1p41: refused) and `bridge_rn_l_past.spice` (one unit 1 nm past the study's L: refused). | held |
+| RV3 | the array's mirror test checked a string it built itself | `durloom/layout/resarray.py` refuses a pattern that does not read the same from both ends; `tests/test_resarray.py` reads the units of `res_array`'s own record; "ABBABAAB" and "BAABABBA" are refused. | held |
+| RV4 | limits and kit values typed in the study | `durloom/study/tempco.py` reads the resolution and supply_current rows from the specification and av, bv from the kit; `tests/test_tempco.py` with spec cases `tests/cases/study_spec_*` (a missing or garbled row fails; a supply row of 40 µA gives a 23.2 µA budget). | held |
+| RV5 | machine paths in committed files | the README names the command `signoff` only; the study's report prints the kit as `$PDK_ROOT/…` (report regenerated from its generator). | held |
+| RV6 | `make` with a bad kit path left netlists that later runs reused | the Makefile checks the kit first, treats a netlist with "IS MISSING" as an error and deletes a failed target (`.DELETE_ON_ERROR`); the netlist reader refuses such a netlist too. `tests/test_make.py` (PDK_ROOT=/nonexistent; a kit folder without symbols, `tests/cases/kit_without_symbols`; a changed kit path remakes the netlists) and `tests/test_netlist.py` (case `netlist_symbol_missing.spice`). | held |
+| RV7 | the layout generator's number reading (`L=1e999` traceback, `L=10u` drawn as 10 µm) | one rule (durloom design note, section 5): W and L are plain finite numbers in µm, counts plain whole numbers. `tests/test_netlist.py` with cases `netlist_l_suffix`, `netlist_l_overflow`, `netlist_l_nan`, `netlist_l_zero`, `netlist_w_suffix`, `netlist_m_*`, `netlist_mult_nan`, `netlist_nf_overflow`; the layout command line exits 1 with the rule and no traceback, and writes no GDS. | held |
+| RV8 | the set-up needed four commands | `make` sets up (venv, packages, `$HOME/.xschem`) and builds; `make test` tests. `.ci/run` calls both on a clean clone with an empty HOME (run named in the closing note of the repair issue). | held |
+
+## Review of the plan's integrator budget (PR1 to PR5)
+
+| id | finding (short) | shown by | state |
+|---|---|---|---|
+| PR1 | the budget was sized at tt 27 °C, the binding corners are elsewhere | not built yet | the study issue's budget table (durloom design note, section 10, item 3) |
+| PR2 | the swing rule read as a 70 dB window | not built yet | the `toggle` bench and the OTA's gain plan (durloom design note, section 10, items 5 and 6) |
+| PR3 | plain decks on cells that hold repaired devices | `durloom.bench.repair_rule`, run by `tests/test_bench_repaired.py` on `signoff/frontend.toml`: every bench on a cell holding iso_pw, xhigh_po or generic_pd must run `durloom.bench.repaired`. | held for the benches built so far |
+| PR4 | a constant-gm bias claimed to save 18 % | not built yet | `ibias` is a constant bench source in every bench (durloom design note, section 10, item 6) |
+| PR5 | the MIM check compared the extraction with its own card | not built yet | the MIM array issue (durloom design note, section 10, item 6) |

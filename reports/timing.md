@@ -11,7 +11,7 @@ What the runs judge at this commit: drc, lvs and pex of three cells (`prim_res_a
 |---|---|---|---|
 | sign-off, 2 cores | `signoff run signoff/frontend.toml -j 2 --out build/signoff-j2` | 29.4 s | SIGNOFF OPEN |
 | sign-off, all 8 cores | `signoff run signoff/frontend.toml -j 8 --out build/signoff-j8` | 28.1 s | SIGNOFF OPEN |
-| CI, clean clone, empty HOME, 8 cores | `env -i PATH=… HOME= PDK_ROOT=/opt/pdk bash .ci/run` | 112.9 s | green (SIGNOFF OPEN) |
+| CI, clean clone, empty HOME, 8 cores | `env -i PATH=… HOME= PDK_ROOT=$PDK_ROOT bash .ci/run` | 112.9 s | green (SIGNOFF OPEN) |
 | CI, clean clone, empty HOME, 2 cores | the same under `taskset -c 0,1` (nproc gives 2, make -j 2) | 120.7 s | green (SIGNOFF OPEN) |
 
 Check times from each sign-off run's `report.json` (seconds):
@@ -28,7 +28,7 @@ and layouts 3 s; pytest 42 s (206 cases and one listed miss); sign-off 30 s.
 
 ## The budget, mended with these figures
 
-The plan's budget (architecture, section 9) put set-up at 3 min, netlists and layouts at 3 to
+The plan's budget (the plan "durloom — architecture", section 9) put set-up at 3 min, netlists and layouts at 3 to
 8 min, pytest at 3 to 6 min, and drc, lvs and pex at 6 to 15 min. Measured here, with three cells:
 set-up 0.8 min, layouts 0.05 min, pytest 0.7 min, drc/lvs/pex 0.3 min, faults 0.3 min. The
 sign-off's spec stage and its faults on benches (the quarter-W and chopper faults) do not exist
