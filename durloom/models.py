@@ -60,8 +60,8 @@ REPAIR_FILE = "diode_rs_repair.spice"
 
 # Any statement line that sets rs (not trs, not a comment): the kit's rs line must be the only one.
 _RS_ASSIGN = re.compile(r"(?<![\w.])rs\s*=", re.IGNORECASE)
-
-
+# A deck line that loads the kit's models: `.lib` (the project's decks) or `.include` of a file
+# under libs.tech (the sign-off's header).
 _KIT_MODEL_LINE = re.compile(r"^\.lib\s|^\.include\s+\"?\S*/libs\.tech/", re.IGNORECASE)
 
 

@@ -35,3 +35,15 @@ sign-off's spec stage and its faults on benches (the quarter-W and chopper fault
 yet; the plan's estimates for them (17 and 25 min on 2 cores) stand unmeasured. On 2 cores the
 measured part is 2.0 min of the 60 min limit; the remaining plan estimate is dominated by
 simulation (about 42 min on 2 cores) and is to be re-measured in the issues that add the benches.
+
+## After the repair issue (commit ddfddf9, 2026-12-20)
+
+The sign-off now also runs the `bridge` bench at ten corners (one ngspice run each, about 1 s).
+
+| run | command | wall time | verdict |
+|---|---|---|---|
+| CI, clean clone, empty HOME, 8 cores | `env -i PATH=… HOME= PDK_ROOT=$PDK_ROOT bash .ci/run` | 141 s | green (SIGNOFF OPEN) |
+
+Stages (stamps of `.ci/run`): set-up, netlists and layouts 48 s; `make test` 53 s (301 cases and
+one listed miss); sign-off 40 s (faults 30 s, drc 9 s, spec 3 s). The 2-core figures above were
+not re-measured in this issue.
