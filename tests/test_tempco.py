@@ -7,6 +7,7 @@ the sign-off takes of the repair, no machine path), and the failures that must s
 (garbled or truncated output, a missing or garbled row of the specification, a wrong kit, an
 unknown device, the command line)."""
 
+import dataclasses
 import math
 import re
 import subprocess
@@ -644,13 +645,21 @@ def test_report_says_what_the_signoff_takes_and_no_history():
     assert "Every later bench that simulates generic_pd, xhigh_po or iso_pw must be one too" in text
     assert "generic_pd and iso_pw hold pw2dn or pd2nw" in text
     assert "xhigh_po's TC and noise and iso_pw's noise disagree with the cards" in text
-    # a run in which xhigh_po agrees with its card names only the diodes' devices
+    assert "bench rule does not list" not in text and "also lists" not in text
+    # The list of benches comes from the bench rule alone. A run in which xhigh_po agrees with its
+    # card keeps it there and says so.
     for row in study.rows:
         row["screens"] = _fake(kit_error=0.0)
     text = tempco.render_report(study, corners)
-    assert "Every later bench that simulates generic_pd or iso_pw must be one too" in text
+    assert "Every later bench that simulates generic_pd, xhigh_po or iso_pw must be one too" in text
+    assert "The bench rule also lists xhigh_po, which this run finds in agreement" in text
     assert "not repaired yet" not in text
     assert "limit 0.5 mK" in text and "budget 28.2 µA" in text
+    # A device that this run finds wrong and the rule does not list is named in bold.
+    high_po = {**study.rows[0], "device": "high_po", "w": 1.41,
+               "screens": _fake(tc1=1e-3, card_tc1=2e-3, noise_ratio=1.0, kit_error=0.0)}
+    text = tempco._signoff_repair_text(dataclasses.replace(study, rows=study.rows + [high_po]))
+    assert "**This run finds high_po wrong in ngspice, which the bench rule does not list.**" in text
 
 
 def test_report_holds_no_machine_path():

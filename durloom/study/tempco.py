@@ -1465,8 +1465,10 @@ def _limit_text(row: dict) -> str:
 def _signoff_repair_text(study: Study) -> str:
     """What the sign-off's benches take of the repair (durloom design note, sections 4 and 7).
 
-    The devices named are those this run finds wrong in ngspice: a kit subcircuit that holds a
-    diode the repair replaces, or a TC or noise that disagrees with the card (screens a and b).
+    The devices that need a command bench are the bench rule's, durloom.models.NEEDS_REPAIR. This
+    run's findings (a kit subcircuit that holds a diode the repair replaces, or a TC or noise that
+    disagrees with the card, screens a and b) explain them, and any difference between the two is
+    said plainly.
     """
     held = set(study.repaired_devices)
     faults: dict[str, list[str]] = {}
@@ -1475,7 +1477,8 @@ def _signoff_repair_text(study: Study) -> str:
         for screen, kind in (("a", "TC"), ("b", "noise")):
             if not r["screens"][screen]["pass"] and kind not in kinds:
                 kinds.append(kind)
-    must = [d for d in DEVICES if d in held or faults.get(d)]
+    found = [d for d in DEVICES if d in held or faults.get(d)]
+    must = [d for d, dev in DEVICES.items() if models.NEEDS_REPAIR.match(dev.subckt)]
     text = ("The sign-off and the repair. In the sign-off a plain deck gets the kit's models first, and an "
             "include after them is ignored (ngspice keeps the first definition of a subcircuit), so a plain "
             "bench runs the kit's diode card as is. Only a command bench whose deck includes the repair before "
@@ -1492,6 +1495,13 @@ def _signoff_repair_text(study: Study) -> str:
     if unrepaired:
         text += (f" {_both(unrepaired)} disagree with the cards in ngspice (screens a and b) and are not "
                  "repaired yet.")
+    unlisted = [d for d in found if d not in must]
+    if unlisted:
+        text += (f" **This run finds {_both(unlisted)} wrong in ngspice, which the bench rule does not list.**")
+    spare = [d for d in must if d not in found]
+    if spare:
+        text += (f" The bench rule also lists {_both(spare)}, which this run finds in agreement with the "
+                 "cards and free of the repaired diodes.")
     return text
 
 
