@@ -16,7 +16,7 @@ from pathlib import Path
 import pytest
 
 from durloom.netlist import NetlistError, Subckt, find_resistor, read_netlist
-from durloom.study import tempco
+from durloom.study.devices import DEVICES
 
 ROOT = Path(__file__).resolve().parent.parent
 SUMMARY = ROOT / "reports" / "resistor_study.json"
@@ -107,7 +107,7 @@ def unit_model(unit: dict) -> tuple[str, bool]:
     whether the name fixes the width: a fixed-width poly resistor carries it (…_1p41), iso_pw
     takes W as a parameter. An unknown device or a width the kit does not make is a ValueError."""
     try:
-        dev = tempco.DEVICES[unit["device"]]
+        dev = DEVICES[unit["device"]]
     except KeyError:
         raise ValueError(f"unit {unit}: not a device of the study") from None
     if dev.fixed_widths is None:

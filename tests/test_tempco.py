@@ -12,13 +12,27 @@ import math
 import re
 import subprocess
 import sys
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from durloom import models, spice
-from durloom.study import bridge, tempco
+from durloom.study import bridge
+from durloom.study.analysis import Study
+from durloom.study.cards import CardTc, VoltageTerms, card_tc, repaired_devices, voltage_terms
+from durloom.study.conditions import SECTIONS, VDD_STEPS, vdd_tag
+from durloom.study.design import Candidate, _design_score, choose, corner_figures, evaluate_design, propose
+from durloom.study.devices import DEVICES, UNIT_STEP, check_geometry, on_grid, snap
+from durloom.study.fits import Curve, TcFit, fit_tc, ratio_at, reexpand
+from durloom.study.limits import current_budget, resolution_limit, spec_corners, spec_limit
+from durloom.study.paths import shown_path
+from durloom.study.report import render_report, signoff_repair_text
+from durloom.study.screens import screen_d, screens
+from durloom.study.supply import arm_slopes, card_arm_slopes, supply_sensitivity
+from durloom.study.sweeps import Sweep, run_sweep, sweep_deck
+from durloom.study.tempco import run_study
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -32,7 +46,7 @@ TEMPS = np.arange(-55.0, 126.0, 10.0)
 @pytest.mark.parametrize("r0, tc1, tc2", [(40e3, 3.525e-3, 7.3e-6), (89e3, -2.47e-3, 2.7e-6)])
 def test_fit_recovers_known_tcs(r0, tc1, tc2):
     r = r0 * (1 + tc1 * (TEMPS - 27) + tc2 * (TEMPS - 27) ** 2)
-    fit = tempco.fit_tc(TEMPS, r)
+    fit = fit_tc(TEMPS, r)
     assert fit.r0 == pytest.approx(r0, rel=1e-12)
     assert fit.tc1 == pytest.approx(tc1, rel=1e-9)
     assert fit.tc2 == pytest.approx(tc2, rel=1e-7)
@@ -43,19 +57,19 @@ def test_fit_with_fixed_seed_noise():
     rng = np.random.default_rng(20261220)
     r = 50e3 * (1 + 1.26e-3 * (TEMPS - 27) + 2.2e-6 * (TEMPS - 27) ** 2)
     r *= 1 + 1e-6 * rng.standard_normal(len(TEMPS))
-    fit = tempco.fit_tc(TEMPS, r)
+    fit = fit_tc(TEMPS, r)
     assert fit.tc1 == pytest.approx(1.26e-3, rel=1e-3)
     assert fit.tc2 == pytest.approx(2.2e-6, rel=5e-2)
 
 
 def test_fit_about_another_reference_matches_reexpansion():
     r = 10e3 * (1 + 1.259e-3 * (TEMPS - 30) + 2.204e-6 * (TEMPS - 30) ** 2)
-    fit = tempco.fit_tc(TEMPS, r, t0=27.0)
-    tc1, tc2 = tempco.reexpand(1.259e-3, 2.204e-6, 30.0, 27.0)
+    fit = fit_tc(TEMPS, r, t0=27.0)
+    tc1, tc2 = reexpand(1.259e-3, 2.204e-6, 30.0, 27.0)
     assert fit.tc1 == pytest.approx(tc1, rel=1e-9)
     assert fit.tc2 == pytest.approx(tc2, rel=1e-7)
     # and back again
-    assert tempco.reexpand(tc1, tc2, 27.0, 30.0) == pytest.approx((1.259e-3, 2.204e-6), rel=1e-12)
+    assert reexpand(tc1, tc2, 27.0, 30.0) == pytest.approx((1.259e-3, 2.204e-6), rel=1e-12)
 
 
 @pytest.mark.parametrize("temps, r", [
@@ -66,7 +80,7 @@ def test_fit_about_another_reference_matches_reexpansion():
 ])
 def test_fit_refuses_bad_input(temps, r):
     with pytest.raises(ValueError):
-        tempco.fit_tc(temps, r)
+        fit_tc(temps, r)
 
 
 # --- model cards ------------------------------------------------------------------------------
@@ -74,22 +88,22 @@ def test_fit_refuses_bad_input(temps, r):
 def test_card_tcs_from_the_kit(kit_root):
     # xhigh_po: tc1 = -1.47e-3 - 5e-7 * rs with rs = 2000, 2300, 1700 ohm/sq in tt, hh, ll; tnom 25
     for section, rs in (("tt", 2000.0), ("hh", 2300.0), ("ll", 1700.0)):
-        card = tempco.card_tc("xhigh_po", section, kit_root)
+        card = card_tc("xhigh_po", section, kit_root)
         assert card.tc1 == pytest.approx(-1.47e-3 - 5e-7 * rs, rel=1e-12)
         assert card.tc2 == pytest.approx(2.7e-6) and card.tnom == 25
-    pd = tempco.card_tc("generic_pd", "tt", kit_root)
+    pd = card_tc("generic_pd", "tt", kit_root)
     assert (pd.tc1, pd.tc2, pd.tnom) == (pytest.approx(1.259e-3), pytest.approx(2.204e-6), 30)
-    iso = tempco.card_tc("iso_pw", "tt", kit_root)
+    iso = card_tc("iso_pw", "tt", kit_root)
     assert (iso.tc1, iso.tc2, iso.tnom) == (pytest.approx(3.531e-3), pytest.approx(7.238e-6), 30)
-    po = tempco.card_tc("generic_po", "tt", kit_root)
+    po = card_tc("generic_po", "tt", kit_root)
     assert po.tnom is None and po.tc1_27 == po.tc1 == pytest.approx(8.916e-4)
 
 
 def test_card_unknown_device_or_kit_raises(kit_root):
     with pytest.raises(ValueError, match="unknown device"):
-        tempco.card_tc("res_nonesuch", "tt", kit_root)
+        card_tc("res_nonesuch", "tt", kit_root)
     with pytest.raises(spice.SpiceError, match="not found"):
-        tempco.card_tc("xhigh_po", "tt", kit_root, kit="nokit")
+        card_tc("xhigh_po", "tt", kit_root, kit="nokit")
 
 
 # --- one kit resistor in ngspice against its card -----------------------------------------------
@@ -97,12 +111,12 @@ def test_card_unknown_device_or_kit_raises(kit_root):
 def test_generic_pd_in_ngspice_against_its_card(kit_root, tmp_path):
     # 5 temperatures; ngspice applies the card's tc1 = 1.259e-3 /K (about 27 °C, see the report)
     repair = models.diode_rs_repair(tmp_path / "rep", kit_root)
-    sweep = tempco.run_sweep("generic_pd", 0.42, 21.0, "tt", tmp_path / "pd", noise=True, root=kit_root,
+    sweep = run_sweep("generic_pd", 0.42, 21.0, "tt", tmp_path / "pd", noise=True, root=kit_root,
                              t_step=45.0, repair=repair)
     assert sweep.card == "repaired"
     assert sweep.temps == (-55.0, -10.0, 35.0, 80.0, 125.0)
-    fit = tempco.fit_tc(sweep.temps, sweep.r)
-    card = tempco.card_tc("generic_pd", "tt", kit_root)
+    fit = fit_tc(sweep.temps, sweep.r)
+    card = card_tc("generic_pd", "tt", kit_root)
     # within 2 %: a factor 2 or a sign error is far outside
     assert fit.tc1 == pytest.approx(card.tc1_27, rel=0.02)
     assert fit.tc2 == pytest.approx(card.tc2_27, rel=0.05)
@@ -117,10 +131,10 @@ def test_generic_pd_in_ngspice_against_its_card(kit_root, tmp_path):
     for name in ("i_up_sup", "i_up_sense", "i_up_ret"):
         assert op[name] == pytest.approx(op["i_up_ref"], rel=1e-4), name
     assert op["v_up"] / op["i_up_ref"] == pytest.approx(r27, rel=0.01)
-    assert tempco.screen_d({"tt": sweep})["worst"] < 1e-3
+    assert screen_d({"tt": sweep})["worst"] < 1e-3
     # the arms at VDD/2 across: generic_pd is linear, so R is the sweep's within 0.1 %
-    for v in tempco.VDD_STEPS:
-        k = tempco._vdd_tag(v)
+    for v in VDD_STEPS:
+        k = vdd_tag(v)
         assert v / 2 / op[f"i_u{k}"] == pytest.approx(r27, rel=1e-3)
         assert v / 2 / op[f"i_l{k}"] == pytest.approx(r27, rel=1e-3)
 
@@ -128,41 +142,41 @@ def test_generic_pd_in_ngspice_against_its_card(kit_root, tmp_path):
 def test_deck_includes_the_repair_before_the_kit_library():
     lib = ".lib /k/sky130.lib.spice tt"
     include = ".include /r/diode_rs_repair.spice"
-    deck = tempco.sweep_deck("iso_pw", 2.65, 26.5, lib, False, repair=include).splitlines()
+    deck = sweep_deck("iso_pw", 2.65, 26.5, lib, False, repair=include).splitlines()
     assert deck.index(include) < deck.index(lib)
-    plain = tempco.sweep_deck("iso_pw", 2.65, 26.5, lib, False).splitlines()
+    plain = sweep_deck("iso_pw", 2.65, 26.5, lib, False).splitlines()
     assert not any(line.startswith(".include") for line in plain)
     # the true copy: top at 0 V, bottom and well copied from the sense circuit
     assert "eub ub 0 ud su 1" in deck and "eba ba 0 hu su 1" in deck and "vua ua 0 0" in deck
     # a substrate terminal is copied from 0 V, a body-less resistor has none
-    assert "eba ba 0 0 su 1" in tempco.sweep_deck("xhigh_po", 1.41, 20.0, lib, False)
-    assert "eba" not in tempco.sweep_deck("generic_po", 0.33, 16.5, lib, False)
+    assert "eba ba 0 0 su 1" in sweep_deck("xhigh_po", 1.41, 20.0, lib, False)
+    assert "eba" not in sweep_deck("generic_po", 0.33, 16.5, lib, False)
     with pytest.raises(ValueError, match="not an .include"):
-        tempco.sweep_deck("iso_pw", 2.65, 26.5, lib, False, repair=lib)
+        sweep_deck("iso_pw", 2.65, 26.5, lib, False, repair=lib)
 
 
 # --- choice -----------------------------------------------------------------------------------
 
 def _candidates():
-    return [tempco.Candidate("generic_pd", 0.42, 21.0, 1.259e-3),
-            tempco.Candidate("xhigh_po", 1.41, 20.0, -2.0e-6),
-            tempco.Candidate("iso_pw", 2.65, 26.5, 3.525e-3),
-            tempco.Candidate("xhigh_po", 0.35, 10.0, -1.0e-6),
-            tempco.Candidate("generic_nd", 0.42, 21.0, 1.422e-3)]
+    return [Candidate("generic_pd", 0.42, 21.0, 1.259e-3),
+            Candidate("xhigh_po", 1.41, 20.0, -2.0e-6),
+            Candidate("iso_pw", 2.65, 26.5, 3.525e-3),
+            Candidate("xhigh_po", 0.35, 10.0, -1.0e-6),
+            Candidate("generic_nd", 0.42, 21.0, 1.422e-3)]
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_choose_most_positive_and_most_negative_in_both_orders(order):
-    positive, negative = tempco.choose(_candidates()[::order])
+    positive, negative = choose(_candidates()[::order])
     assert (positive.device, positive.w) == ("iso_pw", 2.65)
     assert (negative.device, negative.w) == ("xhigh_po", 1.41)
 
 
 def test_choose_needs_two_different_candidates():
     with pytest.raises(ValueError):
-        tempco.choose(_candidates()[:1])
+        choose(_candidates()[:1])
     with pytest.raises(ValueError):
-        tempco.choose([tempco.Candidate("a", 1, 1, 1e-3), tempco.Candidate("b", 1, 1, 1e-3)])
+        choose([Candidate("a", 1, 1, 1e-3), Candidate("b", 1, 1, 1e-3)])
 
 
 # --- geometry ---------------------------------------------------------------------------------
@@ -174,24 +188,24 @@ def test_choose_needs_two_different_candidates():
 ])
 def test_geometry_just_past_a_limit_raises(device, w, l):
     with pytest.raises(ValueError, match="minimum|widths"):
-        tempco.check_geometry(device, w, l)
+        check_geometry(device, w, l)
 
 
 def test_geometry_at_the_limit_passes():
-    for name, dev in tempco.DEVICES.items():
-        assert tempco.check_geometry(name, dev.wmin, dev.lmin) is dev
+    for name, dev in DEVICES.items():
+        assert check_geometry(name, dev.wmin, dev.lmin) is dev
 
 
 def test_unknown_device_raises(tmp_path):
     with pytest.raises(ValueError, match="unknown device"):
-        tempco.check_geometry("res_nonesuch", 1.0, 10.0)
+        check_geometry("res_nonesuch", 1.0, 10.0)
     with pytest.raises(ValueError, match="unknown device"):
-        tempco.run_sweep("res_nonesuch", 1.0, 10.0, "tt", tmp_path, repair=None)
+        run_sweep("res_nonesuch", 1.0, 10.0, "tt", tmp_path, repair=None)
 
 
 def test_below_minimum_width_raises_before_any_run(tmp_path):
     with pytest.raises(ValueError, match="below the minimum"):
-        tempco.run_sweep("iso_pw", 2.0, 26.5, "tt", tmp_path / "w", repair=None)
+        run_sweep("iso_pw", 2.0, 26.5, "tt", tmp_path / "w", repair=None)
     assert not (tmp_path / "w").exists()
 
 
@@ -205,18 +219,18 @@ def test_garbled_or_truncated_sweep_raises(case):
 
 def test_wrong_kit_raises_before_any_run(tmp_path):
     with pytest.raises(spice.SpiceError, match="not found"):
-        tempco.run_sweep("generic_pd", 0.42, 21.0, "tt", tmp_path / "k", kit="nokit", repair=None)
+        run_sweep("generic_pd", 0.42, 21.0, "tt", tmp_path / "k", kit="nokit", repair=None)
     with pytest.raises(spice.SpiceError):
-        tempco.run_sweep("generic_pd", 0.42, 21.0, "tt", tmp_path / "k", root=tmp_path / "nowhere", repair=None)
+        run_sweep("generic_pd", 0.42, 21.0, "tt", tmp_path / "k", root=tmp_path / "nowhere", repair=None)
     with pytest.raises(models.DiodeRepairError, match="not found"):
-        tempco.run_sweep("generic_pd", 0.42, 21.0, "tt", tmp_path / "k", repair=tmp_path / "no_repair.spice")
+        run_sweep("generic_pd", 0.42, 21.0, "tt", tmp_path / "k", repair=tmp_path / "no_repair.spice")
     assert not (tmp_path / "k").exists()
 
 
 # --- corners and the bridge ---------------------------------------------------------------------
 
 def test_spec_corners():
-    corners = {c.name: c for c in tempco.spec_corners(REPO / "signoff" / "frontend.limits.toml")}
+    corners = {c.name: c for c in spec_corners(REPO / "signoff" / "frontend.limits.toml")}
     assert len(corners) == 10
     assert (corners["ss_125"].section, corners["ss_125"].temp) == ("hh", 125.0)
     assert (corners["ff_m55"].section, corners["ff_m55"].temp) == ("ll", -55.0)
@@ -224,24 +238,24 @@ def test_spec_corners():
 
 
 def _flat_curve(device, tc1, card_tc1=None):
-    fits = {s: tempco.TcFit(1.0, tc1, 0.0, 27.0, 0.0) for s in tempco.SECTIONS}
-    card = {s: tempco.CardTc(device, s, card_tc1 or tc1, 0.0, 27.0, card_tc1 or tc1, 0.0, "", "")
-            for s in tempco.SECTIONS}
-    ratio = {s: tuple(1 + tc1 * (TEMPS - 27)) for s in tempco.SECTIONS}
-    return tempco.Curve(device, 1.0, 10.0, 1.0, tuple(TEMPS), ratio, fits, card)
+    fits = {s: TcFit(1.0, tc1, 0.0, 27.0, 0.0) for s in SECTIONS}
+    card = {s: CardTc(device, s, card_tc1 or tc1, 0.0, 27.0, card_tc1 or tc1, 0.0, "", "")
+            for s in SECTIONS}
+    ratio = {s: tuple(1 + tc1 * (TEMPS - 27)) for s in SECTIONS}
+    return Curve(device, 1.0, 10.0, 1.0, tuple(TEMPS), ratio, fits, card)
 
 
 def test_corner_figures_against_hand():
     pos = _flat_curve("iso_pw", 3.5e-3)
     neg = _flat_curve("xhigh_po", 0.0, card_tc1=-2.5e-3)
-    f = tempco.corner_figures(100e3, 80e3, 120e3, pos, neg, "tt_27", "tt", "tt", 27.0, 1.8)
+    f = corner_figures(100e3, 80e3, 120e3, pos, neg, "tt_27", "tt", "tt", 27.0, 1.8)
     # the paper's values at 27 °C: X = 4 * 120k * (1/80k - 1/100k) = 1.2
     assert f.x == pytest.approx(1.2)
     assert f.current == pytest.approx(0.9 * (1 / 100e3 + 1 / 80e3 + 1 / 120e3) + 0.9 / (16 * 120e3))
     assert f.resolution_bridge == pytest.approx(
         bridge.resolution(100e3, 80e3, 120e3, 3.5e-3, 0.0, 1.8, 5e-3, 300.15))
     # at 125 °C with the card's TC the negative resistor falls: Rn = 80k (1 - 2.5e-3 * 98)
-    g = tempco.corner_figures(100e3, 80e3, 120e3, pos, neg, "tt_125", "tt", "tt", 125.0, 1.8, "card")
+    g = corner_figures(100e3, 80e3, 120e3, pos, neg, "tt_125", "tt", "tt", 125.0, 1.8, "card")
     assert g.rn == pytest.approx(80e3 * (1 - 2.5e-3 * 98))
     assert g.rp == pytest.approx(100e3 * (1 + 3.5e-3 * 98), rel=1e-9)
     assert g.tcn == pytest.approx(-2.5e-3 / (1 - 2.5e-3 * 98))
@@ -267,33 +281,33 @@ def test_cli_fails_with_a_message(tmp_path, kit_root, extra, message):
 
 def _curve(device, w, l, r27, tc1, card_tc1, spread):
     """A synthetic curve: R(T) linear with tc1, sections scaled by `spread` (hh up, ll down)."""
-    fits = {s: tempco.TcFit(1.0, tc1, 0.0, 27.0, 0.0) for s in tempco.SECTIONS}
-    card = {s: tempco.CardTc(device, s, card_tc1, 0.0, 27.0, card_tc1, 0.0, "", "") for s in tempco.SECTIONS}
+    fits = {s: TcFit(1.0, tc1, 0.0, 27.0, 0.0) for s in SECTIONS}
+    card = {s: CardTc(device, s, card_tc1, 0.0, 27.0, card_tc1, 0.0, "", "") for s in SECTIONS}
     scale = {"tt": 1.0, "hh": 1 + spread, "ll": 1 - spread}
-    ratio = {s: tuple(scale[s] * (1 + tc1 * (TEMPS - 27))) for s in tempco.SECTIONS}
-    return tempco.Curve(device, w, l, r27, tuple(TEMPS), ratio, fits, card)
+    ratio = {s: tuple(scale[s] * (1 + tc1 * (TEMPS - 27))) for s in SECTIONS}
+    return Curve(device, w, l, r27, tuple(TEMPS), ratio, fits, card)
 
 
 def test_x_constraint_just_past_the_margin():
     # R flat in T (the fits still give the TCs the resolution needs): X = 4 RDAC (1/80k - 1/100k)
-    flat = {s: tuple(np.ones(len(TEMPS))) for s in tempco.SECTIONS}
-    fits_p = {s: tempco.TcFit(1.0, 3.5e-3, 0.0, 27.0, 0.0) for s in tempco.SECTIONS}
-    fits_n = {s: tempco.TcFit(1.0, -1e-3, 0.0, 27.0, 0.0) for s in tempco.SECTIONS}
-    card = {s: tempco.CardTc("x", s, 0.0, 0.0, 27.0, 0.0, 0.0, "", "") for s in tempco.SECTIONS}
-    pos = tempco.Curve("iso_pw", 2.65, 26.5, 1.0, tuple(TEMPS), flat, fits_p, card)
-    neg = tempco.Curve("xhigh_po", 1.41, 20.0, 1.0, tuple(TEMPS), flat, fits_n, card)
-    corners = tempco.spec_corners(REPO / "signoff" / "frontend.limits.toml")
-    assert tempco._design_score(100e3, 80e3, 299e3, pos, neg, corners, margin=1.0) is not None   # X = 2.99
-    assert tempco._design_score(100e3, 80e3, 301e3, pos, neg, corners, margin=1.0) is None       # X = 3.01
+    flat = {s: tuple(np.ones(len(TEMPS))) for s in SECTIONS}
+    fits_p = {s: TcFit(1.0, 3.5e-3, 0.0, 27.0, 0.0) for s in SECTIONS}
+    fits_n = {s: TcFit(1.0, -1e-3, 0.0, 27.0, 0.0) for s in SECTIONS}
+    card = {s: CardTc("x", s, 0.0, 0.0, 27.0, 0.0, 0.0, "", "") for s in SECTIONS}
+    pos = Curve("iso_pw", 2.65, 26.5, 1.0, tuple(TEMPS), flat, fits_p, card)
+    neg = Curve("xhigh_po", 1.41, 20.0, 1.0, tuple(TEMPS), flat, fits_n, card)
+    corners = spec_corners(REPO / "signoff" / "frontend.limits.toml")
+    assert _design_score(100e3, 80e3, 299e3, pos, neg, corners, margin=1.0) is not None   # X = 2.99
+    assert _design_score(100e3, 80e3, 301e3, pos, neg, corners, margin=1.0) is None       # X = 3.01
 
 
 def test_proposal_keeps_x_and_current():
     pos = _curve("iso_pw", 2.65, 26.5, 40e3, 3.5e-3, 3.5e-3, 0.27)
     neg = _curve("xhigh_po", 1.41, 20.0, 30e3, 0.0, -2.47e-3, 0.15)
-    corners = tempco.spec_corners(REPO / "signoff" / "frontend.limits.toml")
-    budget = tempco.current_budget(REPO / "signoff" / "frontend.limits.toml")
-    prop = tempco.propose(pos, neg, corners, budget.target)
-    figs = tempco.evaluate_design(prop.rp, prop.rn, prop.rdac, pos, neg, corners)
+    corners = spec_corners(REPO / "signoff" / "frontend.limits.toml")
+    budget = current_budget(REPO / "signoff" / "frontend.limits.toml")
+    prop = propose(pos, neg, corners, budget.target)
+    figs = evaluate_design(prop.rp, prop.rn, prop.rdac, pos, neg, corners)
     for version in ("sim", "card"):
         assert all(abs(f.x) <= 3.0 + 1e-9 for f in figs[version]), version
     tt27 = next(f for f in figs["sim"] if f.corner == "tt_27")
@@ -301,8 +315,8 @@ def test_proposal_keeps_x_and_current():
     # units: whole series units no shorter than the kit allows, adding up to the values used
     for key, dev in (("rp", "iso_pw"), ("rn", "xhigh_po"), ("dac_unit", "xhigh_po")):
         unit = prop.units[key]
-        assert unit["device"] == dev and unit["count"] >= 1 and unit["l"] >= tempco.DEVICES[dev].lmin
-        assert tempco.on_grid(unit["l"], tempco.UNIT_STEP) and tempco.on_grid(unit["w"], tempco.UNIT_STEP)
+        assert unit["device"] == dev and unit["count"] >= 1 and unit["l"] >= DEVICES[dev].lmin
+        assert on_grid(unit["l"], UNIT_STEP) and on_grid(unit["w"], UNIT_STEP)
         assert unit["r_total"] == pytest.approx(unit["count"] * unit["r_unit"])
     assert prop.rdac == pytest.approx(prop.units["dac_unit"]["r_total"] / 8)
 
@@ -314,8 +328,8 @@ def _op(i_true, upper=None, lower_error=0.0):
     op = {"r27_ret": 0.9 / i_true, "r27_sup": 0.9 / i_true, "i_body": 0.0, "i_up_sup": i_true,
           "i_up_sense": i_true, "i_up_ret": i_true, "i_up_ref": i_true, "v_up": 0.9,
           "i_lo_sup": i_true * (1 + lower_error), "i_lo_ret": i_true}
-    for v in tempco.VDD_STEPS:
-        k = tempco._vdd_tag(v)
+    for v in VDD_STEPS:
+        k = vdd_tag(v)
         op[f"i_u{k}"] = op[f"i_l{k}"] = i_true * v / 1.8
     op.update(upper or {})
     return op
@@ -330,12 +344,12 @@ def _sweeps(tc1=1.0e-3, noise_ratio=1.0, current_error=0.0, card="repaired", upp
     thermal = math.sqrt(4 * bridge.BOLTZMANN * 300.15 / r27)
     i_true = 0.9 / r27
     out = {}
-    for s in tempco.SECTIONS:
+    for s in SECTIONS:
         err = current_error if section_error in (None, s) else 0.0
         i_sup = tuple(np.array(i_ret) * (1 + err))
         op = _op(i_true, {k: v * i_true for k, v in (upper or {}).items()} if section_error in (None, s) else None,
                  err)
-        out[s] = tempco.Sweep("generic_nd", 0.42, 21.0, s, temps, r, i_ret, i_sup, op,
+        out[s] = Sweep("generic_nd", 0.42, 21.0, s, temps, r, i_ret, i_sup, op,
                               thermal * noise_ratio if s == "tt" else None, (), "", card)
     return out
 
@@ -343,9 +357,9 @@ def _sweeps(tc1=1.0e-3, noise_ratio=1.0, current_error=0.0, card="repaired", upp
 def _fake(tc1=1.0e-3, card_tc1=1.0e-3, noise_ratio=1.0, current_error=0.0, kit_error=None):
     sweeps = _sweeps(tc1, noise_ratio, current_error)
     kit = _sweeps(tc1, noise_ratio, kit_error, card="kit") if kit_error is not None else None
-    fits = {s: tempco.fit_tc(sw.temps, sw.r) for s, sw in sweeps.items()}
-    card = tempco.CardTc("generic_nd", "tt", card_tc1, 0.0, 27.0, card_tc1, 0.0, "", "")
-    return tempco.screens({"fits": fits}, sweeps, card, kit)
+    fits = {s: fit_tc(sw.temps, sw.r) for s, sw in sweeps.items()}
+    card = CardTc("generic_nd", "tt", card_tc1, 0.0, 27.0, card_tc1, 0.0, "", "")
+    return screens({"fits": fits}, sweeps, card, kit)
 
 
 def test_screens_pass_when_all_agree():
@@ -380,14 +394,14 @@ def test_screen_d_just_inside_and_past_one_percent(error, ok):
 @pytest.mark.parametrize("reading", ["i_up_sup", "i_up_sense", "i_up_ret"])
 @pytest.mark.parametrize("factor, ok", [(1.0099, True), (1.0101, False), (0.9899, False)])
 def test_screen_d_each_upper_reading_against_the_true_current(reading, factor, ok):
-    result = tempco.screen_d(_sweeps(upper={reading: factor}))
+    result = screen_d(_sweeps(upper={reading: factor}))
     assert result["pass"] is ok
     assert result["worst"] == pytest.approx(abs(factor - 1), rel=1e-6)
 
 
 @pytest.mark.parametrize("bad, good", [("tt", "hh"), ("hh", "tt")])
 def test_screen_d_worst_of_the_sections_in_both_orders(bad, good):
-    result = tempco.screen_d(_sweeps(current_error=0.02, section_error=bad))
+    result = screen_d(_sweeps(current_error=0.02, section_error=bad))
     assert result["pass"] is False and result["worst"] == pytest.approx(0.02, rel=1e-6)
     assert result["by_section"][good]["sweep_supply_vs_return"] == 0.0
 
@@ -400,36 +414,36 @@ def test_screen_d_kit_card_reported_apart_from_the_repaired():
 
 def test_screens_refuse_sweeps_of_the_wrong_card():
     kit = _sweeps(card="kit")
-    fits = {s: tempco.fit_tc(sw.temps, sw.r) for s, sw in kit.items()}
-    card = tempco.CardTc("generic_nd", "tt", 1e-3, 0.0, 27.0, 1e-3, 0.0, "", "")
+    fits = {s: fit_tc(sw.temps, sw.r) for s, sw in kit.items()}
+    card = CardTc("generic_nd", "tt", 1e-3, 0.0, 27.0, 1e-3, 0.0, "", "")
     with pytest.raises(ValueError, match="kit diode card"):
-        tempco.screens({"fits": fits}, kit, card)
+        screens({"fits": fits}, kit, card)
     with pytest.raises(ValueError, match="repaired diode card"):
-        tempco.screens({"fits": fits}, _sweeps(), card, _sweeps())
+        screens({"fits": fits}, _sweeps(), card, _sweeps())
 
 
 # --- supply dependence --------------------------------------------------------------------------
 
 def test_voltage_terms_from_the_kit(kit_root):
-    terms = tempco.voltage_terms(kit_root)
+    terms = voltage_terms(kit_root)
     assert (terms.av, terms.bv) == (pytest.approx(0.0133), pytest.approx(0.0302))
 
 
 def test_card_arm_slopes_against_hand():
-    terms = tempco.VoltageTerms(0.0133, 0.0302, "")
-    slopes = tempco.card_arm_slopes(terms, 1.8)
+    terms = VoltageTerms(0.0133, 0.0302, "")
+    slopes = card_arm_slopes(terms, 1.8)
     # upper: -av/2 / (1 - 0.9 av) + bv/2 / (1 + 0.9 bv); lower: the well term bv / (1 + 1.8 bv)
     assert slopes["upper"] == pytest.approx(-0.00665 / 0.98803 + 0.0151 / 1.02718, rel=1e-9)
     assert slopes["lower"] == pytest.approx(-0.00665 / 0.98803 + 0.0302 / 1.05436, rel=1e-9)
     # with no well term the two arms move alike
-    flat = tempco.card_arm_slopes(tempco.VoltageTerms(0.0133, 0.0, ""), 1.8)
+    flat = card_arm_slopes(VoltageTerms(0.0133, 0.0, ""), 1.8)
     assert flat["upper"] == flat["lower"] < 0
 
 
 def _row(upper, lower):
     """A row whose arms' R at each VDD is (1 + slope (VDD - 1.8)) of the sweep's."""
     return {"vdd_bias": {f"{v:g}": {"upper": 1 + upper * (v - 1.8), "lower": 1 + lower * (v - 1.8)}
-                         for v in tempco.VDD_STEPS}}
+                         for v in VDD_STEPS}}
 
 
 def test_supply_sensitivity_against_hand():
@@ -438,7 +452,7 @@ def test_supply_sensitivity_against_hand():
     rp, rn, rdac = 100e3, 90e3, 110e3
     # Rp up 1 %/V in both arms, Rn flat: X = 4 RDAC (1/Rn - 1/Rp); dX/dV = 4 RDAC / Rp * 0.01 at 1.8 V
     # (the finite step 1.6 to 2.0 V: 4 RDAC/Rp (1/0.998 - 1/1.002) / 0.4)
-    out = tempco.supply_sensitivity(rp, rn, rdac, _row(0.01, 0.01), _row(0.0, 0.0), pos, neg)
+    out = supply_sensitivity(rp, rn, rdac, _row(0.01, 0.01), _row(0.0, 0.0), pos, neg)
     dxdv = 4 * rdac / rp * (1 / 0.998 - 1 / 1.002) / 0.4
     dxdt = 4 * rdac / rp * (1 / (1 - 3.5e-3) - 1 / (1 + 3.5e-3)) / 2
     for node in ("sump", "sumn", "bridge"):
@@ -446,12 +460,12 @@ def test_supply_sensitivity_against_hand():
         assert out[node]["dx_dt"] == pytest.approx(dxdt, rel=1e-6)
         assert out[node]["k_per_v"] == pytest.approx(dxdv / dxdt, rel=1e-6)
     # the arms unequal, in both orders: sump takes Rp's upper arm, sumn its lower
-    a = tempco.supply_sensitivity(rp, rn, rdac, _row(0.02, 0.0), _row(0.0, 0.0), pos, neg)
-    b = tempco.supply_sensitivity(rp, rn, rdac, _row(0.0, 0.02), _row(0.0, 0.0), pos, neg)
+    a = supply_sensitivity(rp, rn, rdac, _row(0.02, 0.0), _row(0.0, 0.0), pos, neg)
+    b = supply_sensitivity(rp, rn, rdac, _row(0.0, 0.02), _row(0.0, 0.0), pos, neg)
     assert a["sump"]["dx_dv"] == pytest.approx(b["sumn"]["dx_dv"]) and a["sumn"]["dx_dv"] == pytest.approx(0.0)
     assert a["bridge"]["k_per_v"] == pytest.approx(b["bridge"]["k_per_v"])
     # with the card's TC for Rn (and RDAC) the bridge senses more per kelvin, and the same per volt
-    c = tempco.supply_sensitivity(rp, rn, rdac, _row(0.01, 0.01), _row(0.0, 0.0), pos, neg, "card")
+    c = supply_sensitivity(rp, rn, rdac, _row(0.01, 0.01), _row(0.0, 0.0), pos, neg, "card")
 
     def x_at(dt):
         fp, fn = 1 + 3.5e-3 * dt, 1 - 2.47e-3 * dt
@@ -464,18 +478,18 @@ def test_supply_sensitivity_against_hand():
 def test_supply_sensitivity_of_a_bridge_that_senses_nothing_raises():
     flat = _curve("iso_pw", 2.65, 26.5, 40e3, 0.0, 0.0, 0.0)
     with pytest.raises(ValueError, match="does not move with temperature"):
-        tempco.supply_sensitivity(100e3, 90e3, 110e3, _row(0.01, 0.01), _row(0.0, 0.0), flat, flat)
+        supply_sensitivity(100e3, 90e3, 110e3, _row(0.01, 0.01), _row(0.0, 0.0), flat, flat)
 
 
 def test_spec_limit_of_supply_sensitivity(tmp_path):
-    limit = tempco.spec_limit(REPO / "signoff" / "frontend.limits.toml", "supply_sensitivity")
+    limit = spec_limit(REPO / "signoff" / "frontend.limits.toml", "supply_sensitivity")
     assert limit == {"min": -20.0, "max": 20.0, "unit": "mK/V"}
     with pytest.raises(ValueError, match="not one"):
-        tempco.spec_limit(REPO / "signoff" / "frontend.limits.toml", "no_such_row")
+        spec_limit(REPO / "signoff" / "frontend.limits.toml", "no_such_row")
     bad = tmp_path / "spec.toml"
     bad.write_text('[[spec]]\nname = "supply_sensitivity"\nmin = -20\nunit = "mK/V"\n')
     with pytest.raises(ValueError, match="no max"):
-        tempco.spec_limit(bad, "supply_sensitivity")
+        spec_limit(bad, "supply_sensitivity")
 
 
 # --- the 5 nm grid ---------------------------------------------------------------------------------
@@ -483,19 +497,19 @@ def test_spec_limit_of_supply_sensitivity(tmp_path):
 @pytest.mark.parametrize("value, snapped", [(34.1824, 34.18), (34.1826, 34.185), (30.135, 30.135),
                                             (0.0024, 0.0), (0.0026, 0.005)])
 def test_snap_to_the_5nm_grid(value, snapped):
-    assert tempco.snap(value) == snapped
-    assert tempco.on_grid(tempco.snap(value))
+    assert snap(value) == snapped
+    assert on_grid(snap(value))
 
 
 @pytest.mark.parametrize("value, snapped", [(30.135, 30.14), (30.1349, 30.13), (34.18, 34.18)])
 def test_snap_units_to_the_10nm_step(value, snapped):
-    assert tempco.snap(value, tempco.UNIT_STEP) == snapped
-    assert tempco.on_grid(snapped, tempco.UNIT_STEP) and not tempco.on_grid(30.135, tempco.UNIT_STEP)
+    assert snap(value, UNIT_STEP) == snapped
+    assert on_grid(snapped, UNIT_STEP) and not on_grid(30.135, UNIT_STEP)
 
 
 def test_on_grid_just_off():
-    assert tempco.on_grid(2.65) and tempco.on_grid(1.41)
-    assert not tempco.on_grid(2.651) and not tempco.on_grid(1.4125)
+    assert on_grid(2.65) and on_grid(1.41)
+    assert not on_grid(2.651) and not on_grid(1.4125)
 
 
 # --- limits and the budget from the specification ---------------------------------------------------
@@ -504,8 +518,8 @@ SPEC = REPO / "signoff" / "frontend.limits.toml"
 
 
 def test_limits_from_the_project_specification():
-    assert tempco.resolution_limit(SPEC) == {"min": None, "max": 0.5, "unit": "mK"}
-    budget = tempco.current_budget(SPEC)
+    assert resolution_limit(SPEC) == {"min": None, "max": 0.5, "unit": "mK"}
+    budget = current_budget(SPEC)
     # 45 µA less 16.8 µA for OTA, CMFB and bias (durloom design note, section 3), less 1.2 µA margin
     assert budget.supply_max == pytest.approx(45e-6)
     assert budget.budget == pytest.approx(28.2e-6, rel=1e-12)
@@ -513,16 +527,16 @@ def test_limits_from_the_project_specification():
 
 
 def test_budget_follows_the_file():
-    budget = tempco.current_budget(CASES / "study_spec_supply_40ua.toml")
+    budget = current_budget(CASES / "study_spec_supply_40ua.toml")
     assert budget.budget == pytest.approx(23.2e-6, rel=1e-12)
     assert budget.target == pytest.approx(22.0e-6, rel=1e-12)
-    assert tempco.resolution_limit(CASES / "study_spec_supply_40ua.toml")["max"] == 0.7
+    assert resolution_limit(CASES / "study_spec_supply_40ua.toml")["max"] == 0.7
 
 
 def test_budget_just_above_and_at_the_margin():
-    assert tempco.current_budget(CASES / "study_spec_supply_18p1ua.toml").target == pytest.approx(0.1e-6, rel=1e-6)
+    assert current_budget(CASES / "study_spec_supply_18p1ua.toml").target == pytest.approx(0.1e-6, rel=1e-6)
     with pytest.raises(ValueError, match="leaves no current"):
-        tempco.current_budget(CASES / "study_spec_supply_18ua.toml")
+        current_budget(CASES / "study_spec_supply_18ua.toml")
 
 
 @pytest.mark.parametrize("case, read, message", [
@@ -542,34 +556,34 @@ def test_missing_or_garbled_row_raises(case, read, message):
     path = CASES / case
     with pytest.raises(ValueError, match=message):
         if read == "resolution":
-            tempco.resolution_limit(path)
+            resolution_limit(path)
         elif read == "budget":
-            tempco.current_budget(path)
+            current_budget(path)
         else:
-            tempco.spec_limit(path, "supply_sensitivity")
+            spec_limit(path, "supply_sensitivity")
 
 
 def test_study_stops_on_a_bad_specification_before_any_run(tmp_path, kit_root):
     with pytest.raises(ValueError, match="resolution"):
-        tempco.run_study(tmp_path / "b", tmp_path / "r", 1, kit_root, spec=CASES / "study_spec_no_resolution.toml")
+        run_study(tmp_path / "b", tmp_path / "r", 1, kit_root, spec=CASES / "study_spec_no_resolution.toml")
     assert not (tmp_path / "b").exists() and not (tmp_path / "r").exists()
 
 
 def test_devices_that_hold_the_repaired_diodes(kit_root):
     # generic_pd holds pd2nw, iso_pw pw2dn; the poly resistors and generic_nd (pw2nd) hold neither
-    assert tempco.repaired_devices(kit_root) == ("generic_pd", "iso_pw")
+    assert repaired_devices(kit_root) == ("generic_pd", "iso_pw")
     with pytest.raises(spice.SpiceError, match="not found"):
-        tempco.repaired_devices(kit_root, kit="nokit")
+        repaired_devices(kit_root, kit="nokit")
 
 
 def test_shown_path_has_no_machine_path(tmp_path, monkeypatch):
     kit = tmp_path / "pdk"
     lib = kit / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert tempco.shown_path(lib, kit) == "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
-    assert tempco.shown_path(kit, kit) == "$PDK_ROOT"
+    assert shown_path(lib, kit) == "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+    assert shown_path(kit, kit) == "$PDK_ROOT"
     monkeypatch.chdir(tmp_path)
-    assert tempco.shown_path(tmp_path / "build" / "study" / "study.json", kit) == "build/study/study.json"
-    assert tempco.shown_path("build/study", None) == "build/study"
+    assert shown_path(tmp_path / "build" / "study" / "study.json", kit) == "build/study/study.json"
+    assert shown_path("build/study", None) == "build/study"
 
 
 # --- the report, rendered from a study made by hand ------------------------------------------------
@@ -579,23 +593,23 @@ def _synthetic_study(spec, bv=0.0302):
     and budget read from `spec`; no ngspice run."""
     pos = _curve("iso_pw", 2.65, 26.5, 40e3, 3.5e-3, 3.5e-3, 0.27)
     neg = _curve("xhigh_po", 1.41, 20.0, 30e3, 0.0, -2.47e-3, 0.15)
-    corners = tempco.spec_corners(spec)
-    budget = tempco.current_budget(spec)
-    limits = {"resolution": tempco.resolution_limit(spec),
-              "supply_current": tempco.spec_limit(spec, "supply_current", need=("max",)),
-              "supply_sensitivity": tempco.spec_limit(spec, "supply_sensitivity"),
-              "budget": tempco.asdict(budget)}
-    prop = tempco.propose(pos, neg, corners, budget.target)
-    terms = tempco.VoltageTerms(0.0133, bv, f"models_resistors.spice, subckt iso_pw: av = 0.0133, bv = {bv}")
+    corners = spec_corners(spec)
+    budget = current_budget(spec)
+    limits = {"resolution": resolution_limit(spec),
+              "supply_current": spec_limit(spec, "supply_current", need=("max",)),
+              "supply_sensitivity": spec_limit(spec, "supply_sensitivity"),
+              "budget": asdict(budget)}
+    prop = propose(pos, neg, corners, budget.target)
+    terms = VoltageTerms(0.0133, bv, f"models_resistors.spice, subckt iso_pw: av = 0.0133, bv = {bv}")
     slopes = {"iso_pw": _row(0.008, 0.022), "xhigh_po": _row(0.0, 0.0)}
     rows = []
     for curve in (pos, neg):
         card = curve.card["tt"]
-        card = tempco.CardTc(curve.device, "tt", card.tc1, card.tc2, 27.0, card.tc1_27, card.tc2_27,
+        card = CardTc(curve.device, "tt", card.tc1, card.tc2, 27.0, card.tc1_27, card.tc2_27,
                              "kit file, .model x: tc1 = 1", "a note")
         row = {"device": curve.device, "w": curve.w, "l": curve.l, "fits": curve.fits,
-               "cards": {s: card for s in tempco.SECTIONS},
-               "r27": {s: curve.r27_tt * tempco.ratio_at(curve, s, 27.0) for s in tempco.SECTIONS},
+               "cards": {s: card for s in SECTIONS},
+               "r27": {s: curve.r27_tt * ratio_at(curve, s, 27.0) for s in SECTIONS},
                "bias_upper": 1.0, "bias_lower": 1.0, "vdd_bias": slopes[curve.device]["vdd_bias"],
                "body_current": 0.0, "kit_r_shift": 0.0, "warnings": [],
                # as the kit in ngspice: iso_pw's body noiseless, xhigh_po flat and noiseless
@@ -603,22 +617,22 @@ def _synthetic_study(spec, bv=0.0302):
                            if curve.device == "iso_pw" else
                            _fake(tc1=-2e-6, card_tc1=-2.47e-3, noise_ratio=0.06, kit_error=0.0))}
         rows.append(row)
-    supply = {"bridge": tempco.supply_sensitivity(prop.rp, prop.rn, prop.rdac, slopes["iso_pw"], slopes["xhigh_po"],
+    supply = {"bridge": supply_sensitivity(prop.rp, prop.rn, prop.rdac, slopes["iso_pw"], slopes["xhigh_po"],
                                                   pos, neg),
-              "bridge_card": tempco.supply_sensitivity(prop.rp, prop.rn, prop.rdac, slopes["iso_pw"],
+              "bridge_card": supply_sensitivity(prop.rp, prop.rn, prop.rdac, slopes["iso_pw"],
                                                        slopes["xhigh_po"], pos, neg, "card"),
-              "slopes": {f"{r['device']} w{r['w']:g}": tempco.arm_slopes(r) for r in rows},
-              "terms": tempco.asdict(terms), "card_slopes": tempco.card_arm_slopes(terms, 1.8),
+              "slopes": {f"{r['device']} w{r['w']:g}": arm_slopes(r) for r in rows},
+              "terms": asdict(terms), "card_slopes": card_arm_slopes(terms, 1.8),
               "limit": limits["supply_sensitivity"]}
-    study = tempco.Study(command="python -m durloom.study.tempco --build build/study --report reports",
+    study = Study(command="python -m durloom.study.tempco --build build/study --report reports",
                          state="0000000", date="2026-01-01 00:00", ngspice="ngspice-45",
                          library="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice", rows=rows,
-                         positive=tempco.asdict(tempco.Candidate("iso_pw", 2.65, 26.5, 3.5e-3)),
-                         negative=tempco.asdict(tempco.Candidate("xhigh_po", 1.41, 20.0, 0.0)),
-                         proposal=tempco.asdict(prop),
-                         figures={"target": tempco.evaluate_design(prop.rp_target, prop.rn_target, prop.rdac_target,
+                         positive=asdict(Candidate("iso_pw", 2.65, 26.5, 3.5e-3)),
+                         negative=asdict(Candidate("xhigh_po", 1.41, 20.0, 0.0)),
+                         proposal=asdict(prop),
+                         figures={"target": evaluate_design(prop.rp_target, prop.rn_target, prop.rdac_target,
                                                                    pos, neg, corners),
-                                  "units": tempco.evaluate_design(prop.rp, prop.rn, prop.rdac, pos, neg, corners)},
+                                  "units": evaluate_design(prop.rp, prop.rn, prop.rdac, pos, neg, corners)},
                          supply=supply, limits=limits, repaired_devices=("generic_pd", "iso_pw"),
                          repair="build/study/diode_rs_repair.spice", json_path="build/study/study.json")
     return study, corners
@@ -627,7 +641,7 @@ def _synthetic_study(spec, bv=0.0302):
 def test_report_carries_the_limits_and_bv_read_from_their_sources():
     spec = CASES / "study_spec_supply_40ua.toml"
     study, corners = _synthetic_study(spec, bv=0.05)
-    text = tempco.render_report(study, corners)
+    text = render_report(study, corners)
     assert "limit 0.7 mK" in text and "limit is 0.7 mK" in text
     assert "0.5 mK" not in text
     assert "budget 23.2 µA" in text and "supply_current max 40 µA less 16.8 µA" in text
@@ -638,7 +652,7 @@ def test_report_carries_the_limits_and_bv_read_from_their_sources():
 
 def test_report_says_what_the_signoff_takes_and_no_history():
     study, corners = _synthetic_study(SPEC)
-    text = tempco.render_report(study, corners)
+    text = render_report(study, corners)
     assert "last report" not in text and "are to include" not in text
     assert "sign-off's benches include" not in text
     assert "Only a command bench whose deck includes the repair before the sign-off's model header" in text
@@ -650,7 +664,7 @@ def test_report_says_what_the_signoff_takes_and_no_history():
     # card keeps it there and says so.
     for row in study.rows:
         row["screens"] = _fake(kit_error=0.0)
-    text = tempco.render_report(study, corners)
+    text = render_report(study, corners)
     assert "Every later bench that simulates generic_pd, xhigh_po or iso_pw must be one too" in text
     assert "The bench rule also lists xhigh_po, which this run finds in agreement" in text
     assert "not repaired yet" not in text
@@ -658,13 +672,13 @@ def test_report_says_what_the_signoff_takes_and_no_history():
     # A device that this run finds wrong and the rule does not list is named in bold.
     high_po = {**study.rows[0], "device": "high_po", "w": 1.41,
                "screens": _fake(tc1=1e-3, card_tc1=2e-3, noise_ratio=1.0, kit_error=0.0)}
-    text = tempco._signoff_repair_text(dataclasses.replace(study, rows=study.rows + [high_po]))
+    text = signoff_repair_text(dataclasses.replace(study, rows=study.rows + [high_po]))
     assert "**This run finds high_po wrong in ngspice, which the bench rule does not list.**" in text
 
 
 def test_report_holds_no_machine_path():
     study, corners = _synthetic_study(SPEC)
-    text = tempco.render_report(study, corners)
+    text = render_report(study, corners)
     assert "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" in text
     assert not re.search(r"(?<![\w$.])/(opt|work|tmp|home|root|usr)/", text)
 
@@ -674,12 +688,12 @@ def test_report_says_whether_the_limit_and_the_budget_are_met():
     study, corners = _synthetic_study(SPEC)
     worst = max(f.resolution for f in study.figures["units"]["sim"] if f.resolution is not None)
     assert 0.5e-3 < worst < 0.7e-3
-    text = tempco.render_report(study, corners)
+    text = render_report(study, corners)
     assert "limit is 0.5 mK (the specification): **not met**." in text
     loose, corners_loose = _synthetic_study(CASES / "study_spec_supply_40ua.toml")
-    assert "limit is 0.7 mK (the specification): met." in tempco.render_report(loose, corners_loose)
+    assert "limit is 0.7 mK (the specification): met." in render_report(loose, corners_loose)
     # the budget: 27.27 µA drawn within 28.2 µA; against a budget just under the draw, over it
     i_tt = next(f.current for f in study.figures["units"]["sim"] if f.corner == "tt_27")
     assert "against the budget 28.2 µA, within it" in text
     study.limits["budget"]["budget"] = i_tt * (1 - 1e-6)
-    assert "**over it**" in tempco.render_report(study, corners)
+    assert "**over it**" in render_report(study, corners)

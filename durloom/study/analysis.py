@@ -1,0 +1,200 @@
+"""Everything after the runs: from the sweep records (durloom.study.sweeps) and what the study reads
+of the specification and the kit (Inputs, read_inputs), fit, screen, choose, size and take the
+supply terms (analyse), into the Study record that the report, the plot and the JSON files are
+written from; and the summary that reports/resistor_study.json holds.
+
+analyse reads no file and runs nothing, so the analysis can run again from recorded sweeps:
+tests/test_study_split.py does so from the sweeps of a recorded run.
+"""
+
+from __future__ import annotations
+
+import os
+from dataclasses import asdict, dataclass, field
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from durloom import spice
+from durloom.study.cards import VoltageTerms, card_tc, repaired_devices, voltage_terms
+from durloom.study.conditions import SECTIONS, T0, V_HIGH, VDD_STEPS, vdd_tag
+from durloom.study.design import Candidate, choose, evaluate_design, propose
+from durloom.study.devices import DEVICES
+from durloom.study.fits import Curve, fit_tc
+from durloom.study.limits import CurrentBudget, current_budget, resolution_limit, spec_corners, spec_limit
+from durloom.study.paths import shown_path
+from durloom.study.screens import rel, screens
+from durloom.study.supply import arm_slopes, card_arm_slopes, supply_sensitivity
+
+__all__ = ["Inputs", "read_inputs", "Study", "analyse", "curve_of", "summary", "jsonable"]
+
+
+@dataclass(frozen=True)
+class Inputs:
+    """What the analysis reads besides the sweeps, all read before any run: the specification's
+    corners, rows and current budget, and the kit's cards."""
+
+    corners: list                  # durloom.study.limits.Corner, the specification's
+    budget: CurrentBudget
+    limits: dict                   # the specification's rows used here, and the budget (as a dict)
+    terms: VoltageTerms            # iso_pw's av and bv
+    repaired: tuple                # devices whose kit subcircuit holds a diode the repair replaces
+    cards: dict                    # device -> {section: durloom.study.cards.CardTc}
+    library: str                   # the kit's model library as the report prints it ($PDK_ROOT/...)
+
+
+def read_inputs(spec: str | os.PathLike, root: str | os.PathLike | None = None,
+                kit: str = "sky130A") -> Inputs:
+    """The kit's library, the specification's corners, limits and budget, iso_pw's voltage terms,
+    the devices that hold the repaired diodes and every device's card TC. A wrong kit or a missing
+    or garbled row of the specification stops here, before any run."""
+    libs = {s: spice.model_library(s, root, kit) for s in SECTIONS}
+    kit_root = spice.pdk_root(root)
+    corners = spec_corners(spec)
+    budget = current_budget(spec)
+    limits = {"resolution": resolution_limit(spec),
+              "supply_current": spec_limit(spec, "supply_current", need=("max",)),
+              "supply_sensitivity": spec_limit(spec, "supply_sensitivity"),
+              "budget": asdict(budget)}
+    terms = voltage_terms(root, kit)
+    repaired = repaired_devices(root, kit)
+    cards = {name: {s: card_tc(name, s, root, kit) for s in SECTIONS} for name in DEVICES}
+    return Inputs(corners=corners, budget=budget, limits=limits, terms=terms, repaired=repaired, cards=cards,
+                  library=shown_path(libs["tt"], kit_root))
+
+
+@dataclass
+class Study:
+    """Everything the study found; `rows` by device and width."""
+
+    command: str
+    state: str
+    date: str
+    ngspice: str
+    library: str
+    rows: list = field(default_factory=list)
+    positive: dict | None = None
+    negative: dict | None = None
+    proposal: dict | None = None
+    figures: dict | None = None
+    alternative: dict | None = None
+    supply: dict | None = None
+    limits: dict | None = None        # the specification's rows used here, and the current budget
+    repaired_devices: tuple = ()      # devices whose kit subcircuit holds a diode the repair replaces
+    repair: str = ""
+    json_path: str = ""
+    report_path: str = ""
+    plot_path: str = ""
+
+
+def curve_of(row: dict) -> Curve:
+    """A study row's R(T) per section normalised to R(tt, 27 °C), with its fits and cards."""
+    sweeps = row["sweeps"]
+    r27_tt = row["r27"]["tt"]
+    return Curve(row["device"], row["w"], row["l"], r27_tt, sweeps["tt"].temps,
+                 {s: tuple(np.array(sw.r) / r27_tt) for s, sw in sweeps.items()},
+                 row["fits"], row["cards"])
+
+
+def _row(name: str, w: float, l: float, sweeps: dict, kit_sweeps: dict, cards: dict) -> dict:
+    """One device and width: fits, R at 27 °C, the arms' bias, the screens."""
+    fits = {s: fit_tc(sw.temps, sw.r) for s, sw in sweeps.items()}
+    op = sweeps["tt"].op
+    vdd_bias = {f"{v:g}": {"upper": v / 2 / op[f"i_u{vdd_tag(v)}"] / op["r27_ret"],
+                           "lower": v / 2 / op[f"i_l{vdd_tag(v)}"] / op["r27_ret"]}
+                for v in VDD_STEPS}
+    row = {"device": name, "w": w, "l": l, "fits": fits, "cards": cards,
+           "r27": {s: float(CubicSpline(sw.temps, sw.r)(T0)) for s, sw in sweeps.items()},
+           "bias_upper": vdd_bias[f"{V_HIGH:g}"]["upper"],
+           "bias_lower": vdd_bias[f"{V_HIGH:g}"]["lower"],
+           "vdd_bias": vdd_bias,
+           "body_current": op["i_body"],
+           "kit_r_shift": max(max(rel(a, b) for a, b in zip(kit_sweeps[s].r, sweeps[s].r))
+                              for s in SECTIONS),
+           "warnings": sorted({wn for sw in sweeps.values() for wn in sw.warnings}),
+           "sweeps": sweeps}
+    row["screens"] = screens(row, sweeps, cards["tt"], kit_sweeps)
+    return row
+
+
+def analyse(results: dict, inputs: Inputs, *, command: str, state: str, date: str, ngspice: str,
+            repair: str | os.PathLike) -> Study:
+    """The study from its sweeps: `results` maps each task of durloom.study.sweeps.study_tasks,
+    (device, w, l, section, card), to its Sweep. The rest names the run (command, commit state,
+    date, ngspice's version, the repair file) for the report."""
+    study = Study(command=command, state=state, date=date, ngspice=ngspice, library=inputs.library,
+                  repair=str(repair), limits=inputs.limits, repaired_devices=inputs.repaired)
+    curves = {}
+    for name, dev in DEVICES.items():
+        for (w, l) in dev.rows:
+            sweeps = {s: results[(name, w, l, s, "repaired")] for s in SECTIONS}
+            kit_sweeps = {s: results[(name, w, l, s, "kit")] for s in SECTIONS}
+            row = _row(name, w, l, sweeps, kit_sweeps, inputs.cards[name])
+            study.rows.append(row)
+            curves[(name, w)] = curve_of(row)
+    pos, neg = choose(Candidate(r["device"], r["w"], r["l"], r["fits"]["tt"].tc1) for r in study.rows)
+    study.positive, study.negative = asdict(pos), asdict(neg)
+    cp, cn = curves[(pos.device, pos.w)], curves[(neg.device, neg.w)]
+    corners = inputs.corners
+    proposal = propose(cp, cn, corners, inputs.budget.target)
+    study.proposal = asdict(proposal)
+    study.figures = {
+        "target": evaluate_design(proposal.rp_target, proposal.rn_target, proposal.rdac_target, cp, cn, corners),
+        "units": evaluate_design(proposal.rp, proposal.rn, proposal.rdac, cp, cn, corners),
+    }
+    row_p = next(r for r in study.rows if r["device"] == pos.device and r["w"] == pos.w)
+    row_n = next(r for r in study.rows if r["device"] == neg.device and r["w"] == neg.w)
+    study.supply = {"bridge": supply_sensitivity(proposal.rp, proposal.rn, proposal.rdac, row_p, row_n, cp, cn),
+                    "bridge_card": supply_sensitivity(proposal.rp, proposal.rn, proposal.rdac, row_p, row_n, cp, cn,
+                                                      "card"),
+                    "slopes": {f"{r['device']} w{r['w']:g}": arm_slopes(r) for r in study.rows},
+                    "terms": asdict(inputs.terms),
+                    "card_slopes": card_arm_slopes(inputs.terms, V_HIGH),
+                    "limit": inputs.limits["supply_sensitivity"]}
+    # If the chosen positive resistor misreads its current (screen d), the bridge with the most
+    # positive candidate that reads true, for comparison.
+    if not row_p["screens"]["d"]["pass"]:
+        true_rows = [r for r in study.rows if r["screens"]["d"]["pass"] and r["fits"]["tt"].tc1 > 0]
+        if true_rows:
+            best = max(true_rows, key=lambda r: r["fits"]["tt"].tc1)
+            ca = curves[(best["device"], best["w"])]
+            try:
+                alt = propose(ca, cn, corners, inputs.budget.target)
+                figs = evaluate_design(alt.rp, alt.rn, alt.rdac, ca, cn, corners)
+                worst = max((f for f in figs["sim"] if f.resolution is not None), key=lambda f: f.resolution)
+                study.alternative = {"device": best["device"], "w": best["w"], "tc1": best["fits"]["tt"].tc1,
+                                     "proposal": asdict(alt), "worst": asdict(worst)}
+            except ValueError as exc:
+                study.alternative = {"device": best["device"], "w": best["w"],
+                                     "tc1": best["fits"]["tt"].tc1, "error": str(exc)}
+    return study
+
+
+def summary(study: Study) -> dict:
+    """The part of the study that the sizing tests read: the pair, the units and every corner's X,
+    resolution and current in the three versions (simulated TCs, the card's TC for the negative
+    resistor, the two types spread apart)."""
+    keep = ("corner", "version", "section_p", "section_n", "temp", "vdd", "rp", "rn", "rdac", "x",
+            "resolution", "current", "note")
+    figures = jsonable(study.figures)
+    return {
+        "generated_by": "durloom.study.tempco (python -m durloom.study.tempco); do not edit",
+        "command": study.command, "state": study.state, "date": study.date, "ngspice": study.ngspice,
+        "positive": jsonable(study.positive), "negative": jsonable(study.negative),
+        "units": jsonable(study.proposal["units"]) if study.proposal else None,
+        "figures": {version: [{key: row[key] for key in keep} for row in rows]
+                    for version, rows in (figures or {}).get("units", {}).items()},
+    }
+
+
+def jsonable(obj):
+    """obj with dataclasses as dicts, tuples as lists and numpy scalars as Python numbers (for json)."""
+    if hasattr(obj, "__dataclass_fields__"):
+        return jsonable(asdict(obj))
+    if isinstance(obj, dict):
+        return {str(k): jsonable(v) for k, v in obj.items()}
+    if isinstance(obj, (list, tuple)):
+        return [jsonable(v) for v in obj]
+    if isinstance(obj, (np.floating, np.integer)):
+        return obj.item()
+    return obj

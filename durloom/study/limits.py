@@ -1,0 +1,136 @@
+"""What the study reads of the specification (signoff/frontend.limits.toml): its corners with the
+resistor section each implies, its [[spec]] rows, and the bridge and DAC's share of the
+supply_current row. A missing or garbled row is an error, raised before any run."""
+
+from __future__ import annotations
+
+import math
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+__all__ = ["Corner", "spec_corners", "spec_limit", "CurrentBudget", "current_budget", "resolution_limit",
+           "OTA_CMFB_BIAS_UA", "BIAS_MARGIN_UA"]
+
+SECTION_OF_RES = {None: "tt", "nominal": "tt", "high": "hh", "low": "ll"}
+# The supply_current row covers bridge, DAC and OTA. The OTA, its CMFB and the bias take this share
+# of it (durloom design note, section 3); the rest is the bridge's and the DAC's budget.
+OTA_CMFB_BIAS_UA = 16.8      # µA, a design figure, not a limit
+# The sizing aims this far under the budget: the bridge's own bias moves R from the sweep's
+# (the bias table of the report), and the margin keeps the current within the budget there.
+BIAS_MARGIN_UA = 1.2         # µA
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str        # the resistors' model section
+    temp: float         # °C
+    vdd: float          # V
+
+
+def spec_corners(path: str | os.PathLike) -> list[Corner]:
+    """The specification's corners, with the resistor section each implies."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"specification {path} not found")
+    data = tomllib.loads(path.read_text())
+    corners = []
+    for item in data.get("corner", []):
+        res = item.get("res")
+        if res not in SECTION_OF_RES:
+            raise ValueError(f"{path}: corner {item.get('name')} has res = {res!r}")
+        process = item["process"]
+        expected = {"tt": "tt", "ss": "hh", "ff": "ll"}.get(process)
+        section = SECTION_OF_RES[res]
+        if expected != section:
+            raise ValueError(f"{path}: corner {item['name']}: process {process} with res {res!r} "
+                             f"is not the pairing this study assumes (ss high, ff low)")
+        corners.append(Corner(item["name"], section, float(item["temp"]), float(item["vdd"])))
+    if not corners:
+        raise ValueError(f"{path}: no corners")
+    return corners
+
+
+def spec_limit(path: str | os.PathLike, name: str, need: tuple[str, ...] = ("min", "max")) -> dict:
+    """One [[spec]] row of the specification: min and max (None where the row states none) and unit.
+
+    `need` names the bounds the caller uses. A file that is not TOML, a row missing or doubled, a
+    needed bound missing, a bound that is not a finite number, min above max, or no unit: an error.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"specification {path} not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as exc:
+        raise ValueError(f"{path}: not a TOML file: {exc}") from None
+    specs = data.get("spec", [])
+    if not isinstance(specs, list):
+        raise ValueError(f"{path}: 'spec' is not a list of [[spec]] rows")
+    rows = [r for r in specs if isinstance(r, dict) and r.get("name") == name]
+    if len(rows) != 1:
+        raise ValueError(f"{path}: {len(rows)} [[spec]] rows named {name!r}, not one")
+    row = rows[0]
+    out: dict = {}
+    for key in ("min", "max"):
+        value = row.get(key)
+        if value is None:
+            if key in need:
+                raise ValueError(f"{path}: row {name} has no {key}")
+            out[key] = None
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{path}: row {name}: {key} = {value!r} is not a number")
+        out[key] = float(value)
+    unit = row.get("unit")
+    if not isinstance(unit, str) or not unit.strip():
+        raise ValueError(f"{path}: row {name} has no unit")
+    out["unit"] = unit
+    if out["min"] is not None and out["max"] is not None and out["min"] > out["max"]:
+        raise ValueError(f"{path}: row {name}: min {out['min']:g} is above max {out['max']:g}")
+    return out
+
+
+_MICROAMPERE = ("µA", "\u03bcA", "uA")     # the micro sign, the Greek mu, or a plain u
+
+
+@dataclass(frozen=True)
+class CurrentBudget:
+    """The bridge and DAC share of the supply_current row, at 1.8 V, tt, 27 °C (amperes)."""
+
+    supply_max: float        # the row's max: bridge, DAC and OTA
+    ota_cmfb_bias: float     # OTA_CMFB_BIAS_UA, the design note's allowance
+    budget: float            # supply_max less the allowance: the bridge's and the DAC's
+    target: float            # the budget less BIAS_MARGIN_UA: what the sizing draws
+    source: str
+
+
+def current_budget(spec: str | os.PathLike) -> CurrentBudget:
+    """The budget from the specification's supply_current max (in µA) less OTA_CMFB_BIAS_UA.
+
+    The sums run in µA, the row's unit, so that 45 µA gives 28.2 and 27.0 µA exactly as written.
+    A row in another unit, or one that leaves no current above the margin, is an error.
+    """
+    row = spec_limit(spec, "supply_current", need=("max",))
+    if row["unit"] not in _MICROAMPERE:
+        raise ValueError(f"{spec}: row supply_current is in {row['unit']!r}, not µA")
+    budget_ua = row["max"] - OTA_CMFB_BIAS_UA
+    target_ua = budget_ua - BIAS_MARGIN_UA
+    if not target_ua > 0:
+        raise ValueError(f"{spec}: supply_current max {row['max']:g} µA less {OTA_CMFB_BIAS_UA:g} µA for OTA, CMFB "
+                         f"and bias and {BIAS_MARGIN_UA:g} µA of margin leaves no current for the bridge")
+    return CurrentBudget(row["max"] * 1e-6, OTA_CMFB_BIAS_UA * 1e-6, budget_ua * 1e-6, target_ua * 1e-6,
+                         f"supply_current max {row['max']:g} µA less {OTA_CMFB_BIAS_UA:g} µA for OTA, CMFB and "
+                         "bias (durloom design note, section 3)")
+
+
+def resolution_limit(spec: str | os.PathLike) -> dict:
+    """The specification's resolution row: a positive max in mK."""
+    row = spec_limit(spec, "resolution", need=("max",))
+    if row["unit"] != "mK":
+        raise ValueError(f"{spec}: row resolution is in {row['unit']!r}, not mK")
+    if not row["max"] > 0:
+        raise ValueError(f"{spec}: row resolution: max {row['max']:g} mK is not positive")
+    return row

@@ -1,0 +1,233 @@
+"""The study's decks and their runs: one deck per device, width, model section and diode card
+(sweep_deck), run by ngspice in its own folder and read strictly (run_sweep) into a Sweep record,
+and the study's list of such runs (study_tasks). Everything after the runs reads Sweep records
+only (durloom.study.analysis), so it can run again from recorded sweeps without ngspice."""
+
+from __future__ import annotations
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from durloom import models, spice
+from durloom.study.conditions import (CARDS, F_NOISE, R_SENSE, SECTIONS, T0, T_START, T_STEP, T_STOP, V_HIGH,
+                                      V_MID, V_SWEEP, VDD_STEPS, vdd_tag)
+from durloom.study.devices import DEVICES, Device, check_geometry
+
+__all__ = ["OP_NAMES", "sweep_deck", "Sweep", "sweep_record", "run_sweep", "study_tasks", "run_name", "takes_noise",
+           "run_task"]
+
+# The `.op` values each deck prints at 27 °C (op.txt), in its order.
+OP_NAMES = ("r27_ret", "r27_sup", "i_body", "i_up_sup", "i_up_sense", "i_up_ret", "i_up_ref",
+             "v_up", "i_lo_sup", "i_lo_ret") + tuple(
+    f"i_{arm}{vdd_tag(v)}" for v in VDD_STEPS for arm in ("u", "l"))
+
+
+def _instance(tag: str, plus: str, minus: str, body: str, dev: Device, w: float, l: float) -> str:
+    nodes = f"{plus} {minus}" if dev.body == "none" else f"{plus} {minus} {body}"
+    return f"x{tag} {nodes} {dev.subckt} w={w:g} l={l:g}"
+
+
+def sweep_deck(device: str, w: float, l: float, lib: str, noise: bool,
+               t_start: float = T_START, t_stop: float = T_STOP, t_step: float = T_STEP,
+               repair: str | None = None) -> str:
+    """The deck of one device, width and model section (`lib` is its `.lib` line).
+
+    `repair` is the `.include` line of the diode rs repair (durloom.models.repair_include); it goes
+    before the `.lib` line, where it replaces the kit's diode subcircuits. None keeps the kit's card.
+    """
+    dev = check_geometry(device, w, l)
+    if repair is not None and not repair.lower().startswith(".include "):
+        raise ValueError(f"repair {repair!r} is not an .include line")
+    well = dev.body == "well"
+    # Body node per copy: a well goes to the highest voltage, a substrate terminal to the lowest.
+    body_sweep = "hs" if well else "0"
+    body_up = "hu" if well else "0"
+    body_lo = "hl" if well else "0"
+    lines = [
+        f"* durloom resistor study: {dev.subckt} w={w:g} l={l:g} (um)",
+        ("* Diode card: the kit's pw2dn and pd2nw with rs = 0 (durloom.models), before the kit library."
+         if repair is not None else "* Diode card: the kit's as is (rs = {900*1e-12}); screen d only."),
+    ]
+    if repair is not None:
+        lines.append(repair)
+    lines += [
+        lib,
+        f".options temp={T0:g}",
+        "* Sweep: 0.1 V across, the low terminal at 0 V through the ammeter vret.",
+        f"vhs hs 0 {V_HIGH:g}",
+        f"vtop top 0 dc {V_SWEEP:g} ac 1",
+        _instance("s", "top", "ret", body_sweep, dev, w, l),
+        "vret ret 0 0",
+        "* The return current as a voltage for .noise (a CCVS adds no noise).",
+        "hret nz 0 vret 1",
+        "* Screen d: the upper arm's bias, 1.8 V through a 1 kOhm sense resistor, 0.9 V below.",
+        f"vsup sup 0 {V_HIGH:g}",
+        f"rsense sup su {R_SENSE:g}",
+        _instance("u", "su", "ud", body_up, dev, w, l),
+        f"vhu hu 0 {V_HIGH:g}",
+        f"vud ud 0 {V_MID:g}",
+        "* The same terminal voltages shifted by -v(su): the top terminal at 0 V through vua, the",
+        "* bottom and the body copied from the sense circuit by unity VCVSs, so both carry one current.",
+        "vua ua 0 0",
+    ]
+    if dev.body == "none":
+        lines.append(_instance("a", "ua", "ub", "", dev, w, l))
+    else:
+        lines += [_instance("a", "ua", "ub", "ba", dev, w, l),
+                  f"eba ba 0 {body_up} su 1"]
+    lines += [
+        "eub ub 0 ud su 1",
+        "* The lower arm's bias: 0.9 V to the resistor, its low terminal at 0 V.",
+        f"vla la 0 {V_MID:g}",
+        _instance("l", "la", "lb", body_lo, dev, w, l),
+        f"vhl hl 0 {V_HIGH:g}",
+        "vlb lb 0 0",
+        "* Both arms' bias at each supply of the step, no sense resistor: upper VDD to VDD/2, lower",
+        "* VDD/2 to 0 V; a well at VDD, a substrate terminal at 0 V. Currents at the bottom source.",
+    ]
+    for vdd in VDD_STEPS:
+        k = vdd_tag(vdd)
+        body = f"pt{k}" if well else "0"
+        lines += [f"vpt{k} pt{k} 0 {vdd:g}",
+                  _instance(f"p{k}", f"pt{k}", f"pm{k}", body, dev, w, l),
+                  f"vpm{k} pm{k} 0 {vdd / 2:g}",
+                  f"vqt{k} qt{k} 0 {vdd / 2:g}",
+                  _instance(f"q{k}", f"qt{k}", f"qb{k}", body, dev, w, l),
+                  f"vqb{k} qb{k} 0 0"]
+    lines += [
+        ".control",
+        "set numdgt=12",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        f"let r27_ret = {V_SWEEP:g}/i(vret)",
+        f"let r27_sup = -{V_SWEEP:g}/i(vtop)",
+        "let i_body = -i(vhs)",
+        "let i_up_sup = -i(vsup)",
+        f"let i_up_sense = (v(sup)-v(su))/{R_SENSE:g}",
+        "let i_up_ret = i(vud)",
+        "let i_up_ref = -i(vua)",
+        f"let v_up = v(su)-{V_MID:g}",
+        "let i_lo_sup = -i(vla)",
+        "let i_lo_ret = i(vlb)",
+    ]
+    for vdd in VDD_STEPS:
+        k = vdd_tag(vdd)
+        lines += [f"let i_u{k} = i(vpm{k})", f"let i_l{k} = i(vqb{k})"]
+    lines.append("print " + " ".join(OP_NAMES) + " > op.txt")
+    if noise:
+        lines += [f"noise v(nz) vtop lin 1 {F_NOISE:g} {F_NOISE:g}",
+                  "print noise1.onoise_spectrum > noise.txt"]
+    lines += [f"dc temp {t_start:g} {t_stop:g} {t_step:g}",
+              "wrdata sweep.txt i(vret) i(vtop)",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+@dataclass(frozen=True)
+class Sweep:
+    """One device, width and section: R(T) from the return current, and the screens' readings."""
+
+    device: str
+    w: float
+    l: float
+    section: str
+    temps: tuple[float, ...]
+    r: tuple[float, ...]            # ohm, 0.1 V over the 0 V ammeter's current
+    i_return: tuple[float, ...]     # A, the 0 V ammeter's current (R's source)
+    i_supply: tuple[float, ...]     # A, the supply-side current (screen d; may misread)
+    op: dict                        # the op at 27 °C: OP_NAMES
+    noise: float | None             # A/sqrt(Hz) at 1 kHz, 27 °C (tt only)
+    warnings: tuple[str, ...]
+    run_dir: str
+    card: str                       # "repaired" (diode rs = 0, durloom.models) or "kit" (as is)
+
+
+def _temps(t_start: float, t_stop: float, t_step: float) -> np.ndarray:
+    count = int(round((t_stop - t_start) / t_step)) + 1
+    if count < 3 or abs(t_start + (count - 1) * t_step - t_stop) > 1e-9:
+        raise ValueError(f"temperature sweep {t_start}..{t_stop} step {t_step} is not a whole number of steps")
+    return t_start + t_step * np.arange(count)
+
+
+def sweep_record(device: str, w: float, l: float, section: str, temps, i_return, i_supply, op: dict,
+                 noise: float | None, warnings, run_dir: str, card: str) -> Sweep:
+    """The Sweep of one run's readings: R is V_SWEEP over the return current at each temperature."""
+    i_ret = np.asarray(i_return, dtype=float)
+    return Sweep(device=device, w=w, l=l, section=section, temps=tuple(float(t) for t in temps),
+                 r=tuple(float(v) for v in V_SWEEP / i_ret),
+                 i_return=tuple(float(v) for v in i_ret), i_supply=tuple(float(v) for v in i_supply),
+                 op=op, noise=noise, warnings=tuple(warnings), run_dir=run_dir, card=card)
+
+
+def run_sweep(device: str, w: float, l: float, section: str, run_dir: str | os.PathLike,
+              noise: bool = False, root: str | os.PathLike | None = None, kit: str = "sky130A",
+              t_start: float = T_START, t_stop: float = T_STOP, t_step: float = T_STEP, *,
+              repair: str | os.PathLike | None) -> Sweep:
+    """Run one device, width and section in its own folder and read its results strictly.
+
+    `repair` is the diode rs repair file (durloom.models.diode_rs_repair), included before the
+    kit's library; None runs the kit's diode card as is (the study does so for screen d only).
+    The run's log must show that ngspice took the repair (the kit's two subcircuits ignored as
+    redefinitions), or, without it, that nothing redefined them.
+    """
+    check_geometry(device, w, l)
+    if section not in SECTIONS:
+        raise ValueError(f"section {section!r} is not one of {SECTIONS}")
+    temps = _temps(t_start, t_stop, t_step)
+    lib = spice.lib_statement(section, root, kit)
+    include = models.repair_include(repair) if repair is not None else None
+    folder = Path(run_dir)
+    for stale in ("op.txt", "noise.txt", "sweep.txt"):
+        (folder / stale).unlink(missing_ok=True)
+    deck = sweep_deck(device, w, l, lib, noise, t_start, t_stop, t_step, include)
+    run = spice.run_deck(deck, folder, "sweep")
+    models.check_repair_taken(deck, run.warnings, include, str(run.log))
+    op = spice.read_values(folder / "op.txt", OP_NAMES)
+    data = spice.read_wrdata(folder / "sweep.txt", ("i(vret)", "i(vtop)"), rows=len(temps))
+    if not np.allclose(data["scale"], temps, atol=1e-6):
+        raise spice.SpiceError(f"{folder / 'sweep.txt'}: temperatures {data['scale']} are not {temps}")
+    i_ret, i_sup = data["i(vret)"], -data["i(vtop)"]
+    if np.any(i_ret <= 0):
+        raise spice.SpiceError(f"{folder / 'sweep.txt'}: the return current is not positive")
+    density = None
+    if noise:
+        density = spice.read_values(folder / "noise.txt", ("noise1.onoise_spectrum",))["noise1.onoise_spectrum"]
+        if density < 0:
+            raise spice.SpiceError(f"{folder / 'noise.txt'}: negative noise density {density}")
+    return sweep_record(device, w, l, section, temps, i_ret, i_sup, op, density, run.warnings, str(folder),
+                        "repaired" if include is not None else "kit")
+
+
+Task = tuple[str, float, float, str, str]     # device, w, l, section, card
+
+
+def study_tasks() -> list[Task]:
+    """Every run of the study: each card, device, studied (w, l) and section, in that order."""
+    return [(name, w, l, s, card) for card in CARDS for name, dev in DEVICES.items()
+            for (w, l) in dev.rows for s in SECTIONS]
+
+
+def run_name(task: Task) -> str:
+    """The run's folder under build/study/runs: e.g. iso_pw_w2.65_tt, iso_pw_w2.65_tt_kitcard."""
+    name, w, l, section, card = task
+    suffix = "" if card == "repaired" else "_kitcard"
+    return f"{name}_w{w:g}_{section}{suffix}"
+
+
+def takes_noise(task: Task) -> bool:
+    """Screen b's `.noise` runs at tt with the repaired card only."""
+    return task[3] == "tt" and task[4] == "repaired"
+
+
+def run_task(task: Task, runs: str | os.PathLike, root: str | os.PathLike | None, kit: str,
+             repair: str | os.PathLike) -> Sweep:
+    """One run of the study in runs/run_name(task); the kit card's runs leave the repair out."""
+    name, w, l, section, card = task
+    return run_sweep(name, w, l, section, Path(runs) / run_name(task), noise=takes_noise(task),
+                     root=root, kit=kit, repair=repair if card == "repaired" else None)

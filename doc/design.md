@@ -111,6 +111,13 @@ study (Python) → report → xschem schematic (sizes typed here only) → xsche
   and the package has no import circle (a test).
 - Everything generated lives in `build/`; the kit check, the venv and `$HOME/.xschem` come first
   in `make`, and a failed recipe leaves no target behind.
+- The study (`durloom.study`, one module per job) reads the specification and the kit's cards
+  before any run (`analysis.read_inputs`), runs one ngspice deck per device, width, section and
+  diode card into `Sweep` records (`sweeps`), and then works from those records alone
+  (`analysis.analyse`: fits, screens, choice, bridge, supply terms; no file read, no run). The
+  report is written from jinja2 templates (`durloom/study/templates/`), the plot and the JSON files
+  from the same `Study` record; `tempco` runs it all (`make study`). `tests/test_study_split.py`
+  runs the analysis again from a recorded run's sweeps.
 
 ## 6. Primitives and cells
 
