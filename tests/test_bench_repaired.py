@@ -3,15 +3,16 @@ repaired device runs through it (durloom.bench.repair_rule).
 
 The ngspice cases run the sign-off's own `bridge` bench once at tt_27 (`signoff sim`, about 3 s)
 and reuse its header, so that the deck here sees the models the sign-off gives; then the same
-deck runs with the kit's diode card as is, which must miss Kirchhoff's current law by more than
-1 µA (durloom design note, section 4).
+deck runs with the kit's cards as is, which must miss Kirchhoff's current law by more than 1 µA
+(durloom design note, section 4). With the repairs the runner leaves the header's kit resistor
+models out: model_repairs.spice replaces them (durloom.models.bodies).
 """
 
 from pathlib import Path
 
 import pytest
 
-from durloom import spice
+from durloom import models, spice
 from durloom.bench import repair_rule, repaired
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,9 +30,10 @@ def test_the_bridge_deck_includes_the_repair_first_and_prints_four_figures():
 
 
 @pytest.mark.parametrize("includes, phrase", [
-    (["header.spice", "diode_rs_repair.spice", "cells.spice"], "in that order"),   # repair after models
+    (["header.spice", "model_repairs.spice", "cells.spice"], "in that order"),     # repair after models
     (["header.spice", "cells.spice"], "in that order"),                            # no repair
-    (["diode_rs_repair.spice", "header.spice", "cells.spice", "cells.spice"], "in that order"),
+    (["model_repairs.spice", "header.spice", "cells.spice", "cells.spice"], "in that order"),
+    (["diode_rs_repair.spice", "header.spice", "cells.spice"], "in that order"),   # the diode repair alone
 ])
 def test_includes_out_of_order_or_missing_are_refused(includes, phrase):
     deck = "* t\n" + "".join(f".include {name}\n" for name in includes) + ".end\n"
@@ -40,7 +42,7 @@ def test_includes_out_of_order_or_missing_are_refused(includes, phrase):
 
 
 def test_a_deck_that_loads_models_itself_is_refused():
-    deck = "* t\n.include diode_rs_repair.spice\n.include header.spice\n.include cells.spice\n.lib x tt\n"
+    deck = "* t\n.include model_repairs.spice\n.include header.spice\n.include cells.spice\n.lib x tt\n"
     with pytest.raises(repaired.BenchError, match="loads models itself"):
         repaired.check_includes(deck)
 
@@ -80,10 +82,26 @@ def test_outside_the_sign_off_the_command_line_fails_plainly(monkeypatch, capsys
 
 
 def test_expand_header_puts_the_models_where_the_include_stood():
-    deck = "* t\n.include diode_rs_repair.spice\n.include header.spice\n.include cells.spice\n"
+    deck = "* t\n.include model_repairs.spice\n.include header.spice\n.include cells.spice\n"
     text = repaired.expand_header(deck, ".include /k/libs.tech/combined/models.spice\n.temp 27\n")
     lines = text.splitlines()
-    assert lines.index(".include diode_rs_repair.spice") < lines.index(".include /k/libs.tech/combined/models.spice")
+    assert lines.index(".include model_repairs.spice") < lines.index(".include /k/libs.tech/combined/models.spice")
+    assert ".include header.spice" not in lines and ".temp 27" in lines
+
+
+def test_a_header_without_one_kit_resistor_line_is_refused_before_any_run(tmp_path):
+    # The repairs replace the header's one line that includes the kit's models_resistors.spice.
+    cells = tmp_path / "c.spice"
+    cells.write_text("* c\n")
+    for name, text in (("none", ".include /k/libs.tech/combined/continuous/models_diodes.spice\n"),
+                       ("two", ".include /k/libs.tech/combined/continuous/models_resistors.spice\n" * 2)):
+        header = tmp_path / f"{name}.spice"
+        header.write_text(text)
+        folder = tmp_path / name
+        folder.mkdir()
+        with pytest.raises(models.ModelRepairError, match="not one"):
+            repaired.run_bench(DECK, folder, header, cells)
+        assert not (folder / f"{DECK.stem}.log").exists()
 
 
 # --- the sign-off's bench, with the repair and with the kit's card -----------------------------------
@@ -95,7 +113,10 @@ def bridge_runs(bridge_sim_tt27, tmp_path_factory):
     runs = {"signoff": spice.read_values(bridge_sim_tt27 / "figures.txt", repaired.figure_names(DECK.read_text()))}
     for card in repaired.CARDS:
         folder = tmp_path_factory.mktemp(card)
-        runs[card] = repaired.run_bench(DECK, folder, header, cells, card=card).figures
+        run = repaired.run_bench(DECK, folder, header, cells, card=card)
+        runs[card] = run.figures
+        runs[f"{card}_deck"] = (folder / f"{DECK.stem}.spice").read_text()
+    runs["header"] = header.read_text()
     return runs
 
 
@@ -103,9 +124,33 @@ def test_the_repaired_bench_keeps_kcl_and_the_kit_card_breaks_it(bridge_runs):
     rep, kit = bridge_runs["repaired"], bridge_runs["kit"]
     assert abs(rep["kcl_residual_na"]) < 1.0
     assert abs(kit["kcl_residual_na"]) > 1000.0, "the kit's card keeps KCL within 1 µA: the repair may go"
-    # The issue's failing case (tt, 27 °C, 1.8 V): 19.08 µA repaired against 3.24 µA on the kit's card.
-    assert rep["supply_ua"] == pytest.approx(19.08, abs=0.05)
+    # The issue's failing case (tt, 27 °C, 1.8 V): 19.13 µA repaired against 3.24 µA on the kit's
+    # cards. With the diode repair alone it read 19.08 µA: the body repair puts xhigh_po at the
+    # card's R at 27 °C, 0.49 % below the kit's flat R (the card's at 25 °C), and iso_pw keeps its R.
+    assert rep["supply_ua"] == pytest.approx(19.13, abs=0.02)
+    assert rep["isump_ua"] == pytest.approx(-1.18, abs=0.02)
+    assert rep["isumn_ua"] == pytest.approx(1.42, abs=0.02)
     assert kit["supply_ua"] == pytest.approx(3.24, abs=0.05)
+
+
+def test_the_repaired_run_read_the_repairs_and_not_the_kits_resistor_file(bridge_runs):
+    # What ngspice read (the deck the runner left in its folder): the deck with the header's lines
+    # in place of its include; with the repairs, the header's one kit resistor line a comment.
+    header = bridge_runs["header"].splitlines()
+    resistor = models.kit_resistor_lines("\n".join(header))
+    assert len(resistor) == 1
+    deck = DECK.read_text()
+    for card in repaired.CARDS:
+        ran = bridge_runs[f"{card}_deck"].splitlines()
+        shown = header if card == "kit" else models.leave_out_kit_resistors(bridge_runs["header"]).splitlines()
+        assert ran == repaired.expand_header(deck, "\n".join(shown)).splitlines(), card
+        assert ran.index(".include model_repairs.spice") < min(
+            i for i, line in enumerate(ran) if models.KIT_MODEL_LINE.match(line))
+    repaired_lines = bridge_runs["repaired_deck"].splitlines()
+    assert models.kit_resistor_lines("\n".join(repaired_lines)) == []
+    left_out = [line for line in repaired_lines if line.startswith("* durloom.models:")]
+    assert left_out == [models.leave_out_kit_resistors(header[resistor[0]])]
+    assert len(models.kit_resistor_lines(bridge_runs["kit_deck"])) == 1
 
 
 def test_the_sign_off_read_what_the_runner_reads(bridge_runs):

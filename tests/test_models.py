@@ -250,3 +250,18 @@ def test_check_repair_taken_with_the_sign_offs_include_lines():
 ])
 def test_the_devices_that_need_the_repair(model, needs):
     assert bool(models.NEEDS_REPAIR.match(model)) is needs
+
+
+def test_every_name_of_the_former_module_still_works():
+    # durloom.models became a package (cut, deck, diodes, bodies, repairs); the study and the bench
+    # use these names from `durloom.models` as before.
+    former = ["DiodeRepairError", "KIT_DIODE_FILE", "NEEDS_REPAIR", "REPAIRED_SUBCKTS", "RS_KIT", "RS_REPAIRED",
+              "REPAIR_FILE", "DiodeCut", "kit_diode_file", "cut_subckt", "diode_rs_repair", "repair_include",
+              "check_repair_taken"]
+    assert all(hasattr(models, name) for name in former)
+    assert set(former) <= set(models.__all__)
+    assert models.REPAIR_FILE == "diode_rs_repair.spice" and models.REPAIRED_SUBCKTS == (PW2DN, PD2NW)
+    # check_repair_taken still checks the diode subcircuits alone
+    include = ".include /x/diode_rs_repair.spice"
+    warned = [f"Warning: redefinition of .subckt {n}, ignored" for n in (PW2DN, PD2NW)]
+    models.check_repair_taken(f"* t\n{include}\n.lib /k/sky130.lib.spice tt\n", warned, include)

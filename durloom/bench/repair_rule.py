@@ -1,9 +1,12 @@
 """Which sign-off benches must run with the project's model repairs, and whether they do.
 
 A bench whose cells hold iso_pw, xhigh_po or generic_pd simulates a device that the project
-repairs (durloom design note, section 4). Under a plain deck the sign-off writes the kit's models
-first, so the repair cannot take effect: such a bench must be a command bench that runs
-`durloom.bench.repaired` (durloom design note, section 7). This module reads the sign-off
+repairs (durloom design note, section 4): the diode rs repair (iso_pw, generic_pd) and the
+resistor body repair (xhigh_po, iso_pw), durloom.models.NEEDS_REPAIR. Under a plain deck the
+sign-off writes the kit's models first, and its resistor models whole, so neither repair can take
+effect: such a bench must be a command bench that runs `durloom.bench.repaired` (durloom design
+note, section 7), which includes model_repairs.spice first and leaves the kit's resistor models
+out. This module reads the sign-off
 configuration and the cells' schematic netlists and lists every bench that breaks the rule.
 
     python -m durloom.bench.repair_rule signoff/frontend.toml     exit 1 and one line per fault
@@ -91,7 +94,7 @@ def repair_faults(config: str | Path, root: str | Path = ".") -> list[str]:
         what = "; ".join(f"{cell} holds {', '.join(models)}" for cell, models in held.items())
         if "deck" in bench:
             faults.append(f"bench {name} is a plain deck, but {what}: the sign-off's models come "
-                          f"first there and the repair is ignored; make it a command bench that runs {RUNNER}")
+                          f"first there and the repairs are ignored; make it a command bench that runs {RUNNER}")
         elif RUNNER not in bench["command"]:
             faults.append(f"bench {name}: {what}, and its command does not run {RUNNER}")
     return faults

@@ -1,18 +1,25 @@
 """Run one bench deck under the sign-off's header with the project's model repairs in force.
 
     python -m durloom.bench.repaired benches/tb_bridge.spice            (as a sign-off command)
-    python -m durloom.bench.repaired benches/tb_bridge.spice --card kit  (the kit's card as is)
+    python -m durloom.bench.repaired benches/tb_bridge.spice --card kit  (the kit's cards as is)
 
 The sign-off writes the kit's model files first in a plain deck, and ngspice keeps the first
 definition of a subcircuit, so a repair included after them does nothing (durloom design note,
 section 4). A bench whose cells hold iso_pw, xhigh_po or generic_pd is therefore a command bench
 (durloom design note, section 7) that runs this module. It works in the run folder that the
-sign-off gives ($SIGNOFF_DIR), writes the diode repair there from the kit's own file
-(durloom.models), and runs the deck, whose first three includes are, in this order:
+sign-off gives ($SIGNOFF_DIR), writes every repair there from the kit's own files
+(durloom.models.model_repairs: the diode rs repair and the resistor body repair), and runs the
+deck, whose first three includes are, in this order:
 
-    .include diode_rs_repair.spice     the repair (comments only with --card kit)
+    .include model_repairs.spice       the repairs (comments only with --card kit)
     .include header.spice              $SIGNOFF_HEADER: models, temperature, vdd, seed
     .include cells.spice               $SIGNOFF_NETLIST: the extracted cells
+
+ngspice reads the deck with the header's lines in place of its include (the deck in the run
+folder shows them), and, with the repairs, the header's line that includes the kit's
+models_resistors.spice left out as a comment: model_repairs.spice holds that file whole with the
+two bodies repaired, and ngspice 45 cannot read both (it cannot redefine a subcircuit that holds
+`.param` lines). The run's log must show every repair in force (durloom.models.check_repairs_taken).
 
 The deck writes its figures with one `print NAME ... > figures.txt` line; this module reads that
 file strictly and prints `name = value` lines, which the sign-off judges. Any failure (a missing
@@ -34,7 +41,7 @@ from durloom import models, spice
 __all__ = ["BenchError", "INCLUDES", "FIGURES_FILE", "BenchRun", "figure_names", "check_includes",
            "expand_header", "run_bench", "main"]
 
-REPAIR = models.REPAIR_FILE
+REPAIR = models.MODEL_REPAIRS_FILE
 INCLUDES = (REPAIR, "header.spice", "cells.spice")
 FIGURES_FILE = "figures.txt"
 CARDS = ("repaired", "kit")
@@ -76,7 +83,7 @@ def check_includes(deck: str) -> None:
 
 
 def expand_header(deck: str, header: str) -> str:
-    """The deck as ngspice reads it at the top: the header's lines in place of its include."""
+    """The deck with the header's lines in place of its include: what ngspice reads."""
     out = []
     for line in deck.splitlines():
         match = _INCLUDE.match(line)
@@ -98,9 +105,10 @@ def run_bench(deck_path: str | os.PathLike, run_dir: str | os.PathLike, header: 
               root: str | os.PathLike | None = None) -> BenchRun:
     """Run the deck in `run_dir` with `header` and `cells`; return its figures.
 
-    card "repaired" writes the diode repair from the kit under `root` (else $PDK_ROOT) and
-    requires ngspice's log to show it in force; card "kit" writes a comment-only file in its
-    place, so that the same deck runs on the kit's card as is.
+    card "repaired" writes every repair (model_repairs.spice) from the kit under `root` (else
+    $PDK_ROOT), leaves the header's kit resistor models out, and requires ngspice's log to show
+    the repairs in force; card "kit" writes a comment-only file in its place and keeps the header
+    whole, so that the same deck runs on the kit's cards as is.
     """
     if card not in CARDS:
         raise BenchError(f"card {card!r}: use one of {', '.join(CARDS)}")
@@ -115,21 +123,22 @@ def run_bench(deck_path: str | os.PathLike, run_dir: str | os.PathLike, header: 
     names = figure_names(deck)
     _link(header, run_dir / "header.spice")
     _link(cells, run_dir / "cells.spice")
-    repair = run_dir / REPAIR
+    models_text = header.read_text()
     if card == "repaired":
-        models.diode_rs_repair(run_dir, root)
+        models_text = models.leave_out_kit_resistors(models_text)
+        models.model_repairs(run_dir, root)
     else:
-        repair.write_text("* The kit's diode card as is: no repair (durloom.bench.repaired --card kit).\n")
+        (run_dir / REPAIR).write_text("* The kit's cards as is: no repair (durloom.bench.repaired --card kit).\n")
     figures_path = run_dir / FIGURES_FILE
     if figures_path.exists():
         figures_path.unlink()
-    run = spice.run_deck(deck, run_dir, name=deck_path.stem)
-    effective = expand_header(deck, header.read_text())
-    models.check_repair_taken(effective, run.log.read_text().splitlines(),
-                              f".include {REPAIR}" if card == "repaired" else None,
-                              where=f"{deck_path.name} in {run_dir}")
+    effective = expand_header(deck, models_text)
+    run = spice.run_deck(effective, run_dir, name=deck_path.stem)
+    models.check_repairs_taken(effective, run.log.read_text().splitlines(),
+                               f".include {REPAIR}" if card == "repaired" else None,
+                               models.ALL_REPAIRED_SUBCKTS, where=f"{deck_path.name} in {run_dir}")
     figures = spice.read_values(figures_path, names)
-    return BenchRun(deck=deck, card=card, figures=figures, run=run)
+    return BenchRun(deck=effective, card=card, figures=figures, run=run)
 
 
 def _environment(name: str) -> Path:

@@ -28,7 +28,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from durloom.models.cut import DiodeRepairError, cut_block, kit_file, read_kit, write_generated
-from durloom.models.deck import check_repairs_taken
+from durloom.models.deck import check_redefined
 
 __all__ = [
     "DiodeRepairError",
@@ -134,5 +134,6 @@ def diode_rs_repair(folder: str | os.PathLike, root: str | os.PathLike | None = 
 
 def check_repair_taken(deck: str, lines, include: str | None, where: str = "the run") -> None:
     """Raise unless a deck and ngspice's output show the diode repair in force (or, without it,
-    the kit's card): durloom.models.check_repairs_taken for the two diode subcircuits."""
-    check_repairs_taken(deck, lines, include, REPAIRED_SUBCKTS, where, DiodeRepairError)
+    the kit's card): ngspice reported both diode subcircuits as ignored redefinitions, the repair
+    included before the kit's first model line (durloom.models.deck.check_redefined)."""
+    check_redefined(deck, lines, include, REPAIRED_SUBCKTS, where, DiodeRepairError)
