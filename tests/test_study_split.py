@@ -16,9 +16,14 @@ table) and reports/ is regenerated:
 - tests/cases/resistor_study_pre_repair.json: a copy of reports/resistor_study.json as committed
   at ddb98ea. The summary of the analysis must equal it at full precision, apart from command,
   state and date.
-- tests/cases/resistor_study_pre_repair.md: a copy of reports/resistor_study.md as committed at
-  ddb98ea. The rendered report must equal it apart from the command, commit and date of its run
-  line.
+
+The run read the kit's resistor bodies as the kit writes them, with the diode repair only: its
+"repaired" sweeps are what the study now calls the "diode" model text (durloom.study.conditions),
+and its decks are the study's "diode" decks. They are fed to the analysis as its simulated sweeps,
+so the base design (k = 1) must come out as the run's own proposal, exactly; the summary now also
+holds the design at the chosen scale and the budget, which the frozen copy lacks. The report's
+text was compared the same way, line by line against a frozen copy, at commit 2ef2d89 (the split,
+before any new words); the report has changed since, so that comparison is no longer made.
 
 A missing or garbled case fails with the case's name; nothing here skips.
 """
@@ -32,7 +37,6 @@ import pytest
 
 from durloom.study.analysis import Study, analyse, read_inputs, summary
 from durloom.study.conditions import CARDS, SECTIONS, T_START, T_STEP, T_STOP
-from durloom.study.report import render_report
 from durloom.study.sweeps import OP_NAMES, run_name, study_tasks, sweep_deck, sweep_record, takes_noise
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,7 +45,8 @@ SPEC = ROOT / "signoff" / "frontend.limits.toml"
 SWEEPS = CASES / "study_sweeps_pre_repair.json"
 DECKS = CASES / "study_decks_pre_repair.json"
 SUMMARY = CASES / "resistor_study_pre_repair.json"
-REPORT = CASES / "resistor_study_pre_repair.md"
+# The pre-repair study's model texts, and the name each has now.
+PRE_REPAIR_CARDS = {"repaired": "diode", "kit": "kit"}
 GENERATOR = "tests/cases/study_cases_from_run.py"
 # The placeholders of the decks' case for the kit's library and the run's repair file.
 LIB = ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {section}"
@@ -104,13 +109,15 @@ def load_sweeps(path: Path = SWEEPS) -> tuple[dict, dict]:
             raise CaseError(f"{where}: {len(i_return)} and {len(i_supply)} currents for {len(temps)} temperatures")
         if min(i_return) <= 0:
             raise CaseError(f"{where}: a return current is not positive")
+        if task[4] not in PRE_REPAIR_CARDS:
+            raise CaseError(f"{where}: card {task[4]!r} is not one of the pre-repair study's {sorted(PRE_REPAIR_CARDS)}")
         if (noise is not None) != takes_noise(task):
             raise CaseError(f"{where}: noise {'recorded' if noise is not None else 'missing'}, but the study "
                             f"runs `.noise` {'in' if takes_noise(task) else 'not in'} this task")
         if task in results:
             raise CaseError(f"{where}: recorded twice")
         results[task] = sweep_record(*task[:4], temps, i_return, i_supply, op, noise, texts, "", task[4])
-    wanted = set(study_tasks())
+    wanted = {t for t in study_tasks() if t[4] in PRE_REPAIR_CARDS}
     if set(results) != wanted:
         missing = sorted(run_name(t) for t in wanted - set(results))
         extra = sorted(run_name(t) for t in set(results) - wanted)
@@ -152,43 +159,27 @@ def test_the_analysis_gives_the_frozen_summary_at_full_precision(recorded):
     frozen = read_case(SUMMARY, ("generated_by", "command", "state", "date", "figures"), "durloom.study.tempco")
     got = json.loads(json.dumps(summary(study)))
     assert (got["command"], got["state"], got["date"]) == (run["command"], run["state"], run["date"])
-    for data in (got, frozen):
-        for key in ("command", "state", "date"):
-            data.pop(key)
-    assert got.keys() == frozen.keys()
-    for key in got:
+    # The pre-repair summary's units and figures are the base design's now.
+    assert set(frozen) == {"generated_by", "command", "state", "date", "ngspice", "positive", "negative",
+                           "units", "figures"}, f"{SUMMARY.name}: not the pre-repair summary's keys"
+    for key in ("generated_by", "ngspice", "positive", "negative"):
         assert got[key] == frozen[key], f"summary: {key} differs from {SUMMARY.name}"
-
-
-def test_the_report_gives_the_frozen_text(recorded):
-    study, run = recorded
-    try:
-        frozen = REPORT.read_text().split("\n")
-    except (OSError, UnicodeDecodeError) as exc:
-        raise CaseError(f"{REPORT.name}: cannot read the frozen report: {exc}") from None
-    text = render_report(study).split("\n")
-    assert len(frozen) > 3 and RUN_LINE.match(frozen[2]), f"{REPORT.name}: no run line on line 3"
-    assert RUN_LINE.match(text[2]), "the rendered report has no run line on line 3"
-    # The run line: this run's command, commit and date; the rest as in the frozen report.
-    assert RUN_LINE.match(text[2]).groupdict() == {"command": run["command"], "state": run["state"],
-                                                   "date": run["date"]}
-    assert RUN_LINE.sub("", text[2]) == RUN_LINE.sub("", frozen[2])
-    assert len(text) == len(frozen), f"{len(text)} lines against {len(frozen)} in {REPORT.name}"
-    for number, (got, want) in enumerate(zip(text, frozen), start=1):
-        if number != 3:
-            assert got == want, f"line {number} differs from {REPORT.name}"
+    assert got["base"]["units"] == frozen["units"], f"summary: the base design's units differ from {SUMMARY.name}"
+    assert got["base"]["figures"] == frozen["figures"], f"summary: the base design's figures differ from {SUMMARY.name}"
 
 
 def test_sweep_deck_writes_every_deck_of_the_recorded_run():
     decks = load_decks()
-    tasks = study_tasks()
-    assert len(tasks) == 72 and {t[4] for t in tasks} == set(CARDS) and {t[3] for t in tasks} == set(SECTIONS)
-    assert sorted(run_name(t) for t in tasks) == sorted(decks)
+    tasks = [t for t in study_tasks() if t[4] in PRE_REPAIR_CARDS.values()]
+    assert len(tasks) == 72 and {t[3] for t in tasks} == set(SECTIONS)
+    assert set(CARDS) == {"repaired", "diode", "kit"}
+    old_name = {t: run_name(t[:4] + ("repaired" if t[4] == "diode" else "kit",)) for t in tasks}
+    assert sorted(old_name.values()) == sorted(decks)
     for task in tasks:
         name, w, l, section, card = task
         deck = sweep_deck(name, w, l, LIB.format(section=section), takes_noise(task),
-                          repair=REPAIR if card == "repaired" else None)
-        assert deck == decks[run_name(task)], f"{run_name(task)}: the deck differs from {DECKS.name}"
+                          repair=REPAIR if card == "diode" else None, card=card)
+        assert deck == decks[old_name[task]], f"{old_name[task]}: the deck differs from {DECKS.name}"
 
 
 # --- the cases themselves -------------------------------------------------------------------------

@@ -113,7 +113,7 @@ def test_generic_pd_in_ngspice_against_its_card(kit_root, tmp_path):
     repair = models.diode_rs_repair(tmp_path / "rep", kit_root)
     sweep = run_sweep("generic_pd", 0.42, 21.0, "tt", tmp_path / "pd", noise=True, root=kit_root,
                              t_step=45.0, repair=repair)
-    assert sweep.card == "repaired"
+    assert sweep.card == "diode"
     assert sweep.temps == (-55.0, -10.0, 35.0, 80.0, 125.0)
     fit = fit_tc(sweep.temps, sweep.r)
     card = card_tc("generic_pd", "tt", kit_root)
@@ -170,6 +170,38 @@ def test_choose_most_positive_and_most_negative_in_both_orders(order):
     positive, negative = choose(_candidates()[::order])
     assert (positive.device, positive.w) == ("iso_pw", 2.65)
     assert (negative.device, negative.w) == ("xhigh_po", 1.41)
+
+
+def _pair(tc_narrow: float, narrow_first: bool):
+    wide = Candidate("xhigh_po", 1.41, 20.0, -2.462e-3)
+    narrow = Candidate("xhigh_po", 0.35, 10.0, tc_narrow)
+    pos = Candidate("iso_pw", 2.65, 26.5, 3.525e-3)
+    return [pos, narrow, wide] if narrow_first else [pos, wide, narrow]
+
+
+@pytest.mark.parametrize("narrow_first", [False, True])
+def test_choose_a_tie_band_of_one_percent_goes_to_the_width_listed_first(narrow_first):
+    # 0.13 % apart, as the repaired xhigh_po's two widths: a tie, the one listed first
+    _, negative = choose(_pair(-2.4653e-3, narrow_first))
+    assert negative.w == (0.35 if narrow_first else 1.41)
+    # the band is 1 % of the extreme TC1: just inside (0.999 %), still a tie
+    _, negative = choose(_pair(-2.462e-3 / (1 - 0.00999), narrow_first))
+    assert negative.w == (0.35 if narrow_first else 1.41)
+    # just past it (1.001 %): the more negative, in either order
+    _, negative = choose(_pair(-2.462e-3 / (1 - 0.01001), narrow_first))
+    assert negative.w == 0.35
+
+
+def test_choose_has_no_tie_band_between_devices():
+    items = [Candidate("iso_pw", 2.65, 26.5, 3.50e-3), Candidate("generic_pd", 0.42, 21.0, 3.51e-3),
+             Candidate("xhigh_po", 1.41, 20.0, -2.4e-3)]
+    assert choose(items)[0].device == "generic_pd"
+    assert choose(items[::-1])[0].device == "generic_pd"
+
+
+def test_the_study_lists_xhigh_po_1p41_first():
+    from durloom.study.devices import DEVICES
+    assert DEVICES["xhigh_po"].rows[0][0] == 1.41 and DEVICES["iso_pw"].rows[0][0] == 2.65
 
 
 def test_choose_needs_two_different_candidates():

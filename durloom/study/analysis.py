@@ -16,12 +16,15 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from durloom import spice
+from durloom.study import budget as front_budget
+from durloom.study import bridge as equations
 from durloom.study.cards import VoltageTerms, card_tc, repaired_devices, voltage_terms
-from durloom.study.conditions import SECTIONS, T0, V_HIGH, VDD_STEPS, vdd_tag
-from durloom.study.design import Candidate, choose, evaluate_design, propose
+from durloom.study.conditions import KELVIN, SECTIONS, T0, V_HIGH, VDD_STEPS, vdd_tag
+from durloom.study.design import Candidate, choose, evaluate_design, propose, scaled
 from durloom.study.devices import DEVICES
 from durloom.study.fits import Curve, fit_tc
-from durloom.study.limits import CurrentBudget, current_budget, resolution_limit, spec_corners, spec_limit
+from durloom.study.limits import (CurrentBudget, budget_limits, current_budget, resolution_limit, spec_corners,
+                                  spec_limit)
 from durloom.study.paths import shown_path
 from durloom.study.screens import rel, screens
 from durloom.study.supply import arm_slopes, card_arm_slopes, supply_sensitivity
@@ -41,6 +44,9 @@ class Inputs:
     repaired: tuple                # devices whose kit subcircuit holds a diode the repair replaces
     cards: dict                    # device -> {section: durloom.study.cards.CardTc}
     library: str                   # the kit's model library as the report prints it ($PDK_ROOT/...)
+    caps: dict = field(default_factory=dict)        # corner -> MIM section (low, nom, high)
+    densities: dict = field(default_factory=dict)   # MIM density per section, F/µm², the kit's
+    budget_limits: dict = field(default_factory=dict)   # SI: resolution, supply_current, area, ugf
 
 
 def read_inputs(spec: str | os.PathLike, root: str | os.PathLike | None = None,
@@ -60,7 +66,8 @@ def read_inputs(spec: str | os.PathLike, root: str | os.PathLike | None = None,
     repaired = repaired_devices(root, kit)
     cards = {name: {s: card_tc(name, s, root, kit) for s in SECTIONS} for name in DEVICES}
     return Inputs(corners=corners, budget=budget, limits=limits, terms=terms, repaired=repaired, cards=cards,
-                  library=shown_path(libs["tt"], kit_root))
+                  library=shown_path(libs["tt"], kit_root), caps=front_budget.corner_caps(spec),
+                  densities=front_budget.mim_densities(root, kit), budget_limits=budget_limits(spec))
 
 
 @dataclass
@@ -82,6 +89,10 @@ class Study:
     limits: dict | None = None        # the specification's rows used here, and the current budget
     repaired_devices: tuple = ()      # devices whose kit subcircuit holds a diode the repair replaces
     repair: str = ""
+    k: float | None = None            # the provisional resistor scale (durloom.study.budget)
+    chosen: dict | None = None        # the base design times k, in units for layout
+    budget: object | None = None      # durloom.study.budget.BudgetStudy
+    as_kit: dict | None = None        # ngspice reading the resistor bodies as the kit writes them
     json_path: str = ""
     report_path: str = ""
     plot_path: str = ""
@@ -167,23 +178,93 @@ def analyse(results: dict, inputs: Inputs, *, command: str, state: str, date: st
             except ValueError as exc:
                 study.alternative = {"device": best["device"], "w": best["w"],
                                      "tc1": best["fits"]["tt"].tc1, "error": str(exc)}
+    if any(key[4] == "diode" for key in results):
+        study.as_kit = _as_kit(results, inputs, pos, neg)
+    if inputs.densities:
+        _size_for_budget(study, inputs, cp, cn, proposal)
     return study
 
 
+def _size_for_budget(study: Study, inputs: Inputs, cp: Curve, cn: Curve, proposal) -> None:
+    """The budget table against k (durloom.study.budget) from the base design's simulated corners,
+    the provisional k, and the base design times k in units for layout."""
+    figs = study.figures["units"]["sim"]
+    base = [front_budget.CornerValues(f.corner, f.temp, f.vdd, inputs.caps[f.corner], f.rp, f.rn, f.rdac,
+                                      f.resolution_bridge)
+            for f in figs if f.resolution_bridge is not None]
+    if len(base) != len(figs):
+        raise ValueError("the base design has no resolution at a corner: "
+                         + "; ".join(f"{f.corner}: {f.note}" for f in figs if f.resolution_bridge is None))
+    current = next(f.current for f in figs if f.corner == "tt_27")
+    assumptions = front_budget.Assumptions(f_ugf=inputs.budget_limits["ugf"])
+    units = proposal.units
+    table = front_budget.budget_table(base, current, units, inputs.densities, assumptions)
+    choice = front_budget.choose_k(base, current, units, inputs.densities, inputs.budget_limits, assumptions)
+    chosen = scaled(proposal, choice.k, cp, cn, inputs.corners)
+    study.k = choice.k
+    study.chosen = asdict(chosen)
+    study.figures["chosen"] = evaluate_design(chosen.rp, chosen.rn, chosen.rdac, cp, cn, inputs.corners)
+    sim = study.figures["chosen"]["sim"]
+    worst = max((f for f in sim if f.resolution is not None), key=lambda f: (f.resolution, f.corner))
+    xs = [f.x for f in sim]
+    study.budget = front_budget.BudgetStudy(
+        command=study.command, state=study.state, date=study.date, base_units=units, base=base,
+        current_tt27=current, densities=inputs.densities, assumptions=assumptions,
+        limits=inputs.budget_limits, table=table, choice=choice, chosen_units=chosen.units,
+        chosen_current_tt27=next(f.current for f in sim if f.corner == "tt_27"),
+        chosen_x=(min(xs), max(xs)), chosen_resolution=worst.resolution, chosen_resolution_corner=worst.corner)
+
+
+def _as_kit(results: dict, inputs: Inputs, pos: Candidate, neg: Candidate) -> dict:
+    """The one figure of ngspice reading the resistor bodies as the kit writes them (the diode
+    repair only): the pair's simulated TC1 and noise, and the base design's worst resolution."""
+    curves, out = {}, {"devices": {}}
+    for cand in (pos, neg):
+        sweeps = {s: results[(cand.device, cand.w, cand.l, s, "diode")] for s in SECTIONS}
+        fits = {s: fit_tc(sw.temps, sw.r) for s, sw in sweeps.items()}
+        r27 = float(CubicSpline(sweeps["tt"].temps, sweeps["tt"].r)(T0))
+        row = {"device": cand.device, "w": cand.w, "l": cand.l, "sweeps": sweeps, "fits": fits,
+               "cards": inputs.cards[cand.device], "r27": {"tt": r27}}
+        curves[cand.device] = curve_of(row)
+        noise = sweeps["tt"].noise
+        thermal = (4 * equations.BOLTZMANN * (T0 + KELVIN) / r27) ** 0.5
+        out["devices"][cand.device] = {"w": cand.w, "tc1": fits["tt"].tc1, "tc2": fits["tt"].tc2,
+                                       "noise_ratio": None if noise is None else noise / thermal}
+    try:
+        base = propose(curves[pos.device], curves[neg.device], inputs.corners, inputs.budget.target)
+        figs = evaluate_design(base.rp, base.rn, base.rdac, curves[pos.device], curves[neg.device], inputs.corners)
+        worst = max((f for f in figs["sim"] if f.resolution is not None), key=lambda f: (f.resolution, f.corner))
+        out.update(worst_resolution=worst.resolution, corner=worst.corner, current=next(
+            f.current for f in figs["sim"] if f.corner == "tt_27"))
+    except ValueError as exc:
+        out.update(worst_resolution=None, corner=None, error=str(exc))
+    return out
+
+
 def summary(study: Study) -> dict:
-    """The part of the study that the sizing tests read: the pair, the units and every corner's X,
-    resolution and current in the three versions (simulated TCs, the card's TC for the negative
-    resistor, the two types spread apart)."""
+    """The part of the study that the sizing tests and the bridge's schematic read: the pair, the
+    scale k, the units as drawn (the base design times k) and every corner's X, resolution and
+    current in the three versions (simulated TCs, the card's TC for the negative resistor, the two
+    types spread apart); the same for the base design (k = 1); and the figure of ngspice reading the
+    resistor bodies as the kit writes them."""
     keep = ("corner", "version", "section_p", "section_n", "temp", "vdd", "rp", "rn", "rdac", "x",
             "resolution", "current", "note")
-    figures = jsonable(study.figures)
+    figures = jsonable(study.figures) or {}
+
+    def rows(name: str) -> dict:
+        return {version: [{key: row[key] for key in keep} for row in rows]
+                for version, rows in figures.get(name, {}).items()}
+
     return {
         "generated_by": "durloom.study.tempco (python -m durloom.study.tempco); do not edit",
         "command": study.command, "state": study.state, "date": study.date, "ngspice": study.ngspice,
         "positive": jsonable(study.positive), "negative": jsonable(study.negative),
-        "units": jsonable(study.proposal["units"]) if study.proposal else None,
-        "figures": {version: [{key: row[key] for key in keep} for row in rows]
-                    for version, rows in (figures or {}).get("units", {}).items()},
+        "k": study.k,
+        "units": jsonable(study.chosen["units"]) if study.chosen else None,
+        "figures": rows("chosen"),
+        "base": {"units": jsonable(study.proposal["units"]) if study.proposal else None,
+                 "figures": rows("units")},
+        "as_kit": jsonable({k: v for k, v in (study.as_kit or {}).items()}) or None,
     }
 
 

@@ -1,6 +1,6 @@
 """The resistor study's bench conditions, shared by the decks (durloom.study.sweeps), the analysis
 and the report: the temperatures, the voltages, the model sections, the supply steps and the
-diode cards. Nothing here reads a file."""
+model texts. Nothing here reads a file."""
 
 from __future__ import annotations
 
@@ -14,7 +14,10 @@ R_SENSE = 1e3                # ohm
 F_NOISE = 1e3                # Hz
 SECTIONS = ("tt", "hh", "ll")
 VDD_STEPS = (1.6, 1.8, 2.0)   # V: the specification's supply step (supply_sensitivity), and 1.8 V
-CARDS = ("repaired", "kit")   # the diode card: rs set to 0 by durloom.models, or the kit's as is
+# The model text each run reads: "repaired", every repair of durloom.models (the diode rs = 0, xhigh_po's
+# body with its card's TC, noisy bodies); "diode", the diode repair only, so that ngspice reads the
+# resistor bodies as the kit writes them; "kit", the kit's text as is (screen d's fault).
+CARDS = ("repaired", "diode", "kit")
 
 
 def vdd_tag(vdd: float) -> str:

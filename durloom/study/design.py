@@ -18,7 +18,7 @@ from durloom.study.fits import Curve, ratio_at, tc_at
 from durloom.study.limits import Corner
 
 __all__ = ["Candidate", "choose", "total_current", "CornerFigures", "corner_figures", "evaluate_design",
-           "Proposal", "propose", "DAC_UNITS"]
+           "Proposal", "propose", "layout_units", "scaled", "DAC_UNITS"]
 
 T_CONV = 5e-3                # s, the specification's conversion time
 OTA_NOISE = 0.3              # the paper, section III.B: OTA noise power 30 % of the resistors'
@@ -37,10 +37,18 @@ class Candidate:
     tc1: float
 
 
+TIE_BAND = 0.01   # relative: two widths of one device whose TC1s agree this closely are a tie
+
+
 def choose(candidates) -> tuple[Candidate, Candidate]:
     """(positive, negative): the most positive and the most negative simulated TC1.
 
-    A tie within 1e-9 /K goes to the candidate listed first, whatever the order of the rest.
+    A candidate of the same device whose TC1 lies within TIE_BAND (1 %) of the extreme one is a
+    tie, and a tie goes to the candidate listed first: each device lists the width the design
+    prefers first (durloom.study.devices). With xhigh_po's card TC in simulation its two widths
+    differ by about 0.1 %, far less than what the width does to matching. Between devices there
+    is no band; a difference within 1e-9 /K goes to the one listed first, whatever the order of
+    the rest.
     """
     items = list(candidates)
     if len(items) < 2:
@@ -48,16 +56,20 @@ def choose(candidates) -> tuple[Candidate, Candidate]:
     for c in items:
         if not math.isfinite(c.tc1):
             raise ValueError(f"{c.device} w={c.w}: TC1 {c.tc1} is not finite")
-    positive = items[0]
-    negative = items[0]
-    for c in items[1:]:
-        if c.tc1 > positive.tc1 + 1e-9:
-            positive = c
-        if c.tc1 < negative.tc1 - 1e-9:
-            negative = c
+    positive = _extreme(items, 1.0)
+    negative = _extreme(items, -1.0)
     if not positive.tc1 > negative.tc1:
         raise ValueError("no two candidates differ in TC1: nothing to choose")
     return positive, negative
+
+
+def _extreme(items: list, sign: float) -> Candidate:
+    best = items[0]
+    for c in items[1:]:
+        if sign * c.tc1 > sign * best.tc1 + 1e-9:
+            best = c
+    return next(c for c in items
+                if c.device == best.device and abs(c.tc1 - best.tc1) <= TIE_BAND * abs(best.tc1))
 
 
 def total_current(rp: float, rn: float, rdac: float, vdd: float) -> float:
@@ -215,8 +227,22 @@ def propose(pos: Curve, neg: Curve, corners: list[Corner], target: float) -> Pro
     score, a, b = best
     rp0 = _scale_for_current(a, b, target)
     rn0, rdac0 = a * rp0, a * b * rp0
+    return layout_units(rp0, rn0, rdac0, pos, neg, corners, margin, score)
+
+
+def _even_count(total: float, curve: Curve) -> int:
+    """The even number of units nearest to total / (the swept unit's R), at least 2: the bridge
+    interdigitates the two arms' units ABBA..., which needs an even count of each."""
+    return max(2, 2 * round(total / curve.r27_tt / 2))
+
+
+def layout_units(rp0: float, rn0: float, rdac0: float, pos: Curve, neg: Curve, corners: list[Corner],
+                 margin: float, score: float | None, even: bool = False) -> Proposal:
+    """Series units for layout of Rp, Rn and the DAC unit (8 RDAC) for the values rp0, rn0, rdac0 at
+    tt, 27 °C. Rp's count is the one nearest the swept geometry (even: the nearest even count), Rn
+    takes the same count; the DAC unit is whole units of Rn's geometry."""
     dev_p, dev_n = DEVICES[pos.device], DEVICES[neg.device]
-    up = _units(rp0, pos, dev_p.lmin)
+    up = _units(rp0, pos, dev_p.lmin, count=_even_count(rp0, pos) if even else None)
     un = _units(rn0, neg, dev_n.lmin, count=up["count"])
     # The DAC unit (8 RDAC) in series units of the same geometry as Rn's, so that RDAC/Rn is a
     # ratio of whole units of one resistor; of the two nearest counts, the one that keeps the
@@ -238,3 +264,12 @@ def propose(pos: Curve, neg: Curve, corners: list[Corner], target: float) -> Pro
                     worst_resolution_target=score, units={"rp": up, "rn": un, "dac_unit": dac_unit},
                     rp=up["r_total"], rn=un["r_total"], rdac=dac_unit["r_total"] / DAC_UNITS)
 
+
+def scaled(base: Proposal, k: float, pos: Curve, neg: Curve, corners: list[Corner]) -> Proposal:
+    """The base design's values times k, in units for layout with an even count per resistor.
+    worst_resolution_target is the scaled values' worst resolution (None where a constraint fails)."""
+    if isinstance(k, bool) or not isinstance(k, (int, float)) or not math.isfinite(k) or k <= 0:
+        raise ValueError(f"scale k = {k!r} is not a positive number")
+    rp0, rn0, rdac0 = k * base.rp_target, k * base.rn_target, k * base.rdac_target
+    score = _design_score(rp0, rn0, rdac0, pos, neg, corners, base.margin)
+    return layout_units(rp0, rn0, rdac0, pos, neg, corners, base.margin, score, even=True)

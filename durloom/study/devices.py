@@ -19,12 +19,17 @@ class Device:
     wmin: float
     lmin: float
     fixed_widths: tuple[float, ...] | None
-    rows: tuple[tuple[float, float], ...]   # (w, l) studied: the minimum width and a wider one
+    rows: tuple[tuple[float, float], ...]   # (w, l) studied, the preferred width first (design.choose)
     dl: float                      # effective length offset, µm, for scaling R to another length
 
 
 # Minimum w and l from the kit's Magic generator defaults (sky130A.tcl, *_defaults: wmin, lmin);
-# high_po and xhigh_po come only in the five fixed widths of their generators.
+# high_po and xhigh_po come only in the five fixed widths of their generators. Each device studies
+# two widths, the minimum and a wider one; the width the design prefers is listed first, and takes
+# a tie of TC1 (design.choose). xhigh_po prefers 1.41 µm: at one resistance its body has 16 times
+# the area of a 0.35 µm body, so a quarter of the mismatch (the card's mismatch term goes as
+# 1/sqrt(w l)), and it is clear of the card's current-crowding term for w < 0.69 µm. The others
+# prefer their minimum width.
 _POLY_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 DEVICES: dict[str, Device] = {
     d.name: d for d in (
@@ -37,7 +42,7 @@ DEVICES: dict[str, Device] = {
         Device("high_po", "sky130_fd_pr__res_high_po", "substrate", 0.35, 0.5, _POLY_WIDTHS,
                ((0.35, 17.5), (1.41, 70.5)), 0.247),
         Device("xhigh_po", "sky130_fd_pr__res_xhigh_po", "substrate", 0.35, 0.5, _POLY_WIDTHS,
-               ((0.35, 10.0), (1.41, 20.0)), -0.0592),
+               ((1.41, 20.0), (0.35, 10.0)), -0.0592),
         Device("iso_pw", "sky130_fd_pr__res_iso_pw", "well", 2.65, 26.5, None,
                ((2.65, 26.5), (5.3, 53.0)), 0.52),
     )

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 __all__ = ["Corner", "spec_corners", "spec_limit", "CurrentBudget", "current_budget", "resolution_limit",
-           "OTA_CMFB_BIAS_UA", "BIAS_MARGIN_UA"]
+           "budget_limits", "OTA_CMFB_BIAS_UA", "BIAS_MARGIN_UA"]
 
 SECTION_OF_RES = {None: "tt", "nominal": "tt", "high": "hh", "low": "ll"}
 # The supply_current row covers bridge, DAC and OTA. The OTA, its CMFB and the bias take this share
@@ -134,3 +134,23 @@ def resolution_limit(spec: str | os.PathLike) -> dict:
     if not row["max"] > 0:
         raise ValueError(f"{spec}: row resolution: max {row['max']:g} mK is not positive")
     return row
+
+
+_UNITS_SI = {"mK": ("resolution", 1e-3), "µA": ("supply_current", 1e-6), "mm²": ("area", 1e-6),
+             "MHz": ("ugf", 1e6)}
+
+
+def budget_limits(spec: str | os.PathLike) -> dict:
+    """The rows the front end's budget keeps margin on, in SI units: resolution (K, its max),
+    supply_current (A, max), area (m², max) and ugf (Hz, min). A row in another unit is an error."""
+    out = {}
+    for unit, (name, scale) in _UNITS_SI.items():
+        need = ("min",) if name == "ugf" else ("max",)
+        row = spec_limit(spec, name, need=need)
+        if row["unit"] != unit and not (unit == "µA" and row["unit"] in _MICROAMPERE):
+            raise ValueError(f"{spec}: row {name} is in {row['unit']!r}, not {unit}")
+        value = row[need[0]] * scale
+        if not value > 0:
+            raise ValueError(f"{spec}: row {name}: {need[0]} {row[need[0]]:g} {unit} is not positive")
+        out[name] = value
+    return out

@@ -25,7 +25,7 @@ def write_plot(study: Study, path: str | Path) -> None:
     for row in study.rows:
         sw = row["sweeps"]["tt"]
         r = np.array(sw.r) / row["r27"]["tt"]
-        narrow = row["w"] == DEVICES[row["device"]].rows[0][0]
+        narrow = row["w"] == min(w for w, _ in DEVICES[row["device"]].rows)
         ax.plot(sw.temps, r, "-" if narrow else "--", marker="." if narrow else "x", markersize=5,
                 color=colours[row["device"]], label=f"{row['device']} w={row['w']:g} µm")
     neg = next(r for r in study.rows if r["device"] == study.negative["device"] and r["w"] == study.negative["w"])

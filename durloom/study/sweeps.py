@@ -30,15 +30,32 @@ def _instance(tag: str, plus: str, minus: str, body: str, dev: Device, w: float,
     return f"x{tag} {nodes} {dev.subckt} w={w:g} l={l:g}"
 
 
+_CARD_NOTES = {
+    "repaired": ("* Models: every repair of durloom.models (model_repairs.spice: diode rs = 0, xhigh_po's body "
+                 "with its card's TC, noisy=1 bodies), then the kit's section without its models_resistors.spice."),
+    "diode": "* Diode card: the kit's pw2dn and pd2nw with rs = 0 (durloom.models), before the kit library.",
+    "kit": "* Diode card: the kit's as is (rs = {900*1e-12}); screen d only.",
+}
+
+
 def sweep_deck(device: str, w: float, l: float, lib: str, noise: bool,
                t_start: float = T_START, t_stop: float = T_STOP, t_step: float = T_STEP,
-               repair: str | None = None) -> str:
-    """The deck of one device, width and model section (`lib` is its `.lib` line).
+               repair: str | None = None, card: str | None = None) -> str:
+    """The deck of one device, width and model section (`lib` is the lines that load the kit's models).
 
-    `repair` is the `.include` line of the diode rs repair (durloom.models.repair_include); it goes
-    before the `.lib` line, where it replaces the kit's diode subcircuits. None keeps the kit's card.
+    `repair` is the `.include` line of a repair file (durloom.models.repair_include); it goes
+    before `lib`. `card` names the model text (conditions.CARDS): "repaired" (model_repairs.spice,
+    `lib` the kit's section without its resistor file, durloom.models.model_lines), "diode" (the
+    diode rs repair before the kit's `.lib` line) or "kit" (no repair). Without `card`, "diode"
+    with a repair and "kit" without.
     """
     dev = check_geometry(device, w, l)
+    if card is None:
+        card = "diode" if repair is not None else "kit"
+    if card not in CARDS:
+        raise ValueError(f"card {card!r} is not one of {CARDS}")
+    if (repair is None) != (card == "kit"):
+        raise ValueError(f"card {card!r} {'needs' if card != 'kit' else 'takes no'} repair include")
     if repair is not None and not repair.lower().startswith(".include "):
         raise ValueError(f"repair {repair!r} is not an .include line")
     well = dev.body == "well"
@@ -48,8 +65,7 @@ def sweep_deck(device: str, w: float, l: float, lib: str, noise: bool,
     body_lo = "hl" if well else "0"
     lines = [
         f"* durloom resistor study: {dev.subckt} w={w:g} l={l:g} (um)",
-        ("* Diode card: the kit's pw2dn and pd2nw with rs = 0 (durloom.models), before the kit library."
-         if repair is not None else "* Diode card: the kit's as is (rs = {900*1e-12}); screen d only."),
+        _CARD_NOTES[card],
     ]
     if repair is not None:
         lines.append(repair)
@@ -145,7 +161,7 @@ class Sweep:
     noise: float | None             # A/sqrt(Hz) at 1 kHz, 27 °C (tt only)
     warnings: tuple[str, ...]
     run_dir: str
-    card: str                       # "repaired" (diode rs = 0, durloom.models) or "kit" (as is)
+    card: str                       # the model text, conditions.CARDS
 
 
 def _temps(t_start: float, t_stop: float, t_step: float) -> np.ndarray:
@@ -168,26 +184,36 @@ def sweep_record(device: str, w: float, l: float, section: str, temps, i_return,
 def run_sweep(device: str, w: float, l: float, section: str, run_dir: str | os.PathLike,
               noise: bool = False, root: str | os.PathLike | None = None, kit: str = "sky130A",
               t_start: float = T_START, t_stop: float = T_STOP, t_step: float = T_STEP, *,
-              repair: str | os.PathLike | None) -> Sweep:
+              repair: str | os.PathLike | None, card: str | None = None) -> Sweep:
     """Run one device, width and section in its own folder and read its results strictly.
 
-    `repair` is the diode rs repair file (durloom.models.diode_rs_repair), included before the
-    kit's library; None runs the kit's diode card as is (the study does so for screen d only).
-    The run's log must show that ngspice took the repair (the kit's two subcircuits ignored as
-    redefinitions), or, without it, that nothing redefined them.
+    `card` "repaired": `repair` is model_repairs.spice (durloom.models.model_repairs), included
+    before the kit's section without its resistor file; the run's log must show every repair in
+    force (durloom.models.check_repairs_taken). "diode": `repair` is the diode rs repair file
+    (durloom.models.diode_rs_repair) before the kit's `.lib` line; the log must show the kit's two
+    diode subcircuits ignored as redefinitions. "kit" (repair None): the kit's text as is, and
+    nothing may be redefined. Without `card`, "diode" with a repair and "kit" without.
     """
     check_geometry(device, w, l)
     if section not in SECTIONS:
         raise ValueError(f"section {section!r} is not one of {SECTIONS}")
+    if card is None:
+        card = "diode" if repair is not None else "kit"
     temps = _temps(t_start, t_stop, t_step)
-    lib = spice.lib_statement(section, root, kit)
+    if card == "repaired":
+        lib = "\n".join(models.model_lines(section, root, kit))
+    else:
+        lib = spice.lib_statement(section, root, kit)
     include = models.repair_include(repair) if repair is not None else None
     folder = Path(run_dir)
     for stale in ("op.txt", "noise.txt", "sweep.txt"):
         (folder / stale).unlink(missing_ok=True)
-    deck = sweep_deck(device, w, l, lib, noise, t_start, t_stop, t_step, include)
+    deck = sweep_deck(device, w, l, lib, noise, t_start, t_stop, t_step, include, card)
     run = spice.run_deck(deck, folder, "sweep")
-    models.check_repair_taken(deck, run.warnings, include, str(run.log))
+    if card == "repaired":
+        models.check_repairs_taken(deck, run.warnings, include, models.ALL_REPAIRED_SUBCKTS, str(run.log))
+    else:
+        models.check_repair_taken(deck, run.warnings, include, str(run.log))
     op = spice.read_values(folder / "op.txt", OP_NAMES)
     data = spice.read_wrdata(folder / "sweep.txt", ("i(vret)", "i(vtop)"), rows=len(temps))
     if not np.allclose(data["scale"], temps, atol=1e-6):
@@ -200,8 +226,7 @@ def run_sweep(device: str, w: float, l: float, section: str, run_dir: str | os.P
         density = spice.read_values(folder / "noise.txt", ("noise1.onoise_spectrum",))["noise1.onoise_spectrum"]
         if density < 0:
             raise spice.SpiceError(f"{folder / 'noise.txt'}: negative noise density {density}")
-    return sweep_record(device, w, l, section, temps, i_ret, i_sup, op, density, run.warnings, str(folder),
-                        "repaired" if include is not None else "kit")
+    return sweep_record(device, w, l, section, temps, i_ret, i_sup, op, density, run.warnings, str(folder), card)
 
 
 Task = tuple[str, float, float, str, str]     # device, w, l, section, card
@@ -213,21 +238,25 @@ def study_tasks() -> list[Task]:
             for (w, l) in dev.rows for s in SECTIONS]
 
 
+_SUFFIX = {"repaired": "", "diode": "_diode", "kit": "_kitcard"}
+
+
 def run_name(task: Task) -> str:
-    """The run's folder under build/study/runs: e.g. iso_pw_w2.65_tt, iso_pw_w2.65_tt_kitcard."""
+    """The run's folder under build/study/runs: e.g. iso_pw_w2.65_tt, iso_pw_w2.65_tt_diode,
+    iso_pw_w2.65_tt_kitcard."""
     name, w, l, section, card = task
-    suffix = "" if card == "repaired" else "_kitcard"
-    return f"{name}_w{w:g}_{section}{suffix}"
+    return f"{name}_w{w:g}_{section}{_SUFFIX[card]}"
 
 
 def takes_noise(task: Task) -> bool:
-    """Screen b's `.noise` runs at tt with the repaired card only."""
-    return task[3] == "tt" and task[4] == "repaired"
+    """Screen b's `.noise` runs at tt with every repair, and with the diode repair only (the bodies'
+    noise as the kit writes them)."""
+    return task[3] == "tt" and task[4] in ("repaired", "diode")
 
 
 def run_task(task: Task, runs: str | os.PathLike, root: str | os.PathLike | None, kit: str,
-             repair: str | os.PathLike) -> Sweep:
-    """One run of the study in runs/run_name(task); the kit card's runs leave the repair out."""
+             repairs: dict) -> Sweep:
+    """One run of the study in runs/run_name(task), with repairs[card] (None for "kit")."""
     name, w, l, section, card = task
     return run_sweep(name, w, l, section, Path(runs) / run_name(task), noise=takes_noise(task),
-                     root=root, kit=kit, repair=repair if card == "repaired" else None)
+                     root=root, kit=kit, repair=repairs[card], card=card)

@@ -3,20 +3,26 @@ screen each candidate, choose the positive and negative bridge resistors and siz
 
 Command: `python -m durloom.study.tempco --build build/study --report reports [--jobs N]`.
 Writes reports/resistor_study.md, reports/resistor_study.png, reports/resistor_study.json (the
-chosen pair, the proposed units and the per-corner figures, committed for the range tests) and
-build/study/study.json (everything); the Python API (run_study) returns the same records.
+chosen pair, the units as drawn and the per-corner figures, committed for the range tests and the
+bridge's schematic), reports/frontend_budget.md, .json and .png (the budget table against the
+resistor scale k, durloom.study.budget) and build/study/study.json (everything); the Python API
+(run_study) returns the same records.
 
-Bench (one deck per device, width, model section and diode card, `durloom.spice`):
+Bench (one deck per device, width, model section and model text, `durloom.spice`):
 - Sweep: the resistor from a 0.1 V source to a 0 V ammeter, `.dc temp -55 125 10`; R = 0.1 V over
   the ammeter's current. 0.1 V keeps the bias-dependent models (xhigh_po's body, iso_pw's av
   term) within 0.2 % of their zero-bias value and the dissipation below 2 µW (no self-heating in
   the models anyway), so the fit sees temperature only. Bodies: generic_nd's p-substrate at 0 V;
   generic_pd's n-well and iso_pw's deep n-well at 1.8 V, the highest voltage (at 0 V the
   deep-n-well junction conducts: design review DR10); the poly resistors' substrate at 0 V.
-- Diode card: every deck includes durloom.models' diode rs repair (the kit's pw2dn and pd2nw
-  subcircuits with rs = 0) before the kit's library. With the kit's rs = {900*1e-12}, which
-  ngspice divides by the area in µm², the solution breaks KCL by microamperes at any terminal away
-  from 0 V. Screen d runs a second time with the kit's card as is, to show that fault per device.
+- Model text: the study's own decks include every repair of durloom.models (model_repairs.spice:
+  the kit's pw2dn and pd2nw with rs = 0; xhigh_po's body with its card's TC about 25 °C; noisy=1
+  on xhigh_po's and iso_pw's bodies) and load the kit's section without its models_resistors.spice,
+  which the repair replaces. With the kit's rs = {900*1e-12}, which ngspice divides by the area
+  in µm², the solution breaks KCL by microamperes at any terminal away from 0 V; with the kit's
+  xhigh_po body ngspice drops the TC. The same decks run twice more: with the diode repair only
+  (the resistor bodies as the kit writes them: one line of the report) and with the kit's text as
+  is (screen d, to show the diode fault per device).
 - Supply: each deck also holds both bridge arms at VDD = 1.6, 1.8 and 2.0 V (wells at VDD), for
   the arms' R against the sweep's and iso_pw's change of R per volt of VDD.
 - Screen a: simulated TC1 against the model card's (both about 27 °C).
@@ -28,11 +34,15 @@ Bench (one deck per device, width, model section and diode card, `durloom.spice`
   bottom and the body); and the sweep's and the lower arm's supply-side against return-side
   currents; all within 1 %, with the repaired card and, separately, with the kit's.
 
-Bridge (the paper, sections II.A, II.B and III.A, through durloom.study.bridge): values chosen
-so that the DAC's balancing point X stays within -3..3 (one unit of margin for the zoom's n-1/n+1
+Bridge (the paper, sections II.A, II.B and III.A, through durloom.study.bridge): the base design
+(k = 1) keeps the DAC's balancing point X within -3..3 (one unit of margin for the zoom's n-1/n+1
 fine range, the paper section II.E) at the specification's ten corners with the simulated TCs
-and with the model card's TC for the negative resistor, the bridge and DAC current stays within
-the budget at 1.8 V tt 27 °C, and the worst-corner resolution is least.
+and with the model card's TC for the negative resistor, draws the study's current target at 1.8 V
+tt 27 °C, and has the least worst-corner resolution; resolution squared times current does not
+depend on the scale, so this is the best shape at any current. The front end's budget
+(durloom.study.budget) then scales every resistor by k: the provisional k keeps resolution,
+supply current, UGF and area each 10 % inside their rows with the OTA sized for the integrator
+(durloom design note, section 3), and the units as drawn are the base design times k.
 
 Limits: the resolution, supply_current and supply_sensitivity rows of the specification
 (signoff/frontend.limits.toml), read by durloom.study.limits.spec_limit; a missing or garbled row stops the study
@@ -66,6 +76,7 @@ from pathlib import Path
 
 from durloom import models, spice
 from durloom.study.analysis import Study, analyse, jsonable, read_inputs, summary
+from durloom.study.budget_report import write_budget_report
 from durloom.study.paths import shown_path
 from durloom.study.plot import write_plot
 from durloom.study.report import render_report
@@ -107,12 +118,14 @@ def run_study(build: str | os.PathLike, report: str | os.PathLike, jobs: int = 2
     # The kit, every limit and the budget from the specification, and the cards, before any run: a
     # wrong kit or a missing or garbled row stops the study here.
     inputs = read_inputs(spec, root, kit)
-    # The diode rs repair, from the kit's own text; every study deck includes it, except the
-    # screen-d runs with the kit's card as is.
-    repair = models.diode_rs_repair(build, root, kit)
+    # The repairs, from the kit's own text: every repair for the study's own runs, the diode
+    # repair alone for the runs that show the resistor bodies as the kit writes them, none for
+    # screen d's runs with the kit's text as is.
+    repair = models.model_repairs(build, root, kit)
+    repairs = {"repaired": repair, "diode": models.diode_rs_repair(build, root, kit), "kit": None}
 
     def work(task):
-        return task, run_task(task, build / "runs", root, kit, repair)
+        return task, run_task(task, build / "runs", root, kit, repairs)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = dict(pool.map(work, study_tasks()))
@@ -128,6 +141,7 @@ def run_study(build: str | os.PathLike, report: str | os.PathLike, jobs: int = 2
     Path(study.json_path).write_text(json.dumps(jsonable(study), indent=1))
     Path(study.report_path).write_text(render_report(study, inputs.corners))
     Path(report / "resistor_study.json").write_text(json.dumps(summary(study), indent=1) + "\n")
+    write_budget_report(study.budget, report)
     return study
 
 

@@ -1,0 +1,187 @@
+"""durloom.study.budget: the front end's budget against the resistor scale k.
+
+Hand figures: a two-corner base written here, each figure computed again below by hand with the
+formulas of the durloom design note, section 3. Worst picks in both orders, a margin just past the
+limit, and missing or garbled inputs.
+"""
+
+from __future__ import annotations
+
+import math
+import shutil
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from durloom.study import budget as b
+
+DENS = {"low": 1.78e-15, "nom": 2.0e-15, "high": 2.23e-15}
+UNITS = {
+    "rp": {"device": "iso_pw", "w": 2.65, "l": 34.18, "count": 2},
+    "rn": {"device": "xhigh_po", "w": 1.41, "l": 30.13, "count": 2},
+    "dac_unit": {"device": "xhigh_po", "w": 1.41, "l": 30.13, "count": 20},
+}
+
+
+def _base(swap: bool = False):
+    hot = b.CornerValues("ff_125", 125.0, 1.8, "low", 120e3, 80e3, 80e3, 0.12e-3)
+    cold = b.CornerValues("ss_125", 125.0, 1.8, "high", 180e3, 100e3, 125e3, 0.18e-3)
+    nom = b.CornerValues("tt_27", 27.0, 1.8, "nom", 100e3, 90e3, 110e3, 0.13e-3)
+    rows = [hot, cold, nom]
+    return rows[::-1] if swap else rows
+
+
+def test_row_by_hand():
+    k, window = 2.0, 0.45
+    row = b.budget_row(k, window, _base(), 27e-6, UNITS, DENS)
+    step = 1.8 / (8 * 80e3 * k)                       # ff_125: the smallest RDAC
+    assert row.step == pytest.approx(step, rel=1e-12) and row.step_corner == "ff_125"
+    # Cint from ff_125's step at low density: 1.5 steps over 2 µs within 0.45 V, drawn at nominal.
+    c_low = 1.5 * step * 2e-6 / 0.45
+    cint = c_low * 2.0 / 1.78
+    assert row.cint == pytest.approx(cint, rel=1e-12) and row.cint_corner == "ff_125"
+    # UGF at ss_125 (125 °C, high density): 8.8 MHz with Cint at 2.23 fF/µm².
+    gm = 2 * math.pi * 8.8e6 * cint * 2.23 / 2.0
+    assert row.gm == pytest.approx(gm, rel=1e-12) and row.ugf_corner == "ss_125"
+    assert row.i_ota == pytest.approx(2 * gm / 31, rel=1e-12)
+    assert row.i_total == pytest.approx(27e-6 / 2 + 2 * gm / 31 + 3e-6, rel=1e-12)
+    # Resolution: ss_125 has the largest bridge figure.
+    assert row.resolution_paper == pytest.approx(0.18e-3 * math.sqrt(2 * 1.3 * 1.33), rel=1e-12)
+    rs = 2 / (1 / 180e3 + 1 / 100e3 + 1 / 125e3)
+    assert row.ota_share == pytest.approx(1 / (gm * rs), rel=1e-12)
+    assert row.resolution_ota == pytest.approx(0.18e-3 * math.sqrt(2 * (1 + 1 / (gm * rs)) * 1.33), rel=1e-12)
+    rs_nom = 2 / (1 / 100e3 + 1 / 90e3 + 1 / 110e3)
+    assert row.offset_per_fc == pytest.approx(2 * 500e3 * 1e-15 * rs_nom, rel=1e-12)
+    assert row.area_cap == pytest.approx(2 * cint / 2.0e-15 * 1.3, rel=1e-12)
+
+
+def test_row_figures_against_a_factor_of_two():
+    """Sense: a larger k halves the step and Cint, a wider window shrinks Cint."""
+    one = b.budget_row(1.0, 0.45, _base(), 27e-6, UNITS, DENS)
+    two = b.budget_row(2.0, 0.45, _base(), 27e-6, UNITS, DENS)
+    wide = b.budget_row(1.0, 0.9, _base(), 27e-6, UNITS, DENS)
+    assert two.step == pytest.approx(one.step / 2) and two.cint == pytest.approx(one.cint / 2)
+    assert wide.cint == pytest.approx(one.cint / 2)
+    assert two.resolution_paper == pytest.approx(one.resolution_paper * math.sqrt(2))
+    assert two.area_res == pytest.approx(2 * one.area_res)
+
+
+def test_resistor_area_by_hand():
+    # iso_pw: pitch 2.65 + 1.4, drawn length 34.18 + 2 end (end 0.79); xhigh_po_1p41: pitch
+    # 1.41 + 0.48, drawn length 30.13 - 0.16 + 2 end (end 2.16); copies 2, 2, 2 x 10.
+    end_iso = 0.265 + 0.2 + 0.53 / 2 + 0.06
+    end_po = 1.985 + 0.19 / 2 + 0.08
+    iso = 2 * 2 * (2.65 + 1.4) * (34.18 + 2 * end_iso)
+    po = (2 * 2 + 20 * 20) * (1.41 + 0.48) * (30.13 - 0.16 + 2 * end_po)
+    assert b.resistor_area(UNITS, 1.0, 1.0) == pytest.approx(iso + po, rel=1e-12)
+    assert b.resistor_area(UNITS, 3.0, 1.2) == pytest.approx(3.6 * (iso + po), rel=1e-12)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worst_corners_in_both_orders(swap):
+    row = b.budget_row(1.0, 0.45, _base(swap), 27e-6, UNITS, DENS)
+    assert row.step_corner == "ff_125" and row.cint_corner == "ff_125"
+    assert row.resolution_paper_corner == "ss_125" and row.ugf_corner == "ss_125"
+
+
+def test_cint_corner_follows_the_density():
+    """A corner with a smaller step but a much lower MIM density sets Cint."""
+    base = _base()
+    low = replace(base[2], corner="xx", cap="low", rdac=82e3)
+    dens = {"low": 1.0e-15, "nom": 2.0e-15, "high": 2.23e-15}
+    base = [replace(base[0], cap="nom"), base[1], base[2], low]
+    row = b.budget_row(1.0, 0.45, base, 27e-6, UNITS, dens)
+    assert row.step_corner == "ff_125" and row.cint_corner == "xx"
+
+
+LIMITS = {"resolution": 0.5e-3, "supply_current": 45e-6, "area": 0.2e-6}
+
+
+def test_choice_just_past_the_margin():
+    choice = b.choose_k(_base(), 27e-6, UNITS, DENS, LIMITS)
+    assert choice.met and choice.margins[choice.tightest] >= 0.10
+    # the same base with a resolution limit that leaves the best k just under 10 % margin
+    worst = max(max(c.resolution_paper, c.resolution_ota) for c in [choice.row])
+    tight = {**LIMITS, "resolution": worst / 0.9 * 0.999}
+    other = b.choose_k(_base(), 27e-6, UNITS, DENS, tight, k_min=choice.k, k_max=choice.k)
+    assert not other.met and other.tightest == "resolution"
+    edge = {**LIMITS, "resolution": worst / 0.9 * 1.001}
+    assert b.choose_k(_base(), 27e-6, UNITS, DENS, edge, k_min=choice.k, k_max=choice.k).met
+
+
+def test_choice_is_the_largest_tightest_margin():
+    choice = b.choose_k(_base(), 27e-6, UNITS, DENS, LIMITS)
+    best = max(m for _, m in choice.grid)
+    assert min(choice.margins[n] for n in b.FREE) == pytest.approx(best)
+    below = b.choose_k(_base(), 27e-6, UNITS, DENS, LIMITS, k_max=round(choice.k - 0.1, 6))
+    above = b.choose_k(_base(), 27e-6, UNITS, DENS, LIMITS, k_min=round(choice.k + 0.1, 6))
+    assert min(below.margins[n] for n in b.FREE) <= best and min(above.margins[n] for n in b.FREE) <= best
+
+
+@pytest.mark.parametrize("bad", [0.0, -1.0, float("nan"), float("inf"), "2", True])
+def test_bad_numbers_fail(bad):
+    with pytest.raises(b.BudgetError):
+        b.budget_row(bad, 0.45, _base(), 27e-6, UNITS, DENS)
+    with pytest.raises(b.BudgetError):
+        b.budget_row(1.0, bad, _base(), 27e-6, UNITS, DENS)
+
+
+def test_missing_inputs_fail():
+    with pytest.raises(b.BudgetError):
+        b.budget_row(1.0, 0.45, [], 27e-6, UNITS, DENS)
+    with pytest.raises(b.BudgetError, match="tt_27"):
+        b.budget_row(1.0, 0.45, _base()[:2], 27e-6, UNITS, DENS)
+    with pytest.raises(b.BudgetError, match="dac_unit"):
+        b.budget_row(1.0, 0.45, _base(), 27e-6, {"rp": UNITS["rp"], "rn": UNITS["rn"]}, DENS)
+    with pytest.raises(b.BudgetError, match="cap"):
+        b.budget_row(1.0, 0.45, [replace(_base()[0], cap="mid")] + _base()[1:], 27e-6, UNITS, DENS)
+    with pytest.raises(b.BudgetError):
+        b.budget_row(1.0, 0.45, [replace(_base()[0], rdac=float("nan"))] + _base()[1:], 27e-6, UNITS, DENS)
+    with pytest.raises(b.BudgetError, match="area"):
+        b.margins(b.budget_row(1.0, 0.45, _base(), 27e-6, UNITS, DENS), {"resolution": 1, "supply_current": 1})
+
+
+def _kit_copy(tmp_path: Path, kit_root: Path) -> Path:
+    folder = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "continuous"
+    folder.mkdir(parents=True)
+    for which in b.CAP_CORNERS:
+        name = f"parameters_cap_{which}.spice"
+        shutil.copy(kit_root / "sky130A" / "libs.tech" / "combined" / "continuous" / name, folder / name)
+    return folder
+
+
+def test_mim_densities_from_the_kit(kit_root):
+    dens = b.mim_densities(kit_root)
+    assert dens == pytest.approx({"low": 1.78e-15, "nom": 2.0e-15, "high": 2.23e-15}, rel=1e-9)
+
+
+def test_mim_densities_refuse_a_changed_kit(tmp_path, kit_root):
+    folder = _kit_copy(tmp_path, kit_root)
+    high = folder / "parameters_cap_high.spice"
+    text = high.read_text()
+    high.write_text(text.replace(".param sw_cap_mim_ca", ".param sw_cap_mim_ca_x"))
+    with pytest.raises(b.BudgetError, match="sw_cap_mim_ca"):
+        b.mim_densities(tmp_path / "pdk")
+    high.write_text(text + "\n" + [ln for ln in text.splitlines() if "sw_cap_mim_ca" in ln][0] + "\n")
+    with pytest.raises(b.BudgetError, match="2 lines"):
+        b.mim_densities(tmp_path / "pdk")
+    high.unlink()
+    with pytest.raises(b.BudgetError, match="not found"):
+        b.mim_densities(tmp_path / "pdk")
+    with pytest.raises(b.BudgetError, match="not found"):
+        b.mim_densities(tmp_path / "pdk", kit="nokit")
+
+
+def test_corner_caps(tmp_path):
+    caps = b.corner_caps(Path(__file__).resolve().parents[1] / "signoff" / "frontend.limits.toml")
+    assert caps["ss_125"] == "high" and caps["ff_125"] == "low" and caps["tt_27"] == "nom"
+    bad = tmp_path / "bad.toml"
+    bad.write_text('[[corner]]\nname = "x"\ncap = "mid"\n')
+    with pytest.raises(b.BudgetError, match="mid"):
+        b.corner_caps(bad)
+    bad.write_text("[[corner]\n")
+    with pytest.raises(b.BudgetError):
+        b.corner_caps(bad)
+    with pytest.raises(b.BudgetError, match="not found"):
+        b.corner_caps(tmp_path / "none.toml")
