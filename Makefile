@@ -1,7 +1,8 @@
 # durloom: set up, build every netlist and layout from source, then sign off.
 #   make            set-up (venv, packages, xschem's folder), netlists, layouts and the sign-off run
 #   make test       the project's own tests (pytest); sets up and builds what they read first
-#   make study      the resistor temperature study (minutes; rewrites reports/resistor_study.*)
+#   make study      the resistor temperature study (minutes; rewrites reports/resistor_study.*,
+#                   reports/frontend_budget.* and the bridge's schematic xschem/bridge.sch)
 # One Magic process and one ngspice thread per cell; cells build in parallel with make -j.
 # durloom design note, section 9.
 
@@ -81,6 +82,7 @@ test: $(SETUP) netlists layout
 
 study: $(SETUP) $(KIT_OK)
 	$(PY) -m durloom.study.tempco --build build/study --report reports
+	$(PY) -m durloom.blocks.bridge_schematic --study reports/resistor_study.json --out xschem/bridge.sch
 
 clean:
 	rm -rf build

@@ -67,7 +67,7 @@ VDD): supply and sense resistor agree, 57.49 µA each, because they are one bran
 carries 57.87 µA, and with rs = 0 all three read 57.85 µA. A probe of that shape cannot see
 the fault. Every deck here therefore sets rs = 0 on iso_pw's diode models before each
 analysis; a series resistance of 1e-11 Ω has no physical effect. The resistor study now includes
-a repair generated from the kit's own card (``durloom/models.py``: the pw2dn and pd2nw diode
+a repair generated from the kit's own card (``durloom.models``: the pw2dn and pd2nw diode
 subcircuits with rs = 0, included before the kit library, where ngspice keeps the first
 definition); every bench of the project that simulates iso_pw must include the same file.
 

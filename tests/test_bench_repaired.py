@@ -106,31 +106,51 @@ def test_a_header_without_one_kit_resistor_line_is_refused_before_any_run(tmp_pa
 
 # --- the sign-off's bench, with the repair and with the kit's card -----------------------------------
 
+K1_CELLS = ROOT / "tests" / "cases" / "bridge_k1_schematic.spice"
+
+
 @pytest.fixture(scope="module")
 def bridge_runs(bridge_sim_tt27, tmp_path_factory):
-    """The sign-off's bridge bench at tt_27, then the same deck on its header: repaired and kit card."""
+    """The sign-off's bridge bench at tt_27, then the same deck on its header: with the repairs on
+    the sign-off's extracted bridge; and, on the bridge as first drawn (k = 1, its schematic's
+    netlist, tests/cases/bridge_k1_schematic.spice), with the repairs and with the kit's card."""
     header, cells = bridge_sim_tt27 / "header.spice", bridge_sim_tt27 / "cells.spice"
     runs = {"signoff": spice.read_values(bridge_sim_tt27 / "figures.txt", repaired.figure_names(DECK.read_text()))}
     for card in repaired.CARDS:
         folder = tmp_path_factory.mktemp(card)
-        run = repaired.run_bench(DECK, folder, header, cells, card=card)
-        runs[card] = run.figures
-        runs[f"{card}_deck"] = (folder / f"{DECK.stem}.spice").read_text()
+        if card == "repaired":
+            run = repaired.run_bench(DECK, folder, header, cells, card=card)
+            runs[card] = run.figures
+            runs[f"{card}_deck"] = (folder / f"{DECK.stem}.spice").read_text()
+        else:
+            # The kit's card as is does not reach an operating point on the bridge as drawn now
+            # (8 iso_pw units per resistor, each with two of the broken diodes).
+            with pytest.raises(spice.SpiceError, match="operating point"):
+                repaired.run_bench(DECK, folder, header, cells, card=card)
+            runs[f"{card}_deck"] = (folder / f"{DECK.stem}.spice").read_text()
+        k1 = tmp_path_factory.mktemp(f"{card}_k1")
+        runs[f"{card}_k1"] = repaired.run_bench(DECK, k1, header, K1_CELLS, card=card).figures
     runs["header"] = header.read_text()
     return runs
 
 
 def test_the_repaired_bench_keeps_kcl_and_the_kit_card_breaks_it(bridge_runs):
-    rep, kit = bridge_runs["repaired"], bridge_runs["kit"]
-    assert abs(rep["kcl_residual_na"]) < 1.0
-    assert abs(kit["kcl_residual_na"]) > 1000.0, "the kit's card keeps KCL within 1 µA: the repair may go"
-    # The issue's failing case (tt, 27 °C, 1.8 V): 19.13 µA repaired against 3.24 µA on the kit's
-    # cards. With the diode repair alone it read 19.08 µA: the body repair puts xhigh_po at the
-    # card's R at 27 °C, 0.49 % below the kit's flat R (the card's at 25 °C), and iso_pw keeps its R.
-    assert rep["supply_ua"] == pytest.approx(19.13, abs=0.02)
-    assert rep["isump_ua"] == pytest.approx(-1.18, abs=0.02)
-    assert rep["isumn_ua"] == pytest.approx(1.42, abs=0.02)
-    assert kit["supply_ua"] == pytest.approx(3.24, abs=0.05)
+    rep, rep1, kit1 = bridge_runs["repaired"], bridge_runs["repaired_k1"], bridge_runs["kit_k1"]
+    assert abs(rep["kcl_residual_na"]) < 1.0 and abs(rep1["kcl_residual_na"]) < 1.0
+    assert rep == bridge_runs["signoff"]
+    assert abs(kit1["kcl_residual_na"]) > 1000.0, "the kit's card keeps KCL within 1 µA: the repair may go"
+    # The bridge as first drawn (tt, 27 °C, 1.8 V): 19.13 µA repaired. With the diode repair alone
+    # it read 19.08 µA: the body repair puts xhigh_po at the card's R at 27 °C, 0.49 % below the
+    # kit's flat R (the card's at 25 °C), and iso_pw keeps its R. On the kit's cards its schematic
+    # netlist reads 18.50 µA, +3.75 µA at sump and a 5.59 µA residual; its extracted netlist read
+    # 3.24 µA with a 20.2 µA residual (durloom design note, section 4): a conductance near 1e11 S
+    # leaves a solution that depends on the netlist, wrong in both.
+    assert rep1["supply_ua"] == pytest.approx(19.13, abs=0.02)
+    assert rep1["isump_ua"] == pytest.approx(-1.18, abs=0.02)
+    assert rep1["isumn_ua"] == pytest.approx(1.42, abs=0.02)
+    assert kit1["supply_ua"] == pytest.approx(18.50, abs=0.05)
+    assert kit1["isump_ua"] == pytest.approx(3.75, abs=0.05)
+    assert kit1["kcl_residual_na"] == pytest.approx(5590, rel=0.01)
 
 
 def test_the_repaired_run_read_the_repairs_and_not_the_kits_resistor_file(bridge_runs):

@@ -185,3 +185,43 @@ def test_corner_caps(tmp_path):
         b.corner_caps(bad)
     with pytest.raises(b.BudgetError, match="not found"):
         b.corner_caps(tmp_path / "none.toml")
+
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_one_row_of_the_committed_table_by_hand():
+    """reports/frontend_budget.json, k = 2, ±0.45 V: every figure again from its base corners, by
+    hand (the design note's formulas written out here, not durloom.study.budget's code)."""
+    import json
+    data = json.loads((ROOT / "reports" / "frontend_budget.json").read_text())
+    row = next(r for r in data["table"] if r["k"] == 2.0 and r["window"] == 0.45)
+    corners = {c["corner"]: c for c in data["base"]["corners"]}
+    ff, ss, tt = corners["ff_125"], corners["ss_125"], corners["tt_27"]
+    dens = data["densities_f_per_um2"]
+    # the largest step is ff 125 °C's (the lowest RDAC), which is also cap low
+    step = 1.8 / (8 * ff["rdac"] * 2)
+    assert row["step_corner"] == "ff_125" and row["step"] == pytest.approx(step, rel=1e-9)
+    cint = 1.5 * step * 2e-6 / 0.45 * 2.0 / 1.78
+    assert row["cint"] == pytest.approx(cint, rel=1e-6)
+    gm = 2 * math.pi * 8e6 * 1.1 * cint * 2.23 / 2.0
+    assert row["ugf_corner"] == "ss_125" and row["gm"] == pytest.approx(gm, rel=1e-6)
+    assert row["i_ota"] == pytest.approx(2 * gm / 31, rel=1e-6)
+    assert row["i_total"] == pytest.approx(data["base"]["current_tt27"] / 2 + 2 * gm / 31 + 3e-6, rel=1e-6)
+    assert row["resolution_paper"] == pytest.approx(ss["resolution_bridge"] * math.sqrt(2 * 1.3 * 1.33), rel=1e-9)
+    rs_tt = 2 / (1 / tt["rp"] + 1 / tt["rn"] + 1 / tt["rdac"])
+    assert row["offset_per_fc"] == pytest.approx(2 * 500e3 * 1e-15 * rs_tt, rel=1e-9)
+    assert dens == pytest.approx({"low": 1.78e-15, "nom": 2.0e-15, "high": 2.23e-15}, rel=1e-9)
+
+
+def test_the_budgets_base_is_the_studys_base_design():
+    """The budget's base corners are the study's base design (reports/resistor_study.json), and its
+    resistors-only resolution times the paper's factors (30 % OTA noise, sinc2 1.33) is the study's
+    resolution. Equation (7) itself is checked by hand in tests/test_bridge_equations.py."""
+    import json
+    data = json.loads((ROOT / "reports" / "frontend_budget.json").read_text())
+    study = json.loads((ROOT / "reports" / "resistor_study.json").read_text())
+    ss = next(c for c in data["base"]["corners"] if c["corner"] == "ss_125")
+    fig = next(f for f in study["base"]["figures"]["sim"] if f["corner"] == "ss_125")
+    assert ss["rp"] == fig["rp"] and ss["rdac"] == fig["rdac"]
+    assert fig["resolution"] == pytest.approx(ss["resolution_bridge"] * math.sqrt(1.3 * 1.33), rel=1e-9)

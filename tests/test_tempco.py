@@ -3,7 +3,9 @@ model card in ngspice (with the diode rs repair, and screen d on that run), the 
 input orders, the model cards read from the kit, the geometry limits, the decks' diode card, the
 supply sensitivity against hand figures, the limits and the current budget read from the
 specification, the report's words rendered from a study made by hand (the limits it carries, what
-the sign-off takes of the repair, no machine path), and the failures that must stop the study
+the sign-off takes of the repair, no machine path, the one figure of the bodies as the kit writes
+them, the provisional k and the units as drawn, the citations) and from the recorded pre-repair
+sweeps, the plot's two panels, and the failures that must stop the study
 (garbled or truncated output, a missing or garbled row of the specification, a wrong kit, an
 unknown device, the command line)."""
 
@@ -353,6 +355,36 @@ def test_proposal_keeps_x_and_current():
     assert prop.rdac == pytest.approx(prop.units["dac_unit"]["r_total"] / 8)
 
 
+@pytest.mark.parametrize("k", [1.0, 2.1, 3.2, 4.7])
+def test_scaled_units_keep_an_even_count(k):
+    """The bridge interdigitates its arms ABBA...: every scale gives an even count per resistor,
+    also where the nearest even count would make a unit shorter than the kit allows (iso_pw's
+    26.5 µm: its swept unit is 40 kΩ here, so 2.1 x 100 kΩ is 5.25 units of 40 kΩ, and 6 units
+    would each be shorter than the swept one)."""
+    from durloom.study.design import scaled
+    pos = _curve("iso_pw", 2.65, 26.5, 40e3, 3.5e-3, 3.5e-3, 0.27)
+    neg = _curve("xhigh_po", 1.41, 20.0, 30e3, 0.0, -2.47e-3, 0.15)
+    corners = spec_corners(REPO / "signoff" / "frontend.limits.toml")
+    base = propose(pos, neg, corners, current_budget(REPO / "signoff" / "frontend.limits.toml").target)
+    drawn = scaled(base, k, pos, neg, corners)
+    for key, dev in (("rp", "iso_pw"), ("rn", "xhigh_po")):
+        unit = drawn.units[key]
+        assert unit["count"] % 2 == 0 and unit["count"] >= 2, (key, unit["count"])
+        assert unit["l"] >= DEVICES[dev].lmin
+    assert drawn.rp == pytest.approx(k * base.rp_target, rel=0.02)
+    with pytest.raises(ValueError, match="scale"):
+        scaled(base, 0.0, pos, neg, corners)
+
+
+def test_an_even_count_steps_down_by_two():
+    from durloom.study.design import _units
+    pos = _curve("iso_pw", 2.65, 26.5, 40e3, 3.5e-3, 3.5e-3, 0.27)
+    # 5.25 swept units: 6 would be shorter than 26.5 µm, so 4, never 5
+    unit = _units(210e3, pos, 26.5, count=6, step=2)
+    assert unit["count"] == 4 and unit["l"] >= 26.5
+    assert _units(210e3, pos, 26.5, count=6)["count"] == 5
+
+
 # --- the screens' limits ----------------------------------------------------------------------
 
 def _op(i_true, upper=None, lower_error=0.0):
@@ -620,11 +652,13 @@ def test_shown_path_has_no_machine_path(tmp_path, monkeypatch):
 
 # --- the report, rendered from a study made by hand ------------------------------------------------
 
-def _synthetic_study(spec, bv=0.0302):
-    """A study record of two rows (iso_pw and xhigh_po) with synthetic curves and screens, limits
-    and budget read from `spec`; no ngspice run."""
+def _synthetic_study(spec, bv=0.0302, repaired=False):
+    """A study record of two rows (iso_pw and xhigh_po) with synthetic curves, sweeps and screens,
+    limits and budget read from `spec`; no ngspice run. As the kit in ngspice (xhigh_po flat, both
+    bodies noiseless, the diode repair only), or `repaired`: as a run with every repair
+    (xhigh_po on its card's TC, both bodies thermal, model_repairs.spice)."""
     pos = _curve("iso_pw", 2.65, 26.5, 40e3, 3.5e-3, 3.5e-3, 0.27)
-    neg = _curve("xhigh_po", 1.41, 20.0, 30e3, 0.0, -2.47e-3, 0.15)
+    neg = _curve("xhigh_po", 1.41, 20.0, 30e3, -2.47e-3 if repaired else 0.0, -2.47e-3, 0.15)
     corners = spec_corners(spec)
     budget = current_budget(spec)
     limits = {"resolution": resolution_limit(spec),
@@ -644,10 +678,17 @@ def _synthetic_study(spec, bv=0.0302):
                "r27": {s: curve.r27_tt * ratio_at(curve, s, 27.0) for s in SECTIONS},
                "bias_upper": 1.0, "bias_lower": 1.0, "vdd_bias": slopes[curve.device]["vdd_bias"],
                "body_current": 0.0, "kit_r_shift": 0.0, "warnings": [],
-               # as the kit in ngspice: iso_pw's body noiseless, xhigh_po flat and noiseless
-               "screens": (_fake(tc1=3.5e-3, card_tc1=3.5e-3, noise_ratio=0.001, kit_error=0.3)
-                           if curve.device == "iso_pw" else
-                           _fake(tc1=-2e-6, card_tc1=-2.47e-3, noise_ratio=0.06, kit_error=0.0))}
+               "sweeps": {s: Sweep(curve.device, curve.w, curve.l, s, curve.temps,
+                                   tuple(curve.r27_tt * np.array(curve.ratio[s])), (), (), {}, None, (), "",
+                                   "repaired") for s in SECTIONS}}
+        if repaired:
+            row["screens"] = _fake(tc1=curve.fits["tt"].tc1, card_tc1=card.tc1_27, kit_error=0.3
+                                   if curve.device == "iso_pw" else 0.0)
+        else:
+            # as the kit in ngspice: iso_pw's body noiseless, xhigh_po flat and noiseless
+            row["screens"] = (_fake(tc1=3.5e-3, card_tc1=3.5e-3, noise_ratio=0.001, kit_error=0.3)
+                              if curve.device == "iso_pw" else
+                              _fake(tc1=-2e-6, card_tc1=-2.47e-3, noise_ratio=0.06, kit_error=0.0))
         rows.append(row)
     supply = {"bridge": supply_sensitivity(prop.rp, prop.rn, prop.rdac, slopes["iso_pw"], slopes["xhigh_po"],
                                                   pos, neg),
@@ -660,13 +701,14 @@ def _synthetic_study(spec, bv=0.0302):
                          state="0000000", date="2026-01-01 00:00", ngspice="ngspice-45",
                          library="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice", rows=rows,
                          positive=asdict(Candidate("iso_pw", 2.65, 26.5, 3.5e-3)),
-                         negative=asdict(Candidate("xhigh_po", 1.41, 20.0, 0.0)),
+                         negative=asdict(Candidate("xhigh_po", 1.41, 20.0, neg.fits["tt"].tc1)),
                          proposal=asdict(prop),
                          figures={"target": evaluate_design(prop.rp_target, prop.rn_target, prop.rdac_target,
                                                                    pos, neg, corners),
                                   "units": evaluate_design(prop.rp, prop.rn, prop.rdac, pos, neg, corners)},
                          supply=supply, limits=limits, repaired_devices=("generic_pd", "iso_pw"),
-                         repair="build/study/diode_rs_repair.spice", json_path="build/study/study.json")
+                         repair="build/study/" + (models.MODEL_REPAIRS_FILE if repaired else models.REPAIR_FILE),
+                         json_path="build/study/study.json")
     return study, corners
 
 
@@ -729,3 +771,158 @@ def test_report_says_whether_the_limit_and_the_budget_are_met():
     assert "against the budget 28.2 µA, within it" in text
     study.limits["budget"]["budget"] = i_tt * (1 - 1e-6)
     assert "**over it**" in render_report(study, corners)
+
+
+# --- the report and the plot of a run with every repair, the budget and the as-kit figure ----------
+
+def _repaired_study(kit_root, as_kit=True):
+    """The synthetic study as a run with every repair: the front end's budget sized from its base
+    design (the provisional k and the units as drawn, durloom.study.analysis) and, with `as_kit`,
+    the figure of the bodies as the kit writes them, taken from the synthetic study with xhigh_po
+    flat and both bodies noiseless (its base design's worst resolution)."""
+    from durloom.study.analysis import Inputs, _size_for_budget, curve_of
+    from durloom.study.budget import corner_caps, mim_densities
+    from durloom.study.design import Proposal
+    from durloom.study.limits import budget_limits
+    study, corners = _synthetic_study(SPEC, repaired=True)
+    inputs = Inputs(corners=corners, budget=current_budget(SPEC), limits=study.limits,
+                    terms=VoltageTerms(0.0133, 0.0302, ""), repaired=("generic_pd", "iso_pw"), cards={},
+                    library=study.library, caps=corner_caps(SPEC), densities=mim_densities(kit_root),
+                    budget_limits=budget_limits(SPEC))
+    _size_for_budget(study, inputs, curve_of(study.rows[0]), curve_of(study.rows[1]), Proposal(**study.proposal))
+    if as_kit:
+        flat, _ = _synthetic_study(SPEC)
+        worst = max((f for f in flat.figures["units"]["sim"] if f.resolution is not None),
+                    key=lambda f: f.resolution)
+        tt27 = next(f for f in flat.figures["units"]["sim"] if f.corner == "tt_27")
+        study.as_kit = {"devices": {"iso_pw": {"w": 2.65, "tc1": 3.5e-3, "tc2": 0.0, "noise_ratio": 0.001},
+                                    "xhigh_po": {"w": 1.41, "tc1": -2e-6, "tc2": 0.0, "noise_ratio": 0.068}},
+                        "worst_resolution": worst.resolution, "corner": worst.corner, "current": tt27.current}
+    return study, corners
+
+
+def _summary_line(text: str, start: str) -> str:
+    lines = [line for line in text.splitlines() if line.startswith(start)]
+    assert len(lines) == 1, f"{len(lines)} lines start with {start!r}"
+    return lines[0]
+
+
+def test_report_keeps_the_one_figure_of_the_bodies_as_the_kit_writes_them(kit_root):
+    study, corners = _repaired_study(kit_root)
+    text = render_report(study, corners)
+    line = _summary_line(text, "- As the kit writes the resistor bodies")
+    worst = study.as_kit["worst_resolution"]
+    assert 0.5e-3 < worst < 0.7e-3          # the flat synthetic study's own worst corner
+    assert f"worst resolution {worst * 1e3:.3f} mK rms at {study.as_kit['corner']}" in line
+    assert "xhigh_po w 1.41 µm TC1 -0.002e-3 /K (flat; card -2.470e-3)" in line
+    assert "iso_pw w 2.65 µm TC1 +3.500e-3 /K, noise 0.001 of √(4kT/R)" in line
+    assert "noise 0.068 of √(4kT/R)" in line
+    # The simulated rows are the repaired ones: no body is called noiseless, xhigh_po is not flat.
+    assert "Noiseless" not in text and "noiseless bodies" not in text.lower() and "flat in ngspice" not in text
+    assert "- Noise (screen b): every body's noise is √(4kT/R) within" in text
+    assert "every repair of `durloom.models` in force (`model_repairs.spice` in every deck" in text
+    # A run without the runs of the diode repair alone (the recorded pre-repair set) says so.
+    study.as_kit = None
+    text = render_report(study, corners)
+    assert "this run holds no as-kit figure" in _summary_line(text, "- As the kit writes the resistor bodies")
+
+
+def test_report_names_the_chosen_k_and_the_units_as_drawn(kit_root):
+    study, corners = _repaired_study(kit_root)
+    assert study.k is not None and study.chosen is not None
+    text = render_report(study, corners)
+    line = _summary_line(text, "- As drawn at the provisional k")
+    assert line.startswith(f"- As drawn at the provisional k = {study.k:g} ")
+    assert "`reports/frontend_budget.md`" in line
+    units = study.chosen["units"]
+    assert all(units[key]["count"] % 2 == 0 for key in ("rp", "rn"))
+    for key, name in (("rp", "Rp"), ("rn", "Rn")):
+        u = units[key]
+        assert f"- {name}: {u['count']} × {u['device']} w {u['w']:.3f} µm, l {u['l']:.3f} µm" in text
+    assert f"- DAC unit: {units['dac_unit']['count']} × the Rn unit in series" in text
+    assert f"### As drawn at the provisional k = {study.k:g}" in text
+    # the current at tt 27 °C and what it leaves of the supply_current row (45 µA) for OTA, CMFB and bias
+    i_tt = next(f.current for f in study.figures["chosen"]["sim"] if f.corner == "tt_27")
+    assert i_tt == pytest.approx(study.figures["units"]["sim"][0].current / study.k, rel=0.05)
+    from durloom.study.report import si
+    assert f"for OTA, CMFB and bias at tt, 27 °C: **{si(45e-6 - i_tt, 'A')}**" in text
+    # the base design stays in the report beside it
+    assert "- Base design (k = 1, the least worst-corner resolution at 27 µA)" in text
+    # a run whose budget did not run says so plainly
+    text = render_report(dataclasses.replace(study, k=None, chosen=None, budget=None,
+                                             figures={k: v for k, v in study.figures.items() if k != "chosen"}),
+                         corners)
+    assert "This run holds no design at a scale k" in text and "### As drawn" not in text
+
+
+def test_report_cites_the_design_note_and_the_kit_comment():
+    for repaired in (False, True):
+        study, corners = _synthetic_study(SPEC, repaired=repaired)
+        text = render_report(study, corners)
+        assert "DR10" not in text and "review" not in text.lower()
+        assert "durloom design note, section 4" in text
+        # xhigh_po's card TC: fitted on 1.4 kΩ/sq silicon, said where its TC figures are
+        assert text.count("fitted on 1.4 kΩ/sq silicon") >= 3
+        assert "to be updated with 2 kΩ/sq silicon" in text
+        negative = _summary_line(text, "- Positive:")
+        assert "1.4 kΩ/sq" in negative
+        assert ("screen a agrees" in negative) is repaired
+
+
+def test_report_from_the_recorded_pre_repair_sweeps_says_what_it_lacks(kit_root):
+    # The recorded run of tests/test_study_split.py: the diode repair only, no runs of the diode
+    # repair alone beside it, so no as-kit figure; the budget's k and units are there.
+    from durloom.study.analysis import analyse, read_inputs
+    from test_study_split import load_sweeps
+    results, run = load_sweeps()
+    study = analyse(results, read_inputs(SPEC, kit_root), command=run["command"], state=run["state"],
+                    date=run["date"], ngspice=run["ngspice"], repair=run["repair"])
+    study.json_path = "build/study/study.json"
+    assert study.as_kit is None and study.k is not None
+    text = render_report(study)
+    assert "this run holds no as-kit figure" in text
+    assert "- Simulated: the diode repair only (`diode_rs_repair.spice`)" in text
+    assert "every repair of `durloom.models` in force" not in text
+    assert "worst resolution 0.391 mK rms at ss_125" in _summary_line(text, "- Base design (k = 1")
+    assert f"### As drawn at the provisional k = {study.k:g}" in text
+
+
+def _lines_at(ax, y):
+    return [line for line in ax.get_lines() if len(set(line.get_ydata())) == 1 and line.get_ydata()[0] == y]
+
+
+def test_plot_shows_the_pair_and_the_balancing_point_of_the_design_as_drawn(kit_root, tmp_path):
+    from durloom.study.design import DAC_UNITS
+    from durloom.study.plot import plot_figure, write_plot, x_curves
+    study, corners = _repaired_study(kit_root)
+    fig = plot_figure(study)
+    left, right = fig.axes
+    labels = [line.get_label() for line in left.get_lines()]
+    assert "iso_pw w=2.65 µm (chosen)" in labels and "xhigh_po w=1.41 µm (chosen)" in labels
+    assert "xhigh_po by its model card (tt)" in labels
+    widths = {line.get_label(): line.get_linewidth() for line in left.get_lines()}
+    assert min(w for name, w in widths.items() if "(chosen)" in name) > \
+        max(w for name, w in widths.items() if "(chosen)" not in name)
+    # right: X(T) in tt, hh and ll, the ten corners, the DAC's range and the design limit
+    assert [line.get_label() for line in right.get_lines()][:3] == [f"{s} (both resistors)" for s in SECTIONS]
+    points = right.collections[0].get_offsets()
+    figs = study.figures["chosen"]["sim"]
+    assert len(points) == len(corners) == 10
+    assert sorted(map(tuple, np.asarray(points))) == sorted((f.temp, f.x) for f in figs)
+    limit = DAC_UNITS / 2 - study.chosen["margin"]
+    for y in (DAC_UNITS / 2, -DAC_UNITS / 2, limit, -limit):
+        assert len(_lines_at(right, y)) == 1, y
+    # each corner lies on its section's curve (the corners' X from the design's own figures)
+    for f in figs:
+        assert x_curves(study, [f.temp])[f.section_p][0] == pytest.approx(f.x, abs=1e-6), f.corner
+    title = fig._suptitle.get_text()
+    assert study.date in title and study.state in title and "every model repair in force" in title
+    import matplotlib.pyplot as plt
+    plt.close(fig)
+    # a run with the diode repair only says so instead
+    flat, _ = _synthetic_study(SPEC)
+    fig = plot_figure(flat)
+    assert "the diode repair only" in fig._suptitle.get_text() and "base design, k = 1" in fig.axes[1].get_title()
+    plt.close(fig)
+    write_plot(study, tmp_path / "resistor_study.png")
+    assert (tmp_path / "resistor_study.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

@@ -174,8 +174,9 @@ class Proposal:
     rdac: float
 
 
-def _units(total: float, curve: Curve, lmin: float, count: int | None = None) -> dict:
-    """`total` ohms as series units of the curve's width; each unit's l scaled from the swept one."""
+def _units(total: float, curve: Curve, lmin: float, count: int | None = None, step: int = 1) -> dict:
+    """`total` ohms as series units of the curve's width; each unit's l scaled from the swept one.
+    Where a unit would be shorter than lmin the count falls by `step` (2 keeps an even count even)."""
     dev = DEVICES[curve.device]
     per_um = curve.r27_tt / (curve.l + dev.dl)            # ohm per µm of effective length
     if count is None:
@@ -185,8 +186,8 @@ def _units(total: float, curve: Curve, lmin: float, count: int | None = None) ->
     def length(n: int) -> float:
         return snap(total / n / per_um - dev.dl, UNIT_STEP)
 
-    while count > 1 and length(count) < lmin:
-        count -= 1
+    while count > step and length(count) < lmin:
+        count -= step
     l_unit = length(count)
     if l_unit < lmin:
         raise ValueError(f"{curve.device}: {total:.0f} ohm needs l = {l_unit} µm < {lmin} µm")
@@ -242,8 +243,9 @@ def layout_units(rp0: float, rn0: float, rdac0: float, pos: Curve, neg: Curve, c
     tt, 27 °C. Rp's count is the one nearest the swept geometry (even: the nearest even count), Rn
     takes the same count; the DAC unit is whole units of Rn's geometry."""
     dev_p, dev_n = DEVICES[pos.device], DEVICES[neg.device]
-    up = _units(rp0, pos, dev_p.lmin, count=_even_count(rp0, pos) if even else None)
-    un = _units(rn0, neg, dev_n.lmin, count=up["count"])
+    step = 2 if even else 1
+    up = _units(rp0, pos, dev_p.lmin, count=_even_count(rp0, pos) if even else None, step=step)
+    un = _units(rn0, neg, dev_n.lmin, count=up["count"], step=step)
     # The DAC unit (8 RDAC) in series units of the same geometry as Rn's, so that RDAC/Rn is a
     # ratio of whole units of one resistor; of the two nearest counts, the one that keeps the
     # constraints with the better resolution (else the one with the smaller |X|).

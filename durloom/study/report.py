@@ -1,10 +1,11 @@
 """reports/resistor_study.md, written from the jinja2 template templates/resistor_study.md.j2.
 
-The words are the template's; this module picks the figures out of the Study record (the worst
-corner, the ranges of X, the rows that fail a screen, what the sign-off takes of the repair) and
-gives the template the number formats as filters: si (engineering prefixes), tc, tc2, mk,
-pct_per_v, limit_text, fmt (a Python format spec) and line (a block of the template as one line of
-the report, its lines joined by single spaces).
+The words are the template's; this module picks the figures out of the Study record (the base
+design and the design as drawn at the provisional k, their worst corners and ranges of X, the one
+figure of ngspice reading the resistor bodies as the kit writes them, the rows that fail a screen,
+what the sign-off takes of the repair) and gives the template the number formats as filters: si
+(engineering prefixes), tc, tc2, mk, pct_per_v, limit_text, fmt (a Python format spec) and line (a
+block of the template as one line of the report, its lines joined by single spaces).
 """
 
 from __future__ import annotations
@@ -19,7 +20,7 @@ from durloom.study.analysis import Study
 from durloom.study.devices import DEVICES, UNIT_STEP, on_grid
 from durloom.study.paths import shown_path
 
-__all__ = ["render_report", "signoff_repair_text"]
+__all__ = ["render_report", "signoff_repair_text", "all_repairs"]
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 REPORT_TEMPLATE = "resistor_study.md.j2"
@@ -123,25 +124,34 @@ def _noted(figs: list) -> tuple[list, list]:
     return rows, notes
 
 
+def all_repairs(study: Study) -> bool:
+    """Whether the run's decks took every repair of durloom.models (model_repairs.spice), or (a run
+    from before the body repair) the diode repair alone."""
+    return Path(study.repair).name == models.MODEL_REPAIRS_FILE
+
+
 def _signoff_facts(study: Study) -> dict:
     """What the sign-off's benches take of the repair (durloom design note, sections 4 and 7).
 
     The devices that need a command bench are the bench rule's, durloom.models.NEEDS_REPAIR. This
-    run's findings (a kit subcircuit that holds a diode the repair replaces, or a TC or noise that
-    disagrees with the card, screens a and b) explain them, and any difference between the two is
-    said plainly.
+    run's findings (a kit subcircuit that holds a diode the repair replaces, a body the run's repair
+    replaces, or a TC or noise that disagrees with the card, screens a and b) explain them, and any
+    difference between the two is said plainly.
     """
     held = set(study.repaired_devices)
+    bodies = set(models.REPAIRED_BODIES) if all_repairs(study) else set()
+    replaced = [d for d, dev in DEVICES.items() if dev.subckt in bodies]
     faults: dict[str, list[str]] = {}
     for r in study.rows:
         kinds = faults.setdefault(r["device"], [])
         for screen, kind in (("a", "TC"), ("b", "noise")):
             if not r["screens"][screen]["pass"] and kind not in kinds:
                 kinds.append(kind)
-    found = [d for d in DEVICES if d in held or faults.get(d)]
+    found = [d for d in DEVICES if d in held or d in replaced or faults.get(d)]
     must = [d for d, dev in DEVICES.items() if models.NEEDS_REPAIR.match(dev.subckt)]
     return {"must": must,
             "in_kit": [d for d in DEVICES if d in held],
+            "in_body": replaced,
             "unrepaired": [f"{d}'s {' and '.join(faults[d])}" for d in DEVICES if faults.get(d)],
             "unlisted": [d for d in found if d not in must],
             "spare": [d for d in must if d not in found]}
@@ -152,49 +162,106 @@ def signoff_repair_text(study: Study) -> str:
     return _ENV.get_template(SIGNOFF_TEMPLATE).render(**_signoff_facts(study)).rstrip("\n")
 
 
+def _design(prop: dict, figs: dict) -> dict:
+    """What the report says of one design (units and corner figures): its values, current, X
+    ranges, worst resolution, DAC step and corner tables."""
+    u = prop["units"]
+    xs = {v: [f.x for f in figs[v]] for v in ("sim", "card", "split")}
+    steps = [f.vdd / (design.DAC_UNITS * f.rdac) for f in figs["sim"] + figs["card"]]
+    return {
+        "prop": prop, "u": u, "rp": prop["rp"], "rn": prop["rn"], "rdac": prop["rdac"],
+        "limit_x": design.DAC_UNITS / 2 - prop["margin"],
+        "i_tt": next(f for f in figs["sim"] if f.corner == "tt_27"),
+        "i_max": max(figs["sim"], key=lambda f: f.current),
+        "worst": _worst(figs["sim"]),
+        "x_range": {v: (min(x), max(x)) for v, x in xs.items()},
+        "split_out": max(abs(x) for x in xs["split"]) > design.DAC_UNITS / 2,
+        "x_in": max(abs(x) for x in xs["sim"] + xs["card"]) <= design.DAC_UNITS / 2 - prop["margin"] + 1e-9,
+        "max_step": max(steps),
+        "grid_ok": all(on_grid(u[k][d], UNIT_STEP) for k in ("rp", "rn") for d in ("w", "l")),
+        "counts_even": all(u[k]["count"] % 2 == 0 for k in ("rp", "rn")),
+        "tables": {v: _noted(figs[v]) for v in ("sim", "card", "split")},
+    }
+
+
+def _ties(study: Study) -> list[dict]:
+    """The widths more extreme than the chosen one of the same device: each lies within
+    design.TIE_BAND of it, and the choice went to the width listed first. `apart` is the part of
+    the chosen TC1 by which the other is more extreme."""
+    out = []
+    for chosen, sign in ((study.positive, 1.0), (study.negative, -1.0)):
+        for r in study.rows:
+            tc1 = r["fits"]["tt"].tc1
+            if r["device"] == chosen["device"] and r["w"] != chosen["w"] and sign * (tc1 - chosen["tc1"]) > 0:
+                out.append({"device": r["device"], "w": r["w"], "tc1": tc1, "chosen_w": chosen["w"],
+                            "apart": abs(tc1 - chosen["tc1"]) / abs(chosen["tc1"]),
+                            "sense": "positive" if sign > 0 else "negative"})
+    return out
+
+
+def _as_kit(study: Study) -> dict | None:
+    """Study.as_kit with each device's card TC1 about 27 °C (tt) and whether ngspice ran it flat."""
+    if study.as_kit is None:
+        return None
+    devices = []
+    for name, d in study.as_kit["devices"].items():
+        card = next(r["cards"]["tt"] for r in study.rows if r["device"] == name)
+        devices.append({**d, "device": name, "card_tc1": card.tc1_27, "flat": abs(d["tc1"]) <= screens.TC_FLOOR})
+    return {**study.as_kit, "list": devices}
+
+
 def _context(study: Study) -> dict:
     rows = study.rows
     pos, neg, prop = study.positive, study.negative, study.proposal
-    units, target = study.figures["units"], study.figures["target"]
     row_p, row_n = _row(study, pos["device"], pos["w"]), _row(study, neg["device"], neg["w"])
     sup = study.supply
-    xs = {v: [f.x for f in units[v]] for v in ("sim", "card", "split")}
-    steps = [f.vdd / (design.DAC_UNITS * f.rdac) for f in units["sim"] + units["card"]]
     b = sup["bridge"]
     mk_per_v = b["bridge"]["k_per_v"] * 1e3
     limit = max(abs(sup["limit"]["min"]), abs(sup["limit"]["max"]))
-    u = prop["units"]
+    base = _design(prop, study.figures["units"])
+    drawn = _design(study.chosen, study.figures["chosen"]) if study.chosen is not None else None
+    shown = drawn or base
+    # R at the 0 V terminal with the kit's text against the repaired: a body the repair rewrites
+    # moves by its TC (tens of %), any other stays within ppm.
+    moved = [r for r in rows if r["kit_r_shift"] > 1e-6]
+    as_kit = _as_kit(study)
+    budget = study.limits["budget"]
     return {
-        "study": study, "rows": rows, "pos": pos, "neg": neg, "prop": prop, "u": u,
-        "row_p": row_p, "row_n": row_n, "budget": study.limits["budget"],
+        "study": study, "rows": rows, "pos": pos, "neg": neg, "prop": prop,
+        "row_p": row_p, "row_n": row_n, "budget": budget,
         "res_limit": limit_text(study.limits["resolution"]),
+        "res_max": study.limits["resolution"]["max"] * 1e-3,
         "json_path": shown_path(study.json_path), "runs": shown_path(Path(study.json_path).parent / "runs"),
         "repair_file": Path(study.repair).name,
+        "all_repairs": all_repairs(study),
+        # The analysis sets as_kit exactly when the run has the runs of the diode repair alone.
+        "texts": len(conditions.CARDS) if study.as_kit is not None else len(conditions.CARDS) - 1,
         "n_temps": int((conditions.T_STOP - conditions.T_START) / conditions.T_STEP) + 1,
-        # Summary
-        "worst": _worst(units["sim"]), "worst_target": _worst(target["sim"]),
-        "i_tt": next(f for f in units["sim"] if f.corner == "tt_27"),
-        "i_max": max(units["sim"], key=lambda f: f.current),
-        "x_range": {v: (min(x), max(x)) for v, x in xs.items()},
-        "split_out": max(abs(x) for x in xs["split"]) > design.DAC_UNITS / 2,
-        "noiseless": sorted({r["device"] for r in rows if not r["screens"]["b"]["pass"]}),
+        "as_kit": as_kit,
+        "xhigh_po": next((r for r in rows if r["device"] == "xhigh_po"), None),
+        # The designs: the base (k = 1) and the one as drawn at the provisional k
+        "base": base, "drawn": drawn, "shown": shown, "k": study.k,
+        "remainder": budget["supply_max"] - drawn["i_tt"].current if drawn else None,
+        "worst_target": _worst(study.figures["target"]["sim"]),
+        "ties": _ties(study), "TIE_BAND": design.TIE_BAND,
+        # Screens
+        "noise_bad": [r for r in rows if not r["screens"]["b"]["pass"]],
+        "noise_worst": max(abs(r["screens"]["b"]["ratio"] - 1) for r in rows),
         "kit_bad": [r for r in rows if not r["screens"]["d_kit"]["pass"]],
         "fixed_bad": [r for r in rows if not r["screens"]["d"]["pass"]],
         "worst_d": max(r["screens"]["d"]["worst"] for r in rows),
         # Bench, candidates, screens
         "p_max": max(conditions.V_SWEEP ** 2 / min(r["r27"].values()) for r in rows),
         "card_rows": [r for i, r in enumerate(rows) if r["device"] not in {q["device"] for q in rows[:i]}],
-        "kit_r_shift": max(r["kit_r_shift"] for r in rows),
+        "moved": moved,
+        "kit_r_shift": max((r["kit_r_shift"] for r in rows if r["kit_r_shift"] <= 1e-6), default=0.0),
         "slopes": [sup["slopes"][f"{r['device']} w{r['w']:g}"] for r in rows],
-        # Proposed bridge
-        "grid_ok": all(on_grid(u[k][d], UNIT_STEP) for k in ("rp", "rn") for d in ("w", "l")),
-        "max_step": max(steps),
-        "x_sweep": bridge.x_ratio(prop["rp"], prop["rn"], prop["rdac"], units=design.DAC_UNITS),
-        "x_sump": bridge.x_ratio(prop["rp"] * row_p["bias_upper"], prop["rn"] * row_n["bias_lower"], prop["rdac"],
-                                 units=design.DAC_UNITS),
-        "x_sumn": bridge.x_ratio(prop["rp"] * row_p["bias_lower"], prop["rn"] * row_n["bias_upper"], prop["rdac"],
-                                 units=design.DAC_UNITS),
-        "tables": {v: _noted(units[v]) for v in ("sim", "card", "split")},
+        # Bias of the design shown
+        "x_sweep": bridge.x_ratio(shown["rp"], shown["rn"], shown["rdac"], units=design.DAC_UNITS),
+        "x_sump": bridge.x_ratio(shown["rp"] * row_p["bias_upper"], shown["rn"] * row_n["bias_lower"],
+                                 shown["rdac"], units=design.DAC_UNITS),
+        "x_sumn": bridge.x_ratio(shown["rp"] * row_p["bias_lower"], shown["rn"] * row_n["bias_upper"],
+                                 shown["rdac"], units=design.DAC_UNITS),
         # Supply dependence
         "sup": sup, "terms": sup["terms"], "card_slopes": sup["card_slopes"], "b": b,
         "bc": sup["bridge_card"]["bridge"],

@@ -14,7 +14,7 @@ Bench (one deck per device, width, model section and model text, `durloom.spice`
   term) within 0.2 % of their zero-bias value and the dissipation below 2 µW (no self-heating in
   the models anyway), so the fit sees temperature only. Bodies: generic_nd's p-substrate at 0 V;
   generic_pd's n-well and iso_pw's deep n-well at 1.8 V, the highest voltage (at 0 V the
-  deep-n-well junction conducts: design review DR10); the poly resistors' substrate at 0 V.
+  deep-n-well junction conducts: durloom design note, section 4); the poly resistors' substrate at 0 V.
 - Model text: the study's own decks include every repair of durloom.models (model_repairs.spice:
   the kit's pw2dn and pd2nw with rs = 0; xhigh_po's body with its card's TC about 25 °C; noisy=1
   on xhigh_po's and iso_pw's bodies) and load the kit's section without its models_resistors.spice,

@@ -2,7 +2,10 @@
     A block in {% filter line %} is one line of the report: its lines joined by single spaces.
     Numbers go through the filters si, tc, tc2, mk, pct_per_v, limit_text and fmt (a Python format
     spec, as in an f-string); the figures the words need come from report._context. -#}
-{% from "resistor_study_tables.md.j2" import corner_table %}
+{% from "resistor_study_tables.md.j2" import corner_table, units_lines, x_line, resolution_line %}
+{% set kit_note = "the card's TC for xhigh_po was fitted on 1.4 kΩ/sq silicon: the kit's own comment above the
+subcircuit in models_resistors.spice says its data come from a lot with 1.4 kΩ/sq and that the model is to be
+updated with 2 kΩ/sq silicon" %}
 # Resistor temperature study
 
 {% filter line %}
@@ -14,54 +17,105 @@ Run: `{{ study.command }}`; commit {{ study.state }}; {{ study.date }}; {{ study
 ## Summary
 
 {% filter line %}
+{% if all_repairs %}
+- Simulated: every repair of `durloom.models` in force (`{{ repair_file }}` in every deck, each run's log
+checked for it): the diode rs = 0, xhigh_po's body with its card's TC, noisy bodies (Bench). The rows,
+screens, choice and designs below come from these runs.
+{% else %}
+- Simulated: the diode repair only (`{{ repair_file }}`); this run predates the resistor body repair, so
+ngspice reads the resistor bodies as the kit writes them in every figure below.
+{% endif %}
+{% endfilter %}
+{% filter line %}
 - Positive: {{ pos['device'] }} w {{ pos['w']|fmt('g') }} µm, simulated TC1 {{ pos['tc1']|tc }} /K about
 27 °C (card {{ row_p['cards']['tt'].tc1_27|tc }}). Negative: {{ neg['device'] }} w {{ neg['w']|fmt('g') }}
-µm, simulated TC1 {{ neg['tc1']|tc }} /K — flat in ngspice — against {{ row_n['cards']['tt'].tc1_27|tc }}
-/K by its card.
+µm, simulated TC1 {{ neg['tc1']|tc }} /K against {{ row_n['cards']['tt'].tc1_27|tc }} /K by its card
+({{ 'screen a agrees' if row_n['screens']['a']['pass'] else '**screen a: ngspice does not follow the card**' }}).
+{% if neg['device'] == 'xhigh_po' %}
+Its card's TC was fitted on 1.4 kΩ/sq silicon, to be updated with 2 kΩ/sq silicon (the kit's comment,
+Candidates).
+{% endif %}
 {% endfilter %}
 {% filter line %}
-- Proposed (tt, 27 °C): Rp {{ prop['rp']|si('Ω') }}, Rn {{ prop['rn']|si('Ω') }}, RDAC
-{{ prop['rdac']|si('Ω') }} (DAC unit {{ (DAC_UNITS * prop['rdac'])|si('Ω') }}); bridge and DAC
-{{ i_tt.current|si('A') }} at 1.8 V; worst resolution {{ worst.resolution|mk }} mK rms at
-{{ worst.corner }} with the paper's factors (limit {{ study.limits['resolution']|limit_text }}, the
-specification's resolution row); X {{ x_range['sim'][0]|fmt('+.2f') }} … {{ x_range['sim'][1]|fmt('+.2f') }}
-with simulated TCs, {{ x_range['card'][0]|fmt('+.2f') }} … {{ x_range['card'][1]|fmt('+.2f') }} with the
-card's TC for {{ neg['device'] }}, {{ x_range['split'][0]|fmt('+.2f') }} …
-{{ x_range['split'][1]|fmt('+.2f') }} with the two types spread apart{{ ' (out of −4…4).' if split_out else '.' }}
-{% endfilter %}
-{% if noiseless %}
-- Noiseless bodies in ngspice: {{ noiseless|join(', ') }}. The noise bench must add 4kT/R of each.
+{% if as_kit is none %}
+- As the kit writes the resistor bodies: this run holds no as-kit figure (it has no runs with the diode
+repair only).
+{% else %}
+- As the kit writes the resistor bodies (the diode repair only; the one figure of those runs):
+{% for d in as_kit['list'] %}
+{{ d['device'] }} w {{ d['w']|fmt('g') }} µm TC1 {{ d['tc1']|tc }} /K{{ ' (flat; card ' ~ d['card_tc1']|tc ~ ')' if d['flat'] else '' }},
+noise {{ d['noise_ratio']|fmt('.3f') if d['noise_ratio'] is not none else '—' }} of √(4kT/R){{ '; ' if not loop.last else '.' }}
+{% endfor %}
+{% if as_kit['worst_resolution'] is not none %}
+The base design searched with those curves: worst resolution {{ as_kit['worst_resolution']|mk }} mK rms at
+{{ as_kit['corner'] }}, {{ as_kit['current']|si('A') }} at tt 27 °C.
+{% else %}
+No base design keeps the constraints with those curves: {{ as_kit['error'] }}.
 {% endif %}
+{% endif %}
+{% endfilter %}
+{% filter line %}
+- Base design (k = 1, the least worst-corner resolution at {{ budget['target']|si('A') }}): Rp
+{{ base['rp']|si('Ω') }}, Rn {{ base['rn']|si('Ω') }}, RDAC {{ base['rdac']|si('Ω') }};
+{{ base['i_tt'].current|si('A') }} at 1.8 V, tt, 27 °C; worst resolution {{ base['worst'].resolution|mk }} mK
+rms at {{ base['worst'].corner }} with the paper's factors (limit {{ res_limit }}, the specification's
+resolution row); X {{ base['x_range']['sim'][0]|fmt('+.2f') }} … {{ base['x_range']['sim'][1]|fmt('+.2f') }}.
+{% endfilter %}
+{% filter line %}
+{% if drawn %}
+- As drawn at the provisional k = {{ k|fmt('g') }} (durloom.study.budget; table in
+`reports/frontend_budget.md`): Rp {{ drawn['u']['rp']['count'] }} × {{ drawn['u']['rp']['device'] }},
+Rn {{ drawn['u']['rn']['count'] }} × {{ drawn['u']['rn']['device'] }}, DAC unit
+{{ drawn['u']['dac_unit']['count'] }} × the Rn unit (Rp {{ drawn['rp']|si('Ω') }}, Rn {{ drawn['rn']|si('Ω') }},
+RDAC {{ drawn['rdac']|si('Ω') }}); bridge and DAC {{ drawn['i_tt'].current|si('A') }} at 1.8 V, tt, 27 °C,
+leaving {{ remainder|si('A') }} of the supply_current row's {{ budget['supply_max']|si('A') }} for OTA, CMFB
+and bias; worst resolution {{ drawn['worst'].resolution|mk }} mK rms at {{ drawn['worst'].corner }} with the
+paper's factors; X
+{{ drawn['x_range']['sim'][0]|fmt('+.2f') }} … {{ drawn['x_range']['sim'][1]|fmt('+.2f') }} with simulated TCs,
+{{ drawn['x_range']['card'][0]|fmt('+.2f') }} … {{ drawn['x_range']['card'][1]|fmt('+.2f') }} with the card's
+TC for {{ neg['device'] }}, {{ drawn['x_range']['split'][0]|fmt('+.2f') }} …
+{{ drawn['x_range']['split'][1]|fmt('+.2f') }} with the two types spread apart{{ ' (out of −4…4).' if drawn['split_out'] else '.' }}
+{% else %}
+- This run holds no design at a scale k: the front end's budget (durloom.study.budget) did not run in it.
+{% endif %}
+{% endfilter %}
+{% filter line %}
+{% if noise_bad %}
+- Noise (screen b): {% for r in noise_bad %}{{ r['device'] }} w {{ r['w']|fmt('g') }} µm
+{{ r['screens']['b']['ratio']|fmt('.3f') }}{{ ', ' if not loop.last else '' }}{% endfor %} of √(4kT/R).
+The noise bench must add 4kT/R of each.
+{% else %}
+- Noise (screen b): every body's noise is √(4kT/R) within {{ ([noise_worst * 100, 0.001]|max)|fmt('.3f') }} %{{ ', xhigh_po\'s and
+iso_pw\'s through the repair\'s noisy=1' if all_repairs else '' }}{{ '; as the kit writes them their ratios are
+the as-kit line\'s.' if as_kit is not none else '.' }}
+{% endif %}
+{% endfilter %}
 {% if kit_bad %}
 {% filter line %}
-- Screen (d) with the kit's diode card as is: currents misread at a terminal away from 0 V for
+- Screen (d) with the kit's text as is: currents misread at a terminal away from 0 V for
 {% for r in kit_bad %}
 {{ r['device'] }} w {{ r['w']|fmt('g') }} µm up to {{ r['screens']['d_kit']['worst']|fmt('.1%') }}{{ ';' if not loop.last else '.' }}
 {% endfor %}
-With that card no bench may read a current through, or balance a node beside, such a terminal.
+With the kit's diode card no bench may read a current through, or balance a node beside, such a terminal.
 {% endfilter %}
 {% else %}
-- Screen (d) with the kit's diode card as is: every candidate agrees within 1 % in this run.
+- Screen (d) with the kit's text as is: every candidate agrees within 1 % in this run.
 {% endif %}
-{% if fixed_bad %}
 {% filter line %}
-- Screen (d) with the repaired diode card FAILS for
+{% if fixed_bad %}
+- Screen (d) with the repair FAILS for
 {% for r in fixed_bad %}
 {{ r['device'] }} w {{ r['w']|fmt('g') }} µm ({{ r['screens']['d']['worst']|fmt('.2%') }}){{ ',' if not loop.last else ':' }}
 {% endfor %}
 the repair does not restore KCL there.
-{% endfilter %}
 {% else %}
-{% filter line %}
-- Screen (d) with the repaired diode card (`durloom.models`, rs = 0 on pw2dn and pd2nw): every candidate
-agrees within 1 % (worst {{ worst_d|fmt('.3%') }}). The choice, the fits and the bridge below come from
-these runs: each of their decks includes the repair, and each run's log shows it taken. In the sign-off
-only a command bench that includes the repair before the sign-off's model header takes it (Choice,
+- Screen (d) with the repair: every candidate agrees within 1 % (worst {{ worst_d|fmt('.3%') }}). In the
+sign-off only a command bench that includes the repair before the sign-off's model header takes it (Choice,
 below).
-{% endfilter %}
 {% endif %}
+{% endfilter %}
 {% filter line %}
-- Supply: iso_pw's voltage terms (av, bv) with the deep n-well at VDD move the proposed bridge's balance by
+- Supply: iso_pw's voltage terms (av, bv) with the deep n-well at VDD move the base design's balance by
 {{ b['bridge']['k_per_v']|fmt('+.2f') }} K/V (tt, 27 °C, 1.6 to 2.0 V; {{ bc['k_per_v']|fmt('+.2f') }} K/V
 with the card's TC for {{ neg['device'] }}); the stretch row supply_sensitivity
 ({{ sup['limit']['min']|fmt('g') }} … {{ sup['limit']['max']|fmt('g') }} {{ sup['limit']['unit'] }}) is
@@ -99,17 +153,21 @@ Where each card states its TC (kit file `libs.tech/combined/continuous/models_re
 {% filter line %}
 - {{ r['device'] }}: {{ c.source.split(', ', 1)[1] }}. {{ c.note|upper_first }}.
 {% if r['device'] == 'xhigh_po' %}
+{% if all_repairs %}
+That is the kit's text; the body repair writes the card's TC into the body's expression with temper about
+its tnom, so the simulated TC above is the card's.
+{% endif %}
 Per section: tt {{ r['cards']['tt'].tc1|tc }}, hh {{ r['cards']['hh'].tc1|tc }}, ll
-{{ r['cards']['ll'].tc1|tc }} /K as stated.
+{{ r['cards']['ll'].tc1|tc }} /K as stated; {{ kit_note }}.
 {% endif %}
 {% endfilter %}
 {% endfor %}
 
 ## Screens
 
-Screens a to c and the repaired column of d: the repaired diode card. Currents in µA, tt, 27 °C.
+Screens a to c and the first column of d: {{ 'every repair in force' if all_repairs else 'the diode repair' }}. Currents in µA, tt, 27 °C.
 
-| device | w (µm) | (a) TC against card | (b) noise at 1 kHz, 27 °C, tt | (c) `.op` | (d) currents, repaired diode card | (d) currents, kit's diode card as is |
+| device | w (µm) | (a) TC against card | (b) noise at 1 kHz, 27 °C, tt | (c) `.op` | (d) currents, with the repair | (d) currents, kit's text as is |
 |---|---|---|---|---|---|---|
 {% for r in rows %}
 {% set s = r['screens'] %}
@@ -120,19 +178,27 @@ Screens a to c and the repaired column of d: the repaired diode card. Currents i
 {% endfor %}
 
 {% filter line %}
-The sweep's R, read at its 0 V terminal, with the kit's card as is against the repaired card, all
+The sweep's R, read at its 0 V terminal, with the kit's text as is against the repaired, all
 {{ n_temps }} temperatures and sections:
 {% if kit_r_shift == 0 %}
-identical as written (13 significant digits) for every candidate.
+identical as written (13 significant digits)
 {% else %}
-within {{ (kit_r_shift * 1e6)|fmt('.2g') }} ppm over all candidates.
+within {{ (kit_r_shift * 1e6)|fmt('.2g') }} ppm
 {% endif %}
-R, TC and the bridge figures are all read at a 0 V terminal; the repair changes the readings at terminals
-away from 0 V (screen d).
+for every candidate{{ ' whose body the repair leaves alone' if moved else '' }}.
+{% if moved %}
+{% for r in moved %}
+{{ r['device'] }} w {{ r['w']|fmt('g') }} µm{{ ' and' if loop.revindex == 2 else (',' if not loop.last else '') }}
+{% endfor %}
+{{ 'differs' if moved|length == 1 else 'differ' }} by up to {{ (moved|map(attribute='kit_r_shift')|max)|fmt('.1%') }}: the card's
+TC, which ngspice drops on the kit's body.
+{% endif %}
+R, TC and the bridge figures are all read at a 0 V terminal; the diode repair changes the readings at
+terminals away from 0 V (screen d).
 {% endfilter %}
 
 {% filter line %}
-Bias: R at the bridge's own bias against R in the sweep (tt, 27 °C, repaired diode card). Upper arm: VDD
+Bias: R at the bridge's own bias against R in the sweep (tt, 27 °C, with the repair). Upper arm: VDD
 to VDD/2; lower arm: VDD/2 to 0 V; wells at VDD, substrate terminals at 0 V; no sense resistor. The ratios
 are at VDD = {{ V_HIGH|fmt('g') }} V; the slopes are ln(R(2.0 V)/R(1.6 V))/0.4 V, the supply step of the
 specification's supply_sensitivity row.
@@ -152,16 +218,27 @@ specification's supply_sensitivity row.
 ## Choice
 
 {% filter line %}
-On the simulated TC1 at tt, from the runs with the repaired diode card (each of their decks includes the
-repair, and each run's log shows it taken): positive **{{ pos['device'] }} w = {{ pos['w']|fmt('g') }}
-µm** ({{ pos['tc1']|tc }} /K), negative **{{ neg['device'] }} w = {{ neg['w']|fmt('g') }} µm**
-({{ neg['tc1']|tc }} /K). A tie within 1e-9 /K goes to the row listed first (the narrower width).
+On the simulated TC1 at tt, from the runs with {{ 'every repair' if all_repairs else 'the diode repair' }}:
+positive **{{ pos['device'] }} w = {{ pos['w']|fmt('g') }} µm** ({{ pos['tc1']|tc }} /K), negative
+**{{ neg['device'] }} w = {{ neg['w']|fmt('g') }} µm** ({{ neg['tc1']|tc }} /K). Two widths of one device
+whose TC1s lie within {{ (TIE_BAND * 100)|fmt('g') }} % of the extreme one are a tie, and a tie goes to the
+width listed first, the one the design prefers (durloom.study.devices gives the reasons); between devices
+a difference within 1e-9 /K goes to the one listed first.
+{% for t in ties %}
+{{ t['device'] }} w {{ t['w']|fmt('g') }} µm ({{ t['tc1']|tc }} /K) is {{ (t['apart'] * 100)|fmt('.2f') }} %
+more {{ t['sense'] }}: a tie, which goes to w {{ t['chosen_w']|fmt('g') }} µm.
+{% endfor %}
 {% endfilter %}
 
 {% filter line %}
 The negative resistor's card states {{ row_n['cards']['tt'].tc1_27|tc }} /K about 27 °C; ngspice gives
-{{ neg['tc1']|tc }} /K. The simulated bridge therefore senses temperature through {{ pos['device'] }}
-alone, and the silicon's sensitivity would be larger than the simulation's.
+{{ neg['tc1']|tc }} /K.
+{% if row_n['screens']['a']['pass'] %}
+The simulated bridge senses temperature through both resistors, as the card says.
+{% else %}
+The simulated bridge therefore does not sense temperature through {{ neg['device'] }} as the card says,
+and the silicon's sensitivity would differ from the simulation's.
+{% endif %}
 {% endfilter %}
 
 {% include "resistor_study_signoff.md.j2" %}
@@ -189,91 +266,93 @@ with {{ neg['device'] }} under the same search: Rp {{ a['rp']|si('Ω') }}, Rn {{
 ## Proposed bridge and DAC
 
 {% filter line %}
-Search: Rn/Rp and RDAC/Rn on a grid, Rp set so that the bridge and DAC draw {{ budget['target']|si('A') }}
-at 1.8 V, tt, 27 °C with the ½-LSB unit (budget {{ budget['budget']|si('A') }}: the {{ budget['source'] }};
-the {{ BIAS_MARGIN_UA|fmt('g') }} µA left covers the bias effects above). Constraint: X within
-±{{ (DAC_UNITS / 2 - prop['margin'])|fmt('g') }} at all ten corners with the simulated TCs (version i) and
-with the card's TC for the negative resistor (version ii). Objective: the least worst-corner resolution
+Base design (k = 1). Search: Rn/Rp and RDAC/Rn on a grid, Rp set so that the bridge and DAC draw
+{{ budget['target']|si('A') }} at 1.8 V, tt, 27 °C with the ½-LSB unit (budget {{ budget['budget']|si('A') }}:
+the {{ budget['source'] }}; the {{ BIAS_MARGIN_UA|fmt('g') }} µA left covers the bias effects above).
+Constraint: X within ±{{ base['limit_x']|fmt('g') }} at all ten corners with the simulated TCs (version i)
+and with the card's TC for the negative resistor (version ii). Objective: the least worst-corner resolution
 of version (i) with the paper's factors (OTA noise {{ OTA_NOISE|fmt('.0%') }} of the resistors' power,
 sinc² {{ SINC2_BANDWIDTH|fmt('g') }}× bandwidth; the paper, section III.B), at
-{{ (T_CONV * 1e3)|fmt('g') }} ms.
+{{ (T_CONV * 1e3)|fmt('g') }} ms. Resolution squared times current does not depend on the scale, so this is
+the best shape at any current.
 {% endfilter %}
 
 {% filter line %}
 - Continuous optimum (tt, 27 °C, sweep bias): Rp {{ prop['rp_target']|si('Ω') }}, Rn
 {{ prop['rn_target']|si('Ω') }}, RDAC {{ prop['rdac_target']|si('Ω') }} (DAC unit
-{{ (DAC_UNITS * prop['rdac_target'])|si('Ω') }}); worst resolution {{ prop['worst_resolution_target']|mk }}
-mK rms.
+{{ (DAC_UNITS * prop['rdac_target'])|si('Ω') }}); worst resolution {{ worst_target.resolution|mk }}
+mK rms at {{ worst_target.corner }}.
 {% endfilter %}
-{% for key, name in (('rp', 'Rp'), ('rn', 'Rn')) %}
+{{ units_lines(base) -}}
 {% filter line %}
-- {{ name }}: {{ u[key]['count'] }} × {{ u[key]['device'] }} w {{ u[key]['w']|fmt('.3f') }} µm, l
-{{ u[key]['l']|fmt('.3f') }} µm ({{ u[key]['r_unit']|si('Ω') }} each, {{ u[key]['r_total']|si('Ω') }}).
+- Bridge and DAC current at 1.8 V, tt, 27 °C: {{ base['i_tt'].current|si('A') }} against the budget
+{{ budget['budget']|si('A') }}, {{ 'within it' if base['i_tt'].current <= budget['budget'] else '**over it**' }};
+the most at any corner: {{ base['i_max'].current|si('A') }} at {{ base['i_max'].corner }}.
 {% endfilter %}
-{% endfor %}
+{{ resolution_line(base, res_limit, res_max) -}}
+{{ x_line(base) -}}
+{% if drawn %}
+{% set ch = study.budget.choice if study.budget is not none else none %}
+
+### As drawn at the provisional k = {{ k|fmt('g') }}
+
 {% filter line %}
-- DAC unit (proposal only): {{ u['dac_unit']['count'] }} × the Rn unit in series,
-{{ u['dac_unit']['r_total']|si('Ω') }}; RDAC = unit / 8 = {{ prop['rdac']|si('Ω') }}. The ½-LSB unit is
-two DAC units in series.
+The front end's budget (durloom.study.budget; its table against k, assumptions and choice in
+`reports/frontend_budget.md`) scales every resistor of the base design by k.
+{% if ch is not none %}
+Provisional k = {{ ch.k|fmt('g') }} under a window of ±{{ ch.window|fmt('g') }} V per side: tightest margin
+{{ ch.tightest }}, {{ (ch.margins[ch.tightest] * 100)|fmt('.1f') }} %;
+{{ 'every margin reaches' if ch.met else '**not every margin reaches**' }} {{ (ch.asked * 100)|fmt('g') }} %.
+{% endif %}
+The units as drawn take an even count per resistor: the bridge interdigitates the two arms' units
+(ABBA){{ '.' if drawn['counts_even'] else ', and **the count of Rp or Rn below is odd**.' }}
 {% endfilter %}
+
+{{ units_lines(drawn) -}}
 {% filter line %}
-- For the schematic, in steps of {{ (UNIT_STEP * 1e3)|fmt('g') }} nm (the array primitive centres each
-unit on the kit's {{ (GRID * 1e3)|fmt('g') }} nm grid): Rp unit w = {{ u['rp']['w']|fmt('.3f') }} µm,
-l = {{ u['rp']['l']|fmt('.3f') }} µm; Rn and DAC unit w = {{ u['rn']['w']|fmt('.3f') }} µm,
-l = {{ u['rn']['l']|fmt('.3f') }} µm{{ ' (all four on that step).' if grid_ok else ' — **not all on that step**.' }}
+- Bridge and DAC current at 1.8 V, tt, 27 °C: {{ drawn['i_tt'].current|si('A') }}; the remainder of the
+supply_current row's {{ budget['supply_max']|si('A') }} for OTA, CMFB and bias at tt, 27 °C:
+**{{ remainder|si('A') }}**. The most at any corner: {{ drawn['i_max'].current|si('A') }} at
+{{ drawn['i_max'].corner }} (the specification's supply row holds at tt_27 only).
 {% endfilter %}
+{{ resolution_line(drawn, res_limit, res_max) -}}
+{{ x_line(drawn) -}}
+{% endif %}
 {% filter line %}
-- Unit resistances are scaled from the swept geometry by effective length (the card's length offset;
-heads and contacts ignored, under 1 %). They are a proposal for the schematic; the benches use the
-extracted netlist.
-{% endfilter %}
-{% filter line %}
-- Worst DAC error current of one step, VDD / (8 RDAC), over the ten corners and both versions:
-{{ max_step|si('A') }} (half a step: {{ (max_step / 2)|si('A') }}).
-{% endfilter %}
-{% filter line %}
-- Bridge and DAC current at 1.8 V, tt, 27 °C: {{ i_tt.current|si('A') }} against the budget
-{{ budget['budget']|si('A') }}, {{ 'within it' if i_tt.current <= budget['budget'] else '**over it**' }};
-the most at any corner: {{ i_max.current|si('A') }} at {{ i_max.corner }} (the specification's supply row
-holds at tt_27 only).
-{% endfilter %}
-{% filter line %}
-- Worst resolution, version (i): {{ worst.resolution|mk }} mK rms with the factors
-({{ worst.resolution_bridge|mk }} mK bridge only) at {{ worst.corner }}; the resolution row's limit is
-{{ res_limit }} (the specification):
-{{ 'met.' if worst.resolution * 1e3 <= study.limits['resolution']['max'] else '**not met**.' }}
-{% endfilter %}
-{% filter line %}
-- X: version (i) {{ x_range['sim'][0]|fmt('+.2f') }} … {{ x_range['sim'][1]|fmt('+.2f') }}; version (ii)
-{{ x_range['card'][0]|fmt('+.2f') }} … {{ x_range['card'][1]|fmt('+.2f') }}; version (iii)
-{{ x_range['split'][0]|fmt('+.2f') }} …
-{{ x_range['split'][1]|fmt('+.2f') }}{{ ' — **version (iii) leaves −4…4**.' if split_out else ' — all within −4…4.' }}
+- Units for the schematic, in steps of {{ (UNIT_STEP * 1e3)|fmt('g') }} nm (the array primitive centres
+each unit on the kit's {{ (GRID * 1e3)|fmt('g') }} nm grid){{ ': all on that step.' if shown['grid_ok'] else ': **not all on that step**.' }}
+Unit resistances are scaled from the swept geometry by effective length (the card's length offset;
+heads and contacts ignored, under 1 %); the benches use the extracted netlist.
 {% endfilter %}
 {% filter line %}
-- Bias (tt, 27 °C): with R at the bridge's own bias (table above; RDAC left at the sweep's) X is
-{{ x_sump|fmt('+.2f') }} on the arm with {{ pos['device'] }} on top and {{ x_sumn|fmt('+.2f') }} on the arm
-with it below, against {{ x_sweep|fmt('+.2f') }} from the sweep: the two arms differ by
-{{ (x_sump - x_sumn)|abs|fmt('.2f') }} units in simulation.
+- Worst DAC error current of one step, VDD / (8 RDAC), over the ten corners and versions (i) and (ii),
+{{ 'as drawn' if drawn else 'base design' }}: {{ shown['max_step']|si('A') }} (half a step:
+{{ (shown['max_step'] / 2)|si('A') }}).
+{% endfilter %}
+{% filter line %}
+- Bias (tt, 27 °C, {{ 'as drawn' if drawn else 'base design' }}): with R at the bridge's own bias (table
+above; RDAC left at the sweep's) X is {{ x_sump|fmt('+.2f') }} on the arm with {{ pos['device'] }} on top and
+{{ x_sumn|fmt('+.2f') }} on the arm with it below, against {{ x_sweep|fmt('+.2f') }} from the sweep: the two
+arms differ by {{ (x_sump - x_sumn)|abs|fmt('.2f') }} units in simulation.
 {% endfilter %}
 
 {% include "resistor_study_supply.md.j2" %}
 
-### Version (i): simulated TCs, the ten corners (values of the units above)
+{% set which = 'as drawn, k = ' ~ k|fmt('g') if drawn else 'base design, k = 1' %}
+### Version (i): simulated TCs, the ten corners ({{ which }})
 
-{{ corner_table(tables['sim']) }}
-### Version (ii): the card's TC for {{ neg['device'] }} (Rn and RDAC), simulated for {{ pos['device'] }}
+{{ corner_table(shown['tables']['sim']) }}
+### Version (ii): the card's TC for {{ neg['device'] }} (Rn and RDAC), simulated for {{ pos['device'] }} ({{ which }})
 
-{{ corner_table(tables['card']) }}
-### Version (iii): the two resistor types spread apart, 1.8 V
+{{ corner_table(shown['tables']['card']) }}
+### Version (iii): the two resistor types spread apart, 1.8 V ({{ which }})
 
 {% filter line %}
 {{ pos['device'] }} in one section and {{ neg['device'] }} in the other; sim and card (the negative
 resistor's TC by its card) alternate. Names: p<section>_n<section>_<T>.
 {% endfilter %}
 
-{{ corner_table(tables['split']) }}
-The continuous optimum before rounding to units gives {{ worst_target.resolution|mk }} mK at {{ worst_target.corner }}.
-
+{{ corner_table(shown['tables']['split']) }}
 ## What disagrees, and what is not covered
 
 {% for r in rows %}
@@ -288,25 +367,32 @@ The continuous optimum before rounding to units gives {{ worst_target.resolution
 - {{ name }}: `.op` {{ s['c']['text'] }}.
 {% endif %}
 {% if not s['d']['pass'] %}
-- {{ name }}: current with the REPAIRED diode card {{ s['d']['text'] }}.
+- {{ name }}: current with the REPAIR {{ s['d']['text'] }}.
 {% endif %}
 {% if not s['d_kit']['pass'] %}
-- {{ name }}: current with the kit's diode card as is {{ s['d_kit']['text'] }} (the kit's fault; the repaired card agrees).
+- {{ name }}: current with the kit's text as is {{ s['d_kit']['text'] }} (the kit's diode fault; with the repair it agrees).
 {% endif %}
 {% endfor %}
 {% filter line %}
-- Design review DR10 compared the supply branch with the sense resistor only. With the kit's card those
-two agree for every device (one branch, no kit diode on its node); the resistor's own current, read at
-its return or at a 0 V terminal, is what differs (screen d, kit card).
+- A comparison of the supply branch with the sense resistor alone does not show the diode fault: with
+the kit's card those two agree for every device (one branch, no kit diode on its node); the resistor's own
+current, read at its return or at a 0 V terminal, is what differs (screen d, kit's text; durloom design
+note, section 4).
 {% endfilter %}
 {% filter line %}
-- The repair is generated from the kit at run time and checked strictly (both subcircuits once each, the
-rs line exactly once in each and exactly as expected, the include before the `.lib` line in every deck,
-ngspice's redefinition warnings in every log). A kit whose diode text changes stops the study until the
-repair is looked at again. ngspice's warning names the subcircuit, not the definition it kept: that the
-first one is kept rests on ngspice's behaviour, which tests/test_models.py checks (included after the
-`.lib` line the repair leaves the fault), and on screen (d) passing with the repaired card.
+- The repairs are generated from the kit at run time and checked strictly (`durloom.models`: each cut
+subcircuit found once and changed only at its named tokens, the include before the kit's first model line
+in every deck, the runs' logs as the Bench says). A kit whose text changes stops the study until the repair
+is looked at again. That ngspice keeps the first definition of a redefined subcircuit rests on ngspice's
+behaviour, which tests/test_models.py checks, and on screen (d) passing with the repair.
 {% endfilter %}
+{% if xhigh_po %}
+{% filter line %}
+- The simulated xhigh_po {{ 'follows' if xhigh_po['screens']['a']['pass'] else 'does not follow' }} its card
+(screen a), whose TC was fitted on 1.4 kΩ/sq silicon; whether it holds for 2 kΩ/sq silicon is not known
+here.
+{% endfilter %}
+{% endif %}
 {% filter line %}
 - ngspice ignores `tref = 30` on the diffusion resistors' R models (it warns 'unrecognized parameter
 (tref) - ignored') and applies their TCs about TNOM 27 °C; their R(27 °C) is therefore the card's

@@ -6,8 +6,8 @@
 iso_pw's card ({{ terms['source'] }}) scales R by (1 − av·|V(r0) − V(r1)|)·(1 + bv·(V(b) − min(V(r0),
 V(r1)))): av = {{ terms['av']|fmt('g') }} /V on the voltage across the body, bv = {{ terms['bv']|fmt('g') }}
 /V on the deep n-well above the lower terminal. With the deep n-well at VDD and the summing nodes at
-VDD/2, the upper arm has VDD/2 across and the well VDD/2 above its lower terminal; the lower arm VDD/2
-across and the well VDD above.
+VDD/2 (durloom design note, section 4), the upper arm has VDD/2 across and the well VDD/2 above its lower
+terminal; the lower arm VDD/2 across and the well VDD above.
 {% endfilter %}
 
 {% filter line %}
@@ -23,13 +23,14 @@ lower arm {{ (sl_p['lower'] * 100)|fmt('+.3f') }} %/V simulated; the card's form
 {{ (sl_n['lower'] * 100)|fmt('+.3f') }} %/V.
 {% endfilter %}
 {% filter line %}
-- The proposed bridge (Rp {{ prop['rp']|si('Ω') }}, Rn {{ prop['rn']|si('Ω') }}, RDAC
+- The base design (Rp {{ prop['rp']|si('Ω') }}, Rn {{ prop['rn']|si('Ω') }}, RDAC
 {{ prop['rdac']|si('Ω') }}), tt, 27 °C: X moves {{ b['sump']['dx_dv']|fmt('+.4f') }} /V at sump and
 {{ b['sumn']['dx_dv']|fmt('+.4f') }} /V at sumn against {{ b['sump']['dx_dt']|fmt('+.4f') }} and
 {{ b['sumn']['dx_dt']|fmt('+.4f') }} /K: {{ b['sump']['k_per_v']|fmt('+.2f') }} and
 {{ b['sumn']['k_per_v']|fmt('+.2f') }} K/V; the bridge (the mean of the two nodes, which the
 differential integrator balances together): **{{ b['bridge']['k_per_v']|fmt('+.2f') }} K/V**
-({{ mk_per_v|fmt('+.0f') }} mK/V). The second review's probe found about 4.3 K/V for its bridge.
+({{ mk_per_v|fmt('+.0f') }} mK/V). Scaled by k the figure is the same to first order (below), so it
+holds for the design as drawn.
 {% endfilter %}
 {% filter line %}
 - With the card's TC for {{ neg['device'] }} (version ii) the bridge senses {{ bc['dx_dt']|fmt('+.4f') }}
@@ -46,6 +47,6 @@ positive resistor); this study does not size one.
 {% endfilter %}
 {% filter line %}
 - Method: R of each resistor at its arm's bias at 1.6, 1.8 and 2.0 V from the same decks (no sense
-resistor, repaired card); RDAC takes the mean of Rn's upper and lower factors (a DAC unit sits between
+resistor, with the repair); RDAC takes the mean of Rn's upper and lower factors (a DAC unit sits between
 VDD or VSS and a node); dX/dT from the sweep's R(T) at ±1 K about 27 °C.
 {% endfilter %}

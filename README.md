@@ -26,7 +26,8 @@ Two commands, on a fresh clone, with any HOME (an empty or unwritable one is rep
 there with one line. A netlist in which xschem could not find a symbol is an error, and a recipe
 that fails leaves no target behind.
 
-    make study    # the resistor temperature study: takes minutes, rewrites reports/resistor_study.*
+    make study    # the resistor temperature study: takes minutes, rewrites reports/resistor_study.*,
+                  # reports/frontend_budget.* and xschem/bridge.sch
 
 `.ci/run` does it all on a clean clone: installs what it uses, builds from source, runs
 `make test` and `signoff run signoff/frontend.toml`, and prints `signoff/pending`.
@@ -46,11 +47,31 @@ The results: `build/signoff/frontend/report.json` (verdict, figures, every check
 figures at each corner), and each tool's script, command line and log beside them.
 
 Benches on the bridge simulate iso_pw and xhigh_po, whose kit models the project repairs at run
-time (durloom design note, section 4): the diode repair of `durloom.models` sets the series
-resistance of the kit's pw2dn and pd2nw diode cards to 0 in a generated copy of the two
-subcircuits. Such a bench is a command bench (`durloom.bench.repaired`) whose deck includes that
-copy before the sign-off's model header, since ngspice keeps the first definition of a
-subcircuit; a test refuses a plain deck on such a cell.
+time (durloom design note, section 4). Both repairs are generated from the kit's own files under
+`$PDK_ROOT` into `model_repairs.spice` (`durloom.models.model_repairs`), change only what they
+name, stop on a kit text they were not made for, and are never committed:
+
+- **Diode rs repair** (`durloom.models.diode_rs_repair`): the kit's pw2dn and pd2nw diode cards
+  (`libs.tech/combined/continuous/models_diodes.spice`) carry `rs = {900*1e-12}`, which ngspice 45
+  divides by an area given in µm², breaking Kirchhoff's current law by microamperes. The copy of
+  the two subcircuits sets that rs to 0. `tests/test_models.py` shows the fault and the repair.
+- **Resistor body repair** (`durloom.models.body_repair`): in a copy of the kit's
+  `libs.tech/combined/continuous/models_resistors.spice`, xhigh_po's body `r = {EXPR}` becomes
+  `r = {(EXPR)*(1+TC1*(temper-25)+TC2*(temper-25)**2)}` with TC1, TC2 and tnom 25 °C read from the
+  subcircuit's own `.model resbody` line (ngspice 45 drops that model's TC on a resistor whose r
+  depends on v(), so the kit's xhigh_po simulates flat), and xhigh_po's and iso_pw's bodies get
+  `noisy=1` (ngspice reads them noiseless). ngspice 45 cannot redefine a subcircuit that holds
+  `.param` lines, so this copy replaces the kit's file: decks include `model_repairs.spice` first
+  and load the kit's section without its resistor file (`durloom.models.model_lines`).
+  `tests/test_model_bodies.py` checks the simulated xhigh_po against the card's formula from −55
+  to 125 °C at tt, hh and ll, R at 27 °C, both bodies' noise against √(4kT/R), and that the file
+  differs from the kit's only at the named tokens. The card's TC was fitted on 1.4 kΩ/sq silicon
+  (the kit's own comment).
+
+Every sign-off simulation of such a cell is a command bench (`durloom.bench.repaired`): its deck
+includes `model_repairs.spice`, then the sign-off's model header with the kit's resistor file left
+out, then the cells. A test refuses a plain deck on such a cell. The resistor study's decks take
+the same repairs.
 
 ## Tools and packages
 

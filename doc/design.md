@@ -42,17 +42,40 @@ is a row of `signoff/pending`.
 
 ## 3. Current budget
 
-The supply_current row allows 45 µA at 1.8 V, tt, 27 °C for bridge, DAC and OTA. The plan's split,
-by hand from the paper's values (section III.A): bridge 20.25 µA, DAC 7.5 µA plus 0.47 µA for the
-½-LSB unit, leaving 16.8 µA for OTA, CMFB and bias. The resistor study takes that 16.8 µA as its
-allowance and reads the 45 µA from the specification: its bridge and DAC budget is 28.2 µA, its
-target 27.0 µA (1.2 µA kept for the bias terms). The study's proposal draws 27.3 µA at tt 27 °C
-(resistor temperature study, run named in its report).
+The supply_current row allows 45 µA at 1.8 V, tt, 27 °C for bridge, DAC and OTA. The plan's first
+split, by hand from the paper's values (section III.A), gave the bridge 20.25 µA and the DAC 7.97 µA,
+leaving 16.8 µA for OTA, CMFB and bias. That split does not hold: the first integrator must keep
+1.5 DAC steps over one 2 µs clock within the OTA's usable output window, each quantity at its own
+worst corner, and at those resistor values that asks for Cint near 20 pF and an OTA of 64 to 75 µA.
 
-This split is provisional. The first integrator's charge budget (1.5 DAC steps over one 2 µs clock
-within the OTA's usable window, at the corner where each quantity is worst) asks for more OTA
-current than 16.8 µA at today's resistor values; the study issue that follows this note re-sizes
-the bridge for the whole front end with xhigh_po's card TC in simulation.
+The front end's budget (`durloom.study.budget`, reports/frontend_budget.md, written by the resistor
+study's run) therefore scales every resistor of the study's base design by k. The base design
+(k = 1) is the least worst-corner resolution at the study's 27.0 µA target (45 µA less the old
+16.8 µA and 1.2 µA of margin); resolution squared times current does not depend on k, so it is the
+best shape at any current. With k: the bridge and DAC current, the DAC step, Cint and the OTA's
+current fall by 1/k, the resistors' noise resolution rises by √k, the resistor area grows by k.
+The formulas:
+
+- step = VDD / (8 RDAC), largest at ff 125 °C; Cint (drawn) = 1.5 · 2 µs · step / window,
+  scaled by the nominal over the corner's MIM density (the kit's 1.78, 2.00, 2.23 fF/µm²);
+- gm per side = 2π · 8.8 MHz (the ugf row with 10 % margin) · Cint at high density, at 125 °C;
+  OTA current = 2 gm / 31 S/A (the current-reuse pair's gm/I at 125 °C, the plan's simulated
+  figure); `ibias` is constant, so the same current flows at tt 27 °C; 3 µA for CMFB and bias;
+- resolution: equation (7) of the paper times √k, with the paper's 30 % OTA allowance or with the
+  OTA's share γ/(gm Rs) (γ = 1, Rs = Rp‖Rn‖RDAC), and the sinc2 factor 1.33;
+- chopper offset by hand: V_os = 2 f_chop Δq Rs, growing as k.
+
+At a usable window of ±0.45 V per side the provisional k is 3.2: total 39.2 µA at tt 27 °C (bridge
+and DAC 8.5 µA, OTA 27.6 µA, CMFB and bias 3 µA), Cint 6.95 pF, worst resolution 0.438 mK at ss
+125 °C with the paper's allowance (0.388 mK with the OTA's computed noise), resistor and capacitor
+area 0.11 mm² estimated; margins: resolution 12.5 % (the tightest), current 13.0 %, area 43.9 %,
+UGF 10 % by construction. At ±0.25 V no k from 1 to 5 meets both 45 µA and 0.5 mK with the
+paper's allowance; with the OTA's computed noise k = 4.5 meets both, without 10 % margin (44.4 µA,
+0.458 mK). As drawn (units on
+the grid, 8 per resistor), the bridge and DAC draw 8.46 µA at tt 27 °C, leaving 36.54 µA of the
+45 µA for OTA, CMFB and bias (resistor temperature study and front-end budget, one run, named in
+the reports). The window is an assumption until the OTA is sized; its figure is on
+`signoff/pending` (durloom:cell:ota).
 
 ## 4. Traps met in the kit and the tools
 
@@ -68,19 +91,31 @@ the bridge for the whole front end with xhigh_po's card TC in simulation.
   hold iso_pw, xhigh_po or generic_pd is therefore a command bench that runs
   `durloom.bench.repaired`: its deck includes the repair, then the sign-off's header, then the
   cells. `durloom.bench.repair_rule` refuses a plain deck on such a cell (`tests/test_bench_repaired.py`).
-  Measured on the extracted `bridge`, tt, 27 °C, 1.8 V, summing nodes at 0.9 V (`signoff sim
-  signoff/frontend.toml bridge --corner tt_27`, and the same deck with `--card kit`, 2026-12-20):
-  repaired 19.08 µA supply, −1.13 µA and +1.37 µA at the summing nodes, KCL residual −3.9e-9 nA;
-  the kit's card 3.24 µA, +2.81 µA and −0.62 µA, residual 20.2 µA.
-- **xhigh_po is flat in ngspice, and two bodies have no noise.** Its body is a behavioural
-  resistor whose card TC ngspice 45 drops (simulated TC1 −0.002e-3 /K against the card's
-  −2.471e-3 /K, resistor temperature study); the B-source bodies of xhigh_po and iso_pw give no
-  thermal noise. Not repaired yet: the study issue brings the card's TC and `noisy=1` into a
-  generated copy, as the diode repair does.
+  Measured on the extracted `bridge` as first drawn (k = 1), tt, 27 °C, 1.8 V, summing nodes at
+  0.9 V (`signoff sim signoff/frontend.toml bridge --corner tt_27`, and the same deck with `--card
+  kit`, 2026-12-20): with the diode repair 19.08 µA supply, −1.13 µA and +1.37 µA at the summing
+  nodes, KCL residual −3.9e-9 nA; the kit's card 3.24 µA, +2.81 µA and −0.62 µA, residual 20.2 µA.
+- **xhigh_po is flat in ngspice, and two bodies have no noise; the repair replaces the kit's
+  resistor file.** xhigh_po's body `r = {expression of v()}` loses its `.model resbody` TC in
+  ngspice 45: the fitted TC1 is −0.002e-3 /K against the card's −2.46e-3 /K for body and heads at
+  tt. The bodies of xhigh_po and iso_pw are noiseless as the kit writes them. `durloom.models`
+  writes the card's factor into xhigh_po's body with `temper` about its tnom of 25 °C (an instance
+  tc would apply about 27 °C and sit 0.49 % off at 27 °C) and adds `noisy=1` to both bodies,
+  nothing else. The repaired text cannot come before the kit's as the diode repair does: ngspice 45
+  breaks its parameter lists ("Mismatch: N formal but M actual params") when a subcircuit holding
+  `.param` lines is defined twice, even with an identical copy. So `model_repairs.spice` holds the
+  diode subcircuits and the whole `models_resistors.spice` with its three lines changed, and decks
+  load the kit's section without the kit's resistor file (`durloom.models.model_lines`, or
+  `leave_out_kit_resistors` on the sign-off's header in `durloom.bench.repaired`). Measured
+  (`tests/test_model_bodies.py`): the simulated device equals the card's formula to 1e-13 from
+  −55 to 125 °C at tt, hh and ll, R at 27 °C equals the card's, noise equals √(4kT/R) within 1e-6,
+  against 0.068 and 0.0019 of it as the kit reads. The `bridge` bench at tt_27 moved from 19.08 to
+  19.13 µA. The card's TC was fitted on 1.4 kΩ/sq silicon, as the kit's own comment says, not on
+  the 2 kΩ/sq material the card describes.
 - **iso_pw's deep n-well terminal goes to VDD.** At VSS its junction conducts. Its card scales R by
   the voltage across the body (av) and by the well's voltage above the lower terminal (bv), both
-  read from the kit by the study; with the deep n-well at VDD the balance moves by about 4.3 K/V
-  (resistor temperature study), far outside the supply_sensitivity stretch row.
+  read from the kit by the study; with the deep n-well at VDD the balance moves by +2.55 K/V
+  (resistor temperature study, repaired models), far outside the supply_sensitivity stretch row.
 - **Headroom at 1.6 V.** A PMOS input pair fits only as pfet_01v8_lvt (the plan's probe decks:
   |VGS| 0.47 V at tt 27 °C, 0.71 V at ss −55 °C at 6 µA, L = 1 µm, against 1.01 and 1.17 V for
   pfet_01v8). Not designed yet.
@@ -148,10 +183,11 @@ study (Python) → report → xschem schematic (sizes typed here only) → xsche
 
 | decision | run |
 |---|---|
-| iso_pw (TC1 +3.525e-3 /K) as the positive resistor, xhigh_po w 1.41 µm as the negative one | resistor temperature study, `make study` (its report names the commit and date) |
-| Rp 2 × iso_pw 2.65 × 34.18 µm (104.1 kΩ), Rn 2 × xhigh_po_1p41 × 30.13 µm (89.25 kΩ), RDAC 111.6 kΩ proposed; 27.3 µA at tt 27 °C; worst resolution 0.391 mK at ss_125 with the paper's factors | the same study run |
-| the diode rs repair, and command benches to carry it | `tests/test_models.py`; the `bridge` bench at every corner in `signoff run` |
-| the DAC range held at the specification's corners; the case with p-well and poly spread apart is a listed miss (X = −5.90 at −55 °C) | `tests/test_dac_range.py` on the study's summary |
+| iso_pw w 2.65 µm (TC1 +3.525e-3 /K) as the positive resistor, xhigh_po w 1.41 µm (−2.462e-3 /K with the repair) as the negative one; a TC tie within 1 % between widths goes to the preferred width | resistor temperature study, `make study` (its report names the commit and date) |
+| base design (k = 1): Rp 2 × iso_pw 2.65 × 34.19 µm, Rn 2 × xhigh_po_1p41 × 30.29 µm, DAC unit 20 units of Rn's; 27.3 µA; worst resolution 0.245 mK at ss_125 with the paper's factors (0.391 mK with the kit's bodies as is) | the same study run |
+| provisional k = 3.2 under a ±0.45 V window; drawn Rp 8 × iso_pw 2.65 × 27.24 µm, Rn 8 × xhigh_po_1p41 × 24.24 µm, DAC unit 82 units of Rn's; 8.46 µA; X −2.96 … +2.97; worst resolution 0.435 mK | the same run's front-end budget (reports/frontend_budget.md) |
+| the diode rs repair and the resistor body repair, and command benches to carry them | `tests/test_models.py`, `tests/test_model_bodies.py`; the `bridge` bench at every corner in `signoff run` |
+| the DAC range held at the specification's corners; the case with p-well and poly spread apart is a listed miss (X = −6.03 at −55 °C) | `tests/test_dac_range.py` on the study's summary |
 | the bridge's extracted currents agree with the schematic within 2e-4 of an arm current | `tests/test_bridge_extracted.py` on the `bridge` bench's deck |
 
 ## 9. Set-up, CI and budgets

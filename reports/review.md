@@ -8,7 +8,7 @@ it. The second review's four cases are in `doc/design_review.rst`.
 
 | id | finding (short) | shown by | state |
 |---|---|---|---|
-| DR1 | xhigh_po and iso_pw bodies have no thermal noise in ngspice (B-sources); xhigh_po has no TC | Resistor study, screens (a) and (b) (`reports/resistor_study.md`, run named there): xhigh_po 0.055 to 0.068 and iso_pw 0.001 of √(4kT/R) at 1 kHz, 27 °C, tt; xhigh_po's simulated TC1 −0.002e-3 /K against its card's −2.471e-3 /K. Tests: `tests/test_tempco.py` (screens on fixed sweeps and one kit deck). | screen built. The noise bench's 4kT/R conversion is not built yet (durloom design note, section 10, item 7: the `noise` bench). |
+| DR1 | xhigh_po and iso_pw bodies have no thermal noise in ngspice (B-sources); xhigh_po has no TC | Repaired: `durloom.models.body_repair` writes xhigh_po's card TC into its body with `temper` about 25 °C and `noisy=1` on both bodies, in a copy of the kit's resistor file that replaces it (durloom design note, section 4). `tests/test_model_bodies.py`: TC1 and TC2 equal the card's at tt, hh and ll; R at 27 °C the card's; noise √(4kT/R) within 2 % for both bodies, against 0.068 (xhigh_po) and 0.0019 (iso_pw) of it as the kit reads. The resistor study runs on the repaired models; its one as-kit line keeps xhigh_po's flat TC (−0.002e-3 /K) and the 0.391 mK it gave (`reports/resistor_study.md`, run named there). | held. The noise bench's 4kT/R conversion is not built yet (durloom design note, section 10, item 7: the `noise` bench). |
 | DR2 | a probe between the OTA's output and Cint sees no DC gain | not built yet | the `loop` bench and the `ota`/`cint` cells (durloom design note, section 10, item 6). The second review's case 3 adds that the OTA's output drives Cint directly, bypassing Rcom (`signoff/pending`, durloom:bench:loop). |
 | DR3 | no DC path around Cint and no reset; benches rail | The `bridge` cell has `sump` and `sumn` as ports, labelled in its top cell; LVS of `bridge` passes in `signoff run signoff/frontend.toml` (ports vdd vss sump sumn). The sign-off's `bridge` bench holds the summing nodes at VDD/2 on the extracted bridge at every corner and reads their currents; `tests/test_bridge_extracted.py` runs its deck at tt, 27 °C, 1.8 V on the extracted and the schematic netlists: they agree with the schematic's netlist and with the study's unit values by hand. | ports built; `reset`, the bench DC paths and the swing checks are not built yet (durloom design note, section 10, items 6 and 7). |
 | DR4 | the PMOS pair fits only as pfet_01v8_lvt; ss −55 °C at 1.6 V not among the corners | not built yet | gm/ID sizing report and the stretch rows (durloom design note, section 10, items 5 and 7). |
@@ -17,7 +17,7 @@ it. The second review's four cases are in `doc/design_review.rst`.
 | DR7 | a quarter input-pair W may not pull UGF below 8 MHz | not built yet | sizing report's prediction and the fault input_pair_quarter_w (durloom design note, section 10, items 5 and 6). |
 | DR8 | the CI budget on 2 cores | `reports/timing.md`: one whole `signoff run` with `-j 2` and one with all 8 cores, and one whole `.ci/run` on a clean clone. | timed; the budget is mended there with measured figures. |
 | DR9 | CACE's ss and ff sections carry nominal passives | not built yet | the datasheet issue (durloom design note, section 10, item 8). |
-| DR10 | "iso_pw's supply current misreads" was marked not reproduced | **Reproduced.** The resistor study's screen (d) reads each candidate's current at the supply, at a sense resistor and at a terminal held at 0 V: with the kit's card as it is, iso_pw and generic_pd miss Kirchhoff's current law by microamperes at any terminal away from 0 V (`reports/resistor_study.md`). The review's probe compared the supply with a sense resistor in the same branch, which always agree. The cause is the kit's pw2dn and pd2nw diode cards (rs = 900e-12, which ngspice 45 divides by the unscaled area); a repair generated from the kit's own file (`durloom/models.py`) is shown by `tests/test_models.py`. | held. Repaired in the study's decks, in the tests' decks and in the sign-off's `bridge` bench, a command bench whose deck includes the repair before the sign-off's models (row RV1). Until that bench, the sign-off's own simulations did not carry it. |
+| DR10 | "iso_pw's supply current misreads" was marked not reproduced | **Reproduced.** The resistor study's screen (d) reads each candidate's current at the supply, at a sense resistor and at a terminal held at 0 V: with the kit's card as it is, iso_pw and generic_pd miss Kirchhoff's current law by microamperes at any terminal away from 0 V (`reports/resistor_study.md`). The review's probe compared the supply with a sense resistor in the same branch, which always agree. The cause is the kit's pw2dn and pd2nw diode cards (rs = 900e-12, which ngspice 45 divides by the unscaled area); a repair generated from the kit's own file (`durloom.models`) is shown by `tests/test_models.py`. | held. Repaired in the study's decks, in the tests' decks and in the sign-off's `bridge` bench, a command bench whose deck includes the repair before the sign-off's models (row RV1). Until that bench, the sign-off's own simulations did not carry it. |
 
 ## Review of the first landing (RV1 to RV8)
 
@@ -26,7 +26,7 @@ it. The second review's four cases are in `doc/design_review.rst`.
 | RV1 | the sign-off simulated iso_pw with the kit's broken diode card | Bench `bridge` of `signoff/frontend.toml`: a command bench (`durloom.bench.repaired`, deck `benches/tb_bridge.spice`) whose deck includes the repair before the sign-off's header, at every corner; the project's row `bridge_kcl` holds the sources' KCL residual within ±1 nA (`signoff sim signoff/frontend.toml bridge`, 2026-12-20: −8.8e-9 to +7.3e-9 nA over the ten corners; tt_27: 19.08 µA, −1.13 µA, +1.37 µA). `tests/test_bench_repaired.py`: the same deck on the sign-off's header with the kit's card as is reads 3.24 µA and misses KCL by 20.2 µA (test: more than 1 µA); a plain deck or a command bench without the runner on a cell that holds iso_pw, xhigh_po or generic_pd is refused (`durloom.bench.repair_rule`, cases `tests/cases/rule_*`). | held |
 | RV2 | the schematic-to-study test ignored the model name | `tests/test_dac_range.py`: `bridge_unit_problems` compares model, W, L, count and arm of every unit with the study's units, the models derived from the study; cases `bridge_rn_high_po.spice` (every Rn high_po_1p41: refused) and `bridge_rn_l_past.spice` (one unit 1 nm past the study's L: refused). | held |
 | RV3 | the array's mirror test checked a string it built itself | `durloom/layout/resarray.py` refuses a pattern that does not read the same from both ends; `tests/test_resarray.py` reads the units of `res_array`'s own record; "ABBABAAB" and "BAABABBA" are refused. | held |
-| RV4 | limits and kit values typed in the study | `durloom/study/tempco.py` reads the resolution and supply_current rows from the specification and av, bv from the kit; `tests/test_tempco.py` with spec cases `tests/cases/study_spec_*` (a missing or garbled row fails; a supply row of 40 µA gives a 23.2 µA budget). | held |
+| RV4 | limits and kit values typed in the study | `durloom.study.limits` reads the resolution and supply_current rows from the specification and av, bv from the kit; `tests/test_tempco.py` with spec cases `tests/cases/study_spec_*` (a missing or garbled row fails; a supply row of 40 µA gives a 23.2 µA budget). | held |
 | RV5 | machine paths in committed files | the README names the command `signoff` only; the study's report prints the kit as `$PDK_ROOT/…` (report regenerated from its generator). | held |
 | RV6 | `make` with a bad kit path left netlists that later runs reused | the Makefile checks the kit first, treats a netlist with "IS MISSING" as an error and deletes a failed target (`.DELETE_ON_ERROR`); the netlist reader refuses such a netlist too. `tests/test_make.py` (PDK_ROOT=/nonexistent; a kit folder without symbols, `tests/cases/kit_without_symbols`; a changed kit path remakes the netlists) and `tests/test_netlist.py` (case `netlist_symbol_missing.spice`). | held |
 | RV7 | the layout generator's number reading (`L=1e999` traceback, `L=10u` drawn as 10 µm) | one rule (durloom design note, section 5): W and L are plain finite numbers in µm, counts plain whole numbers. `tests/test_netlist.py` with cases `netlist_l_suffix`, `netlist_l_overflow`, `netlist_l_nan`, `netlist_l_zero`, `netlist_w_suffix`, `netlist_m_*`, `netlist_mult_nan`, `netlist_nf_overflow`; the layout command line exits 1 with the rule and no traceback, and writes no GDS. | held |
@@ -36,7 +36,7 @@ it. The second review's four cases are in `doc/design_review.rst`.
 
 | id | finding (short) | shown by | state |
 |---|---|---|---|
-| PR1 | the budget was sized at tt 27 °C, the binding corners are elsewhere | not built yet | the study issue's budget table (durloom design note, section 10, item 3) |
+| PR1 | the budget was sized at tt 27 °C, the binding corners are elsewhere | `reports/frontend_budget.md` (`durloom.study.budget`, the resistor study's run): each figure at its own worst corner, named: the DAC step and Cint at ff_125 (cap low), the UGF at ss_125 (cap high, 125 °C), the resolution at ss_125; k from 1 to 5 under ±0.25, ±0.45 and ±0.6 V; provisional k = 3.2 under ±0.45 V, resolution the tightest margin (12.5 %). `tests/test_budget.py` (one committed row by hand, both orders of the worst picks, a margin just past 10 %). The bridge is redrawn at k = 3.2. | held; the window is an assumption until the OTA is sized (`signoff/pending`, durloom:cell:ota) |
 | PR2 | the swing rule read as a 70 dB window | not built yet | the `toggle` bench and the OTA's gain plan (durloom design note, section 10, items 5 and 6) |
 | PR3 | plain decks on cells that hold repaired devices | `durloom.bench.repair_rule`, run by `tests/test_bench_repaired.py` on `signoff/frontend.toml`: every bench on a cell holding iso_pw, xhigh_po or generic_pd must run `durloom.bench.repaired`. | held for the benches built so far |
 | PR4 | a constant-gm bias claimed to save 18 % | not built yet | `ibias` is a constant bench source in every bench (durloom design note, section 10, item 6) |
