@@ -145,7 +145,7 @@ def test_missing_inputs_fail():
 def _kit_copy(tmp_path: Path, kit_root: Path) -> Path:
     folder = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "continuous"
     folder.mkdir(parents=True)
-    for which in b.CAP_CORNERS:
+    for which in b.CAP_SECTIONS:
         name = f"parameters_cap_{which}.spice"
         shutil.copy(kit_root / "sky130A" / "libs.tech" / "combined" / "continuous" / name, folder / name)
     return folder
@@ -173,18 +173,19 @@ def test_mim_densities_refuse_a_changed_kit(tmp_path, kit_root):
         b.mim_densities(tmp_path / "pdk", kit="nokit")
 
 
-def test_corner_caps(tmp_path):
-    caps = b.corner_caps(Path(__file__).resolve().parents[1] / "signoff" / "frontend.limits.toml")
+def test_corner_caps_from_the_specification(tmp_path):
+    from durloom.study.limits import spec_corners
+    caps = {c.name: c.cap for c in spec_corners(Path(__file__).resolve().parents[1] / "signoff" / "frontend.limits.toml")}
     assert caps["ss_125"] == "high" and caps["ff_125"] == "low" and caps["tt_27"] == "nom"
     bad = tmp_path / "bad.toml"
-    bad.write_text('[[corner]]\nname = "x"\ncap = "mid"\n')
-    with pytest.raises(b.BudgetError, match="mid"):
-        b.corner_caps(bad)
+    bad.write_text('[[corner]]\nname = "x"\nprocess = "tt"\ntemp = 27\nvdd = 1.8\ncap = "mid"\n')
+    with pytest.raises(ValueError, match="mid"):
+        spec_corners(bad)
     bad.write_text("[[corner]\n")
-    with pytest.raises(b.BudgetError):
-        b.corner_caps(bad)
-    with pytest.raises(b.BudgetError, match="not found"):
-        b.corner_caps(tmp_path / "none.toml")
+    with pytest.raises(ValueError):
+        spec_corners(bad)
+    with pytest.raises(ValueError, match="not found"):
+        spec_corners(tmp_path / "none.toml")
 
 
 ROOT = Path(__file__).resolve().parents[1]

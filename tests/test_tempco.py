@@ -28,7 +28,7 @@ from durloom.study.conditions import SECTIONS, VDD_STEPS, vdd_tag
 from durloom.study.design import Candidate, _design_score, choose, corner_figures, evaluate_design, propose
 from durloom.study.devices import DEVICES, UNIT_STEP, check_geometry, on_grid, snap
 from durloom.study.fits import Curve, TcFit, fit_tc, ratio_at, reexpand
-from durloom.study.limits import current_budget, resolution_limit, spec_corners, spec_limit
+from durloom.study.limits import current_budget, resolution_limit, spec_corners, spec_limit, study_limits
 from durloom.study.paths import shown_path
 from durloom.study.report import render_report, signoff_repair_text
 from durloom.study.screens import screen_d, screens
@@ -661,10 +661,7 @@ def _synthetic_study(spec, bv=0.0302, repaired=False):
     neg = _curve("xhigh_po", 1.41, 20.0, 30e3, -2.47e-3 if repaired else 0.0, -2.47e-3, 0.15)
     corners = spec_corners(spec)
     budget = current_budget(spec)
-    limits = {"resolution": resolution_limit(spec),
-              "supply_current": spec_limit(spec, "supply_current", need=("max",)),
-              "supply_sensitivity": spec_limit(spec, "supply_sensitivity"),
-              "budget": asdict(budget)}
+    limits = study_limits(spec)
     prop = propose(pos, neg, corners, budget.target)
     terms = VoltageTerms(0.0133, bv, f"models_resistors.spice, subckt iso_pw: av = 0.0133, bv = {bv}")
     slopes = {"iso_pw": _row(0.008, 0.022), "xhigh_po": _row(0.0, 0.0)}
@@ -781,13 +778,13 @@ def _repaired_study(kit_root, as_kit=True):
     the figure of the bodies as the kit writes them, taken from the synthetic study with xhigh_po
     flat and both bodies noiseless (its base design's worst resolution)."""
     from durloom.study.analysis import Inputs, _size_for_budget, curve_of
-    from durloom.study.budget import corner_caps, mim_densities
+    from durloom.study.budget import mim_densities
     from durloom.study.design import Proposal
     from durloom.study.limits import budget_limits
     study, corners = _synthetic_study(SPEC, repaired=True)
     inputs = Inputs(corners=corners, budget=current_budget(SPEC), limits=study.limits,
                     terms=VoltageTerms(0.0133, 0.0302, ""), repaired=("generic_pd", "iso_pw"), cards={},
-                    library=study.library, caps=corner_caps(SPEC), densities=mim_densities(kit_root),
+                    library=study.library, caps={c.name: c.cap for c in spec_corners(SPEC)}, densities=mim_densities(kit_root),
                     budget_limits=budget_limits(SPEC))
     _size_for_budget(study, inputs, curve_of(study.rows[0]), curve_of(study.rows[1]), Proposal(**study.proposal))
     if as_kit:

@@ -23,8 +23,7 @@ from durloom.study.conditions import KELVIN, SECTIONS, T0, V_HIGH, VDD_STEPS, vd
 from durloom.study.design import Candidate, choose, evaluate_design, propose, scaled
 from durloom.study.devices import DEVICES
 from durloom.study.fits import Curve, fit_tc
-from durloom.study.limits import (CurrentBudget, budget_limits, current_budget, resolution_limit, spec_corners,
-                                  spec_limit)
+from durloom.study.limits import CurrentBudget, budget_limits, current_budget, spec_corners, study_limits
 from durloom.study.paths import shown_path
 from durloom.study.screens import rel, screens
 from durloom.study.supply import arm_slopes, card_arm_slopes, supply_sensitivity
@@ -58,15 +57,12 @@ def read_inputs(spec: str | os.PathLike, root: str | os.PathLike | None = None,
     kit_root = spice.pdk_root(root)
     corners = spec_corners(spec)
     budget = current_budget(spec)
-    limits = {"resolution": resolution_limit(spec),
-              "supply_current": spec_limit(spec, "supply_current", need=("max",)),
-              "supply_sensitivity": spec_limit(spec, "supply_sensitivity"),
-              "budget": asdict(budget)}
+    limits = study_limits(spec)
     terms = voltage_terms(root, kit)
     repaired = repaired_devices(root, kit)
     cards = {name: {s: card_tc(name, s, root, kit) for s in SECTIONS} for name in DEVICES}
     return Inputs(corners=corners, budget=budget, limits=limits, terms=terms, repaired=repaired, cards=cards,
-                  library=shown_path(libs["tt"], kit_root), caps=front_budget.corner_caps(spec),
+                  library=shown_path(libs["tt"], kit_root), caps={c.name: c.cap for c in corners},
                   densities=front_budget.mim_densities(root, kit), budget_limits=budget_limits(spec))
 
 

@@ -44,21 +44,20 @@ from __future__ import annotations
 import math
 import os
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from durloom.layout.resarray import device_rules
 from durloom.study import bridge
+from durloom.study.limits import CAP_SECTIONS
 
 __all__ = ["BudgetError", "CornerValues", "Assumptions", "BudgetRow", "Choice", "mim_densities",
-           "corner_caps", "resistor_area", "budget_row", "budget_table", "choose_k", "K_TABLE",
+           "resistor_area", "budget_row", "budget_table", "choose_k", "K_TABLE",
            "WINDOWS", "DESIGN_WINDOW", "margins", "FREE", "BudgetStudy"]
 
 K_TABLE = (1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0)
 WINDOWS = (0.25, 0.45, 0.6)       # V per side: the OTA's usable output window, an assumption
 DESIGN_WINDOW = 0.45               # V per side: the window the provisional k is chosen under
-CAP_CORNERS = ("low", "nom", "high")
 _CAP_FILE = "libs.tech/combined/continuous/parameters_cap_{}.spice"
 # `.param sw_cap_mim_ca = {A+corner_factor*B} + ...` in the kit's cap corner files
 _CA_LINE = re.compile(r"^\.param\s+sw_cap_mim_ca\s*=\s*\{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*"
@@ -155,7 +154,7 @@ def mim_densities(root: str | os.PathLike | None = None, kit: str = "sky130A") -
     if not value:
         raise BudgetError("PDK_ROOT is not set: the kit's MIM density cannot be read")
     out = {}
-    for which in CAP_CORNERS:
+    for which in CAP_SECTIONS:
         path = Path(value) / kit / _CAP_FILE.format(which)
         if not path.is_file():
             raise BudgetError(f"kit file {path} not found")
@@ -169,26 +168,6 @@ def mim_densities(root: str | os.PathLike | None = None, kit: str = "sky130A") -
     if not out["low"] < out["nom"] < out["high"]:
         raise BudgetError(f"MIM densities low {out['low']}, nom {out['nom']}, high {out['high']} are not in order")
     return out
-
-
-def corner_caps(spec: str | os.PathLike) -> dict:
-    """Corner name -> MIM section (low, nom or high) from the specification's corners."""
-    path = Path(spec)
-    if not path.is_file():
-        raise BudgetError(f"specification {path} not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as exc:
-        raise BudgetError(f"{path}: {exc}") from None
-    caps = {}
-    for item in data.get("corner", []):
-        cap = item.get("cap", "nom")
-        if cap not in CAP_CORNERS:
-            raise BudgetError(f"{path}: corner {item.get('name')} has cap = {cap!r}")
-        caps[item["name"]] = cap
-    if not caps:
-        raise BudgetError(f"{path}: no corners")
-    return caps
 
 
 def resistor_area(units: dict, k: float, overhead: float, dac_units: int = 8) -> float:

@@ -7,11 +7,11 @@ from __future__ import annotations
 import math
 import os
 import tomllib
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 __all__ = ["Corner", "spec_corners", "spec_limit", "CurrentBudget", "current_budget", "resolution_limit",
-           "budget_limits", "OTA_CMFB_BIAS_UA", "BIAS_MARGIN_UA"]
+           "budget_limits", "study_limits", "CAP_SECTIONS", "OTA_CMFB_BIAS_UA", "BIAS_MARGIN_UA"]
 
 SECTION_OF_RES = {None: "tt", "nominal": "tt", "high": "hh", "low": "ll"}
 # The supply_current row covers bridge, DAC and OTA. The OTA, its CMFB and the bias take this share
@@ -28,10 +28,15 @@ class Corner:
     section: str        # the resistors' model section
     temp: float         # °C
     vdd: float          # V
+    cap: str = "nom"    # the MIM capacitors' section: low, nom or high
+
+
+CAP_SECTIONS = ("low", "nom", "high")
 
 
 def spec_corners(path: str | os.PathLike) -> list[Corner]:
-    """The specification's corners, with the resistor section each implies."""
+    """The specification's corners, with the resistor section each implies and its MIM section
+    (a corner without `cap` is nominal)."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"specification {path} not found")
@@ -47,7 +52,10 @@ def spec_corners(path: str | os.PathLike) -> list[Corner]:
         if expected != section:
             raise ValueError(f"{path}: corner {item['name']}: process {process} with res {res!r} "
                              f"is not the pairing this study assumes (ss high, ff low)")
-        corners.append(Corner(item["name"], section, float(item["temp"]), float(item["vdd"])))
+        cap = item.get("cap", "nom")
+        if cap not in CAP_SECTIONS:
+            raise ValueError(f"{path}: corner {item['name']} has cap = {cap!r}, not one of {CAP_SECTIONS}")
+        corners.append(Corner(item["name"], section, float(item["temp"]), float(item["vdd"]), cap))
     if not corners:
         raise ValueError(f"{path}: no corners")
     return corners
@@ -124,6 +132,14 @@ def current_budget(spec: str | os.PathLike) -> CurrentBudget:
     return CurrentBudget(row["max"] * 1e-6, OTA_CMFB_BIAS_UA * 1e-6, budget_ua * 1e-6, target_ua * 1e-6,
                          f"supply_current max {row['max']:g} µA less {OTA_CMFB_BIAS_UA:g} µA for OTA, CMFB and "
                          "bias (durloom design note, section 3)")
+
+
+def study_limits(spec: str | os.PathLike) -> dict:
+    """The specification's rows the study uses, and its current budget (as a dict)."""
+    return {"resolution": resolution_limit(spec),
+            "supply_current": spec_limit(spec, "supply_current", need=("max",)),
+            "supply_sensitivity": spec_limit(spec, "supply_sensitivity"),
+            "budget": asdict(current_budget(spec))}
 
 
 def resolution_limit(spec: str | os.PathLike) -> dict:
