@@ -161,7 +161,10 @@ study (Python) → report → xschem schematic (sizes typed here only) → xsche
   n-well with n-tap for iso_pw), its own met1/met2 wiring. Test cells `prim_res_array_2x4`
   (xhigh_po_1p41) and `prim_res_array_2x8` (iso_pw).
 - `bridge`: the Rp array and the Rn array side by side, their bottom tracks joined by met2 that
-  carries the port labels. 41.28 × 43.82 µm, 1808.9 µm² (`signoff run`, figure bridge.area_um2).
+  carries the port labels. Its schematic is written by `durloom.blocks.bridge_schematic` from the
+  resistor study's units as drawn (k = 3.2: 8 iso_pw and 8 xhigh_po_1p41 units per resistor).
+  112.56 × 46.48 µm, 5231.8 µm² (`signoff run` at ccf404b, figure bridge.area_um2); at k = 1 it was
+  41.28 × 43.82 µm, 1808.9 µm².
 - Not built yet: the base FET placer, common-centroid pair, cascode mirror, chopper, MIM array,
   guard ring, and the cells `bridge_rdac`, `ota`, `cint`, `frontend`, `vcm_buffer`.
 
