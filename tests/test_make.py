@@ -11,6 +11,8 @@ from pathlib import Path
 
 import pytest
 
+from test_cells import makefile_cells
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
@@ -41,8 +43,7 @@ def test_a_kit_path_that_points_nowhere_stops_before_xschem(tree, kit_root):
     # The next run with the right kit builds every netlist from scratch.
     good = make(tree, kit_root, "netlists")
     assert good.returncode == 0, good.stdout + good.stderr
-    assert [p.name for p in netlists(tree)] == ["bridge.spice", "prim_res_array_2x4.spice",
-                                                "prim_res_array_2x8.spice"]
+    assert [p.name for p in netlists(tree)] == sorted(f"{cell}.spice" for cell in makefile_cells())
 
 
 def test_a_kit_without_symbols_is_an_error_and_leaves_no_netlist(tree, kit_root):
@@ -52,7 +53,7 @@ def test_a_kit_without_symbols_is_an_error_and_leaves_no_netlist(tree, kit_root)
     assert netlists(tree) == [], "a netlist of IS MISSING comments was left for the next run"
     good = make(tree, kit_root, "netlists")
     assert good.returncode == 0, good.stdout + good.stderr
-    assert len(netlists(tree)) == 3
+    assert len(netlists(tree)) == len(makefile_cells())
     assert not any("IS MISSING" in p.read_text() for p in netlists(tree))
 
 

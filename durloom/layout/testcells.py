@@ -5,14 +5,23 @@ from __future__ import annotations
 
 from ..netlist import Subckt
 from .array_netlist import array_from_netlist
+from .fet import fet_from_netlist
 from .record import Layout
 
-__all__ = ["prim_res_array"]
+__all__ = ["prim_res_array", "prim_fet"]
 
 
 def prim_res_array(cell: str, sub: Subckt, pattern: str) -> Layout:
     """res_array test cell: labels A and B between ports a0-a1 and b0-b1."""
     rec = array_from_netlist(sub, cell, pattern, dummies=1,
                              nets={"A": ("a0", "a1"), "B": ("b0", "b1")}, labels=True)
+    return Layout(cell=cell, tcl=rec.tcl, cells=(f"{cell}_dev", cell), bbox=rec.bbox,
+                  pins=rec.pins, parts=((rec, 0.0, 0.0),))
+
+
+def prim_fet(cell: str, sub: Subckt, gate: str, drain: str, source: str, dummies: int) -> Layout:
+    """fet test cell: the schematic's one transistor between ports d, g, s and b."""
+    rec = fet_from_netlist(sub, cell, dummies=dummies, gate=gate, drain=drain, source=source,
+                           labels=True)
     return Layout(cell=cell, tcl=rec.tcl, cells=(f"{cell}_dev", cell), bbox=rec.bbox,
                   pins=rec.pins, parts=((rec, 0.0, 0.0),))

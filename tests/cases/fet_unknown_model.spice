@@ -1,0 +1,4 @@
+** A kit transistor that fet does not draw (test case)
+.subckt prim_fet_n_w4_l0p5_nf2 d g s b
+XM1 d g s b sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=2 mult=1 m=1
+.ends

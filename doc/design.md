@@ -165,7 +165,21 @@ study (Python) → report → xschem schematic (sizes typed here only) → xsche
   resistor study's units as drawn (k = 3.2: 8 iso_pw and 8 xhigh_po_1p41 units per resistor).
   112.56 × 46.48 µm, 5231.8 µm² (`signoff run` at ccf404b, figure bridge.area_um2); at k = 1 it was
   41.28 × 43.82 µm, 1808.9 µm².
-- Not built yet: the base FET placer, common-centroid pair, cascode mirror, chopper, MIM array,
+- `fet` (`durloom/layout/fet.py`): one kit transistor (nfet_01v8, nfet_01v8_lvt, pfet_01v8,
+  pfet_01v8_lvt) drawn by Magic's generator in one call: nf fingers of width w sharing diffusion,
+  one row of gate contacts on the gate's side, its own tap ring (p+ on the substrate for the nfets,
+  n+ in the n-well for the pfets) whose left met1 carries the body label. w is per finger; the
+  schematic's W is nf·w. Columns alternate source, drain, source. A met1 plate joins the gate
+  contacts and leaves across the ring to a met1 bar; each column has a via1 and a met2 stub to its
+  net's met2 bar, drain and source on opposite sides. Dummies are extra fingers of the same call,
+  their gate, drain and source on the end column's net, so that LVS drops them. The Tcl reads the
+  generator's parameters back and holds the device box and every met1 terminal to the record.
+  Refused with a clear error: drain and source on one side, several fingers under l = 0.26 µm (the
+  generator then alternates gate contacts), m > 1, a device without its ring, an nfet body other
+  than the substrate. Test cells `prim_fet_n_w4_l0p5_nf2` (3.25 × 5.39 µm) and
+  `prim_fet_p_lvt_w16_l1_nf4` (one dummy at each end, 9.41 × 7.44 µm); drc, lvs and pex pass in
+  `signoff run`.
+- Not built yet: common-centroid pair, cascode mirror, chopper, MIM array,
   guard ring, and the cells `bridge_rdac`, `ota`, `cint`, `frontend`, `vcm_buffer`.
 
 ## 7. Sign-off: benches, rows, faults and the open list
