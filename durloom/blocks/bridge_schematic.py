@@ -19,7 +19,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-__all__ = ["Unit", "bridge_schematic", "units_from_study", "main"]
+__all__ = ["Unit", "check_unit", "chain", "bridge_schematic", "units_from_study", "main"]
 
 GENERATOR = "durloom.blocks.bridge_schematic"
 _XHIGH_PO_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
@@ -35,7 +35,7 @@ class Unit:
     count: int    # series units per resistor
 
 
-def _check(unit: Unit, role: str) -> None:
+def check_unit(unit: Unit, role: str) -> None:
     if unit.device not in ("iso_pw", "xhigh_po"):
         raise ValueError(f"{role}: the bridge draws iso_pw or xhigh_po, not {unit.device!r}")
     for name in ("w", "l"):
@@ -56,8 +56,10 @@ def _symbol(unit: Unit) -> tuple[str, str, list[str]]:
     return f"sky130_fd_pr/res_xhigh_po_{tag}.sym", f"res_xhigh_po_{tag}", [f"L={unit.l:g}"]
 
 
-def _chain(out: list[str], labels: list[int], unit: Unit, name: str, top: str, bottom: str, body: str,
-           mid: str, x: int, y0: int) -> int:
+def chain(out: list[str], labels: list[int], unit: Unit, name: str, top: str, bottom: str, body: str,
+          mid: str, x: int, y0: int) -> int:
+    """Append `unit.count` units in series from `top` to `bottom`, inner nodes mid1, mid2, ...; the
+    y below the chain."""
     symbol, model, sizes = _symbol(unit)
     y = y0
     for i in range(unit.count):
@@ -75,8 +77,8 @@ def _chain(out: list[str], labels: list[int], unit: Unit, name: str, top: str, b
 
 def bridge_schematic(rp: Unit, rn: Unit, source: str = "") -> str:
     """The schematic text: Rp and Rn as chains of `count` units each, in both arms."""
-    _check(rp, "Rp")
-    _check(rn, "Rn")
+    check_unit(rp, "Rp")
+    check_unit(rn, "Rn")
     rp_text = f"iso_pw W {rp.w:g} µm L {rp.l:g} µm, {rp.count} in series per arm; deep n-well terminal to vdd."
     rn_text = (f"xhigh_po_{_XHIGH_PO_WIDTHS[rn.w]} L {rn.l:g} µm, {rn.count} in series per arm; "
                "substrate terminal to vss.")
@@ -96,11 +98,11 @@ def bridge_schematic(rp: Unit, rn: Unit, source: str = "") -> str:
     y0 = -700
     x_p, x_n = _COLUMNS
     # arm p: vdd - Rp - sump - Rn - vss
-    y = _chain(out, labels, rp, "RP1_", "vdd", "sump", "vdd", "p1m", x_p, y0)
-    _chain(out, labels, rn, "RN1_", "sump", "vss", "vss", "n1m", x_p, y)
+    y = chain(out, labels, rp, "RP1_", "vdd", "sump", "vdd", "p1m", x_p, y0)
+    chain(out, labels, rn, "RN1_", "sump", "vss", "vss", "n1m", x_p, y)
     # arm n: vdd - Rn - sumn - Rp - vss
-    y = _chain(out, labels, rn, "RN2_", "vdd", "sumn", "vss", "n2m", x_n, y0)
-    _chain(out, labels, rp, "RP2_", "sumn", "vss", "vdd", "p2m", x_n, y)
+    y = chain(out, labels, rn, "RN2_", "vdd", "sumn", "vss", "n2m", x_n, y0)
+    chain(out, labels, rp, "RP2_", "sumn", "vss", "vdd", "p2m", x_n, y)
     return "\n".join(out) + "\n"
 
 

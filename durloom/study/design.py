@@ -24,6 +24,7 @@ T_CONV = 5e-3                # s, the specification's conversion time
 OTA_NOISE = 0.3              # the paper, section III.B: OTA noise power 30 % of the resistors'
 SINC2_BANDWIDTH = 1.33       # the paper, section III.B
 DAC_UNITS = 8                # units per side
+DAC_SEGMENTS = 8             # series segments of one DAC unit as drawn (two mirrored chunks of 4)
 X_MARGIN = 1.0               # units: X within -3..3 leaves n-1 and n+1 inside the DAC
 
 
@@ -241,11 +242,23 @@ def layout_units(rp0: float, rn0: float, rdac0: float, pos: Curve, neg: Curve, c
                  margin: float, score: float | None, even: bool = False) -> Proposal:
     """Series units for layout of Rp, Rn and the DAC unit (8 RDAC) for the values rp0, rn0, rdac0 at
     tt, 27 °C. Rp's count is the one nearest the swept geometry (even: the nearest even count), Rn
-    takes the same count; the DAC unit is whole units of Rn's geometry."""
+    takes the same count. The DAC unit is whole units of Rn's geometry, or, as drawn (even),
+    DAC_SEGMENTS segments of Rn's width."""
     dev_p, dev_n = DEVICES[pos.device], DEVICES[neg.device]
     step = 2 if even else 1
     up = _units(rp0, pos, dev_p.lmin, count=_even_count(rp0, pos) if even else None, step=step)
     un = _units(rn0, neg, dev_n.lmin, count=up["count"], step=step)
+    if even:
+        # As drawn: the DAC unit (8 RDAC) in DAC_SEGMENTS series units of Rn's width, each as long
+        # as it needs to be. 82 units of Rn's own length would be 1640 units in the RDAC; the
+        # longer segments carry fewer heads (0.04 % of a segment against 0.4 % of Rn's unit), which
+        # the study's R per µm (the swept unit's, heads included) does not separate.
+        seg = _units(DAC_UNITS * rdac0, neg, dev_n.lmin, count=DAC_SEGMENTS)
+        dac_unit = {"device": neg.device, "w": neg.w, "l": seg["l"], "count": seg["count"],
+                    "r_unit": seg["r_unit"], "r_total": seg["r_total"]}
+        return Proposal(margin=margin, rp_target=rp0, rn_target=rn0, rdac_target=rdac0,
+                        worst_resolution_target=score, units={"rp": up, "rn": un, "dac_unit": dac_unit},
+                        rp=up["r_total"], rn=un["r_total"], rdac=dac_unit["r_total"] / DAC_UNITS)
     # The DAC unit (8 RDAC) in series units of the same geometry as Rn's, so that RDAC/Rn is a
     # ratio of whole units of one resistor; of the two nearest counts, the one that keeps the
     # constraints with the better resolution (else the one with the smaller |X|).
