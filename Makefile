@@ -19,7 +19,7 @@ SETUP   := $(VENV)/.installed
 KIT_OK  := build/kit.ok
 XSCHEMRC := xschem/xschemrc
 
-PRIM_CELLS  := prim_res_array_2x4 prim_res_array_2x8 prim_fet_n_w4_l0p5_nf2 prim_fet_p_lvt_w16_l1_nf4
+PRIM_CELLS  := prim_res_array_2x4 prim_res_array_2x8 prim_res_array_rdac_4x4 prim_fet_n_w4_l0p5_nf2 prim_fet_p_lvt_w16_l1_nf4
 BLOCK_CELLS := bridge
 CELLS       := $(PRIM_CELLS) $(BLOCK_CELLS)
 

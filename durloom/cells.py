@@ -8,13 +8,14 @@ same cells (a test holds the three together).
 from __future__ import annotations
 
 from .blocks.bridge import bridge_layout
-from .layout.testcells import prim_fet, prim_res_array
+from .layout.testcells import prim_fet, prim_res_array, prim_res_array_rdac
 
 __all__ = ["GENERATORS"]
 
 GENERATORS = {
     "prim_res_array_2x4": lambda cell, sub: prim_res_array(cell, sub, "ABBA"),
     "prim_res_array_2x8": lambda cell, sub: prim_res_array(cell, sub, "ABBAABBA"),
+    "prim_res_array_rdac_4x4": lambda cell, sub: prim_res_array_rdac(cell, sub, "AABBCCEEEECCBBAA"),
     "prim_fet_n_w4_l0p5_nf2": lambda cell, sub: prim_fet(cell, sub, gate="top", drain="top",
                                                          source="bottom", dummies=0),
     "prim_fet_p_lvt_w16_l1_nf4": lambda cell, sub: prim_fet(cell, sub, gate="bottom", drain="top",

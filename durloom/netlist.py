@@ -50,6 +50,9 @@ class Subckt:
     name: str
     ports: tuple[str, ...]
     devices: tuple[Device, ...]
+    # The subcircuits of the same netlist that this one instantiates, by lower-case name (a block
+    # drawn from its parts' own schematics reads their sizes here).
+    children: dict = field(default_factory=dict, compare=False, repr=False)
 
     def device(self, name: str) -> Device:
         for dev in self.devices:
@@ -248,6 +251,14 @@ def parse_netlist(text: str, path: str = "<netlist>") -> Netlist:
             "the netlist is truncated")
     if not subckts:
         raise NetlistError(f"{path}: no subcircuit found (empty or not an xschem netlist)")
+    for sub in subckts.values():
+        for dev in sub.devices:
+            child = subckts.get(dev.model.lower())
+            if dev.name[0].upper() == "X" and child is not None:
+                if len(dev.nodes) != len(child.ports):
+                    raise NetlistError(f"{path}:{dev.line}: {dev.name} gives {len(dev.nodes)} nodes to "
+                                       f"{child.name}, which has {len(child.ports)} ports")
+                sub.children[child.name.lower()] = child
     return Netlist(path=path, subckts=subckts)
 
 

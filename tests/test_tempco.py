@@ -836,7 +836,8 @@ def test_report_names_the_chosen_k_and_the_units_as_drawn(kit_root):
     for key, name in (("rp", "Rp"), ("rn", "Rn")):
         u = units[key]
         assert f"- {name}: {u['count']} × {u['device']} w {u['w']:.3f} µm, l {u['l']:.3f} µm" in text
-    assert f"- DAC unit: {units['dac_unit']['count']} × the Rn unit in series" in text
+    dac = units["dac_unit"]
+    assert f"- DAC unit: {dac['count']} × {dac['device']} w {dac['w']:.3f} µm, l {dac['l']:.3f} µm in series" in text
     assert f"### As drawn at the provisional k = {study.k:g}" in text
     # the current at tt 27 °C and what it leaves of the supply_current row (45 µA) for OTA, CMFB and bias
     i_tt = next(f.current for f in study.figures["chosen"]["sim"] if f.corner == "tt_27")

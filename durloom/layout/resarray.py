@@ -4,11 +4,13 @@ ends, one shared guard ring, and its own wiring. The pattern reads the same from
 
 Floor plan (x to the right, y up, origin at the centre of the row):
 
-    top tracks (met2)      internal nets of series chains, and label ends that land on top
+    top tracks (met2)      label ends that land on top, each on a full-width track
+                           inner nets of series chains that land on top, packed into rows
     ----- guard ring -----
     | D  A  B  B  A  D |   units: vertical bodies at pitch w + spacing; met1 pads at both ends
     ----- guard ring -----
-    bottom tracks (met2)   every port net of the array: label ends, the ring's net
+    bottom tracks (met2)   every port net of the array (label ends, the ring's net), full width
+                           inner nets of series chains that land below, packed into rows
 
 Magic's generator draws all units, dummies included, as one device cell with nx units and one
 ring (`guard 1`): for poly resistors a p+ tap ring on the substrate, for iso_pw the deep n-well
@@ -18,6 +20,14 @@ drops them. Met1 stubs run from each pad straight out across the ring to the tra
 joins a stub to the track of its net. A label end that lands on top also gets a met1 riser at
 the left, outside the ring, down to its bottom track, so that a block finds every port at the
 bottom.
+
+A port net keeps a track across the whole cell, because a parent cell reaches it from the side.
+An inner net of a series chain is no port: nothing outside the array reaches it, and met2 beyond
+its outermost stubs would carry no current and only take a row. Its met2 therefore spans its own
+stubs and no more, and inner nets share a row wherever their spans keep the row spacing apart
+(pack_rows). A label laid out in two mirrored chunks (AABB...BBAA) then costs one row for its
+long net from the left chunk to the right one, and its short nets between neighbours fit on rows
+that other nets already hold.
 
 The unit geometry below restates the kit generator's own parameters (Magic's sky130A.tcl,
 procedures sky130_fd_pr__res_xhigh_po_*_draw, sky130_fd_pr__res_iso_pw_draw, res_draw,
@@ -34,8 +44,8 @@ from dataclasses import dataclass
 from .geometry import Box, Pin, box, on_grid, snap, union
 from .magic import render
 
-__all__ = ["ResArrayError", "DeviceRules", "device_rules", "ArrayRecord", "res_array",
-           "centroid_offsets", "two_label_row", "DEVICES"]
+__all__ = ["ResArrayError", "DeviceRules", "device_rules", "ArrayRecord", "Track", "res_array",
+           "centroid_offsets", "two_label_row", "pack_rows", "DEVICES", "ROW_SPACE"]
 
 
 class ResArrayError(ValueError):
@@ -104,6 +114,22 @@ PITCH = 0.80
 VIA = 0.26
 GAP = 0.60        # outer edge of the ring cell to the first track's edge
 RING_M1 = 0.23    # the ring's own met1 (viagl/viagr), 0.17 µm mcon plus 0.03 µm each side
+# Two inner nets on one row keep as much met2 between their ends as two neighbouring rows keep
+# between their sides: 0.4 µm, against the kit's met2 spacing of 0.14 µm (met2.2).
+ROW_SPACE = round(PITCH - TRACK, 4)
+
+
+@dataclass(frozen=True)
+class Track:
+    """The met2 of one net on one side of the row."""
+
+    side: str         # "top" or "bottom"
+    net: str
+    row: int          # 0 is the row nearest the ring
+    y: float          # centre line, µm
+    x0: float         # left end of its met2, µm
+    x1: float         # right end of its met2, µm
+    port: bool        # a port net's track spans the whole cell; an inner net's only its stubs
 
 
 @dataclass(frozen=True)
@@ -124,6 +150,7 @@ class ArrayRecord:
     pads: tuple           # (top pad Box, bottom pad Box) per unit
     terminals: tuple      # (top net, bottom net) per unit
     tracks: dict          # ("top" or "bottom", net) -> track centre y
+    track_rows: dict      # ("top" or "bottom", net) -> Track: its row, y and met2 span
     shapes: tuple         # (layer, Box) painted in the array cell
     labels: tuple         # (net, layer, Box) written in the array cell
     tcl: str
@@ -135,6 +162,12 @@ class ArrayRecord:
             if pin.name == net:
                 return pin
         raise KeyError(f"array {self.name} has no pin {net}")
+
+    def row_count(self, side: str) -> int:
+        """Track rows on one side ("top" or "bottom")."""
+        if side not in ("top", "bottom"):
+            raise ValueError(f"side {side!r} is not 'top' or 'bottom'")
+        return len({t.row for t in self.track_rows.values() if t.side == side})
 
 
 def centroid_offsets(pattern: str) -> dict:
@@ -160,6 +193,44 @@ def two_label_row(per_label: int, labels: str = "AB") -> str:
             "even number of units of each")
     a, b = labels
     return (a + b + b + a) * (per_label // 2)
+
+
+def pack_rows(spans: dict, space: float = ROW_SPACE) -> dict:
+    """Rows for nets that share a side: net -> row, 0 the row nearest the ring.
+
+    spans  net -> (x0, x1), the met2 that the net needs on its row, in µm.
+    space  least met2 space between two nets' ends on one row, in µm.
+
+    The nets are taken by left end (then right end, then name, so that the order given does not
+    matter), each onto the lowest row whose nets all end at least `space` before its left end.
+    For spans on a line this first fit is optimal: a net opens row r only where r nets already
+    cross its left end within `space`, so the rows never outnumber the nets that one x meets."""
+    if isinstance(space, bool) or not isinstance(space, (int, float)) or not math.isfinite(space) \
+            or space < 0:
+        raise ResArrayError(f"row space = {space!r} µm is not a finite number of 0 or more")
+    checked = {}
+    for net, span in spans.items():
+        try:
+            x0, x1 = span
+        except (TypeError, ValueError):
+            raise ResArrayError(f"net {net}: span {span!r} is not a pair (x0, x1) in µm") from None
+        for v in (x0, x1):
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+                raise ResArrayError(f"net {net}: span {span!r} is not a pair of finite numbers")
+        if x1 <= x0:
+            raise ResArrayError(f"net {net}: span ({x0}, {x1}) ends where it begins or before")
+        checked[net] = (x0, x1)
+    ends: list = []           # per row: the right end of its last net
+    rows = {}
+    for net, (x0, x1) in sorted(checked.items(), key=lambda item: (item[1], item[0])):
+        # A row's nets were all taken before this one, so its last right end is its rightmost.
+        row = next((r for r, end in enumerate(ends) if x0 - end >= space - 1e-9), len(ends))
+        if row == len(ends):
+            ends.append(x1)
+        else:
+            ends[row] = x1
+        rows[net] = row
+    return rows
 
 
 def _pad(rules: DeviceRules, w: float) -> tuple:
@@ -236,7 +307,8 @@ def res_array(
     nets     label -> (end a, end b); default (a0, a1) for label A and so on.
     ring_net net of the guard ring, the units' body terminal and every dummy.
     spacing  body to body in µm; default the kit generator's.
-    bottom_order  nets of the bottom tracks from the ring outwards; the rest follow by name.
+    bottom_order  port nets of the bottom tracks from the ring outwards; the other ports follow
+             by name, then the packed rows of the inner nets.
     labels   write each port net as a label on its bottom track (for a top cell).
     """
     rules = device_rules(device)
@@ -341,14 +413,31 @@ def res_array(
     if clash:
         raise ResArrayError(f"net names {sorted(clash)} clash with the array's inner nets")
 
-    # Bottom: every port net; top: every net with a top terminal.
-    bottom_nets = [net for net in bottom_order if net in port_nets or net in bot_terms]
-    unknown = [net for net in bottom_order if net not in port_nets and net not in bot_terms]
+    # Bottom: every port net from the ring outwards, then the packed rows of the inner nets
+    # that land below. Top: the packed rows of the inner nets that land on top, then the label
+    # ends that land there, each brought down by a riser.
+    inner_nets = (set(top_terms) | set(bot_terms)) - port_nets
+    inner_named = [net for net in bottom_order if net in inner_nets]
+    if inner_named:
+        raise ResArrayError(f"bottom_order names inner nets {inner_named}: they are packed into "
+                            "rows, not ordered; name port nets only")
+    unknown = [net for net in bottom_order if net not in port_nets]
     if unknown:
         raise ResArrayError(f"bottom_order names nets the array does not have: {unknown}")
-    bottom_nets += sorted((set(bot_terms) | port_nets) - set(bottom_nets))
-    top_nets = sorted(top_terms, key=lambda net: (net in port_nets, net))
-    risers = [net for net in top_nets if net in port_nets]
+    bottom_ports = list(dict.fromkeys(bottom_order)) + sorted(port_nets - set(bottom_order))
+    risers = sorted(net for net in top_terms if net in port_nets)
+
+    def spans(terms: dict) -> dict:
+        return {net: (snap(min(xs[i] for i in units) - TRACK / 2),
+                      snap(max(xs[i] for i in units) + TRACK / 2))
+                for net, units in terms.items() if net in inner_nets}
+
+    top_span, bot_span = spans(top_terms), spans(bot_terms)
+    top_packed, bot_packed = pack_rows(top_span), pack_rows(bot_span)
+    n_top_inner = max(top_packed.values(), default=-1) + 1
+    top_row = {**top_packed, **{net: n_top_inner + k for k, net in enumerate(risers)}}
+    bot_row = {**{net: k for k, net in enumerate(bottom_ports)},
+               **{net: len(bottom_ports) + r for net, r in bot_packed.items()}}
 
     shapes: list = []
 
@@ -358,16 +447,20 @@ def res_array(
     def via(x: float, y: float) -> None:
         paint("via1", box(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
 
-    top_y = {net: snap(ring_box.y1 + GAP + TRACK / 2 + k * PITCH) for k, net in enumerate(top_nets)}
-    bot_y = {net: snap(ring_box.y0 - GAP - TRACK / 2 - k * PITCH) for k, net in enumerate(bottom_nets)}
+    top_y = {net: snap(ring_box.y1 + GAP + TRACK / 2 + k * PITCH) for net, k in top_row.items()}
+    bot_y = {net: snap(ring_box.y0 - GAP - TRACK / 2 - k * PITCH) for net, k in bot_row.items()}
     riser_x = {net: snap(ring_box.x0 - GAP - STUB / 2 - k * PITCH) for k, net in enumerate(risers)}
     x_left = snap(min([ring_box.x0] + [x - STUB / 2 for x in riser_x.values()]))
     x_right = ring_box.x1
 
-    for net, y in top_y.items():
-        paint("metal2", box(x_left, y - TRACK / 2, x_right, y + TRACK / 2))
-    for net, y in bot_y.items():
-        paint("metal2", box(x_left, y - TRACK / 2, x_right, y + TRACK / 2))
+    track_rows = {}
+    for side, rows, ys, span in (("top", top_row, top_y, top_span),
+                                 ("bottom", bot_row, bot_y, bot_span)):
+        for net, k in rows.items():
+            x0, x1 = span.get(net, (x_left, x_right))
+            track_rows[(side, net)] = Track(side=side, net=net, row=k, y=ys[net], x0=x0, x1=x1,
+                                            port=net in port_nets)
+            paint("metal2", box(x0, ys[net] - TRACK / 2, x1, ys[net] + TRACK / 2))
 
     half = STUB / 2
     for net, units in top_terms.items():
@@ -400,7 +493,7 @@ def res_array(
         paint("metal1", box(min(xs[i], side) - half, -half, max(xs[i], side) + half, half))
 
     pins = tuple(Pin(net, "metal2", box(x_left, bot_y[net] - TRACK / 2, x_right, bot_y[net] + TRACK / 2))
-                 for net in bottom_nets if net in port_nets)
+                 for net in bottom_ports)
     label_list = tuple((pin.name, pin.layer, pin.box) for pin in pins) if labels else ()
     bbox = union([ring_box] + [b for _, b in shapes])
 
@@ -417,5 +510,5 @@ def res_array(
         pins=pins, units=tuple(zip(row, xs)), pads=tuple(pads), terminals=tuple(terminals),
         tracks={**{("top", k): v for k, v in top_y.items()},
                 **{("bottom", k): v for k, v in bot_y.items()}},
-        shapes=tuple(shapes),
+        track_rows=track_rows, shapes=tuple(shapes),
         labels=label_list, tcl=tcl, pitch=pitch, spacing=spacing)

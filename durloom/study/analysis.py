@@ -261,7 +261,19 @@ def summary(study: Study) -> dict:
         "base": {"units": jsonable(study.proposal["units"]) if study.proposal else None,
                  "figures": rows("units")},
         "as_kit": jsonable({k: v for k, v in (study.as_kit or {}).items()}) or None,
+        "fits": _pair_fits(study),
     }
+
+
+def _pair_fits(study: Study) -> dict | None:
+    """The chosen pair's fitted TC1 and TC2 (about 27 °C) per section, for the benches' checks."""
+    if not study.positive or not study.negative:
+        return None
+    out = {}
+    for role, cand in (("positive", study.positive), ("negative", study.negative)):
+        row = next(r for r in study.rows if r["device"] == cand["device"] and r["w"] == cand["w"])
+        out[role] = {s: {"tc1": f.tc1, "tc2": f.tc2, "t0": f.t0} for s, f in row["fits"].items()}
+    return out
 
 
 def jsonable(obj):

@@ -66,7 +66,7 @@ resolution row); X {{ base['x_range']['sim'][0]|fmt('+.2f') }} … {{ base['x_ra
 - As drawn at the provisional k = {{ k|fmt('g') }} (durloom.study.budget; table in
 `reports/frontend_budget.md`): Rp {{ drawn['u']['rp']['count'] }} × {{ drawn['u']['rp']['device'] }},
 Rn {{ drawn['u']['rn']['count'] }} × {{ drawn['u']['rn']['device'] }}, DAC unit
-{{ drawn['u']['dac_unit']['count'] }} × the Rn unit (Rp {{ drawn['rp']|si('Ω') }}, Rn {{ drawn['rn']|si('Ω') }},
+{{ drawn['u']['dac_unit']['count'] }} × {{ drawn['u']['dac_unit']['device'] }} {{ drawn['u']['dac_unit']['w']|fmt('g') }} × {{ drawn['u']['dac_unit']['l']|fmt('g') }} µm (Rp {{ drawn['rp']|si('Ω') }}, Rn {{ drawn['rn']|si('Ω') }},
 RDAC {{ drawn['rdac']|si('Ω') }}); bridge and DAC {{ drawn['i_tt'].current|si('A') }} at 1.8 V, tt, 27 °C,
 leaving {{ remainder|si('A') }} of the supply_current row's {{ budget['supply_max']|si('A') }} for OTA, CMFB
 and bias; worst resolution {{ drawn['worst'].resolution|mk }} mK rms at {{ drawn['worst'].corner }} with the

@@ -30,7 +30,8 @@
 {% endfilter %}
 {% endfor %}
 {% filter line %}
-- DAC unit: {{ d['u']['dac_unit']['count'] }} × the Rn unit in series, {{ d['u']['dac_unit']['r_total']|si('Ω') }};
+- DAC unit: {{ d['u']['dac_unit']['count'] }} × {{ d['u']['dac_unit']['device'] }} w {{ d['u']['dac_unit']['w']|fmt('.3f') }} µm, l
+{{ d['u']['dac_unit']['l']|fmt('.3f') }} µm in series, {{ d['u']['dac_unit']['r_total']|si('Ω') }};
 RDAC = unit / {{ DAC_UNITS }} = {{ d['rdac']|si('Ω') }}. The ½-LSB unit is two DAC units in series.
 {% endfilter %}
 {% endmacro %}

@@ -1,0 +1,45 @@
+* tb_rdac: one RDAC unit's resistance at the operating point (durloom design note, section 2).
+* The summing nodes are held at VDD/2. Side p's units all sit at vss (bits 1), then unit 0 goes to
+* vdd (d0p = 0): the current into sump rises by VDD/2 over the unit at vdd and by VDD/2 over the
+* unit at vss, so the unit with its switch is VDD over that rise. Under mismatch samples this is
+* the stretch row rdac_unit_mismatch (sigma over mean of 40 samples).
+*
+* A command bench (durloom design note, section 7): `python -m durloom.bench.repaired` runs it
+* with every model repair before the sign-off's model header (durloom design note, section 4).
+.include model_repairs.spice
+.include header.spice
+.include cells.spice
+
+xdut vdd vss sump sumn d0p d1p d2p d3p d4p d5p d6p d7p d0n d1n d2n d3n d4n d5n d6n d7n dh bridge_rdac
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+vp sump 0 {vdd/2}
+vn sumn 0 {vdd/2}
+vd0p d0p 0 {vdd}
+vd1p d1p 0 {vdd}
+vd2p d2p 0 {vdd}
+vd3p d3p 0 {vdd}
+vd4p d4p 0 {vdd}
+vd5p d5p 0 {vdd}
+vd6p d6p 0 {vdd}
+vd7p d7p 0 {vdd}
+vd0n d0n 0 0
+vd1n d1n 0 0
+vd2n d2n 0 0
+vd3n d3n 0 0
+vd4n d4n 0 0
+vd5n d5n 0 0
+vd6n d6n 0 0
+vd7n d7n 0 0
+vdh dh 0 {vdd}
+
+.control
+op
+let i_low = i(vp)
+let vhi = v(vdd)
+alter vd0p dc = 0
+op
+let unit_kohm = op1.vhi / (i(vp) - op1.i_low) / 1e3
+print unit_kohm > figures.txt
+.endc
+.end

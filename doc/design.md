@@ -72,7 +72,8 @@ area 0.11 mm² estimated; margins: resolution 12.5 % (the tightest), current 13.
 UGF 10 % by construction. At ±0.25 V no k from 1 to 5 meets both 45 µA and 0.5 mK with the
 paper's allowance; with the OTA's computed noise k = 4.5 meets both, without 10 % margin (44.4 µA,
 0.458 mK). As drawn (units on
-the grid, 8 per resistor), the bridge and DAC draw 8.46 µA at tt 27 °C, leaving 36.54 µA of the
+the grid, 8 per resistor; the DAC unit 8 segments of 250.46 µm), the bridge and DAC draw 8.44 µA at
+tt 27 °C, leaving 36.56 µA of the
 45 µA for OTA, CMFB and bias (resistor temperature study and front-end budget, one run, named in
 the reports). The window is an assumption until the OTA is sized; its figure is on
 `signoff/pending` (durloom:cell:ota).
@@ -163,8 +164,16 @@ study (Python) → report → xschem schematic (sizes typed here only) → xsche
 - `bridge`: the Rp array and the Rn array side by side, their bottom tracks joined by met2 that
   carries the port labels. Its schematic is written by `durloom.blocks.bridge_schematic` from the
   resistor study's units as drawn (k = 3.2: 8 iso_pw and 8 xhigh_po_1p41 units per resistor).
-  112.56 × 46.48 µm, 5231.8 µm² (`signoff run` at ccf404b, figure bridge.area_um2); at k = 1 it was
-  41.28 × 43.82 µm, 1808.9 µm².
+  112.56 × 38.48 µm, 4331.3 µm² with packed inner tracks (`signoff run`, figure bridge.area_um2);
+  112.56 × 46.48 µm before packing, and 41.28 × 43.82 µm at k = 1.
+- `res_array` wiring: each port net keeps a full-width met2 track (a parent cell reaches it from
+  the side); the inner nets of a series chain, which no parent reaches, get met2 only across their
+  own stubs and share rows, packed lowest-first by left end with 0.4 µm between ends on a row (the
+  kit's met2.2 is 0.14 µm). The record names each net's row and span (`track_rows`). A label in two
+  mirrored chunks costs one row for its long net; its short nets ride along. Test cell
+  `prim_res_array_rdac_4x4` (xhigh_po_1p41, labels A B C E, four units each in series,
+  AABBCCEEEECCBBAA), 35.20 × 27.42 µm. A 20-label × 8-unit RDAC row at l = 248 µm takes 1 + 61 rows
+  (41 port tracks, 20 packed), 307.36 × 303.82 µm, against 181 rows and 399.02 µm unpacked.
 - `fet` (`durloom/layout/fet.py`): one kit transistor (nfet_01v8, nfet_01v8_lvt, pfet_01v8,
   pfet_01v8_lvt) drawn by Magic's generator in one call: nf fingers of width w sharing diffusion,
   one row of gate contacts on the gate's side, its own tap ring (p+ on the substrate for the nfets,
@@ -202,7 +211,7 @@ study (Python) → report → xschem schematic (sizes typed here only) → xsche
 |---|---|
 | iso_pw w 2.65 µm (TC1 +3.525e-3 /K) as the positive resistor, xhigh_po w 1.41 µm (−2.462e-3 /K with the repair) as the negative one; a TC tie within 1 % between widths goes to the preferred width | resistor temperature study, `make study` (its report names the commit and date) |
 | base design (k = 1): Rp 2 × iso_pw 2.65 × 34.19 µm, Rn 2 × xhigh_po_1p41 × 30.29 µm, DAC unit 20 units of Rn's; 27.3 µA; worst resolution 0.245 mK at ss_125 with the paper's factors (0.391 mK with the kit's bodies as is) | the same study run |
-| provisional k = 3.2 under a ±0.45 V window; drawn Rp 8 × iso_pw 2.65 × 27.24 µm, Rn 8 × xhigh_po_1p41 × 24.24 µm, DAC unit 82 units of Rn's; 8.46 µA; X −2.96 … +2.97; worst resolution 0.435 mK | the same run's front-end budget (reports/frontend_budget.md) |
+| provisional k = 3.2 under a ±0.45 V window; drawn Rp 8 × iso_pw 2.65 × 27.24 µm, Rn 8 × xhigh_po_1p41 × 24.24 µm, DAC unit 8 segments of xhigh_po_1p41 × 250.46 µm; 8.44 µA; X −2.99 … +3.00; worst resolution 0.435 mK | the same run's front-end budget (reports/frontend_budget.md) |
 | the diode rs repair and the resistor body repair, and command benches to carry them | `tests/test_models.py`, `tests/test_model_bodies.py`; the `bridge` bench at every corner in `signoff run` |
 | the DAC range held at the specification's corners; the case with p-well and poly spread apart is a listed miss (X = −6.03 at −55 °C) | `tests/test_dac_range.py` on the study's summary |
 | the bridge's extracted currents agree with the schematic within 2e-4 of an arm current | `tests/test_bridge_extracted.py` on the `bridge` bench's deck |

@@ -1,6 +1,6 @@
 # Front-end budget against the resistor scale
 
-Run: `python -m durloom.study.tempco --build build/study --report reports --jobs 3`; commit 141e357; 2026-12-20 22:12. Written by durloom.study.budget_report from
+Run: `python -m durloom.study.tempco --build build/study --report reports --jobs 3`; commit bb14fea; 2026-12-20 22:49. Written by durloom.study.budget_report from
 the resistor study's run (reports/resistor_study.md, same run); every figure below is from that run and
 from the hand formulas of durloom.study.budget (durloom design note, section 3). Table and choice in
 machine-readable form: `reports/frontend_budget.json`; plot: `reports/frontend_budget.png`.
@@ -15,9 +15,9 @@ machine-readable form: `reports/frontend_budget.json`; plot: `reports/frontend_b
 - Margins at k = 3.2: resolution 12.5 %; supply_current 13.0 %; area 43.9 %; ugf 10.0 %.
   Tightest of the three that k moves: **resolution**. Every margin reaches 10 %.
 - As drawn (units snapped to the grid, an even count per resistor): bridge and DAC
-  8.46 µA at tt 27 °C; the remainder of the supply_current row's
+  8.44 µA at tt 27 °C; the remainder of the supply_current row's
   45 µA for OTA, CMFB and bias at tt 27 °C is
-  **36.54 µA**; X -2.96 … +2.97;
+  **36.56 µA**; X -2.99 … +3.00;
   worst resolution 0.435 mK (ss_125, paper's factors).
 - The window is an assumption until the OTA is sized: the OTA must hold the integrator's charge error
   per clock under 1 % of a step over ±0.45 V per side at ff_125, and reach

@@ -1,6 +1,6 @@
 # Resistor temperature study
 
-Run: `python -m durloom.study.tempco --build build/study --report reports --jobs 3`; commit 141e357; 2026-12-20 22:12; ngspice-45; models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, sections tt, hh (high resistors) and ll (low). Machine-readable results: `build/study/study.json`. Figures below are from this run only.
+Run: `python -m durloom.study.tempco --build build/study --report reports --jobs 3`; commit bb14fea; 2026-12-20 22:49; ngspice-45; models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, sections tt, hh (high resistors) and ll (low). Machine-readable results: `build/study/study.json`. Figures below are from this run only.
 
 ## Summary
 
@@ -8,7 +8,7 @@ Run: `python -m durloom.study.tempco --build build/study --report reports --jobs
 - Positive: iso_pw w 2.65 µm, simulated TC1 +3.525e-3 /K about 27 °C (card +3.525e-3). Negative: xhigh_po w 1.41 µm, simulated TC1 -2.462e-3 /K against -2.471e-3 /K by its card (screen a agrees). Its card's TC was fitted on 1.4 kΩ/sq silicon, to be updated with 2 kΩ/sq silicon (the kit's comment, Candidates).
 - As the kit writes the resistor bodies (the diode repair only; the one figure of those runs): iso_pw w 2.65 µm TC1 +3.525e-3 /K, noise 0.001 of √(4kT/R); xhigh_po w 1.41 µm TC1 -0.002e-3 /K (flat; card -2.471e-3), noise 0.068 of √(4kT/R). The base design searched with those curves: worst resolution 0.391 mK rms at ss_125, 27.3 µA at tt 27 °C.
 - Base design (k = 1, the least worst-corner resolution at 27 µA): Rp 104.2 kΩ, Rn 89.28 kΩ, RDAC 111.6 kΩ; 27.29 µA at 1.8 V, tt, 27 °C; worst resolution 0.245 mK rms at ss_125 with the paper's factors (limit 0.5 mK, the specification's resolution row); X -2.89 … +2.89.
-- As drawn at the provisional k = 3.2 (durloom.study.budget; table in `reports/frontend_budget.md`): Rp 8 × iso_pw, Rn 8 × xhigh_po, DAC unit 82 × the Rn unit (Rp 333.2 kΩ, Rn 285.7 kΩ, RDAC 366 kΩ); bridge and DAC 8.465 µA at 1.8 V, tt, 27 °C, leaving 36.54 µA of the supply_current row's 45 µA for OTA, CMFB and bias; worst resolution 0.435 mK rms at ss_125 with the paper's factors; X -2.96 … +2.97 with simulated TCs, -2.97 … +2.97 with the card's TC for xhigh_po, -6.04 … +3.47 with the two types spread apart (out of −4…4).
+- As drawn at the provisional k = 3.2 (durloom.study.budget; table in `reports/frontend_budget.md`): Rp 8 × iso_pw, Rn 8 × xhigh_po, DAC unit 8 × the Rn unit (Rp 333.2 kΩ, Rn 285.7 kΩ, RDAC 369.8 kΩ); bridge and DAC 8.438 µA at 1.8 V, tt, 27 °C, leaving 36.56 µA of the supply_current row's 45 µA for OTA, CMFB and bias; worst resolution 0.435 mK rms at ss_125 with the paper's factors; X -2.99 … +3.00 with simulated TCs, -3.00 … +3.00 with the card's TC for xhigh_po, -6.11 … +3.50 with the two types spread apart (out of −4…4).
 - Noise (screen b): every body's noise is √(4kT/R) within 0.001 %, xhigh_po's and iso_pw's through the repair's noisy=1; as the kit writes them their ratios are the as-kit line's.
 - Screen (d) with the kit's text as is: currents misread at a terminal away from 0 V for generic_pd w 0.42 µm up to 1.5%; generic_pd w 1 µm up to 4.6%; iso_pw w 2.65 µm up to 97.3%; iso_pw w 5.3 µm up to 172.4%. With the kit's diode card no bench may read a current through, or balance a node beside, such a terminal.
 - Screen (d) with the repair: every candidate agrees within 1 % (worst 0.019%). In the sign-off only a command bench that includes the repair before the sign-off's model header takes it (Choice, below).
@@ -117,13 +117,13 @@ The front end's budget (durloom.study.budget; its table against k, assumptions a
 
 - Rp: 8 × iso_pw w 2.650 µm, l 27.240 µm (41.65 kΩ each, 333.2 kΩ).
 - Rn: 8 × xhigh_po w 1.410 µm, l 24.240 µm (35.71 kΩ each, 285.7 kΩ).
-- DAC unit: 82 × the Rn unit in series, 2.928 MΩ; RDAC = unit / 8 = 366 kΩ. The ½-LSB unit is two DAC units in series.
-- Bridge and DAC current at 1.8 V, tt, 27 °C: 8.465 µA; the remainder of the supply_current row's 45 µA for OTA, CMFB and bias at tt, 27 °C: **36.54 µA**. The most at any corner: 11.08 µA at ff_125 (the specification's supply row holds at tt_27 only).
+- DAC unit: 8 × the Rn unit in series, 2.958 MΩ; RDAC = unit / 8 = 369.8 kΩ. The ½-LSB unit is two DAC units in series.
+- Bridge and DAC current at 1.8 V, tt, 27 °C: 8.438 µA; the remainder of the supply_current row's 45 µA for OTA, CMFB and bias at tt, 27 °C: **36.56 µA**. The most at any corner: 11.05 µA at ff_125 (the specification's supply row holds at tt_27 only).
 - Worst resolution, version (i): 0.435 mK rms with the factors (0.331 mK bridge only) at ss_125; the resolution row's limit is 0.5 mK (the specification): met.
-- X: version (i) -2.96 … +2.97; version (ii) -2.97 … +2.97 (design limit ±3); version (iii) -6.04 … +3.47 — **version (iii) leaves −4…4**.
+- X: version (i) -2.99 … +3.00; version (ii) -3.00 … +3.00 (design limit ±3, **exceeded**); version (iii) -6.11 … +3.50 — **version (iii) leaves −4…4**.
 - Units for the schematic, in steps of 10 nm (the array primitive centres each unit on the kit's 5 nm grid): all on that step. Unit resistances are scaled from the swept geometry by effective length (the card's length offset; heads and contacts ignored, under 1 %); the benches use the extracted netlist.
-- Worst DAC error current of one step, VDD / (8 RDAC), over the ten corners and versions (i) and (ii), as drawn: 905.2 nA (half a step: 452.6 nA).
-- Bias (tt, 27 °C, as drawn): with R at the bridge's own bias (table above; RDAC left at the sweep's) X is +0.57 on the arm with iso_pw on top and +0.69 on the arm with it below, against +0.73 from the sweep: the two arms differ by 0.12 units in simulation.
+- Worst DAC error current of one step, VDD / (8 RDAC), over the ten corners and versions (i) and (ii), as drawn: 895.9 nA (half a step: 448 nA).
+- Bias (tt, 27 °C, as drawn): with R at the bridge's own bias (table above; RDAC left at the sweep's) X is +0.57 on the arm with iso_pw on top and +0.69 on the arm with it below, against +0.74 from the sweep: the two arms differ by 0.12 units in simulation.
 
 ### Supply dependence: iso_pw's voltage terms and the supply_sensitivity row
 
@@ -140,31 +140,31 @@ iso_pw's card (libs.tech/combined/continuous/models_resistors.spice, subckt sky1
 
 | corner | Rp section | Rn section | T (°C) | VDD (V) | Rp | Rn | RDAC | TCp local (/K) | TCn local (/K) | X | resolution, bridge (mK rms) | with OTA and sinc² (mK rms) | bridge + DAC at 1.8 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | tt | tt | 27 | 1.8 | 333.2 kΩ | 285.7 kΩ | 366 kΩ | +3.525e-3 | -2.462e-3 | +0.73 | 0.171 | 0.225 | 8.465 µA |
-| tt_m55 | tt | tt | -55 | 1.8 | 253.3 kΩ | 348.4 kΩ | 446.4 kΩ | +3.059e-3 | -2.374e-3 | -1.92 | 0.121 | 0.159 | 8.279 µA |
-| tt_125 | tt | tt | 125 | 1.8 | 471.7 kΩ | 224 kΩ | 287 kΩ | +3.502e-3 | -2.480e-3 | +2.69 | 0.291 | 0.383 | 9.259 µA |
-| ss_m55 | hh | hh | -55 | 1.8 | 321.9 kΩ | 404.6 kΩ | 518.4 kΩ | +3.059e-3 | -2.473e-3 | -1.32 | 0.137 | 0.181 | 6.865 µA |
-| ss_27 | hh | hh | 27 | 1.8 | 423.5 kΩ | 328.4 kΩ | 420.7 kΩ | +3.525e-3 | -2.613e-3 | +1.15 | 0.195 | 0.256 | 7.139 µA |
-| ss_125 | hh | hh | 125 | 1.8 | 599.5 kΩ | 252.6 kΩ | 323.7 kΩ | +3.502e-3 | -2.724e-3 | +2.97 | 0.331 | 0.435 | 8.019 µA |
-| ff_m55 | ll | ll | -55 | 1.8 | 185.8 kΩ | 293.3 kΩ | 375.7 kΩ | +3.059e-3 | -2.273e-3 | -2.96 | 0.102 | 0.134 | 10.46 µA |
-| ff_27 | ll | ll | 27 | 1.8 | 244.5 kΩ | 242.9 kΩ | 311.2 kΩ | +3.525e-3 | -2.311e-3 | +0.03 | 0.143 | 0.188 | 10.46 µA |
-| ff_125 | ll | ll | 125 | 1.8 | 346.1 kΩ | 194 kΩ | 248.6 kΩ | +3.502e-3 | -2.246e-3 | +2.25 | 0.244 | 0.320 | 11.08 µA |
-| tt_27_1v6 | tt | tt | 27 | 1.6 | 333.2 kΩ | 285.7 kΩ | 366 kΩ | +3.525e-3 | -2.462e-3 | +0.73 | 0.192 | 0.253 | 8.465 µA |
+| tt_27 | tt | tt | 27 | 1.8 | 333.2 kΩ | 285.7 kΩ | 369.8 kΩ | +3.525e-3 | -2.462e-3 | +0.74 | 0.171 | 0.225 | 8.438 µA |
+| tt_m55 | tt | tt | -55 | 1.8 | 253.3 kΩ | 348.4 kΩ | 451 kΩ | +3.059e-3 | -2.374e-3 | -1.94 | 0.121 | 0.159 | 8.257 µA |
+| tt_125 | tt | tt | 125 | 1.8 | 471.7 kΩ | 224 kΩ | 289.9 kΩ | +3.502e-3 | -2.480e-3 | +2.72 | 0.291 | 0.383 | 9.225 µA |
+| ss_m55 | hh | hh | -55 | 1.8 | 321.9 kΩ | 404.6 kΩ | 523.7 kΩ | +3.059e-3 | -2.473e-3 | -1.33 | 0.137 | 0.181 | 6.846 µA |
+| ss_27 | hh | hh | 27 | 1.8 | 423.5 kΩ | 328.4 kΩ | 425 kΩ | +3.525e-3 | -2.613e-3 | +1.16 | 0.194 | 0.256 | 7.116 µA |
+| ss_125 | hh | hh | 125 | 1.8 | 599.5 kΩ | 252.6 kΩ | 327 kΩ | +3.502e-3 | -2.724e-3 | +3.00 | 0.331 | 0.435 | 7.989 µA |
+| ff_m55 | ll | ll | -55 | 1.8 | 185.8 kΩ | 293.3 kΩ | 379.6 kΩ | +3.059e-3 | -2.273e-3 | -2.99 | 0.102 | 0.134 | 10.43 µA |
+| ff_27 | ll | ll | 27 | 1.8 | 244.5 kΩ | 242.9 kΩ | 314.4 kΩ | +3.525e-3 | -2.311e-3 | +0.03 | 0.143 | 0.188 | 10.43 µA |
+| ff_125 | ll | ll | 125 | 1.8 | 346.1 kΩ | 194 kΩ | 251.2 kΩ | +3.502e-3 | -2.246e-3 | +2.27 | 0.243 | 0.320 | 11.05 µA |
+| tt_27_1v6 | tt | tt | 27 | 1.6 | 333.2 kΩ | 285.7 kΩ | 369.8 kΩ | +3.525e-3 | -2.462e-3 | +0.74 | 0.192 | 0.253 | 8.438 µA |
 
 ### Version (ii): the card's TC for xhigh_po (Rn and RDAC), simulated for iso_pw (as drawn, k = 3.2)
 
 | corner | Rp section | Rn section | T (°C) | VDD (V) | Rp | Rn | RDAC | TCp local (/K) | TCn local (/K) | X | resolution, bridge (mK rms) | with OTA and sinc² (mK rms) | bridge + DAC at 1.8 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | tt | tt | 27 | 1.8 | 333.2 kΩ | 285.7 kΩ | 366 kΩ | +3.525e-3 | -2.471e-3 | +0.73 | 0.171 | 0.225 | 8.465 µA |
-| tt_m55 | tt | tt | -55 | 1.8 | 253.3 kΩ | 348.8 kΩ | 446.8 kΩ | +3.059e-3 | -2.389e-3 | -1.93 | 0.121 | 0.159 | 8.274 µA |
-| tt_125 | tt | tt | 125 | 1.8 | 471.7 kΩ | 223.9 kΩ | 286.9 kΩ | +3.502e-3 | -2.474e-3 | +2.69 | 0.292 | 0.384 | 9.261 µA |
-| ss_m55 | hh | hh | -55 | 1.8 | 321.9 kΩ | 405 kΩ | 518.9 kΩ | +3.059e-3 | -2.488e-3 | -1.32 | 0.137 | 0.180 | 6.861 µA |
-| ss_27 | hh | hh | 27 | 1.8 | 423.5 kΩ | 328.4 kΩ | 420.7 kΩ | +3.525e-3 | -2.623e-3 | +1.15 | 0.194 | 0.256 | 7.139 µA |
-| ss_125 | hh | hh | 125 | 1.8 | 599.5 kΩ | 252.5 kΩ | 323.5 kΩ | +3.502e-3 | -2.719e-3 | +2.97 | 0.331 | 0.436 | 8.021 µA |
-| ff_m55 | ll | ll | -55 | 1.8 | 185.8 kΩ | 293.5 kΩ | 376.1 kΩ | +3.059e-3 | -2.288e-3 | -2.97 | 0.101 | 0.133 | 10.45 µA |
-| ff_27 | ll | ll | 27 | 1.8 | 244.5 kΩ | 242.9 kΩ | 311.2 kΩ | +3.525e-3 | -2.320e-3 | +0.03 | 0.143 | 0.188 | 10.46 µA |
-| ff_125 | ll | ll | 125 | 1.8 | 346.1 kΩ | 194 kΩ | 248.6 kΩ | +3.502e-3 | -2.239e-3 | +2.25 | 0.244 | 0.321 | 11.09 µA |
-| tt_27_1v6 | tt | tt | 27 | 1.6 | 333.2 kΩ | 285.7 kΩ | 366 kΩ | +3.525e-3 | -2.471e-3 | +0.73 | 0.192 | 0.253 | 8.465 µA |
+| tt_27 | tt | tt | 27 | 1.8 | 333.2 kΩ | 285.7 kΩ | 369.8 kΩ | +3.525e-3 | -2.471e-3 | +0.74 | 0.171 | 0.224 | 8.438 µA |
+| tt_m55 | tt | tt | -55 | 1.8 | 253.3 kΩ | 348.8 kΩ | 451.4 kΩ | +3.059e-3 | -2.389e-3 | -1.95 | 0.120 | 0.158 | 8.252 µA |
+| tt_125 | tt | tt | 125 | 1.8 | 471.7 kΩ | 223.9 kΩ | 289.8 kΩ | +3.502e-3 | -2.474e-3 | +2.72 | 0.291 | 0.383 | 9.227 µA |
+| ss_m55 | hh | hh | -55 | 1.8 | 321.9 kΩ | 405 kΩ | 524.2 kΩ | +3.059e-3 | -2.488e-3 | -1.34 | 0.137 | 0.180 | 6.842 µA |
+| ss_27 | hh | hh | 27 | 1.8 | 423.5 kΩ | 328.4 kΩ | 425 kΩ | +3.525e-3 | -2.623e-3 | +1.16 | 0.194 | 0.255 | 7.116 µA |
+| ss_125 | hh | hh | 125 | 1.8 | 599.5 kΩ | 252.5 kΩ | 326.9 kΩ | +3.502e-3 | -2.719e-3 | +3.00 | 0.331 | 0.435 | 7.991 µA |
+| ff_m55 | ll | ll | -55 | 1.8 | 185.8 kΩ | 293.5 kΩ | 380 kΩ | +3.059e-3 | -2.288e-3 | -3.00 | 0.101 | 0.133 | 10.43 µA |
+| ff_27 | ll | ll | 27 | 1.8 | 244.5 kΩ | 242.9 kΩ | 314.4 kΩ | +3.525e-3 | -2.320e-3 | +0.03 | 0.143 | 0.188 | 10.43 µA |
+| ff_125 | ll | ll | 125 | 1.8 | 346.1 kΩ | 194 kΩ | 251.1 kΩ | +3.502e-3 | -2.239e-3 | +2.28 | 0.244 | 0.320 | 11.05 µA |
+| tt_27_1v6 | tt | tt | 27 | 1.6 | 333.2 kΩ | 285.7 kΩ | 369.8 kΩ | +3.525e-3 | -2.471e-3 | +0.74 | 0.192 | 0.252 | 8.438 µA |
 
 ### Version (iii): the two resistor types spread apart, 1.8 V (as drawn, k = 3.2)
 
@@ -172,18 +172,18 @@ iso_pw in one section and xhigh_po in the other; sim and card (the negative resi
 
 | corner | Rp section | Rn section | T (°C) | VDD (V) | Rp | Rn | RDAC | TCp local (/K) | TCn local (/K) | X | resolution, bridge (mK rms) | with OTA and sinc² (mK rms) | bridge + DAC at 1.8 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| phh_nll_-55 | hh | ll | -55 | 1.8 | 321.9 kΩ | 293.3 kΩ | 375.7 kΩ | +3.059e-3 | -2.273e-3 | +0.46 | 0.158 | 0.207 | 8.41 µA |
-| phh_nll_-55 | hh | ll | -55 | 1.8 | 321.9 kΩ | 293.5 kΩ | 376.1 kΩ | +3.059e-3 | -2.288e-3 | +0.45 | 0.157 | 0.207 | 8.404 µA |
-| phh_nll_27 | hh | ll | 27 | 1.8 | 423.5 kΩ | 242.9 kΩ | 311.2 kΩ | +3.525e-3 | -2.311e-3 | +2.19 | 0.229 | 0.300 | 8.903 µA |
-| phh_nll_27 | hh | ll | 27 | 1.8 | 423.5 kΩ | 242.9 kΩ | 311.2 kΩ | +3.525e-3 | -2.320e-3 | +2.19 | 0.228 | 0.300 | 8.903 µA |
-| phh_nll_125 | hh | ll | 125 | 1.8 | 599.5 kΩ | 194 kΩ | 248.6 kΩ | +3.502e-3 | -2.246e-3 | +3.47 | 0.400 | 0.526 | 9.986 µA |
-| phh_nll_125 | hh | ll | 125 | 1.8 | 599.5 kΩ | 194 kΩ | 248.6 kΩ | +3.502e-3 | -2.239e-3 | +3.47 | 0.401 | 0.527 | 9.987 µA |
-| pll_nhh_-55 | ll | hh | -55 | 1.8 | 185.8 kΩ | 404.6 kΩ | 518.4 kΩ | +3.059e-3 | -2.473e-3 | -6.03 **out of range** | — [1] | — [1] | 8.912 µA |
-| pll_nhh_-55 | ll | hh | -55 | 1.8 | 185.8 kΩ | 405 kΩ | 518.9 kΩ | +3.059e-3 | -2.488e-3 | -6.04 **out of range** | — [2] | — [2] | 8.908 µA |
-| pll_nhh_27 | ll | hh | 27 | 1.8 | 244.5 kΩ | 328.4 kΩ | 420.7 kΩ | +3.525e-3 | -2.613e-3 | -1.76 | 0.124 | 0.163 | 8.695 µA |
-| pll_nhh_27 | ll | hh | 27 | 1.8 | 244.5 kΩ | 328.4 kΩ | 420.7 kΩ | +3.525e-3 | -2.623e-3 | -1.76 | 0.124 | 0.163 | 8.695 µA |
-| pll_nhh_125 | ll | hh | 125 | 1.8 | 346.1 kΩ | 252.6 kΩ | 323.7 kΩ | +3.502e-3 | -2.724e-3 | +1.38 | 0.204 | 0.268 | 9.118 µA |
-| pll_nhh_125 | ll | hh | 125 | 1.8 | 346.1 kΩ | 252.5 kΩ | 323.5 kΩ | +3.502e-3 | -2.719e-3 | +1.39 | 0.204 | 0.269 | 9.12 µA |
+| phh_nll_-55 | hh | ll | -55 | 1.8 | 321.9 kΩ | 293.3 kΩ | 379.6 kΩ | +3.059e-3 | -2.273e-3 | +0.46 | 0.158 | 0.207 | 8.384 µA |
+| phh_nll_-55 | hh | ll | -55 | 1.8 | 321.9 kΩ | 293.5 kΩ | 380 kΩ | +3.059e-3 | -2.288e-3 | +0.46 | 0.157 | 0.206 | 8.378 µA |
+| phh_nll_27 | hh | ll | 27 | 1.8 | 423.5 kΩ | 242.9 kΩ | 314.4 kΩ | +3.525e-3 | -2.311e-3 | +2.21 | 0.228 | 0.300 | 8.872 µA |
+| phh_nll_27 | hh | ll | 27 | 1.8 | 423.5 kΩ | 242.9 kΩ | 314.4 kΩ | +3.525e-3 | -2.320e-3 | +2.21 | 0.228 | 0.300 | 8.872 µA |
+| phh_nll_125 | hh | ll | 125 | 1.8 | 599.5 kΩ | 194 kΩ | 251.2 kΩ | +3.502e-3 | -2.246e-3 | +3.50 | 0.399 | 0.525 | 9.947 µA |
+| phh_nll_125 | hh | ll | 125 | 1.8 | 599.5 kΩ | 194 kΩ | 251.1 kΩ | +3.502e-3 | -2.239e-3 | +3.50 | 0.400 | 0.526 | 9.948 µA |
+| pll_nhh_-55 | ll | hh | -55 | 1.8 | 185.8 kΩ | 404.6 kΩ | 523.7 kΩ | +3.059e-3 | -2.473e-3 | -6.09 **out of range** | — [1] | — [1] | 8.893 µA |
+| pll_nhh_-55 | ll | hh | -55 | 1.8 | 185.8 kΩ | 405 kΩ | 524.2 kΩ | +3.059e-3 | -2.488e-3 | -6.11 **out of range** | — [2] | — [2] | 8.889 µA |
+| pll_nhh_27 | ll | hh | 27 | 1.8 | 244.5 kΩ | 328.4 kΩ | 425 kΩ | +3.525e-3 | -2.613e-3 | -1.78 | 0.124 | 0.163 | 8.672 µA |
+| pll_nhh_27 | ll | hh | 27 | 1.8 | 244.5 kΩ | 328.4 kΩ | 425 kΩ | +3.525e-3 | -2.623e-3 | -1.78 | 0.124 | 0.163 | 8.672 µA |
+| pll_nhh_125 | ll | hh | 125 | 1.8 | 346.1 kΩ | 252.6 kΩ | 327 kΩ | +3.502e-3 | -2.724e-3 | +1.40 | 0.204 | 0.268 | 9.088 µA |
+| pll_nhh_125 | ll | hh | 125 | 1.8 | 346.1 kΩ | 252.5 kΩ | 326.9 kΩ | +3.502e-3 | -2.719e-3 | +1.40 | 0.204 | 0.268 | 9.09 µA |
 
 [1] the DAC cannot balance this bridge: 1/Rn - 1/Rp + 1/RDAC is not positive.
 [2] the DAC cannot balance this bridge: 1/Rn - 1/Rp + 1/RDAC is not positive.
