@@ -2,7 +2,7 @@
 #   make            set-up (venv, packages, xschem's folder), netlists, layouts and the sign-off run
 #   make test       the project's own tests (pytest); sets up and builds what they read first
 #   make study      the resistor temperature study (minutes; rewrites reports/resistor_study.*,
-#                   reports/frontend_budget.* and the bridge's schematic xschem/bridge.sch)
+#                   reports/frontend_budget.* and the schematics xschem/bridge.sch, rdac.sch, rdac.sym)
 # One Magic process and one ngspice thread per cell; cells build in parallel with make -j.
 # durloom design note, section 9.
 
@@ -20,7 +20,7 @@ KIT_OK  := build/kit.ok
 XSCHEMRC := xschem/xschemrc
 
 PRIM_CELLS  := prim_res_array_2x4 prim_res_array_2x8 prim_res_array_rdac_4x4 prim_fet_n_w4_l0p5_nf2 prim_fet_p_lvt_w16_l1_nf4
-BLOCK_CELLS := bridge
+BLOCK_CELLS := bridge bridge_rdac
 CELLS       := $(PRIM_CELLS) $(BLOCK_CELLS)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -29,7 +29,7 @@ LAYOUT_SOURCES := $(wildcard durloom/*.py durloom/layout/*.py durloom/layout/tem
 
 # A recipe that fails leaves no target behind for the next run to reuse.
 .DELETE_ON_ERROR:
-.PHONY: all setup kit netlists layout signoff test study clean FORCE
+.PHONY: all setup kit netlists layout signoff test study transfer-report clean FORCE
 
 all: netlists layout signoff
 
@@ -67,6 +67,9 @@ build/netlist/%.spice: xschem/%.sch $(XSCHEMRC) $(KIT_OK) | $(HOME)/.xschem
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@! grep -n "IS MISSING" $@ || { echo "xschem: $< names a symbol it could not find (above)"; exit 1; }
 
+# xschem reads the subcircuits' schematics and symbols when it netlists bridge_rdac.
+build/netlist/bridge_rdac.spice: xschem/bridge.sch xschem/rdac.sch xschem/bridge.sym xschem/rdac.sym
+
 layout: $(LAYOUTS)
 
 # The layout generator reads every device size from the schematic's netlist (durloom design note,
@@ -83,6 +86,11 @@ test: $(SETUP) netlists layout
 study: $(SETUP) $(KIT_OK)
 	$(PY) -m durloom.study.tempco --build build/study --report reports
 	$(PY) -m durloom.blocks.bridge_schematic --study reports/resistor_study.json --out xschem/bridge.sch
+	$(PY) -m durloom.blocks.rdac_schematic --study reports/resistor_study.json --out xschem
+
+# The bridge and RDAC benches' figures from the last sign-off run (durloom design note, section 7).
+transfer-report: $(SETUP)
+	$(PY) -m durloom.bench.transfer_report --runs build/signoff/frontend/spec --out reports/bridge_rdac.md
 
 clean:
 	rm -rf build

@@ -4,6 +4,12 @@
 * unit at vss, so the unit with its switch is VDD over that rise. Under mismatch samples this is
 * the stretch row rdac_unit_mismatch (sigma over mean of 40 samples).
 *
+* The switch's on-resistance, as a fraction of that unit: a copy of the rdac schematic's two switch
+* transistors (the sizes of durloom.blocks.rdac_schematic, SWITCH_P and SWITCH_N, held equal to the
+* deck's by tests/test_bridge_rdac_bench.py), each on, carrying the unit's current at vdd/2 across it:
+* Ron = the voltage across over that current. A DC figure: the layout adds no resistance a megohm
+* unit would see.
+*
 * A command bench (durloom design note, section 7): `python -m durloom.bench.repaired` runs it
 * with every model repair before the sign-off's model header (durloom design note, section 4).
 .include model_repairs.spice
@@ -33,6 +39,13 @@ vd6n d6n 0 0
 vd7n d7n 0 0
 vdh dh 0 {vdd}
 
+* the switch alone: pfet on (gate at 0) from vdd, nfet on (gate at vdd) to vss, each sourcing or
+* sinking the unit's nominal current (0.3 uA)
+xmpa swp 0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
+ipa swp 0 0.3u
+xmna swn vdd 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
+ina 0 swn 0.3u
+
 .control
 op
 let i_low = i(vp)
@@ -40,6 +53,8 @@ let vhi = v(vdd)
 alter vd0p dc = 0
 op
 let unit_kohm = op1.vhi / (i(vp) - op1.i_low) / 1e3
-print unit_kohm > figures.txt
+let ron_p_pct = (v(vdd) - v(swp)) / 0.3e-6 / (unit_kohm * 1e3) * 100
+let ron_n_pct = v(swn) / 0.3e-6 / (unit_kohm * 1e3) * 100
+print unit_kohm ron_p_pct ron_n_pct > figures.txt
 .endc
 .end

@@ -8,6 +8,7 @@ same cells (a test holds the three together).
 from __future__ import annotations
 
 from .blocks.bridge import bridge_layout
+from .blocks.bridge_rdac import bridge_rdac_layout
 from .layout.testcells import prim_fet, prim_res_array, prim_res_array_rdac
 
 __all__ = ["GENERATORS"]
@@ -21,4 +22,5 @@ GENERATORS = {
     "prim_fet_p_lvt_w16_l1_nf4": lambda cell, sub: prim_fet(cell, sub, gate="bottom", drain="top",
                                                             source="bottom", dummies=1),
     "bridge": bridge_layout,
+    "bridge_rdac": bridge_rdac_layout,
 }

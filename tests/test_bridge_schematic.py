@@ -60,3 +60,31 @@ def test_a_missing_or_garbled_study_fails(tmp_path, capsys):
         units_from_study(short)
     assert main(["--study", str(short), "--out", str(tmp_path / "x.sch")]) == 1
     assert "no study units" in capsys.readouterr().err and not (tmp_path / "x.sch").exists()
+
+
+def test_the_committed_rdac_schematic_and_symbol_are_the_generators():
+    from durloom.blocks.rdac_schematic import dac_unit_from_study, rdac_schematic, rdac_symbol
+    unit = dac_unit_from_study(STUDY)
+    assert (ROOT / "xschem" / "rdac.sch").read_text() == rdac_schematic(unit, source="reports/resistor_study.json"), \
+        "xschem/rdac.sch is not the generator's text: run python -m durloom.blocks.rdac_schematic"
+    assert (ROOT / "xschem" / "rdac.sym").read_text() == rdac_symbol()
+
+
+def test_the_rdac_schematic_holds_every_unit_and_switch():
+    from durloom.blocks.rdac_schematic import rdac_schematic
+    text = rdac_schematic(Unit("xhigh_po", 1.41, 250.46, 8))
+    # per side 8 units and a half unit of two, 8 segments each; 19 inverters
+    assert text.count("sky130_fd_pr/res_xhigh_po_1p41.sym") == 2 * (8 + 2) * 8
+    assert text.count("sky130_fd_pr/pfet_01v8.sym") == 19 and text.count("sky130_fd_pr/nfet_01v8.sym") == 19
+    for net in ("lab=dhb}", "lab=hpm}", "lab=hnm}", "lab=up7}", "lab=un0}"):
+        assert net in text
+
+
+def test_the_rdac_refuses_another_type_or_a_missing_study(tmp_path, capsys):
+    from durloom.blocks.rdac_schematic import dac_unit_from_study, main, rdac_schematic
+    with pytest.raises(ValueError, match="xhigh_po"):
+        rdac_schematic(Unit("iso_pw", 2.65, 30, 8))
+    with pytest.raises(ValueError, match="no study DAC unit"):
+        dac_unit_from_study(tmp_path / "none.json")
+    assert main(["--study", str(tmp_path / "none.json"), "--out", str(tmp_path)]) == 1
+    assert not (tmp_path / "rdac.sch").exists()

@@ -27,7 +27,9 @@ there with one line. A netlist in which xschem could not find a symbol is an err
 that fails leaves no target behind.
 
     make study    # the resistor temperature study: takes minutes, rewrites reports/resistor_study.*,
-                  # reports/frontend_budget.* and xschem/bridge.sch
+                  # reports/frontend_budget.*, xschem/bridge.sch, xschem/rdac.sch and rdac.sym
+    make transfer-report   # after `make`: reports/bridge_rdac.md from the sign-off's bridge_rdac
+                           # and rdac benches (X, step, supply current at every corner)
 
 `.ci/run` does it all on a clean clone: installs what it uses, builds from source, runs
 `make test` and `signoff run signoff/frontend.toml`, and prints `signoff/pending`.

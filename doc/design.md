@@ -188,8 +188,25 @@ study (Python) → report → xschem schematic (sizes typed here only) → xsche
   than the substrate. Test cells `prim_fet_n_w4_l0p5_nf2` (3.25 × 5.39 µm) and
   `prim_fet_p_lvt_w16_l1_nf4` (one dummy at each end, 9.41 × 7.44 µm); drc, lvs and pex pass in
   `signoff run`.
-- Not built yet: common-centroid pair, cascode mirror, chopper, MIM array,
-  guard ring, and the cells `bridge_rdac`, `ota`, `cint`, `frontend`, `vcm_buffer`.
+- `bridge_rdac` (`durloom/blocks/bridge_rdac.py`; switches in `durloom/blocks/switch_row.py`):
+  the RDAC's 160 xhigh_po_1p41 segments (L 250.46 µm, `xschem/rdac.sch`, written by
+  `durloom.blocks.rdac_schematic` from the study's DAC unit) are one res_array of 20 labels × 8
+  segments. Each DAC unit is a label from its switch node to its summing node; each half-LSB unit
+  is two, switch node to mid net and mid net to summing node. Each label lies in two mirrored
+  chunks of 4 (S + reverse(S)), p and n labels alternating, one dummy at each end, ring vss. The
+  bottom tracks run sump, sumn, vss nearest the ring, then the switch nodes and mid nets, then 20
+  packed rows. Below the array, side by side, sit the bridge as `bridge_layout` draws it and a row
+  of 19 CMOS inverters: pfet_01v8 W 2 L 0.15 over nfet_01v8 W 1 L 0.15, one output bar for both
+  drains. Every link that crosses met2 tracks rises on met3 with a via2 only where it lands. The bit
+  ports are labelled on met1 gate strips at the bottom edge; dh drives the p side's half-unit
+  switch and the inverter that makes dhb for the n side's. d = 1 ties a unit to vss. 307.36 ×
+  332.36 µm, 1.0215e5 µm² (`signoff run`, figure bridge_rdac.area_um2); drc, lvs (230 devices, 21
+  ports) and pex pass. The sign-off's LVS merges each chain into one element, so a swap of two
+  same-side switch risers would pass it; `tests/test_bridge_rdac_layout.py` holds each switch node
+  to its own track. Not measured: the coupling from the switch nodes to the summing nodes; the
+  antenna ratio of the gate strips (about 11 by hand, the sign-off runs no antenna rules).
+- Not built yet: common-centroid pair, cascode mirror, chopper, MIM array, guard ring, and the
+  cells `ota`, `cint`, `frontend`, `vcm_buffer`.
 
 ## 7. Sign-off: benches, rows, faults and the open list
 
@@ -198,6 +215,20 @@ study (Python) → report → xschem schematic (sizes typed here only) → xsche
 - Bench `bridge` (command bench, every corner): the extracted `bridge` with both summing nodes at
   VDD/2; prints supply_ua, isump_ua, isumn_ua and kcl_residual_na. The project's row `bridge_kcl`
   holds the residual within ±1 nA at every corner.
+- Bench `bridge_rdac` (command bench, every corner, `benches/tb_bridge_rdac.spice`): the extracted
+  `bridge_rdac` with both summing nodes at VDD/2 and the bits driven from sources, three operating
+  points (each side's units all at vss, all at vdd, and complementary codes). It prints X of each
+  side (x, xn: the balancing point less 4 units, the paper's equation (2)), the balancing code to
+  the half-LSB, the DAC step, the bridge and DAC supply current, the resistances at that operating
+  point and the KCL residual. Rows `x_range` and `x_range_n` (−4 … 4, the DAC's full scale) and
+  `bridge_rdac_kcl` (±1 nA). `tests/test_bridge_rdac_bench.py` holds X at tt_m55 and tt_125 to
+  equation (2) with the study's fitted TCs within 1 %.
+- Bench `rdac` (command bench, every corner and the mismatch samples, `benches/tb_rdac.spice`): one
+  DAC unit with its switch, by the change of the current into sump when it goes from vss to vdd
+  (unit_kohm; the stretch row rdac_unit_mismatch over 40 samples), and the switches' on-resistance
+  as a share of the unit (rows `rdac_switch_ron_p` and `rdac_switch_ron_n`, at most 0.5 %).
+  `durloom.bench.transfer_report` writes both benches' figures into `reports/bridge_rdac.md` with
+  the bridge and DAC current at tt_27 and what it leaves of the 45 µA.
 - Faults (patches in `tests/faults/`, first lines "deliberate test bug"): `bridge_unit_shorted`
   (metal across one bridge unit; fails lvs:bridge) and `poly_spacing_cut` (two poly bodies closer
   than the rule; fails drc:prim_res_array_2x4). Each `build` remakes what its patch touches.
@@ -213,8 +244,9 @@ study (Python) → report → xschem schematic (sizes typed here only) → xsche
 | base design (k = 1): Rp 2 × iso_pw 2.65 × 34.19 µm, Rn 2 × xhigh_po_1p41 × 30.29 µm, DAC unit 20 units of Rn's; 27.3 µA; worst resolution 0.245 mK at ss_125 with the paper's factors (0.391 mK with the kit's bodies as is) | the same study run |
 | provisional k = 3.2 under a ±0.45 V window; drawn Rp 8 × iso_pw 2.65 × 27.24 µm, Rn 8 × xhigh_po_1p41 × 24.24 µm, DAC unit 8 segments of xhigh_po_1p41 × 250.46 µm; 8.44 µA; X −2.99 … +3.00; worst resolution 0.435 mK | the same run's front-end budget (reports/frontend_budget.md) |
 | the diode rs repair and the resistor body repair, and command benches to carry them | `tests/test_models.py`, `tests/test_model_bodies.py`; the `bridge` bench at every corner in `signoff run` |
-| the DAC range held at the specification's corners; the case with p-well and poly spread apart is a listed miss (X = −6.03 at −55 °C) | `tests/test_dac_range.py` on the study's summary |
+| the DAC range held at the specification's corners; the case with p-well and poly spread apart is a listed miss (X = −6.09 at −55 °C, as drawn) | `tests/test_dac_range.py` on the study's summary |
 | the bridge's extracted currents agree with the schematic within 2e-4 of an arm current | `tests/test_bridge_extracted.py` on the `bridge` bench's deck |
+| RDAC: 8 units per side of 8 xhigh_po_1p41 segments (2.945 MΩ with its switch at tt 27 °C) and a half-LSB unit of two; CMOS inverter switches, on-resistance at most 0.078 % of the unit; X −3.29 … +3.07 at the operating point over the ten corners (within −4 … 4), bridge and DAC 8.563 µA at tt_27, 36.44 µA left of 45 µA; unit mismatch 0.085 % sigma/mean over 40 samples at tt_27_1v6 | `signoff run` (benches `bridge_rdac` and `rdac`), `reports/bridge_rdac.md` |
 
 ## 9. Set-up, CI and budgets
 
@@ -229,8 +261,8 @@ study (Python) → report → xschem schematic (sizes typed here only) → xsche
 1. Resistor study, the paper's equations, `res_array`, `bridge` (built).
 2. Repairs in every sign-off simulation, tests that hold the product, set-up (this note's issue).
 3. The study again with xhigh_po's card TC and the bodies' noise; the bridge re-sized for the
-   integrator's budget.
-4. Base FET primitive, the RDAC and `bridge_rdac`; `rdac` bench.
+   integrator's budget (built).
+4. Base FET primitive, the RDAC and `bridge_rdac`; `rdac` and `bridge_rdac` benches (built).
 5. gm/ID tables and OTA sizing; common-centroid pair, cascode mirror, guard ring and its rule.
 6. Chopper and MIM array; `ota` and `cint`; `loop`, `idd`, `toggle` benches.
 7. `frontend` whole; `noise`, `chop`, `supply`, `lef` benches; 40 samples at 1.6 V.

@@ -1,6 +1,6 @@
 # Front-end budget against the resistor scale
 
-Run: `python -m durloom.study.tempco --build build/study --report reports --jobs 3`; commit bb14fea; 2026-12-20 22:49. Written by durloom.study.budget_report from
+Run: `python -m durloom.study.tempco --build build/study --report reports --jobs 2`; commit c07e470; 2026-12-20 23:09. Written by durloom.study.budget_report from
 the resistor study's run (reports/resistor_study.md, same run); every figure below is from that run and
 from the hand formulas of durloom.study.budget (durloom design note, section 3). Table and choice in
 machine-readable form: `reports/frontend_budget.json`; plot: `reports/frontend_budget.png`.

@@ -1,6 +1,6 @@
 # Resistor temperature study
 
-Run: `python -m durloom.study.tempco --build build/study --report reports --jobs 3`; commit bb14fea; 2026-12-20 22:49; ngspice-45; models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, sections tt, hh (high resistors) and ll (low). Machine-readable results: `build/study/study.json`. Figures below are from this run only.
+Run: `python -m durloom.study.tempco --build build/study --report reports --jobs 2`; commit c07e470; 2026-12-20 23:09; ngspice-45; models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, sections tt, hh (high resistors) and ll (low). Machine-readable results: `build/study/study.json`. Figures below are from this run only.
 
 ## Summary
 
@@ -8,7 +8,7 @@ Run: `python -m durloom.study.tempco --build build/study --report reports --jobs
 - Positive: iso_pw w 2.65 µm, simulated TC1 +3.525e-3 /K about 27 °C (card +3.525e-3). Negative: xhigh_po w 1.41 µm, simulated TC1 -2.462e-3 /K against -2.471e-3 /K by its card (screen a agrees). Its card's TC was fitted on 1.4 kΩ/sq silicon, to be updated with 2 kΩ/sq silicon (the kit's comment, Candidates).
 - As the kit writes the resistor bodies (the diode repair only; the one figure of those runs): iso_pw w 2.65 µm TC1 +3.525e-3 /K, noise 0.001 of √(4kT/R); xhigh_po w 1.41 µm TC1 -0.002e-3 /K (flat; card -2.471e-3), noise 0.068 of √(4kT/R). The base design searched with those curves: worst resolution 0.391 mK rms at ss_125, 27.3 µA at tt 27 °C.
 - Base design (k = 1, the least worst-corner resolution at 27 µA): Rp 104.2 kΩ, Rn 89.28 kΩ, RDAC 111.6 kΩ; 27.29 µA at 1.8 V, tt, 27 °C; worst resolution 0.245 mK rms at ss_125 with the paper's factors (limit 0.5 mK, the specification's resolution row); X -2.89 … +2.89.
-- As drawn at the provisional k = 3.2 (durloom.study.budget; table in `reports/frontend_budget.md`): Rp 8 × iso_pw, Rn 8 × xhigh_po, DAC unit 8 × the Rn unit (Rp 333.2 kΩ, Rn 285.7 kΩ, RDAC 369.8 kΩ); bridge and DAC 8.438 µA at 1.8 V, tt, 27 °C, leaving 36.56 µA of the supply_current row's 45 µA for OTA, CMFB and bias; worst resolution 0.435 mK rms at ss_125 with the paper's factors; X -2.99 … +3.00 with simulated TCs, -3.00 … +3.00 with the card's TC for xhigh_po, -6.11 … +3.50 with the two types spread apart (out of −4…4).
+- As drawn at the provisional k = 3.2 (durloom.study.budget; table in `reports/frontend_budget.md`): Rp 8 × iso_pw, Rn 8 × xhigh_po, DAC unit 8 × xhigh_po 1.41 × 250.46 µm (Rp 333.2 kΩ, Rn 285.7 kΩ, RDAC 369.8 kΩ); bridge and DAC 8.438 µA at 1.8 V, tt, 27 °C, leaving 36.56 µA of the supply_current row's 45 µA for OTA, CMFB and bias; worst resolution 0.435 mK rms at ss_125 with the paper's factors; X -2.99 … +3.00 with simulated TCs, -3.00 … +3.00 with the card's TC for xhigh_po, -6.11 … +3.50 with the two types spread apart (out of −4…4).
 - Noise (screen b): every body's noise is √(4kT/R) within 0.001 %, xhigh_po's and iso_pw's through the repair's noisy=1; as the kit writes them their ratios are the as-kit line's.
 - Screen (d) with the kit's text as is: currents misread at a terminal away from 0 V for generic_pd w 0.42 µm up to 1.5%; generic_pd w 1 µm up to 4.6%; iso_pw w 2.65 µm up to 97.3%; iso_pw w 5.3 µm up to 172.4%. With the kit's diode card no bench may read a current through, or balance a node beside, such a terminal.
 - Screen (d) with the repair: every candidate agrees within 1 % (worst 0.019%). In the sign-off only a command bench that includes the repair before the sign-off's model header takes it (Choice, below).
@@ -106,7 +106,7 @@ Base design (k = 1). Search: Rn/Rp and RDAC/Rn on a grid, Rp set so that the bri
 - Continuous optimum (tt, 27 °C, sweep bias): Rp 104.1 kΩ, Rn 89.27 kΩ, RDAC 115.5 kΩ (DAC unit 924.4 kΩ); worst resolution 0.243 mK rms at ss_125.
 - Rp: 2 × iso_pw w 2.650 µm, l 34.190 µm (52.08 kΩ each, 104.2 kΩ).
 - Rn: 2 × xhigh_po w 1.410 µm, l 30.290 µm (44.64 kΩ each, 89.28 kΩ).
-- DAC unit: 20 × the Rn unit in series, 892.8 kΩ; RDAC = unit / 8 = 111.6 kΩ. The ½-LSB unit is two DAC units in series.
+- DAC unit: 20 × xhigh_po w 1.410 µm, l 30.290 µm in series, 892.8 kΩ; RDAC = unit / 8 = 111.6 kΩ. The ½-LSB unit is two DAC units in series.
 - Bridge and DAC current at 1.8 V, tt, 27 °C: 27.29 µA against the budget 28.2 µA, within it; the most at any corner: 35.77 µA at ff_125.
 - Worst resolution, version (i): 0.245 mK rms with the factors (0.186 mK bridge only) at ss_125; the resolution row's limit is 0.5 mK (the specification): met.
 - X: version (i) -2.89 … +2.89; version (ii) -2.90 … +2.89 (design limit ±3); version (iii) -5.89 … +3.38 — **version (iii) leaves −4…4**.
@@ -117,7 +117,7 @@ The front end's budget (durloom.study.budget; its table against k, assumptions a
 
 - Rp: 8 × iso_pw w 2.650 µm, l 27.240 µm (41.65 kΩ each, 333.2 kΩ).
 - Rn: 8 × xhigh_po w 1.410 µm, l 24.240 µm (35.71 kΩ each, 285.7 kΩ).
-- DAC unit: 8 × the Rn unit in series, 2.958 MΩ; RDAC = unit / 8 = 369.8 kΩ. The ½-LSB unit is two DAC units in series.
+- DAC unit: 8 × xhigh_po w 1.410 µm, l 250.460 µm in series, 2.958 MΩ; RDAC = unit / 8 = 369.8 kΩ. The ½-LSB unit is two DAC units in series.
 - Bridge and DAC current at 1.8 V, tt, 27 °C: 8.438 µA; the remainder of the supply_current row's 45 µA for OTA, CMFB and bias at tt, 27 °C: **36.56 µA**. The most at any corner: 11.05 µA at ff_125 (the specification's supply row holds at tt_27 only).
 - Worst resolution, version (i): 0.435 mK rms with the factors (0.331 mK bridge only) at ss_125; the resolution row's limit is 0.5 mK (the specification): met.
 - X: version (i) -2.99 … +3.00; version (ii) -3.00 … +3.00 (design limit ±3, **exceeded**); version (iii) -6.11 … +3.50 — **version (iii) leaves −4…4**.
