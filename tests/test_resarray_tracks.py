@@ -217,15 +217,7 @@ def test_row_count_names_a_side():
 
 # ---- the RDAC test cell -----------------------------------------------------------------
 
-def _walk(terminals, start):
-    nets, left = [start], list(terminals)
-    while True:
-        step = [t for t in left if nets[-1] in t]
-        if not step:
-            return nets
-        left.remove(step[0])
-        a, b = step[0]
-        nets.append(b if a == nets[-1] else a)
+from test_resarray import _walk  # noqa: E402  (the one chain walker of the array tests)
 
 
 def _rdac_cell(case="resarray_rdac_4x4.spice"):
