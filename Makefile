@@ -3,6 +3,8 @@
 #   make test       the project's own tests (pytest); sets up and builds what they read first
 #   make study      the resistor temperature study (minutes; rewrites reports/resistor_study.*,
 #                   reports/frontend_budget.* and the schematics xschem/bridge.sch, rdac.sch, rdac.sym)
+#   make check-rings   the project's guard-ring rule on every built layout (durloom.rules)
+#   make transfer-report   reports/bridge_rdac.md from the last sign-off run
 # One Magic process and one ngspice thread per cell; cells build in parallel with make -j.
 # durloom design note, section 9.
 
@@ -19,7 +21,7 @@ SETUP   := $(VENV)/.installed
 KIT_OK  := build/kit.ok
 XSCHEMRC := xschem/xschemrc
 
-PRIM_CELLS  := prim_res_array_2x4 prim_res_array_2x8 prim_res_array_rdac_4x4 prim_fet_n_w4_l0p5_nf2 prim_fet_p_lvt_w16_l1_nf4
+PRIM_CELLS  := prim_res_array_2x4 prim_res_array_2x8 prim_res_array_rdac_4x4 prim_fet_n_w4_l0p5_nf2 prim_fet_p_lvt_w16_l1_nf4 prim_guard_ring_p_5x5 prim_guard_ring_n_12x8 prim_diffpair_cc_n_w8_l1 prim_diffpair_cc_p_lvt_2d_w8_l0p5 prim_mirror_cascode_n_1x1 prim_mirror_cascode_n_1x4
 BLOCK_CELLS := bridge bridge_rdac
 CELLS       := $(PRIM_CELLS) $(BLOCK_CELLS)
 
@@ -29,7 +31,7 @@ LAYOUT_SOURCES := $(wildcard durloom/*.py durloom/layout/*.py durloom/layout/tem
 
 # A recipe that fails leaves no target behind for the next run to reuse.
 .DELETE_ON_ERROR:
-.PHONY: all setup kit netlists layout signoff test study transfer-report clean FORCE
+.PHONY: all setup kit netlists layout signoff test study transfer-report clean FORCE check-rings
 
 all: netlists layout signoff
 
@@ -76,6 +78,11 @@ layout: $(LAYOUTS)
 # section 5).
 build/gds/%.gds: build/netlist/%.spice $(LAYOUT_SOURCES) $(SETUP)
 	$(PY) -m durloom.layout.build $* --netlist $< --build build
+
+# Every device of a differential pair inside a closed tap ring of its kind, on every built
+# layout (durloom.rules.guard_ring; durloom design note, section 6).
+check-rings: layout $(SETUP)
+	$(PY) -m durloom.rules.guard_ring $(LAYOUTS)
 
 signoff: netlists layout $(SETUP)
 	signoff run signoff/frontend.toml

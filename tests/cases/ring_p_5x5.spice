@@ -1,0 +1,4 @@
+** The ptap ring test cell's netlist, one nfet whose body is the ring (test case)
+.subckt prim_guard_ring_p_5x5 d g s b
+XM1 d g s b sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 mult=1 m=1
+.ends

@@ -28,6 +28,7 @@ that fails leaves no target behind.
 
     make study    # the resistor temperature study: takes minutes, rewrites reports/resistor_study.*,
                   # reports/frontend_budget.*, xschem/bridge.sch, xschem/rdac.sch and rdac.sym
+    make check-rings       # the project's guard-ring rule on every built layout (CI runs it)
     make transfer-report   # after `make`: reports/bridge_rdac.md from the sign-off's bridge_rdac
                            # and rdac benches (X, step, supply current at every corner)
 
@@ -80,7 +81,7 @@ the same repairs.
 - Tools on the machine: ngspice 45, Magic 8.3 with the kit's sky130A tech files, netgen, KLayout,
   xschem, the sign-off command `signoff`, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs
   a missing tool from Debian's packages and fails loudly if it is still missing.
-- Python packages (pip, into `.venv`): numpy, scipy, jinja2, matplotlib (the study's plot), pytest.
+- Python packages (pip, into `.venv`): numpy, scipy, jinja2, matplotlib (the study's plot), klayout (the project's guard-ring rule, `durloom.rules`), pytest.
   Every Python package that the specification and the plan name is served; none is replaced.
   CACE (package `cace`) is named for the datasheet and is not used yet.
 

@@ -205,8 +205,30 @@ study (Python) → report → xschem schematic (sizes typed here only) → xsche
   same-side switch risers would pass it; `tests/test_bridge_rdac_layout.py` holds each switch node
   to its own track. Not measured: the coupling from the switch nodes to the summing nodes; the
   antenna ratio of the gate strips (about 11 by hand, the sign-off runs no antenna rules).
-- Not built yet: common-centroid pair, cascode mirror, chopper, MIM array, guard ring, and the
-  cells `ota`, `cint`, `frontend`, `vcm_buffer`.
+- `guard_ring` (`durloom/layout/guard_ring.py`): a closed tap ring whose inner edge is a given box:
+  p+ on the substrate (ptap) or n+ in an n-well that covers the box and stands 0.18 µm beyond the
+  tap (ntap). li covers the tap; met1 is at least 0.23 µm wide; one licon and one mcon at each
+  contact position along the centre line, at the pitch, one pitch clear of the corners. Refused: a
+  tap under 0.17 µm (licon.1), a pitch under 0.36 µm (mcon.2 over each licon), an empty or
+  negative box, a box too small for a contact on each side. The sign-off's LVS refuses a cell with
+  no device, so each test cell holds one transistor whose body is the ring's net:
+  `prim_guard_ring_p_5x5` (an nfet, 5.60 × 5.60 µm) and `prim_guard_ring_n_12x8` (a pfet,
+  13.36 × 9.36 µm).
+- `diffpair_cc` (`durloom/layout/diffpair_cc.py`): transistors A and B in units of one `fet` cell.
+  The pattern has rows split by "/"; one row must read the same from either end, several rows must
+  have the centroids of A and B at one point. Each row has a dummy unit at both ends, tied to s.
+  Rows and wiring come from `durloom/layout/unit_rows.py`: met2 tracks between rows, met1 risers,
+  met1 straps that join each net's tracks. The pair is the subcell `<cell>_pair`; the guard ring,
+  ptap for nfets and ntap for pfets, is `<cell>_ring`, 0.5 µm clear of the pair. Test cells
+  `prim_diffpair_cc_n_w8_l1` (nfet_01v8, ABBA, 33.10 × 11.79 µm) and
+  `prim_diffpair_cc_p_lvt_2d_w8_l0p5` (pfet_01v8_lvt, ABBA/BAAB, 22.72 × 22.04 µm). Each unit
+  keeps its own `fet` ring inside the guard ring (area not yet saved).
+- `mirror_cascode` (`durloom/layout/mirror_cascode.py`): the simple four-transistor cascode
+  mirror, input diode-connected at both levels. The mirror row and the cascode row share one
+  pattern, so each cascode stands over the mirror unit it carries. Test cells
+  `prim_mirror_cascode_n_1x1` (ABBA, 23.76 × 16.78 µm) and `prim_mirror_cascode_n_1x4` (BBABB,
+  27.12 × 16.78 µm). drc, lvs and pex pass for all six new test cells in `signoff run`.
+- Not built yet: chopper, MIM array, and the cells `ota`, `cint`, `frontend`, `vcm_buffer`.
 
 ## 7. Sign-off: benches, rows, faults and the open list
 
@@ -229,9 +251,18 @@ study (Python) → report → xschem schematic (sizes typed here only) → xsche
   as a share of the unit (rows `rdac_switch_ron_p` and `rdac_switch_ron_n`, at most 0.5 %).
   `durloom.bench.transfer_report` writes both benches' figures into `reports/bridge_rdac.md` with
   the bridge and DAC current at tt_27 and what it leaves of the 45 µA.
+- The project's guard-ring rule (`durloom/rules/guard_ring.py`, KLayout Python; `make
+  check-rings`, run by CI after the layouts): in every built layout, each placed `*_pair` cell's
+  gates (poly over diff) must lie in one closed tap ring of their kind (p-tap around nfets, n-tap
+  in n-well around pfets); a ring with a gap, no ring, a ring around part of the pair or of the
+  wrong kind is reported with the phrase "guard ring missing or open around pair" (or "of the
+  wrong kind") and exit 1; a missing or unreadable GDS exits 2. `tests/test_guard_ring_rule.py`
+  (28 cases on GDS built on the fly).
 - Faults (patches in `tests/faults/`, first lines "deliberate test bug"): `bridge_unit_shorted`
-  (metal across one bridge unit; fails lvs:bridge) and `poly_spacing_cut` (two poly bodies closer
-  than the rule; fails drc:prim_res_array_2x4). Each `build` remakes what its patch touches.
+  (metal across one bridge unit; fails lvs:bridge), `poly_spacing_cut` (two poly bodies closer
+  than the rule; fails drc:prim_res_array_2x4) and `guard_ring_deleted` (the pair generator draws
+  no ring; `make check-rings` says "guard ring missing or open around pair"). Each `build` remakes
+  what its patch touches.
 - `signoff/pending` is the one list of what is not met or not built, printed by CI. Rows under
   `frontend:` are the sign-off's own items; rows `durloom:KIND:ITEM` are the project's; a
   `durloom:miss:` row names a failing test case of the project's that is kept in.

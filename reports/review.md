@@ -13,7 +13,7 @@ it. The second review's four cases are in `doc/design_review.rst`.
 | DR3 | no DC path around Cint and no reset; benches rail | The `bridge` cell has `sump` and `sumn` as ports, labelled in its top cell; LVS of `bridge` passes in `signoff run signoff/frontend.toml` (ports vdd vss sump sumn). The sign-off's `bridge` bench holds the summing nodes at VDD/2 on the extracted bridge at every corner and reads their currents; `tests/test_bridge_extracted.py` runs its deck at tt, 27 °C, 1.8 V on the extracted and the schematic netlists: they agree with the schematic's netlist and with the study's unit values by hand. | ports built; `reset`, the bench DC paths and the swing checks are not built yet (durloom design note, section 10, items 6 and 7). |
 | DR4 | the PMOS pair fits only as pfet_01v8_lvt; ss −55 °C at 1.6 V not among the corners | not built yet | gm/ID sizing report and the stretch rows (durloom design note, section 10, items 5 and 7). |
 | DR5 | vcm must not hold the summing nodes | The `bridge` cell has no `vcm` port (xschem/bridge.sch, LVS in the sign-off run). | the frontend schematic and the `idd` bench are not built yet (durloom design note, section 10, item 7). |
-| DR6 | a planted fault judged on the unpatched build | `signoff run signoff/frontend.toml`, check faults: `bridge_unit_shorted` (build `make -B build/gds/bridge.gds`) fails lvs:bridge; `poly_spacing_cut` (build remakes the poly array and the bridge) fails drc:prim_res_array_2x4. Both are caught in the runs named in `reports/timing.md`. | held for both faults built so far. |
+| DR6 | a planted fault judged on the unpatched build | `signoff run signoff/frontend.toml`, check faults: `bridge_unit_shorted` (build `make -B build/gds/bridge.gds`) fails lvs:bridge; `poly_spacing_cut` (build remakes the poly array and the bridge) fails drc:prim_res_array_2x4; `guard_ring_deleted` (build remakes the two pair test cells) makes `make check-rings` print "guard ring missing or open around pair". All three are caught in `signoff run` (faults 3 of 3, 2026-12-20, the closing note's run). | held for the three faults built so far. |
 | DR7 | a quarter input-pair W may not pull UGF below 8 MHz | not built yet | sizing report's prediction and the fault input_pair_quarter_w (durloom design note, section 10, items 5 and 6). |
 | DR8 | the CI budget on 2 cores | `reports/timing.md`: one whole `signoff run` with `-j 2` and one with all 8 cores, and one whole `.ci/run` on a clean clone. | timed; the budget is mended there with measured figures. |
 | DR9 | CACE's ss and ff sections carry nominal passives | not built yet | the datasheet issue (durloom design note, section 10, item 8). |
