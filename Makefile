@@ -4,6 +4,7 @@
 #   make study      the resistor temperature study (minutes; rewrites reports/resistor_study.*,
 #                   reports/frontend_budget.* and the schematics xschem/bridge.sch, rdac.sch, rdac.sym)
 #   make check-rings   the project's guard-ring rule on every built layout (durloom.rules)
+#   make gmid       the operating-point tables of four transistors into build/gmid (minutes)
 #   make transfer-report   reports/bridge_rdac.md from the last sign-off run
 # One Magic process and one ngspice thread per cell; cells build in parallel with make -j.
 # durloom design note, section 9.
@@ -31,7 +32,7 @@ LAYOUT_SOURCES := $(wildcard durloom/*.py durloom/layout/*.py durloom/layout/tem
 
 # A recipe that fails leaves no target behind for the next run to reuse.
 .DELETE_ON_ERROR:
-.PHONY: all setup kit netlists layout signoff test study transfer-report clean FORCE check-rings
+.PHONY: all setup kit netlists layout signoff test study gmid transfer-report clean FORCE check-rings
 
 all: netlists layout signoff
 
@@ -94,6 +95,9 @@ study: $(SETUP) $(KIT_OK)
 	$(PY) -m durloom.study.tempco --build build/study --report reports
 	$(PY) -m durloom.blocks.bridge_schematic --study reports/resistor_study.json --out xschem/bridge.sch
 	$(PY) -m durloom.blocks.rdac_schematic --study reports/resistor_study.json --out xschem
+
+gmid: $(SETUP) $(KIT_OK)
+	$(PY) -m durloom.study.gmid --build build/gmid --jobs 3
 
 # The bridge and RDAC benches' figures from the last sign-off run (durloom design note, section 7).
 transfer-report: $(SETUP)

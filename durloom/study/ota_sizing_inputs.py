@@ -1,0 +1,117 @@
+"""What the OTA's sizing reads besides the tables: the specification's corners (and the project's
+stretch corner, ss −55 °C at 1.6 V) and the front-end budget's figures (reports/frontend_budget.json).
+A missing or garbled input is an error, raised before any sizing."""
+
+from __future__ import annotations
+
+import json
+import math
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from durloom.study.limits import spec_corners
+
+__all__ = ["OtaCorner", "ota_corners", "read_spec_corners", "Budget", "read_budget", "SUPPLY_MARGIN",
+           "PROCESS_OF_SECTION"]
+
+SUPPLY_MARGIN = 0.10         # of the supply_current row: the budget's own margin (reports/frontend_budget.md)
+PROCESS_OF_SECTION = {"tt": "tt", "hh": "ss", "ll": "ff"}
+
+
+@dataclass(frozen=True)
+class OtaCorner:
+    name: str
+    process: str       # tt, ss, ff: the FETs' section
+    temp: float        # °C
+    vdd: float         # V
+    cap: str           # MIM density: low, nom, high
+    stretch: bool      # the project's own corner, not the specification's
+
+
+def ota_corners(spec: str | os.PathLike) -> list[OtaCorner]:
+    """The specification's corners, then ss −55 °C at 1.6 V with high MIM density (DR4's stretch corner)."""
+    corners = [OtaCorner(c.name, PROCESS_OF_SECTION[c.section], c.temp, c.vdd, c.cap, False)
+               for c in spec_corners(spec)]
+    return corners + [OtaCorner("ss_m55_1v6", "ss", -55.0, 1.6, "high", True)]
+
+
+@dataclass(frozen=True)
+class Budget:
+    """What the front-end budget (reports/frontend_budget.json) hands the OTA, SI units."""
+
+    cint: float               # F, drawn at the nominal MIM density
+    density: dict             # F/µm², low / nom / high
+    f_ugf: float              # Hz, the ugf row
+    ugf_margin: float         # the budget's margin on it
+    gm_budget: float          # S per side, the budget's figure at 125 °C
+    i_ota_budget: float       # A, the budget's OTA current (at 31 S/A)
+    gm_per_i_budget: float    # S/A
+    cmfb_bias: float          # A
+    bridge_dac: float         # A at tt 27 °C, as drawn
+    supply_max: float         # A, the supply_current row
+    remainder: float          # A left for OTA, CMFB and bias at tt 27 °C
+    window: float             # V per side, the budget's assumption
+    k: float
+    rs_step: dict             # corner name -> (Rs, I_step) at the chosen k: ohm, A
+    source: str               # the budget's command, commit and date
+
+    @property
+    def f_target(self) -> float:
+        return self.f_ugf * (1 + self.ugf_margin)
+
+    @property
+    def i_ota_max(self) -> float:
+        """The OTA's share with the supply_current row's 10 % margin kept."""
+        return (1 - SUPPLY_MARGIN) * self.supply_max - self.bridge_dac - self.cmfb_bias
+
+
+def _number(data: dict, *keys: str) -> float:
+    value = data
+    for key in keys:
+        if not isinstance(value, dict) or key not in value:
+            raise ValueError(f"front-end budget: no {'.'.join(keys)}")
+        value = value[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise ValueError(f"front-end budget: {'.'.join(keys)} = {value!r} is not a positive number")
+    return float(value)
+
+
+def read_budget(path: str | os.PathLike) -> Budget:
+    """The budget's figures; a missing file or figure, or one that is not a positive number, is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"front-end budget {path} not found (make study writes it)")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as exc:
+        raise ValueError(f"{path}: not a JSON file: {exc}") from None
+    k = _number(data, "choice", "k")
+    rs_step = {}
+    for c in data.get("base", {}).get("corners", []):
+        rp, rn, rdac, vdd = (_number(c, key) for key in ("rp", "rn", "rdac", "vdd"))
+        rs_step[c["corner"]] = (k / (1 / rp + 1 / rn + 1 / rdac), vdd / (8 * rdac * k))
+    if not rs_step:
+        raise ValueError(f"{path}: no base corners")
+    density = {key: _number(data, "densities_f_per_um2", key) for key in ("low", "nom", "high")}
+    return Budget(cint=_number(data, "choice", "row", "cint"), density=density,
+                  f_ugf=_number(data, "limits", "ugf"), ugf_margin=_number(data, "assumptions", "ugf_margin"),
+                  gm_budget=_number(data, "choice", "row", "gm"), i_ota_budget=_number(data, "choice", "row", "i_ota"),
+                  gm_per_i_budget=_number(data, "assumptions", "gm_per_i"),
+                  cmfb_bias=_number(data, "assumptions", "i_cmfb_bias"),
+                  bridge_dac=_number(data, "chosen", "current_tt27"),
+                  supply_max=_number(data, "limits", "supply_current"),
+                  remainder=_number(data, "chosen", "remainder_tt27"), window=_number(data, "choice", "window"),
+                  k=k, rs_step=rs_step,
+                  source=f"`{data.get('command', '?')}`, commit {data.get('state', '?')}, {data.get('date', '?')}")
+
+
+def read_spec_corners(spec: str | os.PathLike) -> list[OtaCorner]:
+    """ota_corners, and the specification's own process names checked against the pairing assumed."""
+    corners = ota_corners(spec)
+    data = tomllib.loads(Path(spec).read_text())
+    for item, corner in zip(data.get("corner", []), corners):
+        if item.get("process") != corner.process:
+            raise ValueError(f"{spec}: corner {item.get('name')} has process {item.get('process')!r}")
+    return corners

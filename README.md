@@ -29,6 +29,9 @@ that fails leaves no target behind.
     make study    # the resistor temperature study: takes minutes, rewrites reports/resistor_study.*,
                   # reports/frontend_budget.*, xschem/bridge.sch, xschem/rdac.sch and rdac.sym
     make check-rings       # the project's guard-ring rule on every built layout (CI runs it)
+    make gmid              # gm/ID tables of four 1.8 V FETs into build/gmid (3 min); then
+    .venv/bin/python -m durloom.study.ota_sizing --tables build/gmid --report reports
+                           # the OTA's first sizing: reports/ota_sizing.md and .json
     make transfer-report   # after `make`: reports/bridge_rdac.md from the sign-off's bridge_rdac
                            # and rdac benches (X, step, supply current at every corner)
 

@@ -78,6 +78,16 @@ tt 27 °C, leaving 36.56 µA of the
 the reports). The window is an assumption until the OTA is sized; its figure is on
 `signoff/pending` (durloom:cell:ota).
 
+The OTA's first sizing (`reports/ota_sizing.md`; `make gmid`, then `python -m
+durloom.study.ota_sizing --tables build/gmid --report reports`) reads gm/ID tables of the kit's
+four 1.8 V FETs at tt, ss and ff, −55 to 125 °C (`durloom.study.gmid`). The nfet_01v8 /
+pfet_01v8_lvt pair takes 28.79 µA for a least UGF of 8.80 MHz (ss_125) with Cint as load, against
+the budget's 27.6 µA; the supply is 40.22 µA at tt 27 °C. Plain cascodes give 59 to 63.5 dB.
+Boosting the PMOS cascodes gives 73.6 to 78.8 dB with the outputs at the window's centre, at
+47.1 µA in all by hand estimate. The usable window at ff 125 °C is ±0.21 V per side, not the
+±0.45 V the budget assumed (VGS_n + VSG_p falls from 1.445 V at ss −55 °C to 0.923 V at ff
+125 °C), so the window, k and Cint are open again (signoff/pending, durloom:cell:ota).
+
 ## 4. Traps met in the kit and the tools
 
 - **The kit's pw2dn and pd2nw diode cards break Kirchhoff's current law in ngspice 45.** Their
@@ -277,6 +287,7 @@ study (Python) → report → xschem schematic (sizes typed here only) → xsche
 | the diode rs repair and the resistor body repair, and command benches to carry them | `tests/test_models.py`, `tests/test_model_bodies.py`; the `bridge` bench at every corner in `signoff run` |
 | the DAC range held at the specification's corners; the case with p-well and poly spread apart is a listed miss (X = −6.09 at −55 °C, as drawn) | `tests/test_dac_range.py` on the study's summary |
 | the bridge's extracted currents agree with the schematic within 2e-4 of an arm current | `tests/test_bridge_extracted.py` on the `bridge` bench's deck |
+| OTA first sizing: pair nfet_01v8 8 × 5 µm L 0.5 µm and pfet_01v8_lvt 24 × 5 µm L 1 µm, 14.39 µA per side, PMOS n-well on VDD; cascodes nfet L 2 µm, pfet_01v8_lvt L 1 µm (fT at least 4 × UGF); gain plan and window open | `reports/ota_sizing.md` (gm/ID tables of `make gmid`) |
 | RDAC: 8 units per side of 8 xhigh_po_1p41 segments (2.945 MΩ with its switch at tt 27 °C) and a half-LSB unit of two; CMOS inverter switches, on-resistance at most 0.078 % of the unit; X −3.29 … +3.07 at the operating point over the ten corners (within −4 … 4), bridge and DAC 8.563 µA at tt_27, 36.44 µA left of 45 µA; unit mismatch 0.085 % sigma/mean over 40 samples at tt_27_1v6 | `signoff run` (benches `bridge_rdac` and `rdac`), `reports/bridge_rdac.md` |
 
 ## 9. Set-up, CI and budgets
@@ -294,7 +305,8 @@ study (Python) → report → xschem schematic (sizes typed here only) → xsche
 3. The study again with xhigh_po's card TC and the bodies' noise; the bridge re-sized for the
    integrator's budget (built).
 4. Base FET primitive, the RDAC and `bridge_rdac`; `rdac` and `bridge_rdac` benches (built).
-5. gm/ID tables and OTA sizing; common-centroid pair, cascode mirror, guard ring and its rule.
+5. gm/ID tables and OTA sizing; common-centroid pair, cascode mirror, guard ring and its rule
+   (built; the OTA's gain plan and window open).
 6. Chopper and MIM array; `ota` and `cint`; `loop`, `idd`, `toggle` benches.
 7. `frontend` whole; `noise`, `chop`, `supply`, `lef` benches; 40 samples at 1.6 V.
 8. `vcm_buffer`; hand-over views (symbol, LEF, Verilog-A, datasheet); the next release.

@@ -11,10 +11,10 @@ it. The second review's four cases are in `doc/design_review.rst`.
 | DR1 | xhigh_po and iso_pw bodies have no thermal noise in ngspice (B-sources); xhigh_po has no TC | Repaired: `durloom.models.body_repair` writes xhigh_po's card TC into its body with `temper` about 25 °C and `noisy=1` on both bodies, in a copy of the kit's resistor file that replaces it (durloom design note, section 4). `tests/test_model_bodies.py`: TC1 and TC2 equal the card's at tt, hh and ll; R at 27 °C the card's; noise √(4kT/R) within 2 % for both bodies, against 0.068 (xhigh_po) and 0.0019 (iso_pw) of it as the kit reads. The resistor study runs on the repaired models; its one as-kit line keeps xhigh_po's flat TC (−0.002e-3 /K) and the 0.391 mK it gave (`reports/resistor_study.md`, run named there). | held. The noise bench's 4kT/R conversion is not built yet (durloom design note, section 10, item 7: the `noise` bench). |
 | DR2 | a probe between the OTA's output and Cint sees no DC gain | not built yet | the `loop` bench and the `ota`/`cint` cells (durloom design note, section 10, item 6). The second review's case 3 adds that the OTA's output drives Cint directly, bypassing Rcom (`signoff/pending`, durloom:bench:loop). |
 | DR3 | no DC path around Cint and no reset; benches rail | The `bridge` cell has `sump` and `sumn` as ports, labelled in its top cell; LVS of `bridge` passes in `signoff run signoff/frontend.toml` (ports vdd vss sump sumn). The sign-off's `bridge` bench holds the summing nodes at VDD/2 on the extracted bridge at every corner and reads their currents; `tests/test_bridge_extracted.py` runs its deck at tt, 27 °C, 1.8 V on the extracted and the schematic netlists: they agree with the schematic's netlist and with the study's unit values by hand. | ports built; `reset`, the bench DC paths and the swing checks are not built yet (durloom design note, section 10, items 6 and 7). |
-| DR4 | the PMOS pair fits only as pfet_01v8_lvt; ss −55 °C at 1.6 V not among the corners | not built yet | gm/ID sizing report and the stretch rows (durloom design note, section 10, items 5 and 7). |
+| DR4 | the PMOS pair fits only as pfet_01v8_lvt; ss −55 °C at 1.6 V not among the corners | `reports/ota_sizing.md` (`durloom.study.ota_sizing` on the gm/ID tables of `make gmid`, run named there): the input pair is nfet_01v8 with pfet_01v8_lvt; VGS_n / VSG_p run from 0.584 / 0.340 V (ff 125 °C) to 0.723 / 0.758 V (ss −55 °C); the tails' VDS is at least 0.162 / 0.142 V over the ten corners, and 0.094 / 0.061 V at ss −55 °C, 1.6 V, **below their V\* there**. `tests/test_ota_sizing.py` holds the sized devices to direct `op`s within 5 % and a table point to a hand `op` within 1 %. | sized; the tails' headroom at ss −55 °C, 1.6 V is short (the OTA's design, not built yet: durloom:cell:ota). The project's stretch rows at ss_m55 with vdd 1.6 wait for the OTA's benches. |
 | DR5 | vcm must not hold the summing nodes | The `bridge` cell has no `vcm` port (xschem/bridge.sch, LVS in the sign-off run). | the frontend schematic and the `idd` bench are not built yet (durloom design note, section 10, item 7). |
 | DR6 | a planted fault judged on the unpatched build | `signoff run signoff/frontend.toml`, check faults: `bridge_unit_shorted` (build `make -B build/gds/bridge.gds`) fails lvs:bridge; `poly_spacing_cut` (build remakes the poly array and the bridge) fails drc:prim_res_array_2x4; `guard_ring_deleted` (build remakes the two pair test cells) makes `make check-rings` print "guard ring missing or open around pair". All three are caught in `signoff run` (faults 3 of 3, 2026-12-20, the closing note's run). | held for the three faults built so far. |
-| DR7 | a quarter input-pair W may not pull UGF below 8 MHz | not built yet | sizing report's prediction and the fault input_pair_quarter_w (durloom design note, section 10, items 5 and 6). |
+| DR7 | a quarter input-pair W may not pull UGF below 8 MHz | `reports/ota_sizing.md`: W ÷ 4 on both pairs at the same current loses 21.9 % of gm at ss_125 and takes the predicted UGF from 8.80 to 7.10 MHz (least over the corners 7.10 MHz), so the fault input_pair_quarter_w is predicted caught; direct `op`s of the faulted devices agree within 5 % (`tests/test_ota_sizing.py`). | predicted; the fault is planted with the OTA (durloom:fault:input_pair_quarter_w). |
 | DR8 | the CI budget on 2 cores | `reports/timing.md`: one whole `signoff run` with `-j 2` and one with all 8 cores, and one whole `.ci/run` on a clean clone. | timed; the budget is mended there with measured figures. |
 | DR9 | CACE's ss and ff sections carry nominal passives | not built yet | the datasheet issue (durloom design note, section 10, item 8). |
 | DR10 | "iso_pw's supply current misreads" was marked not reproduced | **Reproduced.** The resistor study's screen (d) reads each candidate's current at the supply, at a sense resistor and at a terminal held at 0 V: with the kit's card as it is, iso_pw and generic_pd miss Kirchhoff's current law by microamperes at any terminal away from 0 V (`reports/resistor_study.md`). The review's probe compared the supply with a sense resistor in the same branch, which always agree. The cause is the kit's pw2dn and pd2nw diode cards (rs = 900e-12, which ngspice 45 divides by the unscaled area); a repair generated from the kit's own file (`durloom.models`) is shown by `tests/test_models.py`. | held. Repaired in the study's decks, in the tests' decks and in the sign-off's `bridge` bench, a command bench whose deck includes the repair before the sign-off's models (row RV1). Until that bench, the sign-off's own simulations did not carry it. |
