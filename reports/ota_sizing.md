@@ -1,9 +1,9 @@
 # First sizing of the first integrator's current-reuse OTA
 
-Run: `python -m durloom.study.ota_sizing --tables build/gmid --report reports`; commit 2087856, uncommitted work tree; 2026-12-21 00:15. Written by durloom.study.ota_sizing from
+Run: `python -m durloom.study.ota_sizing --tables build/gmid --report reports`; commit 04c49b3; 2026-12-21 00:19. Written by durloom.study.ota_sizing from
 the gm/ID tables and the front-end budget; do not edit. Record: `ota_sizing.json` beside this file (same run).
-Tables: `python -m durloom.study.gmid --build build/gmid --jobs 3` (commit 2087856, uncommitted work tree, 2026-12-21 00:11, ngspice-45,
-176 s with 3 workers, 36 decks): nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt,
+Tables: `python -m durloom.study.gmid --build build/gmid --jobs 3` (commit 04c49b3, 2026-12-21 00:16, ngspice-45,
+147 s with 3 workers, 36 decks): nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt,
 W 5 µm, one finger, L 0.15, 0.5, 1.0, 2.0, 4.0 µm (nfet_01v8's; the least L is each device's own), VSB 0.0, 0.2, 0.4, 0.6, 0.8 V,
 VDS 0.05 to 1.2 V by 50 mV, VGS 0 to 1.8 V by 10 mV,
 sections tt, ss and ff at −55, 27 and 125 °C; the BSIM4 quantities of the transistor inside the kit's subcircuit
