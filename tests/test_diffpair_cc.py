@@ -85,7 +85,7 @@ def test_patterns_without_a_common_centroid_are_refused(pattern, phrase):
     (dict(dummies=1.0), DiffPairError, "dummies = 1.0"),
     (dict(ring="yes"), DiffPairError, "ring = 'yes': True or False"),
     (dict(nets={"ga": "ga"}), DiffPairError, "it must name"),
-    (dict(nets={**dict(zip(PORTS, PORTS)), "gb": "ga"}), DiffPairError, "the six ports are six nets"),
+    (dict(nets={**dict(zip(PORTS, PORTS)), "gb": "ga"}), DiffPairError, "the 6 terminals are 6 nets"),
     (dict(nets={**dict(zip(PORTS, PORTS)), "s": "v ss"}), DiffPairError, "'v ss' is not one word"),
     (dict(ring_width=0.165), LayoutError, "width = 0.165 µm is below"),
 ])

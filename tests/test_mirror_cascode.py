@@ -74,7 +74,7 @@ def test_a_pattern_that_does_not_share_the_gradient_is_refused(pattern, ratio, p
     (dict(cascode_w=0.415), FetError, "w = 0.415 µm is below the minimum 0.42 µm"),
     (dict(nets={"iin": "iin"}), MirrorError, "it must name"),
     (dict(nets={"iin": "a", "iout": "b", "s": "c", "b": "d", "n1": "e", "n2": "e"}), MirrorError,
-     "the six are six nets"),
+     "the 6 terminals are 6 nets"),
 ])
 def test_bad_parameters_are_refused(kw, error, phrase):
     with pytest.raises(error, match=re.escape(phrase)):

@@ -38,7 +38,7 @@ from .geometry import Box, Pin, union
 from .guard_ring import GuardRing, guard_ring
 from .magic import render
 from .record import Layout, LayoutError
-from .unit_rows import Placed, Row, RowStack, kit_device, unit_rows
+from .unit_rows import Placed, Row, RowStack, check_nets, kit_device, unit_rows
 
 __all__ = ["DiffPairError", "DiffPair", "PORTS", "diffpair_cc", "diffpair_from_netlist",
            "parse_pattern", "centroids", "RING_GAP"]
@@ -163,14 +163,7 @@ def diffpair_cc(
                             "end dummies leaves its end units with one neighbour)")
     if not isinstance(ring, bool):
         raise DiffPairError(f"ring = {ring!r}: True or False")
-    nets = dict(zip(PORTS, PORTS)) if nets is None else dict(nets)
-    if set(nets) != set(PORTS):
-        raise DiffPairError(f"nets names {sorted(nets)}; it must name {list(PORTS)}")
-    for port, net in nets.items():
-        if not isinstance(net, str) or not net or any(c.isspace() for c in net):
-            raise DiffPairError(f"{port}: net name {net!r} is not one word")
-    if len(set(nets.values())) != len(PORTS):
-        raise DiffPairError(f"nets {nets}: the six ports are six nets")
+    nets = check_nets(nets, PORTS, DiffPairError)
     pol = fet_rules(device).polarity
 
     unit = fet(f"{name}_unit", device, w, l, nf=nf, dummies=0, gate="top", drain="top",

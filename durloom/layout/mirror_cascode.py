@@ -45,7 +45,7 @@ from .fet import FetRecord, fet, fet_rules
 from .geometry import Box, Pin
 from .magic import render
 from .record import Layout, LayoutError
-from .unit_rows import Placed, Row, RowStack, kit_device, unit_rows
+from .unit_rows import Placed, Row, RowStack, check_nets, kit_device, unit_rows
 
 __all__ = ["MirrorError", "Mirror", "PORTS", "mirror_cascode", "mirror_from_netlist",
            "mirror_pattern", "check_pattern"]
@@ -154,14 +154,7 @@ def mirror_cascode(
     cascode_l = l if cascode_l is None else cascode_l
     cascode_nf = nf if cascode_nf is None else cascode_nf
     names = PORTS + INNER
-    nets = dict(zip(names, names)) if nets is None else dict(nets)
-    if set(nets) != set(names):
-        raise MirrorError(f"nets names {sorted(nets)}; it must name {list(names)}")
-    for key, net in nets.items():
-        if not isinstance(net, str) or not net or any(c.isspace() for c in net):
-            raise MirrorError(f"{key}: net name {net!r} is not one word")
-    if len(set(nets.values())) != len(names):
-        raise MirrorError(f"nets {nets}: the six are six nets")
+    nets = check_nets(nets, names, MirrorError)
     pol = fet_rules(device).polarity
 
     mirror = fet(f"{name}_mirror", device, w, l, nf=nf, labels=False)

@@ -37,7 +37,7 @@ from .geometry import Box, box, snap, union
 from .magic import render
 from .record import LayoutError
 
-__all__ = ["Placed", "Row", "Unit", "RowStack", "unit_rows", "kit_device", "wiring_faults", "GAP",
+__all__ = ["Placed", "Row", "Unit", "RowStack", "unit_rows", "kit_device", "wiring_faults", "check_nets", "GAP",
            "Q", "RISER", "TRACK", "PITCH", "CLEAR"]
 
 GAP = 0.40      # unit to unit, bbox to bbox: met1 and met2 bars 0.14 µm apart, taps further
@@ -240,6 +240,20 @@ def unit_rows(name: str, rows: list, order: tuple, well: bool) -> tuple:
     stack = RowStack(name=name, units=tuple(units), pitch=pitch, channels=tuple(track_boxes),
                      straps=straps, body=body, shapes=tuple(shapes), bbox=bbox, tcl=tcl)
     return stack, tuple(cells)
+
+
+def check_nets(nets: dict | None, names: tuple, error: type[Exception]) -> dict:
+    """The cell's net of each named terminal (default: the terminal's own name): every name given,
+    each net one word, no two terminals on one net."""
+    nets = dict(zip(names, names)) if nets is None else dict(nets)
+    if set(nets) != set(names):
+        raise error(f"nets names {sorted(nets)}; it must name {list(names)}")
+    for key, net in nets.items():
+        if not isinstance(net, str) or not net or any(c.isspace() for c in net):
+            raise error(f"{key}: net name {net!r} is not one word")
+    if len(set(nets.values())) != len(names):
+        raise error(f"nets {nets}: the {len(names)} terminals are {len(names)} nets")
+    return nets
 
 
 def kit_device(device: str) -> str:
