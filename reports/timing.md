@@ -47,3 +47,17 @@ The sign-off now also runs the `bridge` bench at ten corners (one ngspice run ea
 Stages (stamps of `.ci/run`): set-up, netlists and layouts 48 s; `make test` 53 s (301 cases and
 one listed miss); sign-off 40 s (faults 30 s, drc 9 s, spec 3 s). The 2-core figures above were
 not re-measured in this issue.
+
+## After the RDAC and the pair primitives (commit 94e17a9, 2026-12-21)
+
+The sign-off now holds 13 cells (bridge_rdac among them: 230 devices), the `bridge_rdac` and
+`rdac` benches at ten corners and 40 mismatch samples of `rdac`, and three faults; CI also runs
+`make check-rings`.
+
+| run | command | wall time | verdict |
+|---|---|---|---|
+| CI, clean clone, empty HOME, 8 cores | `env -i PATH=… HOME= PDK_ROOT=$PDK_ROOT bash .ci/run` | 243 s | green (SIGNOFF OPEN) |
+
+Stages (stamps of `.ci/run`): set-up, netlists, layouts and the ring rule 41 s; `make test` 156 s
+(768 cases and one listed miss); sign-off 46 s (faults 23 s, spec 21 s with the 40 samples, drc
+12 s). The 2-core figures were not re-measured.
