@@ -38,7 +38,7 @@ from .geometry import Box, Pin, union
 from .guard_ring import GuardRing, guard_ring
 from .magic import render
 from .record import Layout, LayoutError
-from .unit_rows import Placed, Row, RowStack, check_nets, kit_device, unit_rows
+from .unit_rows import Placed, Row, RowStack, check_nets, kit_device, kit_transistors, unit_rows
 
 __all__ = ["DiffPairError", "DiffPair", "PORTS", "diffpair_cc", "diffpair_from_netlist",
            "parse_pattern", "centroids", "RING_GAP"]
@@ -205,7 +205,6 @@ def diffpair_cc(
                     bbox=union(parts), pins=tuple(pins), cells=tuple(cells), tcl=tcl)
 
 
-_MOS = ("sky130_fd_pr__nfet", "sky130_fd_pr__pfet")
 
 
 def diffpair_from_netlist(sub: Subckt, name: str, pattern: str, dummies: int = 1,
@@ -217,14 +216,7 @@ def diffpair_from_netlist(sub: Subckt, name: str, pattern: str, dummies: int = 1
     nets = dict(zip(PORTS, PORTS)) if nets is None else dict(nets)
     rows = parse_pattern(pattern)
     units = sum(r.count("A") for r in rows)
-    mos = [d for d in sub.devices if d.model.startswith(_MOS)]
-    if len(mos) != 2 or len(sub.devices) != 2:
-        found = ", ".join(f"{d.name} ({d.model})" for d in sub.devices) or "none"
-        raise DiffPairError(f"{sub.name}: a pair's cell holds two kit transistors and nothing "
-                            f"else; found {found}")
-    for d in mos:
-        if len(d.nodes) != 4 or d.w is None or d.l is None:
-            raise DiffPairError(f"{sub.name}: {d.name} lacks W, L or one of its four nodes")
+    mos = kit_transistors(sub, 2, "a pair's cell", DiffPairError)
     by_gate = {d.nodes[1]: d for d in mos}
     if set(by_gate) != {nets["ga"], nets["gb"]}:
         raise DiffPairError(f"{sub.name}: the gates are {sorted(d.nodes[1] for d in mos)}; the "

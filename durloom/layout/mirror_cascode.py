@@ -45,7 +45,7 @@ from .fet import FetRecord, fet, fet_rules
 from .geometry import Box, Pin
 from .magic import render
 from .record import Layout, LayoutError
-from .unit_rows import Placed, Row, RowStack, check_nets, kit_device, unit_rows
+from .unit_rows import Placed, Row, RowStack, check_nets, kit_device, kit_transistors, unit_rows
 
 __all__ = ["MirrorError", "Mirror", "PORTS", "mirror_cascode", "mirror_from_netlist",
            "mirror_pattern", "check_pattern"]
@@ -185,7 +185,6 @@ def mirror_cascode(
                   bbox=stack.bbox, pins=pins, cells=tuple(below) + (stack.name, name), tcl=tcl)
 
 
-_MOS = ("sky130_fd_pr__nfet", "sky130_fd_pr__pfet")
 
 
 def mirror_from_netlist(sub: Subckt, name: str, pattern: str | None = None, dummies: int = 1,
@@ -197,14 +196,8 @@ def mirror_from_netlist(sub: Subckt, name: str, pattern: str | None = None, dumm
     over M1's (M4's over M3's the same); each unit is the input's W and nf over its units."""
     ports = dict(zip(PORTS, PORTS)) if nets is None else {k: nets[k] for k in PORTS}
     iin, iout, s, b = (ports[k] for k in PORTS)
-    mos = [d for d in sub.devices if d.model.startswith(_MOS)]
-    if len(mos) != 4 or len(sub.devices) != 4:
-        found = ", ".join(f"{d.name} ({d.model})" for d in sub.devices) or "none"
-        raise MirrorError(f"{sub.name}: a cascode mirror's cell holds four kit transistors and "
-                          f"nothing else; found {found}")
+    mos = kit_transistors(sub, 4, "a cascode mirror's cell", MirrorError)
     for d in mos:
-        if len(d.nodes) != 4 or d.w is None or d.l is None:
-            raise MirrorError(f"{sub.name}: {d.name} lacks W, L or one of its four nodes")
         if d.nodes[3] != b:
             raise MirrorError(f"{sub.name}: {d.name} has its body on {d.nodes[3]}; the mirror's "
                               f"bodies are on {b}")

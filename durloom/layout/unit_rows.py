@@ -37,7 +37,7 @@ from .geometry import Box, box, snap, union
 from .magic import render
 from .record import LayoutError
 
-__all__ = ["Placed", "Row", "Unit", "RowStack", "unit_rows", "kit_device", "wiring_faults", "check_nets", "GAP",
+__all__ = ["Placed", "Row", "Unit", "RowStack", "unit_rows", "kit_device", "wiring_faults", "check_nets", "kit_transistors", "GAP",
            "Q", "RISER", "TRACK", "PITCH", "CLEAR"]
 
 GAP = 0.40      # unit to unit, bbox to bbox: met1 and met2 bars 0.14 µm apart, taps further
@@ -254,6 +254,23 @@ def check_nets(nets: dict | None, names: tuple, error: type[Exception]) -> dict:
     if len(set(nets.values())) != len(names):
         raise error(f"nets {nets}: the {len(names)} terminals are {len(names)} nets")
     return nets
+
+
+_WORDS = {2: "two", 4: "four"}
+
+
+def kit_transistors(sub, count: int, what: str, error: type[Exception]) -> list:
+    """The `count` kit transistors of a cell's subcircuit, which holds nothing else, each with W, L
+    and its four nodes (d g s b)."""
+    mos = [d for d in sub.devices if d.model.startswith(("sky130_fd_pr__nfet", "sky130_fd_pr__pfet"))]
+    if len(mos) != count or len(sub.devices) != count:
+        found = ", ".join(f"{d.name} ({d.model})" for d in sub.devices) or "none"
+        raise error(f"{sub.name}: {what} holds {_WORDS.get(count, count)} kit transistors and nothing "
+                    f"else; found {found}")
+    for d in mos:
+        if len(d.nodes) != 4 or d.w is None or d.l is None:
+            raise error(f"{sub.name}: {d.name} lacks W, L or one of its four nodes")
+    return mos
 
 
 def kit_device(device: str) -> str:
