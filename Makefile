@@ -22,7 +22,7 @@ SETUP   := $(VENV)/.installed
 KIT_OK  := build/kit.ok
 XSCHEMRC := xschem/xschemrc
 
-PRIM_CELLS  := prim_res_array_2x4 prim_res_array_2x8 prim_res_array_rdac_4x4 prim_fet_n_w4_l0p5_nf2 prim_fet_p_lvt_w16_l1_nf4 prim_guard_ring_p_5x5 prim_guard_ring_n_12x8 prim_diffpair_cc_n_w8_l1 prim_diffpair_cc_p_lvt_2d_w8_l0p5 prim_mirror_cascode_n_1x1 prim_mirror_cascode_n_1x4
+PRIM_CELLS  := prim_res_array_2x4 prim_res_array_2x8 prim_res_array_rdac_4x4 prim_fet_n_w4_l0p5_nf2 prim_fet_p_lvt_w16_l1_nf4 prim_guard_ring_p_5x5 prim_guard_ring_n_12x8 prim_diffpair_cc_n_w8_l1 prim_diffpair_cc_p_lvt_2d_w8_l0p5 prim_mirror_cascode_n_1x1 prim_mirror_cascode_n_1x4 prim_mimcap_array_2x2 prim_mimcap_array_4x4 prim_chopper4_n_w1_l0p15 prim_chopper4_n_lvt_w4_l0p15
 BLOCK_CELLS := bridge bridge_rdac
 CELLS       := $(PRIM_CELLS) $(BLOCK_CELLS)
 

@@ -9,7 +9,9 @@ from __future__ import annotations
 
 from .blocks.bridge import bridge_layout
 from .blocks.bridge_rdac import bridge_rdac_layout
-from .layout.testcells import (prim_diffpair_cc, prim_fet, prim_guard_ring, prim_mirror_cascode,
+from .layout.testcells import (prim_diffpair_cc, prim_fet, prim_guard_ring, prim_mimcap_array,
+                              prim_mirror_cascode,
+                              prim_chopper4,
                               prim_res_array, prim_res_array_rdac)
 
 __all__ = ["GENERATORS"]
@@ -30,6 +32,10 @@ GENERATORS = {
     "prim_diffpair_cc_p_lvt_2d_w8_l0p5": lambda cell, sub: prim_diffpair_cc(cell, sub, "ABBA/BAAB"),
     "prim_mirror_cascode_n_1x1": prim_mirror_cascode,
     "prim_mirror_cascode_n_1x4": prim_mirror_cascode,
+    "prim_mimcap_array_2x2": lambda cell, sub: prim_mimcap_array(cell, sub, "AB/BA"),
+    "prim_mimcap_array_4x4": lambda cell, sub: prim_mimcap_array(cell, sub, "ABBA/BAAB/BAAB/ABBA"),
+    "prim_chopper4_n_w1_l0p15": prim_chopper4,
+    "prim_chopper4_n_lvt_w4_l0p15": prim_chopper4,
     "bridge": bridge_layout,
     "bridge_rdac": bridge_rdac_layout,
 }

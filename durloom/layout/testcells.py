@@ -5,17 +5,19 @@ from __future__ import annotations
 
 from ..netlist import Subckt
 from .array_netlist import array_from_netlist
+from .chopper4 import chopper4_from_netlist
 from .diffpair_cc import diffpair_from_netlist
 from .fet import fet_from_netlist, fet_rules
 from .geometry import Box, snap, union
 from .guard_ring import guard_ring
 from .magic import render
+from .mimcap_array import mimcap_from_netlist
 from .mirror_cascode import mirror_from_netlist
 from .record import Layout, LayoutError
 from .unit_rows import Placed
 
 __all__ = ["prim_res_array", "prim_res_array_rdac", "prim_fet", "prim_guard_ring",
-           "prim_diffpair_cc", "prim_mirror_cascode"]
+           "prim_diffpair_cc", "prim_mirror_cascode", "prim_chopper4", "prim_mimcap_array"]
 
 
 def prim_res_array(cell: str, sub: Subckt, pattern: str) -> Layout:
@@ -101,3 +103,15 @@ def prim_mirror_cascode(cell: str, sub: Subckt) -> Layout:
     """mirror_cascode test cell: the schematic's four transistors between ports iin, iout, s
     and b, the default pattern for the schematic's ratio, one dummy unit at each end of a row."""
     return mirror_from_netlist(sub, cell, dummies=1).layout()
+
+
+def prim_mimcap_array(cell: str, sub: Subckt, pattern: str) -> Layout:
+    """mimcap_array test cell: the schematic's two capacitors between ports a_top-a_bot and
+    b_top-b_bot, a ring of dummy units, a p+ tap ring on vss."""
+    return mimcap_from_netlist(sub, cell, pattern).layout()
+
+
+def prim_chopper4(cell: str, sub: Subckt) -> Layout:
+    """chopper4 test cell: the schematic's four switches between ports a, b, c, d on clocks phi1
+    and phi2, bodies on vss, in the pattern 1243."""
+    return chopper4_from_netlist(sub, cell).layout()

@@ -238,7 +238,33 @@ study (Python) → report → xschem schematic (sizes typed here only) → xsche
   pattern, so each cascode stands over the mirror unit it carries. Test cells
   `prim_mirror_cascode_n_1x1` (ABBA, 23.76 × 16.78 µm) and `prim_mirror_cascode_n_1x4` (BBABB,
   27.12 × 16.78 µm). drc, lvs and pex pass for all six new test cells in `signoff run`.
-- Not built yet: chopper, MIM array, and the cells `ota`, `cint`, `frontend`, `vcm_buffer`.
+- `chopper4` (`durloom/layout/chopper4.py`): four equal switches that pass (a, b) to (c, d), on
+  phi1 a–c and b–d, on phi2 a–d and b–c, each one nfet unit drawn by `fet` (its own ring on the
+  substrate, body vss). One row in the order a–c φ1, b–d φ1, b–c φ2, a–d φ2; the order reads the
+  same when phi1 and phi2, c and d are swapped, so the φ2 half is the φ1 half moved by two unit
+  pitches. Both clock tracks run at one height; each clock has the same length of metal (12.59 µm)
+  and crosses c twice and d twice, a and b never (computed from the record in
+  `tests/test_chopper4.py`). The switch is nfet_01v8_lvt W 4 µm L 0.15 µm: at VDD/2 its Ron is at
+  most 1.31 kΩ over the specification's corners and 6.26 kΩ at ss −55 °C, 1.6 V (4.7 % of Rs
+  there), while nfet_01v8 W 1 µm reads 727 kΩ there (`reports/chopper_sizing.md`, with the charge
+  per edge by hand against a transient and the offset from its mismatch). Test cells
+  `prim_chopper4_n_w1_l0p15` (9.64 × 8.39 µm) and `prim_chopper4_n_lvt_w4_l0p15` (9.64 × 11.39 µm);
+  drc, lvs and pex pass. Not built: a transmission-gate variant, end dummies.
+- `mimcap_array` (`durloom/layout/mimcap_array.py`): capacitors A and B of identical
+  cap_mim_m3_1 units, each unit drawn once by Magic's generator and placed as instances in a grid
+  with a ring of dummy units (plates shorted; they float), inside a p+ tap ring on vss. The pattern
+  has rows split by "/"; A and B must have equal counts and coinciding centroids. Every active unit
+  has two identical met5 stubs, one from its top plate and one from a met4 pad on its bottom
+  contact, across the channel above the row, each with a via4 only on its own net's met4 track; A's
+  tracks run to met5 spines on the left, B's on the right, mirrored. Test cells
+  `prim_mimcap_array_2x2` (AB/BA, 69.80 × 66.20 µm) and `prim_mimcap_array_4x4`
+  (ABBA/BAAB/BAAB/ABBA, 97.40 × 101.40 µm), 10 × 10 µm units; drc, lvs and pex pass. Bench
+  `mimcap` (plain deck, every corner, `benches/tb_mimcap_array.spice`): C_A 1.747 pF at tt against
+  1.648 pF by the card's area term (+6.0 %; +5.3 % at ss, cap high; +6.9 % at ff, cap low); the
+  excess, about 99 fF, is extracted wire capacitance between each capacitor's own plates, so the
+  5 % check is a listed miss (durloom:miss:mimcap_c_vs_card). Bottom plate to vss 2.1 % of C, A–B
+  coupling 6.1 % (`reports/mimcap_array.md`).
+- Not built yet: the cells `ota`, `cint`, `frontend`, `vcm_buffer`.
 
 ## 7. Sign-off: benches, rows, faults and the open list
 
@@ -307,6 +333,6 @@ study (Python) → report → xschem schematic (sizes typed here only) → xsche
 4. Base FET primitive, the RDAC and `bridge_rdac`; `rdac` and `bridge_rdac` benches (built).
 5. gm/ID tables and OTA sizing; common-centroid pair, cascode mirror, guard ring and its rule
    (built; the OTA's gain plan and window open).
-6. Chopper and MIM array; `ota` and `cint`; `loop`, `idd`, `toggle` benches.
+6. Chopper and MIM array (built); `ota` and `cint`; `loop`, `idd`, `toggle` benches.
 7. `frontend` whole; `noise`, `chop`, `supply`, `lef` benches; 40 samples at 1.6 V.
 8. `vcm_buffer`; hand-over views (symbol, LEF, Verilog-A, datasheet); the next release.
