@@ -13,7 +13,7 @@ from durloom.layout.mimcap_array import (MimcapError, centroids, hand_capacitanc
                                          mimcap_array, parse_pattern)
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "mimcap_runs"
+CASES = ROOT / "tests" / "cases" / "mimcap_runs"   # a recorded run's figure lines, for the reader's own tests
 LIMITS = ROOT / "signoff" / "frontend.limits.toml"
 
 
@@ -72,18 +72,29 @@ def test_hand_capacitance_against_the_cards_numbers():
     assert params["high"][0] == pytest.approx(2.23e-15) and params["low"][0] == pytest.approx(1.78e-15)
 
 
+@pytest.fixture(scope="module")
+def bench_runs() -> Path:
+    """The sign-off's `mimcap` bench at every corner on the extracted prim_mimcap_array_4x4
+    (`signoff sim`, a few seconds): its run folders, one per corner."""
+    import subprocess
+    done = subprocess.run(["signoff", "sim", "signoff/frontend.toml", "mimcap"], cwd=ROOT,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return ROOT / "build" / "signoff" / "frontend.sim.mimcap" / "spec" / "mimcap"
+
+
 @pytest.mark.miss("durloom:miss:mimcap_c_vs_card")
-def test_bench_capacitance_within_5_percent_of_the_card_at_every_corner():
-    """Fails as drawn: +5.3 to +6.9 % (reports/mimcap_array.md). Kept in; the lead is told."""
-    rows = rep.compare(CASES, LIMITS)
+def test_bench_capacitance_within_5_percent_of_the_card_at_every_corner(bench_runs):
+    """Fails as drawn: +5.3 to +6.9 % (reports/mimcap_array.md). Kept in and listed."""
+    rows = rep.compare(bench_runs, LIMITS)
     assert {r.section for r in rows} == {"low", "nom", "high"}
     bad = [(r.corner, n, round(100 * r.error(n), 2)) for r in rows for n in ("ca_pf", "cb_pf")
            if abs(r.error(n)) > rep.TOLERANCE]
     assert not bad, f"off the card's area term by more than 5 %: {bad}"
 
 
-def test_bench_figures_catch_a_factor_of_two():
-    rows = rep.compare(CASES, LIMITS)
+def test_bench_figures_catch_a_factor_of_two(bench_runs):
+    rows = rep.compare(bench_runs, LIMITS)
     for r in rows:
         assert 0.8 < r.figures["ca_pf"] / r.hand_pf < 1.25
 

@@ -176,7 +176,8 @@ def render(rows: list, run: str) -> str:
 
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="python -m durloom.bench.mimcap_report")
-    p.add_argument("--runs", type=Path, default=Path("build/signoff/frontend/spec/mimcap"))
+    # `signoff run` measures no bench without a row; `signoff sim signoff/frontend.toml mimcap` writes here.
+    p.add_argument("--runs", type=Path, default=Path("build/signoff/frontend.sim.mimcap/spec/mimcap"))
     p.add_argument("--limits", type=Path, default=Path("signoff/frontend.limits.toml"))
     p.add_argument("--out", type=Path, default=Path("reports/mimcap_array.md"))
     p.add_argument("--run", default="the last sign-off run", help="words naming the run")

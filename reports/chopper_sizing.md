@@ -1,10 +1,10 @@
 # Chopper switch sizing
 
-Run: `python -m durloom.study.chopper_sizing --build build/chopper --report reports`; commit 27dd679; 2026-12-21 00:41. Written by durloom.study.chopper_sizing; every figure below is from that run. Decks: ngspice 45, the kit's combined library, one FET section per corner (tt, ss, ff), on the schematic netlists of the chopper4 test cells (`make netlists`). Source resistance: Rp‖Rn‖RDAC of one summing node, the base design of reports/frontend_budget.json times its chosen scale k = 3.2.
+Run: `python -m durloom.study.chopper_sizing --build build/chopper --report reports`; commit 926ee01; 2026-12-21 00:48. Written by durloom.study.chopper_sizing; every figure below is from that run. Decks: ngspice 45, the kit's combined library, one FET section per corner (tt, ss, ff), on the schematic netlists of the chopper4 test cells (`make netlists`). Source resistance: Rp‖Rn‖RDAC of one summing node, the base design of reports/frontend_budget.json times its chosen scale k = 3.2.
 
 ## Choice
 
-- Each switch is one **nfet_01v8_lvt, W 4 µm, L 0.15 µm** (test cell `prim_chopper4_n_lvt_w4_l0p15`). The inputs sit at VDD/2 (reports/ota_sizing.md). nfet_01v8 at W 1 µm (test cell `prim_chopper4_n_w1_l0p15`) is nearly off at ss −55 °C and 1.6 V (table below): its VGS of 0.8 V is under its Vt with the body at 0.8 V below the source. A transmission gate of the standard devices does not mend this: pfet_01v8 needs |VGS| near 1.2 V at ss −55 °C (architecture, section 3, "Headroom at 1.6 V"). A pfet_01v8_lvt half would lower Ron further but adds the clocks phi1b and phi2b, an n-well and a second row; the nfet_01v8_lvt switch alone keeps Ron under 5 % of Rs at every corner here, so the gate is not built.
+- Each switch is one **nfet_01v8_lvt, W 4 µm, L 0.15 µm** (test cell `prim_chopper4_n_lvt_w4_l0p15`). The inputs sit at VDD/2 (reports/ota_sizing.md). nfet_01v8 at W 1 µm (test cell `prim_chopper4_n_w1_l0p15`) is nearly off at ss −55 °C and 1.6 V (its Ron in the table below): 0.8 V of VGS, with the body 0.8 V below the source, hardly turns it on. A transmission gate of the standard devices does not mend this: pfet_01v8 needs |VGS| near 1.2 V at ss −55 °C (durloom design note, section 4, "Headroom at 1.6 V"). A pfet_01v8_lvt half would lower Ron further but adds the clocks phi1b and phi2b, an n-well and a second row; the nfet_01v8_lvt switch alone keeps Ron under 5 % of Rs at every corner here, so the gate is not built.
 - Worst share Ron/Rs of the chosen switch: 4.7 % at ss_m55_1v6 (Ron 6.26 kΩ, Rs 132 kΩ). The switch's thermal noise 4kT·Ron adds this share to the source's 4kT·Rs in series with it (the resistors' noise power; same temperature).
 - Charge per edge at tt 27 °C, 1.8 V: -0.97 fC by hand, -1.26 fC by the transient (ratio 0.77; the note holds the two within a factor 1.5, so that a factor of 2 either way is caught).
 - Offset from the charge mismatch at 3σ: 7.9 µV at tt 27 °C (Rs 108 kΩ), 9.7 µV at the largest Rs (132 kΩ), against the offset row's ±50 µV.
