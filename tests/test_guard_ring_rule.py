@@ -107,7 +107,8 @@ def closed(tmp_path) -> Path:
     return write(layout, tmp_path / "closed.gds")
 
 
-# (a) to (h): the cases of the brief.
+# (a) to (h): a closed ring, a gap, no ring, a ring around one gate, the wrong kind, a missing
+# GDS, a garbled GDS, a top without a pair (durloom design note, section 7).
 
 def test_a_closed_p_tap_ring_around_the_pair_passes(closed):
     assert_passes(rule(closed))

@@ -28,7 +28,7 @@ __all__ = ["ReportError", "FIGURES", "UNIT", "card_params", "corner_sections", "
 
 FIGURES = ("ca_pf", "cb_pf", "ca_top_pf", "cb_top_pf", "ca_bot_pf", "cb_bot_pf", "cab_ff")
 UNIT = {"w": 10.0, "l": 10.0, "units": 8}   # prim_mimcap_array_4x4, as its schematic types them
-TOLERANCE = 0.05                              # the brief's 5 % of the card's area term
+TOLERANCE = 0.05                              # 5 % of the card's area term (durloom design note, section 6)
 _CAP_FILE = "libs.tech/combined/continuous/parameters_cap_{}.spice"
 _LINE = r"^\.param\s+{}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}}"
 _FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")

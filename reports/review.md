@@ -40,4 +40,4 @@ it. The second review's four cases are in `doc/design_review.rst`.
 | PR2 | the swing rule read as a 70 dB window | not built yet | the `toggle` bench and the OTA's gain plan (durloom design note, section 10, items 5 and 6) |
 | PR3 | plain decks on cells that hold repaired devices | `durloom.bench.repair_rule`, run by `tests/test_bench_repaired.py` on `signoff/frontend.toml`: every bench on a cell holding iso_pw, xhigh_po or generic_pd must run `durloom.bench.repaired`. | held for the benches built so far |
 | PR4 | a constant-gm bias claimed to save 18 % | not built yet | `ibias` is a constant bench source in every bench (durloom design note, section 10, item 6) |
-| PR5 | the MIM check compared the extraction with its own card | not built yet | the MIM array issue (durloom design note, section 10, item 6) |
+| PR5 | the MIM check compared the extraction with its own card | Bench `mimcap` (plain deck, every corner) measures A and B of the extracted `prim_mimcap_array_4x4` by an AC run under the sign-off's header; `tests/test_mimcap_array.py` holds each to the card's area term by hand at its cap corner within 5 %: it reads +6.0 % at tt, +5.3 % at ss (cap high) and +6.9 % at ff (cap low), about 99 fF of extracted wire capacitance between each capacitor's own plates (`reports/mimcap_array.md`). | built; the 5 % check is a listed miss (durloom:miss:mimcap_c_vs_card) |
