@@ -11,7 +11,8 @@ import pytest
 
 from durloom.study.chopper_sizing import (CHOSEN, F_CHOP, FACTOR, C_HOLD, Condition, charge_deck,
                                           conditions, cox, hand_charge, kit_tox,
-                                          offset_from_mismatch, ron_deck, run, source_resistance)
+                                          offset_from_mismatch, ron_deck, run)
+from durloom.study.budget import source_resistance
 from durloom.spice import read_values, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent

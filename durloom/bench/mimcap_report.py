@@ -17,11 +17,12 @@ import math
 import os
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from durloom.layout.mimcap_array import hand_capacitance
+from durloom.study.budget import BudgetError, mim_card
+from durloom.study.limits import spec_corners
 
 __all__ = ["ReportError", "FIGURES", "UNIT", "card_params", "corner_sections", "read_figures",
            "CornerFigure", "compare", "render", "main"]
@@ -29,8 +30,6 @@ __all__ = ["ReportError", "FIGURES", "UNIT", "card_params", "corner_sections", "
 FIGURES = ("ca_pf", "cb_pf", "ca_top_pf", "cb_top_pf", "ca_bot_pf", "cb_bot_pf", "cab_ff")
 UNIT = {"w": 10.0, "l": 10.0, "units": 8}   # prim_mimcap_array_4x4, as its schematic types them
 TOLERANCE = 0.05                              # 5 % of the card's area term (durloom design note, section 6)
-_CAP_FILE = "libs.tech/combined/continuous/parameters_cap_{}.spice"
-_LINE = r"^\.param\s+{}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}}"
 _FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -39,44 +38,20 @@ class ReportError(ValueError):
 
 
 def card_params(root: str | os.PathLike | None = None, kit: str = "sky130A") -> dict:
-    """{section: (ca F/µm², dw µm)} for low, nom and high, read from the kit's cap files."""
-    value = root if root is not None else os.environ.get("PDK_ROOT")
-    if not value:
-        raise ReportError("PDK_ROOT is not set: the kit's MIM card cannot be read")
-    out = {}
-    for section in ("low", "nom", "high"):
-        path = Path(value) / kit / _CAP_FILE.format(section)
-        try:
-            lines = path.read_text().splitlines()
-        except OSError as err:
-            raise ReportError(f"cannot read the kit's {section} cap file: {err}") from None
-        got = {}
-        for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
-            found = [m for m in map(re.compile(_LINE.format(name)).match, lines) if m]
-            if len(found) != 1:
-                raise ReportError(f"{path.name}: {len(found)} lines set {name} as "
-                                  "{A+corner_factor*B}; one expected: the kit has changed")
-            got[name] = float(found[0].group(1)) + float(found[0].group(2))
-        # ca in F/m² per µm² as the card multiplies µm by µm; dw in metres, the card takes ·1e6.
-        out[section] = (got["sw_cap_mim_ca"], got["sw_cap_mim_dw"] * 1e6)
-    return out
+    """{section: (ca F/µm², dw µm)} for low, nom and high: the kit's card as the front-end budget
+    reads it (durloom.study.budget.mim_card)."""
+    try:
+        return mim_card(root, kit)
+    except BudgetError as err:
+        raise ReportError(f"cannot read the kit's MIM card: {err}") from None
 
 
 def corner_sections(limits: Path) -> dict:
-    """{corner: cap section} from the specification's corners (no cap key: nom)."""
+    """{corner: cap section} from the specification's corners (durloom.study.limits)."""
     try:
-        data = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as err:
+        return {c.name: c.cap for c in spec_corners(limits)}
+    except (OSError, ValueError) as err:
         raise ReportError(f"{limits}: {err}") from None
-    out = {}
-    for item in data.get("corner", []):
-        cap = item.get("cap", "nom")
-        if cap not in ("low", "nom", "high"):
-            raise ReportError(f"{limits}: corner {item.get('name')} has cap = {cap!r}")
-        out[item["name"]] = cap
-    if not out:
-        raise ReportError(f"{limits}: no corners")
-    return out
 
 
 def read_figures(log: Path) -> dict:

@@ -51,7 +51,7 @@ from durloom.layout.resarray import device_rules
 from durloom.study import bridge
 from durloom.study.limits import CAP_SECTIONS
 
-__all__ = ["BudgetError", "CornerValues", "Assumptions", "BudgetRow", "Choice", "mim_densities",
+__all__ = ["BudgetError", "CornerValues", "Assumptions", "BudgetRow", "Choice", "mim_card", "mim_densities", "source_resistance",
            "resistor_area", "budget_row", "budget_table", "choose_k", "K_TABLE",
            "WINDOWS", "DESIGN_WINDOW", "margins", "FREE", "BudgetStudy"]
 
@@ -59,9 +59,10 @@ K_TABLE = (1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0)
 WINDOWS = (0.25, 0.45, 0.6)       # V per side: the OTA's usable output window, an assumption
 DESIGN_WINDOW = 0.45               # V per side: the window the provisional k is chosen under
 _CAP_FILE = "libs.tech/combined/continuous/parameters_cap_{}.spice"
-# `.param sw_cap_mim_ca = {A+corner_factor*B} + ...` in the kit's cap corner files
-_CA_LINE = re.compile(r"^\.param\s+sw_cap_mim_ca\s*=\s*\{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*"
-                      r"([-+0-9.eE]+)\s*\}")
+# `.param sw_cap_mim_ca = {A+corner_factor*B} + ...` (and sw_cap_mim_dw) in the kit's cap corner files
+_PARAM_LINE = {name: re.compile(rf"^\.param\s+{name}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*"
+                                rf"([-+0-9.eE]+)\s*\}}")
+               for name in ("sw_cap_mim_ca", "sw_cap_mim_dw")}
 
 
 class BudgetError(ValueError):
@@ -148,23 +149,34 @@ def _finite_positive(name: str, value) -> float:
     return float(value)
 
 
-def mim_densities(root: str | os.PathLike | None = None, kit: str = "sky130A") -> dict:
-    """cap_mim_m3_1's area density (F/µm²) in the kit's low, nom and high cap files (corner_factor 1)."""
+def mim_card(root: str | os.PathLike | None = None, kit: str = "sky130A") -> dict:
+    """cap_mim_m3_1's card per cap section (low, nom, high; corner_factor 1): (ca in F/µm², dw in
+    µm), read from the kit's cap files. The card writes C = ca (w + dw)(l + dw), w and l in µm, and
+    dw from sw_cap_mim_dw in metres. Each parameter must be set once in the form {A+corner_factor*B}."""
     value = root if root is not None else os.environ.get("PDK_ROOT")
     if not value:
-        raise BudgetError("PDK_ROOT is not set: the kit's MIM density cannot be read")
+        raise BudgetError("PDK_ROOT is not set: the kit's MIM card cannot be read")
     out = {}
     for which in CAP_SECTIONS:
         path = Path(value) / kit / _CAP_FILE.format(which)
         if not path.is_file():
             raise BudgetError(f"kit file {path} not found")
-        found = [m for m in map(_CA_LINE.match, path.read_text().splitlines()) if m]
-        if len(found) != 1:
-            raise BudgetError(f"{path}: {len(found)} lines set sw_cap_mim_ca in the form "
-                              "{A+corner_factor*B}; one was expected: the kit has changed")
-        a, b = float(found[0].group(1)), float(found[0].group(2))
-        # The card writes C = sw_cap_mim_ca (w + dw)(l + dw) with w and l in µm: F/µm².
-        out[which] = _finite_positive(f"{path.name} sw_cap_mim_ca", a + b)
+        lines = path.read_text().splitlines()
+        got = {}
+        for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+            found = [m for m in map(_PARAM_LINE[name].match, lines) if m]
+            if len(found) != 1:
+                raise BudgetError(f"{path}: {len(found)} lines set {name} in the form "
+                                  "{A+corner_factor*B}; one was expected: the kit has changed")
+            got[name] = float(found[0].group(1)) + float(found[0].group(2))
+        ca = _finite_positive(f"{path.name} sw_cap_mim_ca", got["sw_cap_mim_ca"])
+        out[which] = (ca, got["sw_cap_mim_dw"] * 1e6)
+    return out
+
+
+def mim_densities(root: str | os.PathLike | None = None, kit: str = "sky130A") -> dict:
+    """cap_mim_m3_1's area density (F/µm²) in the kit's low, nom and high cap files (mim_card)."""
+    out = {which: ca for which, (ca, _) in mim_card(root, kit).items()}
     if not out["low"] < out["nom"] < out["high"]:
         raise BudgetError(f"MIM densities low {out['low']}, nom {out['nom']}, high {out['high']} are not in order")
     return out
@@ -326,3 +338,18 @@ class BudgetStudy:
     chosen_x: tuple               # (least, greatest) X over the ten corners, chosen units
     chosen_resolution: float      # K rms, worst corner, paper's factors, chosen units
     chosen_resolution_corner: str
+
+
+def source_resistance(budget: dict) -> tuple[float, dict]:
+    """(k, {corner: Rs in Ω}) from a budget summary (reports/frontend_budget.json): Rp‖Rn‖RDAC of
+    one summing node, the base design times the chosen scale k. The chopper's and the OTA's
+    sizings read it here."""
+    try:
+        k = float(budget["choice"]["k"])
+        rows = budget["base"]["corners"]
+        rs = {r["corner"]: k / (1 / r["rp"] + 1 / r["rn"] + 1 / r["rdac"]) for r in rows}
+    except (KeyError, TypeError, ValueError, ZeroDivisionError) as exc:
+        raise ValueError(f"frontend budget: no choice k or base corners with rp, rn, rdac ({exc})") from None
+    if not (k > 0 and all(math.isfinite(v) and v > 0 for v in rs.values())) or "tt_27" not in rs:
+        raise ValueError("frontend budget: k or a corner's resistance is not a positive number")
+    return k, rs

@@ -23,10 +23,11 @@ from pathlib import Path
 
 from ..netlist import read_netlist
 from ..spice import SpiceError, lib_statement, pdk_root, read_values, run_deck
+from .budget import source_resistance
 from .limits import spec_corners
 from .paths import shown_path
 
-__all__ = ["CELLS", "CHOSEN", "Condition", "conditions", "source_resistance", "kit_tox", "cox",
+__all__ = ["CELLS", "CHOSEN", "Condition", "conditions", "kit_tox", "cox",
            "ron_deck", "charge_deck", "hand_charge", "offset_from_mismatch", "run", "main",
            "F_CHOP", "C_HOLD", "T_EDGE", "A_VT", "A_BETA", "FACTOR", "OFFSET_LIMIT"]
 
@@ -66,19 +67,6 @@ def conditions(spec: Path) -> list[Condition]:
     out.append(Condition("ss_m55_1v6", "ss", -55.0, 1.6, "ss_m55"))
     out.append(Condition("ff_125_1v6", "ff", 125.0, 1.6, "ff_125"))
     return out
-
-
-def source_resistance(budget: dict) -> tuple[float, dict]:
-    """(k, {corner: Rs in Ω}): Rp‖Rn‖RDAC of the base design times the chosen scale k."""
-    try:
-        k = float(budget["choice"]["k"])
-        rows = budget["base"]["corners"]
-        rs = {r["corner"]: k / (1 / r["rp"] + 1 / r["rn"] + 1 / r["rdac"]) for r in rows}
-    except (KeyError, TypeError, ValueError, ZeroDivisionError) as exc:
-        raise ValueError(f"frontend budget: no choice k or base corners with rp, rn, rdac ({exc})") from None
-    if not (k > 0 and all(math.isfinite(v) and v > 0 for v in rs.values())) or "tt_27" not in rs:
-        raise ValueError("frontend budget: k or a corner's resistance is not a positive number")
-    return k, rs
 
 
 def kit_tox(device: str, root=None, kit: str = "sky130A") -> float:

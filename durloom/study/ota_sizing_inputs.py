@@ -7,10 +7,10 @@ from __future__ import annotations
 import json
 import math
 import os
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from durloom.study.budget import source_resistance
 from durloom.study.limits import spec_corners
 
 __all__ = ["OtaCorner", "ota_corners", "read_spec_corners", "Budget", "read_budget", "SUPPLY_MARGIN",
@@ -88,12 +88,12 @@ def read_budget(path: str | os.PathLike) -> Budget:
     except json.JSONDecodeError as exc:
         raise ValueError(f"{path}: not a JSON file: {exc}") from None
     k = _number(data, "choice", "k")
-    rs_step = {}
-    for c in data.get("base", {}).get("corners", []):
-        rp, rn, rdac, vdd = (_number(c, key) for key in ("rp", "rn", "rdac", "vdd"))
-        rs_step[c["corner"]] = (k / (1 / rp + 1 / rn + 1 / rdac), vdd / (8 * rdac * k))
-    if not rs_step:
+    corners = data.get("base", {}).get("corners", [])
+    if not corners:
         raise ValueError(f"{path}: no base corners")
+    values = [tuple(_number(c, key) for key in ("rp", "rn", "rdac", "vdd")) for c in corners]
+    _, rs = source_resistance(data)
+    rs_step = {c["corner"]: (rs[c["corner"]], vdd / (8 * rdac * k)) for c, (_, _, rdac, vdd) in zip(corners, values)}
     density = {key: _number(data, "densities_f_per_um2", key) for key in ("low", "nom", "high")}
     return Budget(cint=_number(data, "choice", "row", "cint"), density=density,
                   f_ugf=_number(data, "limits", "ugf"), ugf_margin=_number(data, "assumptions", "ugf_margin"),
@@ -108,10 +108,6 @@ def read_budget(path: str | os.PathLike) -> Budget:
 
 
 def read_spec_corners(spec: str | os.PathLike) -> list[OtaCorner]:
-    """ota_corners, and the specification's own process names checked against the pairing assumed."""
-    corners = ota_corners(spec)
-    data = tomllib.loads(Path(spec).read_text())
-    for item, corner in zip(data.get("corner", []), corners):
-        if item.get("process") != corner.process:
-            raise ValueError(f"{spec}: corner {item.get('name')} has process {item.get('process')!r}")
-    return corners
+    """ota_corners. Each corner's process is the one its resistor section pairs with: limits.spec_corners
+    refuses a specification whose corners pair them otherwise (ss with high, ff with low)."""
+    return ota_corners(spec)
