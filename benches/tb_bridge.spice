@@ -1,18 +1,8 @@
-* tb_bridge: the bridge with both summing nodes held at VDD/2 (the integrator's virtual ground,
-* durloom design note, section 2). Supply current, the current each summing node takes, and the
-* residual of Kirchhoff's current law over the four sources.
-*
-* A command bench (durloom design note, section 7): `python -m durloom.bench.repaired` runs this
-* deck in the sign-off's run folder. Its first include is every model repair (the diode rs repair
-* and the resistor body repair) that durloom.models writes there from the kit's own files, before
-* the sign-off's model header, because ngspice keeps the first definition of a subcircuit; the
-* runner leaves the header's kit resistor models out, which the repair file replaces whole
-* (durloom design note, section 4). With the kit's cards as is the repair file holds comments only
-* and the deck is otherwise the same.
-*
-* Signs: supply_ua is the current vdd delivers. isump_ua and isumn_ua are the currents that the
-* bridge pushes into the source at each summing node (the integrator must sink them). The
-* residual is the sum of the currents into ground through the four sources, which KCL sets to 0.
+* tb_bridge: bridge currents at the virtual ground
+* load the model repairs, the sign-off's header and the extracted cells
+* hold both summing nodes at VDD/2
+* read the supply current and each summing node's current
+* sum the four sources' currents for the KCL residual
 .include model_repairs.spice
 .include header.spice
 .include cells.spice

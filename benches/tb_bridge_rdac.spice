@@ -1,22 +1,11 @@
-* tb_bridge_rdac: the bridge's transfer through the RDAC (durloom design note, section 2). Both
-* summing nodes are held at VDD/2 (the integrator's virtual ground). Three operating points:
-*   A: side p's eight units and its half unit at vss, side n's at vdd (bits: dXp = 1, dXn = 0, dh = 1);
-*   B: the reverse (dXp = 0, dXn = 1, dh = 0);
-*   C: complementary codes, four units of each side at vdd, side n's half unit at vdd.
-* A switch node is the inverse of its bit (rdac schematic): d = 1 ties the unit to vss.
-*
-* From A and B, per side: the DAC step (the change in the current into the summing node when one
-* unit goes from vss to vdd) is the difference over 8.5 units; the bridge's own current into the
-* node is their mean; the balancing point X = -(bridge current)/step is the number of units at vdd
-* that balances the node, less 4 (the paper, section II.A, equation (2): X = -4 RDAC (1/Rp - 1/Rn)).
-* code is X + 4 to the half-LSB below the balance (floor of 2 (X + 4), halved). From C: the bridge's
-* and the DAC's supply current, and the residual of Kirchhoff's current law over the sources.
-* The resistances at this operating point: RDAC = VDD / (8 step); the bridge's conductances from
-* the supply less the units at vdd (half a step each, a quarter for the half unit), and from the
-* bridge's own current into sump: 1/Rp + 1/Rn and 1/Rp - 1/Rn over VDD/2.
-*
-* A command bench (durloom design note, section 7): `python -m durloom.bench.repaired` runs it
-* with every model repair before the sign-off's model header (durloom design note, section 4).
+* tb_bridge_rdac: bridge transfer through the RDAC
+* load the model repairs, the sign-off's header and the extracted cells
+* hold both summing nodes at VDD/2 and drive the bits from sources
+* set point A, side p's units at vss and side n's at vdd
+* set point B, the reverse of A
+* set point C, complementary codes with side n's half unit at vdd
+* derive each side's step, X and code from A and B
+* derive the supply current, resistances and KCL residual from C
 .include model_repairs.spice
 .include header.spice
 .include cells.spice

@@ -1,13 +1,8 @@
-* tb_mimcap_array: the capacitors of the extracted prim_mimcap_array_4x4 by an AC run at 1 MHz.
-* Each copy of the cell has one terminal driven with 1 V AC and every other terminal held at AC
-* ground by its own 0 V source; the current in a held source over 2*pi*f is the capacitance
-* between the driven terminal and that one (durloom design note, section 6).
-*   ca_pf, cb_pf         top plate to bottom plate of A and of B: the device and the wiring
-*   ca_bot_pf, cb_bot_pf bottom plate to vss (the substrate, through the tap ring)
-*   ca_top_pf, cb_top_pf top plate to vss
-*   cab_ff               both plates of A driven together, current into both plates of B
-* Ports: a_top a_bot b_top b_bot vss. The driven terminal sits at VDD/2 DC, as a summing node
-* does, the others at 0 V; the card is linear, so the bias moves no figure.
+* tb_mimcap_array: capacitors of the extracted prim_mimcap_array_4x4
+* drive one terminal of each copy with 1 V AC on VDD/2 DC
+* hold every other terminal at AC ground by its own 0 V source
+* run AC at 1 MHz
+* take each capacitance as a held source's current over 2*pi*f
 
 * copy 1: a_top driven
 x1 at1 ab1 bt1 bb1 s1 prim_mimcap_array_4x4

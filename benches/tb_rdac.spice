@@ -1,17 +1,8 @@
-* tb_rdac: one RDAC unit's resistance at the operating point (durloom design note, section 2).
-* The summing nodes are held at VDD/2. Side p's units all sit at vss (bits 1), then unit 0 goes to
-* vdd (d0p = 0): the current into sump rises by VDD/2 over the unit at vdd and by VDD/2 over the
-* unit at vss, so the unit with its switch is VDD over that rise. Under mismatch samples this is
-* the stretch row rdac_unit_mismatch (sigma over mean of 40 samples).
-*
-* The switch's on-resistance, as a fraction of that unit: a copy of the rdac schematic's two switch
-* transistors (the sizes of durloom.blocks.rdac_schematic, SWITCH_P and SWITCH_N, held equal to the
-* deck's by tests/test_bridge_rdac_bench.py), each on, carrying the unit's current at vdd/2 across it:
-* Ron = the voltage across over that current. A DC figure: the layout adds no resistance a megohm
-* unit would see.
-*
-* A command bench (durloom design note, section 7): `python -m durloom.bench.repaired` runs it
-* with every model repair before the sign-off's model header (durloom design note, section 4).
+* tb_rdac: one RDAC unit and its switches
+* load the model repairs, the sign-off's header and the extracted cells
+* hold both summing nodes at VDD/2 with side p's units at vss
+* move unit 0 to vdd and take the unit from the change of current into sump
+* run a copy of the schematic's two switches at the unit's current for their on-resistance
 .include model_repairs.spice
 .include header.spice
 .include cells.spice

@@ -1,16 +1,11 @@
-"""The one registry of cells: every cell that the project lays out, mapped to its generator.
-
-A generator takes the cell's name and its schematic subcircuit and returns a Layout
-(durloom.layout.record); the Makefile's cell lists and signoff/frontend.toml's [library] name the
-same cells (a test holds the three together).
-"""
+"""Registry of cells."""
 
 from __future__ import annotations
 
 from .blocks.bridge import bridge_layout
 from .blocks.bridge_rdac import bridge_rdac_layout
 from .layout.testcells import (prim_diffpair_cc, prim_fet, prim_guard_ring, prim_mimcap_array,
-                              prim_mirror_cascode,
+                              prim_mimcap_unit, prim_mirror_cascode,
                               prim_chopper4,
                               prim_res_array, prim_res_array_rdac)
 
@@ -34,6 +29,7 @@ GENERATORS = {
     "prim_mirror_cascode_n_1x4": prim_mirror_cascode,
     "prim_mimcap_array_2x2": lambda cell, sub: prim_mimcap_array(cell, sub, "AB/BA"),
     "prim_mimcap_array_4x4": lambda cell, sub: prim_mimcap_array(cell, sub, "ABBA/BAAB/BAAB/ABBA"),
+    "prim_mimcap_unit_10x10": prim_mimcap_unit,
     "prim_chopper4_n_w1_l0p15": prim_chopper4,
     "prim_chopper4_n_lvt_w4_l0p15": prim_chopper4,
     "bridge": bridge_layout,

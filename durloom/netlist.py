@@ -1,10 +1,4 @@
-"""Reader of xschem's SPICE netlists: subcircuits, their device instances and sizes.
-
-The schematic is the one place a device size is typed (durloom design note, section 5); the
-layout generators learn every W, L, m and nf from here. Anything this reader does not understand
-is an error with the file and line, never a guess: a size read wrongly would be drawn wrongly and
-then hidden by a layout that matches its own mistake.
-"""
+"""Reader of xschem netlists."""
 
 from __future__ import annotations
 
@@ -12,6 +6,8 @@ import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from .layout.limits import check_count, check_length
 
 __all__ = [
     "NetlistError",
@@ -135,6 +131,7 @@ def _count(text: str, what: str, where: str) -> int:
     value = _plain(text, what, where, COUNT_RULE)
     if value != int(value) or value < 1:
         raise NetlistError(f"{where}: {what}={text} is not a positive whole number")
+    check_count(f"{where}: {what}", int(value), NetlistError)
     return int(value)
 
 
@@ -204,6 +201,14 @@ def _instance(tokens: list[str], number: int, path: str) -> Device:
         raise NetlistError(f"{where}: {name} has m={params['m']} but mult={params['mult']}")
     m = next(iter(m_values.values()), 1)
     nf = _count(params["nf"], "nf", where) if "nf" in params else None
+
+    # Hold W per finger and L to the length limit
+    if w is not None:
+        fingers = nf or 1
+        check_length(f"{where}: W" if fingers == 1 else f"{where}: W/nf", w / fingers,
+                     NetlistError, per_finger=nf is not None)
+    if l is not None:
+        check_length(f"{where}: L", l, NetlistError)
     return Device(name=name, model=model, nodes=tuple(nodes), w=w, l=l, m=m, nf=nf,
                   params=params, line=number)
 

@@ -1,14 +1,4 @@
-"""Batch ngspice runs with strict reading of what they write.
-
-One deck runs as one `ngspice -b` process in its own run folder, which holds a `.spiceinit` with
-one thread and the kit's compatibility settings. Results come back only through files the deck
-writes (`wrdata` with a header of vector names, or `print ... > file` lines `name = value`). Any
-error line in ngspice's output, a non-zero exit, or a missing, truncated or garbled result raises
-SpiceError: a figure that was not computed must never read as a number.
-
-Models: the kit's combined library `$PDK_ROOT/<kit>/libs.tech/combined/sky130.lib.spice`, one
-section per run (tt typical; hh typical transistors with high resistors and capacitors; ll low).
-"""
+"""Batch ngspice runs."""
 
 from __future__ import annotations
 

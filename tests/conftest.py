@@ -8,6 +8,7 @@ strict xfail fails the suite, so the row leaves the list with the fix. A miss wh
 missing from the list fails at collection.
 """
 
+import math
 from pathlib import Path
 
 import pytest
@@ -25,6 +26,43 @@ def pending_keys(path: Path = ROOT / "signoff" / "pending") -> set[str]:
         if line and not line.startswith("#"):
             keys.add(line.split()[0])
     return keys
+
+
+# Recorded results are compared within this relative tolerance, never bit for bit. A figure computed
+# again from the same inputs differs only by rounding in numpy and scipy. The largest move seen is
+# 1.3e-13, the flat xhigh_po's TC1 when tests/test_study_split.py analyses its recorded sweeps with
+# numpy 2.5.5 and scipy 1.18.1 instead of 2.4.6 and 1.17.1. A figure moved by 1e-9 still fails.
+RESULT_REL = 1e-10
+
+
+def result_differences(got, want, rel: float = RESULT_REL, where: str = "") -> list[str]:
+    """Where `got` differs from the recorded `want`: a number that is a float on either side by more
+    than `rel` of the larger of the two, anything else (keys, lengths, integers, strings, None) at
+    all. There is no absolute floor, so a recorded 0.0 must come out as zero."""
+    if isinstance(want, dict) and isinstance(got, dict):
+        found = [f"{where}/{key}: missing" for key in want if key not in got]
+        found += [f"{where}/{key}: not recorded" for key in got if key not in want]
+        for key in want.keys() & got.keys():
+            found += result_differences(got[key], want[key], rel, f"{where}/{key}")
+        return sorted(found)
+    if isinstance(want, (list, tuple)) and type(got) is type(want):
+        if len(got) != len(want):
+            return [f"{where}: {len(got)} items, recorded {len(want)}"]
+        return [line for k, (a, b) in enumerate(zip(got, want))
+                for line in result_differences(a, b, rel, f"{where}[{k}]")]
+    numbers = all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in (got, want))
+    if numbers and (isinstance(got, float) or isinstance(want, float)):
+        same = math.isclose(got, want, rel_tol=rel, abs_tol=0.0)
+    else:
+        same = type(got) is type(want) and got == want
+    return [] if same else [f"{where or 'value'}: {got!r}, recorded {want!r}"]
+
+
+def assert_matches_record(got, want, what: str, rel: float = RESULT_REL) -> None:
+    """Fail with every difference that result_differences finds, the first ten named."""
+    found = result_differences(got, want, rel)
+    more = f" and {len(found) - 10} more" if len(found) > 10 else ""
+    assert not found, f"{what} (relative tolerance {rel:g}): " + "; ".join(found[:10]) + more
 
 
 def pytest_configure(config):

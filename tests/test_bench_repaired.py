@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import assert_matches_record
 from durloom import models, spice
 from durloom.bench import repair_rule, repaired
 
@@ -137,7 +138,7 @@ def bridge_runs(bridge_sim_tt27, tmp_path_factory):
 def test_the_repaired_bench_keeps_kcl_and_the_kit_card_breaks_it(bridge_runs):
     rep, rep1, kit1 = bridge_runs["repaired"], bridge_runs["repaired_k1"], bridge_runs["kit_k1"]
     assert abs(rep["kcl_residual_na"]) < 1.0 and abs(rep1["kcl_residual_na"]) < 1.0
-    assert rep == bridge_runs["signoff"]
+    assert_matches_record(rep, bridge_runs["signoff"], "the runner's figures differ from the sign-off's")
     assert abs(kit1["kcl_residual_na"]) > 1000.0, "the kit's card keeps KCL within 1 µA: the repair may go"
     # The bridge as first drawn (tt, 27 °C, 1.8 V): 19.13 µA repaired. With the diode repair alone
     # it read 19.08 µA: the body repair puts xhigh_po at the card's R at 27 °C, 0.49 % below the

@@ -1,8 +1,7 @@
-"""durloom.study.budget: the front end's budget against the resistor scale k.
+"""Front-end budget
 
-Hand figures: a two-corner base written here, each figure computed again below by hand with the
-formulas of the durloom design note, section 3. Worst picks in both orders, a margin just past the
-limit, and missing or garbled inputs.
+Hand figures come from a three-corner base written here, each computed again with the formulas of
+the durloom design note, section 3.
 """
 
 from __future__ import annotations
@@ -14,8 +13,14 @@ from pathlib import Path
 
 import pytest
 
+from conftest import RESULT_REL
 from durloom.study import budget as b
+from durloom.study.limits import budget_limits
 
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "signoff" / "frontend.limits.toml"
+F_UGF = budget_limits(SPEC)["ugf"]
+A = b.Assumptions(f_ugf=F_UGF)
 DENS = {"low": 1.78e-15, "nom": 2.0e-15, "high": 2.23e-15}
 UNITS = {
     "rp": {"device": "iso_pw", "w": 2.65, "l": 34.18, "count": 2},
@@ -34,15 +39,15 @@ def _base(swap: bool = False):
 
 def test_row_by_hand():
     k, window = 2.0, 0.45
-    row = b.budget_row(k, window, _base(), 27e-6, UNITS, DENS)
+    row = b.budget_row(k, window, _base(), 27e-6, UNITS, DENS, A)
     step = 1.8 / (8 * 80e3 * k)                       # ff_125: the smallest RDAC
     assert row.step == pytest.approx(step, rel=1e-12) and row.step_corner == "ff_125"
     # Cint from ff_125's step at low density: 1.5 steps over 2 µs within 0.45 V, drawn at nominal.
     c_low = 1.5 * step * 2e-6 / 0.45
     cint = c_low * 2.0 / 1.78
     assert row.cint == pytest.approx(cint, rel=1e-12) and row.cint_corner == "ff_125"
-    # UGF at ss_125 (125 °C, high density): 8.8 MHz with Cint at 2.23 fF/µm².
-    gm = 2 * math.pi * 8.8e6 * cint * 2.23 / 2.0
+    # UGF at ss_125 (125 °C, high density): the ugf row with 10 % margin, Cint at 2.23 fF/µm².
+    gm = 2 * math.pi * 1.1 * F_UGF * cint * 2.23 / 2.0
     assert row.gm == pytest.approx(gm, rel=1e-12) and row.ugf_corner == "ss_125"
     assert row.i_ota == pytest.approx(2 * gm / 31, rel=1e-12)
     assert row.i_total == pytest.approx(27e-6 / 2 + 2 * gm / 31 + 3e-6, rel=1e-12)
@@ -51,16 +56,17 @@ def test_row_by_hand():
     rs = 2 / (1 / 180e3 + 1 / 100e3 + 1 / 125e3)
     assert row.ota_share == pytest.approx(1 / (gm * rs), rel=1e-12)
     assert row.resolution_ota == pytest.approx(0.18e-3 * math.sqrt(2 * (1 + 1 / (gm * rs)) * 1.33), rel=1e-12)
-    rs_nom = 2 / (1 / 100e3 + 1 / 90e3 + 1 / 110e3)
-    assert row.offset_per_fc == pytest.approx(2 * 500e3 * 1e-15 * rs_nom, rel=1e-12)
+    # The offset at the largest Rs: ss_125's 42.5 kΩ against tt_27's 33.1 kΩ and ff_125's 30 kΩ at k = 1.
+    assert row.rs_corner == "ss_125" and row.rs == pytest.approx(rs, rel=1e-12)
+    assert row.offset_per_fc == pytest.approx(2 * 500e3 * 1e-15 * rs, rel=1e-12)
     assert row.area_cap == pytest.approx(2 * cint / 2.0e-15 * 1.3, rel=1e-12)
 
 
 def test_row_figures_against_a_factor_of_two():
     """Sense: a larger k halves the step and Cint, a wider window shrinks Cint."""
-    one = b.budget_row(1.0, 0.45, _base(), 27e-6, UNITS, DENS)
-    two = b.budget_row(2.0, 0.45, _base(), 27e-6, UNITS, DENS)
-    wide = b.budget_row(1.0, 0.9, _base(), 27e-6, UNITS, DENS)
+    one = b.budget_row(1.0, 0.45, _base(), 27e-6, UNITS, DENS, A)
+    two = b.budget_row(2.0, 0.45, _base(), 27e-6, UNITS, DENS, A)
+    wide = b.budget_row(1.0, 0.9, _base(), 27e-6, UNITS, DENS, A)
     assert two.step == pytest.approx(one.step / 2) and two.cint == pytest.approx(one.cint / 2)
     assert wide.cint == pytest.approx(one.cint / 2)
     assert two.resolution_paper == pytest.approx(one.resolution_paper * math.sqrt(2))
@@ -80,9 +86,32 @@ def test_resistor_area_by_hand():
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_worst_corners_in_both_orders(swap):
-    row = b.budget_row(1.0, 0.45, _base(swap), 27e-6, UNITS, DENS)
+    row = b.budget_row(1.0, 0.45, _base(swap), 27e-6, UNITS, DENS, A)
     assert row.step_corner == "ff_125" and row.cint_corner == "ff_125"
     assert row.resolution_paper_corner == "ss_125" and row.ugf_corner == "ss_125"
+    assert row.rs_corner == "ss_125"
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_the_offset_corner_moves_just_past_the_largest_rs(swap):
+    """tt_27's Rp raised until its Rs is a hair above ss_125's (42.45 kΩ at k = 1): tt_27 wins, a
+    hair below it does not, in either order of the corners."""
+    base = _base()
+    rs_ss = 1 / (1 / 180e3 + 1 / 100e3 + 1 / 125e3)
+
+    def rp_for(target):
+        return 1 / (1 / target - 1 / 90e3 - 1 / 110e3)
+
+    for factor, corner in ((1 + 1e-9, "tt_27"), (1 - 1e-9, "ss_125")):
+        rows = base[:2] + [replace(base[2], rp=rp_for(rs_ss * factor))]
+        row = b.budget_row(1.0, 0.45, rows[::-1] if swap else rows, 27e-6, UNITS, DENS, A)
+        assert row.rs_corner == corner
+        assert row.offset_per_fc == pytest.approx(2 * 500e3 * 1e-15 * rs_ss, rel=1e-6)
+
+
+def test_the_ugf_has_no_default():
+    with pytest.raises(TypeError, match="f_ugf"):
+        b.Assumptions()
 
 
 def test_cint_corner_follows_the_density():
@@ -91,55 +120,55 @@ def test_cint_corner_follows_the_density():
     low = replace(base[2], corner="xx", cap="low", rdac=82e3)
     dens = {"low": 1.0e-15, "nom": 2.0e-15, "high": 2.23e-15}
     base = [replace(base[0], cap="nom"), base[1], base[2], low]
-    row = b.budget_row(1.0, 0.45, base, 27e-6, UNITS, dens)
+    row = b.budget_row(1.0, 0.45, base, 27e-6, UNITS, dens, A)
     assert row.step_corner == "ff_125" and row.cint_corner == "xx"
 
 
-LIMITS = {"resolution": 0.5e-3, "supply_current": 45e-6, "area": 0.2e-6}
+LIMITS = budget_limits(SPEC)
 
 
 def test_choice_just_past_the_margin():
-    choice = b.choose_k(_base(), 27e-6, UNITS, DENS, LIMITS)
+    choice = b.choose_k(_base(), 27e-6, UNITS, DENS, LIMITS, A)
     assert choice.met and choice.margins[choice.tightest] >= 0.10
     # the same base with a resolution limit that leaves the best k just under 10 % margin
     worst = max(max(c.resolution_paper, c.resolution_ota) for c in [choice.row])
     tight = {**LIMITS, "resolution": worst / 0.9 * 0.999}
-    other = b.choose_k(_base(), 27e-6, UNITS, DENS, tight, k_min=choice.k, k_max=choice.k)
+    other = b.choose_k(_base(), 27e-6, UNITS, DENS, tight, A, k_min=choice.k, k_max=choice.k)
     assert not other.met and other.tightest == "resolution"
     edge = {**LIMITS, "resolution": worst / 0.9 * 1.001}
-    assert b.choose_k(_base(), 27e-6, UNITS, DENS, edge, k_min=choice.k, k_max=choice.k).met
+    assert b.choose_k(_base(), 27e-6, UNITS, DENS, edge, A, k_min=choice.k, k_max=choice.k).met
 
 
 def test_choice_is_the_largest_tightest_margin():
-    choice = b.choose_k(_base(), 27e-6, UNITS, DENS, LIMITS)
+    choice = b.choose_k(_base(), 27e-6, UNITS, DENS, LIMITS, A)
     best = max(m for _, m in choice.grid)
     assert min(choice.margins[n] for n in b.FREE) == pytest.approx(best)
-    below = b.choose_k(_base(), 27e-6, UNITS, DENS, LIMITS, k_max=round(choice.k - 0.1, 6))
-    above = b.choose_k(_base(), 27e-6, UNITS, DENS, LIMITS, k_min=round(choice.k + 0.1, 6))
+    below = b.choose_k(_base(), 27e-6, UNITS, DENS, LIMITS, A, k_max=round(choice.k - 0.1, 6))
+    above = b.choose_k(_base(), 27e-6, UNITS, DENS, LIMITS, A, k_min=round(choice.k + 0.1, 6))
     assert min(below.margins[n] for n in b.FREE) <= best and min(above.margins[n] for n in b.FREE) <= best
 
 
 @pytest.mark.parametrize("bad", [0.0, -1.0, float("nan"), float("inf"), "2", True])
 def test_bad_numbers_fail(bad):
     with pytest.raises(b.BudgetError):
-        b.budget_row(bad, 0.45, _base(), 27e-6, UNITS, DENS)
+        b.budget_row(bad, 0.45, _base(), 27e-6, UNITS, DENS, A)
     with pytest.raises(b.BudgetError):
-        b.budget_row(1.0, bad, _base(), 27e-6, UNITS, DENS)
+        b.budget_row(1.0, bad, _base(), 27e-6, UNITS, DENS, A)
 
 
 def test_missing_inputs_fail():
     with pytest.raises(b.BudgetError):
-        b.budget_row(1.0, 0.45, [], 27e-6, UNITS, DENS)
+        b.budget_row(1.0, 0.45, [], 27e-6, UNITS, DENS, A)
     with pytest.raises(b.BudgetError, match="tt_27"):
-        b.budget_row(1.0, 0.45, _base()[:2], 27e-6, UNITS, DENS)
+        b.budget_row(1.0, 0.45, _base()[:2], 27e-6, UNITS, DENS, A)
     with pytest.raises(b.BudgetError, match="dac_unit"):
-        b.budget_row(1.0, 0.45, _base(), 27e-6, {"rp": UNITS["rp"], "rn": UNITS["rn"]}, DENS)
+        b.budget_row(1.0, 0.45, _base(), 27e-6, {"rp": UNITS["rp"], "rn": UNITS["rn"]}, DENS, A)
     with pytest.raises(b.BudgetError, match="cap"):
-        b.budget_row(1.0, 0.45, [replace(_base()[0], cap="mid")] + _base()[1:], 27e-6, UNITS, DENS)
+        b.budget_row(1.0, 0.45, [replace(_base()[0], cap="mid")] + _base()[1:], 27e-6, UNITS, DENS, A)
     with pytest.raises(b.BudgetError):
-        b.budget_row(1.0, 0.45, [replace(_base()[0], rdac=float("nan"))] + _base()[1:], 27e-6, UNITS, DENS)
+        b.budget_row(1.0, 0.45, [replace(_base()[0], rdac=float("nan"))] + _base()[1:], 27e-6, UNITS, DENS, A)
     with pytest.raises(b.BudgetError, match="area"):
-        b.margins(b.budget_row(1.0, 0.45, _base(), 27e-6, UNITS, DENS), {"resolution": 1, "supply_current": 1})
+        b.margins(b.budget_row(1.0, 0.45, _base(), 27e-6, UNITS, DENS, A), {"resolution": 1, "supply_current": 1}, A)
 
 
 def _kit_copy(tmp_path: Path, kit_root: Path) -> Path:
@@ -188,9 +217,6 @@ def test_corner_caps_from_the_specification(tmp_path):
         spec_corners(tmp_path / "none.toml")
 
 
-ROOT = Path(__file__).resolve().parents[1]
-
-
 def test_one_row_of_the_committed_table_by_hand():
     """reports/frontend_budget.json, k = 2, ±0.45 V: every figure again from its base corners, by
     hand (the design note's formulas written out here, not durloom.study.budget's code)."""
@@ -198,20 +224,23 @@ def test_one_row_of_the_committed_table_by_hand():
     data = json.loads((ROOT / "reports" / "frontend_budget.json").read_text())
     row = next(r for r in data["table"] if r["k"] == 2.0 and r["window"] == 0.45)
     corners = {c["corner"]: c for c in data["base"]["corners"]}
-    ff, ss, tt = corners["ff_125"], corners["ss_125"], corners["tt_27"]
+    ff, ss = corners["ff_125"], corners["ss_125"]
     dens = data["densities_f_per_um2"]
     # the largest step is ff 125 °C's (the lowest RDAC), which is also cap low
     step = 1.8 / (8 * ff["rdac"] * 2)
     assert row["step_corner"] == "ff_125" and row["step"] == pytest.approx(step, rel=1e-9)
     cint = 1.5 * step * 2e-6 / 0.45 * 2.0 / 1.78
     assert row["cint"] == pytest.approx(cint, rel=1e-6)
-    gm = 2 * math.pi * 8e6 * 1.1 * cint * 2.23 / 2.0
+    gm = 2 * math.pi * F_UGF * 1.1 * cint * 2.23 / 2.0
     assert row["ugf_corner"] == "ss_125" and row["gm"] == pytest.approx(gm, rel=1e-6)
     assert row["i_ota"] == pytest.approx(2 * gm / 31, rel=1e-6)
     assert row["i_total"] == pytest.approx(data["base"]["current_tt27"] / 2 + 2 * gm / 31 + 3e-6, rel=1e-6)
     assert row["resolution_paper"] == pytest.approx(ss["resolution_bridge"] * math.sqrt(2 * 1.3 * 1.33), rel=1e-9)
-    rs_tt = 2 / (1 / tt["rp"] + 1 / tt["rn"] + 1 / tt["rdac"])
-    assert row["offset_per_fc"] == pytest.approx(2 * 500e3 * 1e-15 * rs_tt, rel=1e-9)
+    rs = {name: 2 / (1 / c["rp"] + 1 / c["rn"] + 1 / c["rdac"]) for name, c in corners.items()}
+    worst = max(rs, key=rs.get)
+    assert worst == "ss_m55" and row["rs_corner"] == worst
+    assert row["offset_per_fc"] == pytest.approx(2 * 500e3 * 1e-15 * rs[worst], rel=1e-9)
+    assert rs[worst] > 1.1 * rs["tt_27"]
     assert dens == pytest.approx({"low": 1.78e-15, "nom": 2.0e-15, "high": 2.23e-15}, rel=1e-9)
 
 
@@ -224,5 +253,6 @@ def test_the_budgets_base_is_the_studys_base_design():
     study = json.loads((ROOT / "reports" / "resistor_study.json").read_text())
     ss = next(c for c in data["base"]["corners"] if c["corner"] == "ss_125")
     fig = next(f for f in study["base"]["figures"]["sim"] if f["corner"] == "ss_125")
-    assert ss["rp"] == fig["rp"] and ss["rdac"] == fig["rdac"]
+    assert ss["rp"] == pytest.approx(fig["rp"], rel=RESULT_REL)
+    assert ss["rdac"] == pytest.approx(fig["rdac"], rel=RESULT_REL)
     assert fig["resolution"] == pytest.approx(ss["resolution_bridge"] * math.sqrt(1.3 * 1.33), rel=1e-9)

@@ -130,6 +130,15 @@ def test_bad_parameters_are_refused(kw, error, phrase):
         _chop(**kw)
 
 
+def test_the_widest_chopper_within_the_side_limit_is_drawn_and_one_finger_more_is_refused():
+    assert _chop(w=2.0, l=0.26, nf=450).bbox.width == 997.88
+    with pytest.raises(ChopperError, match=re.escape("chopper4 ch is 1000.08 x 9.39 µm, above the "
+                                                     "1000 µm that any side")):
+        _chop(w=2.0, l=0.26, nf=451)
+    with pytest.raises(FetError, match=re.escape("w = 1000.01 µm per finger is above the 1000 µm")):
+        _chop(w=1000.01)
+
+
 def test_a_bar_off_its_track_is_traced():
     rec = _chop()
     net, layer, b = rec.bars[1]

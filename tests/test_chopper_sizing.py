@@ -1,18 +1,23 @@
-"""Chopper sizing: the hand charge against a transient of one switch (within the note's factor,
-same sign), the offset formula against the budget's 107 µV per fC, the source resistance from
-the budget, and inputs that are missing or garbled. Three ngspice decks, about 30 s."""
+"""Chopper switch sizing
+
+Three ngspice decks of one switch and a Monte Carlo deck of 400 devices, about 45 s.
+"""
 
 import json
 import math
 import re
+import shutil
 from pathlib import Path
 
 import pytest
 
-from durloom.study.chopper_sizing import (CHOSEN, F_CHOP, FACTOR, C_HOLD, Condition, charge_deck,
-                                          conditions, cox, hand_charge, kit_tox,
-                                          offset_from_mismatch, ron_deck, run)
+from conftest import RESULT_REL
+from durloom.study.chopper_mismatch import (kit_vt_matching, monte_carlo_vt, offset_from_mismatch,
+                                            worst_offset)
+from durloom.study.chopper_sizing import (CHOSEN, F_CHOP, FACTOR, C_HOLD, OFFSET_ROW, Condition, charge_deck,
+                                          conditions, cox, hand_charge, kit_tox, ron_deck, run)
 from durloom.study.budget import source_resistance
+from durloom.study.limits import offset_limit
 from durloom.spice import read_values, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,7 +37,9 @@ def test_conditions_are_the_specifications_ten_and_two_at_1v6():
 def test_source_resistance_is_the_budgets():
     budget = json.loads(BUDGET.read_text())
     k, rs = source_resistance(budget)
-    assert rs["tt_27"] == pytest.approx(budget["choice"]["row"]["rs"], rel=1e-9)
+    row = budget["choice"]["row"]
+    assert rs[row["rs_corner"]] == pytest.approx(row["rs"], rel=1e-9)
+    assert row["rs"] == pytest.approx(max(rs.values()), rel=RESULT_REL)
     assert rs["tt_27"] == pytest.approx(107.5e3, rel=0.01)
     assert k == budget["choice"]["k"]
 
@@ -66,16 +73,98 @@ def test_missing_inputs_fail(tmp_path):
 
 
 def test_offset_formula_gives_the_budgets_figure_per_fc():
-    # V_os = 2 f_chop Δq Rs: 1 fC at 107.5 kΩ is 107.5 µV (reports/frontend_budget.md).
+    # V_os = 2 f_chop Δq Rs: 1 fC at 107.5 kΩ is 107.5 µV.
     assert 2 * F_CHOP * 1e-15 * 107.5e3 == pytest.approx(107.5e-6)
-    w, l, tox = 4.0, 0.15, 4.148e-9
-    m = offset_from_mismatch(w, l, tox, 0.2, 107.5e3)
-    assert m["vos_3s"] == pytest.approx(2 * F_CHOP * m["dq_3s"] * 107.5e3)
-    # σ(ΔVt) of two 0.6 µm² devices at 5 mV·µm is 9.13 mV.
-    assert m["sigma_dvt"] == pytest.approx(math.sqrt(2) * 5e-3 / math.sqrt(0.6), rel=1e-6)
-    # Four times the area halves the σ of ΔVt.
-    assert offset_from_mismatch(2 * w, 2 * l, tox, 0.2, 1e5)["sigma_dvt"] == \
-        pytest.approx(m["sigma_dvt"] / 2, rel=1e-6)
+    w, l, c_ox = 4.0, 0.15, cox(4.148e-9)
+    a_vt = math.sqrt(2) * 5.456e-3 * 1e-6
+    m = offset_from_mismatch(w, l, c_ox, 0.2, 107.5e3, a_vt, F_CHOP)
+    assert m["vos_3s"] == pytest.approx(2 * F_CHOP * m["dq_3s"] * 107.5e3, rel=1e-12)
+    # σ(ΔVt) of two 0.6 µm² devices at A_Vt 7.716 mV·µm is 9.96 mV; four times the area halves it.
+    assert m["sigma_dvt"] == pytest.approx(9.961e-3, rel=1e-3)
+    assert offset_from_mismatch(2 * w, 2 * l, c_ox, 0.2, 1e5, a_vt, F_CHOP)["sigma_dvt"] == \
+        pytest.approx(m["sigma_dvt"] / 2, rel=1e-12)
+
+
+def test_the_kits_matching_constant_and_its_pelgrom_form(kit_root):
+    m = kit_vt_matching("sky130_fd_pr__nfet_01v8_lvt", kit_root)
+    assert m.parameter == "sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt"
+    assert m.per_device == pytest.approx(5.456e-3, rel=1e-12)
+    assert m.a_vt == pytest.approx(math.sqrt(2) * 5.456e-9, rel=1e-12)
+    assert m.source.startswith("$PDK_ROOT/sky130A/") and "/opt/" not in m.source
+    # nfet_01v8's own figure is not nfet_01v8_lvt's, though one name begins the other.
+    assert kit_vt_matching("sky130_fd_pr__nfet_01v8", kit_root).per_device == pytest.approx(3.356e-3, rel=1e-12)
+
+
+def _kit_copy(tmp_path: Path, kit_root: Path) -> Path:
+    folder = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "continuous"
+    folder.mkdir(parents=True)
+    for name in ("models_global.spice", "models_fet.spice"):
+        shutil.copy(Path(kit_root) / "sky130A" / "libs.tech" / "combined" / "continuous" / name, folder / name)
+    return folder
+
+
+@pytest.mark.parametrize("change, match", [
+    ("no_constant", "0 lines set"),
+    ("two_constants", "2 lines set"),
+    ("no_mult", "does not reduce to a Pelgrom A_Vt"),
+    ("no_scale", "scale"),
+    ("no_file", "not found"),
+])
+def test_a_changed_kit_is_refused(tmp_path, kit_root, change, match):
+    folder = _kit_copy(tmp_path, kit_root)
+    device = "sky130_fd_pr__nfet_01v8_lvt"
+    kit_vt_matching(device, tmp_path / "pdk")
+    glob, fets = folder / "models_global.spice", folder / "models_fet.spice"
+    line = next(x for x in glob.read_text().splitlines() if x.startswith(f"+ sw_mm_vth0_{device} "))
+    if change == "no_constant":
+        glob.write_text(glob.read_text().replace(line + "\n", ""))
+    elif change == "two_constants":
+        glob.write_text(glob.read_text().replace(line, line + "\n" + line))
+    elif change == "no_mult":
+        text = fets.read_text()
+        old = f"sw_mm_vth0_{device}*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)"
+        assert text.count(old) == 1
+        fets.write_text(text.replace(old, old.replace("/sqrt(l*w*mult)", "/(l*w)")))
+    elif change == "no_scale":
+        glob.write_text(glob.read_text().replace(".option scale=1.0u", "").replace(".options parser scale=1.0u", ""))
+    else:
+        fets.unlink()
+    with pytest.raises(ValueError, match=match):
+        kit_vt_matching(device, tmp_path / "pdk")
+    with pytest.raises(ValueError, match="not found"):
+        kit_vt_matching(device, tmp_path / "pdk", kit="nokit")
+
+
+def test_the_kits_monte_carlo_gives_its_constant(tmp_path, kit_root):
+    """σ(Vt) of 400 samples of the chosen switch from the kit's own mismatch section against
+    sw_mm_vth0 / √(W L). The sample's σ is within 4 % (1σ) of the truth, so 15 % holds it and
+    catches a factor √2 either way."""
+    m = kit_vt_matching("sky130_fd_pr__nfet_01v8_lvt", kit_root)
+    print("chopper: 400 nfet_01v8_lvt samples in the kit's tt_mm section", flush=True)
+    mc = monte_carlo_vt(m.device, 4.0, 0.15, tmp_path / "mc")
+    hand = m.per_device / math.sqrt(4.0 * 0.15)
+    print(f"chopper: sigma(Vt) {mc['sigma'] * 1e3:.3f} mV, by the formula {hand * 1e3:.3f} mV", flush=True)
+    assert mc["sigma"] == pytest.approx(hand, rel=0.15)
+    for wrong in (math.sqrt(2), 1 / math.sqrt(2)):
+        assert mc["sigma"] != pytest.approx(hand * wrong, rel=0.15)
+    assert 0.3 < mc["mean"] < 0.9
+
+
+def test_the_worst_offset_in_either_order():
+    a, b = {"vos_3s": 10e-6}, {"vos_3s": 10e-6 * (1 + 1e-9)}
+    assert worst_offset({"a": a, "b": b}) == "b" and worst_offset({"b": b, "a": a}) == "b"
+    assert worst_offset({"a": b, "b": a}) == "a" and worst_offset({"b": a, "a": b}) == "a"
+    with pytest.raises(ValueError, match="no offsets"):
+        worst_offset({})
+
+
+def test_a_specification_without_the_offset_row_stops_the_run(tmp_path):
+    text = SPEC.read_text()
+    bad = tmp_path / "spec.toml"
+    bad.write_text(text.replace(f'name = "{OFFSET_ROW}"', 'name = "offset_renamed"'))
+    with pytest.raises(ValueError, match=f"0 \\[\\[spec\\]\\] rows named '{OFFSET_ROW}'"):
+        run(bad, BUDGET, NETLISTS, tmp_path / "b")
+    assert not (tmp_path / "b").exists()
 
 
 def test_hand_charge_is_electrons_and_zero_when_off():
@@ -114,7 +203,9 @@ def test_hand_charge_stands_within_the_factor_of_the_transient(tmp_path):
 
 def test_the_report_names_its_run_and_no_machine_path():
     text = (ROOT / "reports" / "chopper_sizing.md").read_text()
-    assert re.search(r"^Run: `python -m durloom\.study\.chopper_sizing .*`; commit \w+; \d{4}-",
-                     text, re.M)
+    run_line = r"^Run: `python -m durloom\.study\.chopper_sizing .*`; commit \w+(, uncommitted work tree)?; \d{4}-"
+    assert re.search(run_line, text, re.M)
     assert "/home/" not in text and "/tmp/" not in text and "/opt/" not in text
-    assert f"factor {FACTOR:g}" in text and "±50 µV" in text
+    assert f"factor {FACTOR:g}" in text
+    assert f"±{offset_limit(SPEC, OFFSET_ROW) * 1e6:g} µV" in text
+    assert "sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.456 mV·µm" in text

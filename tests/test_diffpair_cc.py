@@ -107,6 +107,30 @@ def test_the_smallest_unit_has_room_for_its_risers_and_a_narrower_one_is_refused
         unit_rows("n", [row], ("s", "d", "g"), well=False)
 
 
+@pytest.mark.parametrize("kw, phrase", [
+    (dict(pattern="A" * 75 + "B" * 150 + "A" * 75), "row stack dp_pair is 1407.9 x 10.19 µm, above "
+                                                    "the 1000 µm that any side"),
+    (dict(pattern="A" * 250 + "B" * 500 + "A" * 250), "dp_pair: units = 1002 is above the 1000"),
+    (dict(dummies=1001), "dummies = 1001 is above the 1000 that any count"),
+    (dict(w=1000.01, nf=1), "w = 1000.01 µm per finger is above the 1000 µm"),
+    (dict(ring_width=1000.01), "width = 1000.01 µm is above the 1000 µm"),
+])
+def test_sizes_past_the_limits_are_refused_before_the_wiring_is_traced(kw, phrase):
+    with pytest.raises(LayoutError, match=re.escape(phrase)):
+        _pair(**kw)
+
+
+@pytest.mark.parametrize("kw", [dict(), dict(pattern="ABBA/BAAB", device="pfet_01v8_lvt", l=0.5),
+                                dict(pattern="AB/BA", dummies=2)])
+def test_the_stack_extent_checked_is_the_extent_drawn(kw, monkeypatch):
+    import durloom.layout.unit_rows as rows
+    seen = []
+    monkeypatch.setattr(rows, "check_extent", lambda what, w, h, error: seen.append((w, h)))
+    rec = _pair(**kw)
+    assert seen == [(pytest.approx(rec.stack.bbox.width, abs=1e-6),
+                     pytest.approx(rec.stack.bbox.height, abs=1e-6))]
+
+
 def test_the_kits_prefix_is_optional():
     assert _pair(device=NFET).device == _pair(device="nfet_01v8").device == NFET
 

@@ -22,7 +22,7 @@ from durloom.layout.fet import DEVICES, TERMINALS, FetError, fet, fet_from_netli
 from durloom.layout.geometry import on_grid
 from durloom.layout.magic import MagicError, run_magic
 from durloom.layout.record import LayoutError
-from durloom.netlist import NetlistError, read_netlist
+from durloom.netlist import NetlistError, parse_netlist, read_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -98,6 +98,44 @@ def test_bad_parameters_are_refused(kw, phrase):
 def test_a_refusal_is_a_layout_error_that_the_build_reports():
     # durloom.layout.build prints a LayoutError as one line; a FetError must be one.
     assert issubclass(FetError, LayoutError)
+
+
+# ---- size limits ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kw, phrase", [
+    (dict(w=2000.0, nf=1), f"{NFET}: w = 2000 µm per finger is above the 1000 µm that any length"),
+    (dict(w=1000.01), "w = 1000.01 µm per finger is above the 1000 µm"),
+    (dict(l=1000.01, nf=1), f"{NFET}: l = 1000.01 µm is above the 1000 µm"),
+    (dict(nf=1001), "nf = 1001 is above the 1000 that any count"),
+    (dict(dummies=1001), "dummies = 1001 is above the 1000 that any count"),
+    (dict(w=2.0, l=1.0, nf=1000), "fet t is 1291.67 x 5.39 µm, above the 1000 µm that any side"),
+])
+def test_sizes_past_the_limits_are_refused(kw, phrase):
+    with pytest.raises(FetError, match=re.escape(phrase)) as info:
+        _fet(**kw)
+    if "l = " in phrase or "count" in phrase:
+        assert "per finger" not in str(info.value)
+
+
+def test_the_tallest_and_the_widest_fet_within_the_limits_are_drawn():
+    # Height grows with w one for one: find the tallest on the 10 nm grid, then one step more.
+    margin = _fet(w=10.0).bbox.height - 10.0
+    tallest = round(math.floor((1000.0 - margin) / 0.01 + 1e-6) * 0.01, 2)
+    assert _fet(w=tallest).bbox.height <= 1000.0
+    with pytest.raises(FetError, match=re.escape("fet t is 3.25 x 1000.01 µm, above the 1000 µm")):
+        _fet(w=round(tallest + 0.01, 2))
+    assert _fet(w=2.0, l=0.5, nf=1000).bbox.width < 1000.0
+
+
+def test_a_2000_um_finger_from_the_netlist_is_refused_per_finger():
+    text = ".subckt prim_fet_wide d g s b\nXM1 d g s b sky130_fd_pr__nfet_01v8 W={} L=0.5 nf={}\n.ends\n"
+    for w, nf, each in ((2000, 1, "W = 2000"), (4000, 2, "W/nf = 2000")):
+        with pytest.raises(NetlistError, match=re.escape(f"{each} µm per finger is above the 1000 µm")):
+            parse_netlist(text.format(w, nf), "wide.spice")
+    # At 1000 µm per finger the reader passes it on, and the fet's height is what refuses it.
+    sub = parse_netlist(text.format(2000, 2), "wide.spice").subckt("prim_fet_wide")
+    with pytest.raises(FetError, match=re.escape("fet prim_fet_wide is 3.25 x 1003.39 µm")):
+        fet_from_netlist(sub, "prim_fet_wide")
 
 
 # ---- the record ---------------------------------------------------------------------------

@@ -9,6 +9,7 @@ and the mcon spacing in the second; one builds a test cell from its netlist.
 import itertools
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import pytest
@@ -17,6 +18,7 @@ from durloom.layout.build import build_cell
 from durloom.layout.geometry import Box
 from durloom.layout.guard_ring import (METAL_MIN, PITCH_MIN, TAP_MIN, WELL_OVER_TAP,
                                        GuardRingError, guard_ring)
+from durloom.layout.limits import area_max
 from durloom.layout.magic import magic_rcfile, render, run_magic
 from durloom.layout.record import LayoutError
 from durloom.layout.testcells import prim_guard_ring
@@ -77,6 +79,58 @@ def test_the_limits_themselves_are_drawn():
 def test_bad_parameters_are_refused(kw, phrase):
     with pytest.raises(GuardRingError, match=re.escape(phrase)):
         _ring(**kw)
+
+
+# ---- size limits ----------------------------------------------------------------------------
+
+def test_a_10_mm_box_is_refused_at_once():
+    start = time.monotonic()
+    with pytest.raises(GuardRingError, match=re.escape("guard ring r: box width = 10000 µm is above "
+                                                        "the 1000 µm that any length")):
+        _ring(box=Box(0.0, 0.0, 10000.0, 10000.0))
+    seconds = time.monotonic() - start
+    print(f"10 mm box refused in {seconds:.3f} s")
+    assert seconds < 1.0
+
+
+@pytest.mark.parametrize("kind, width, reach", [("ptap", 0.3, 0.3), ("ntap", 0.5, 0.68),
+                                                ("ptap", 0.17, 0.2)])
+def test_the_extent_checked_is_the_extent_drawn(kind, width, reach):
+    # The tap, the met1 over a narrow tap, and the n-well beyond an ntap's tap.
+    rec = _ring(kind=kind, width=width, box=Box(0.0, 0.0, 7.0, 3.0))
+    assert rec.bbox == Box(-reach, -reach, round(7.0 + reach, 4), round(3.0 + reach, 4))
+
+
+def test_rings_at_the_side_and_area_limits_are_drawn():
+    across = round(area_max() / 1000.0 - 0.6, 2)
+    for kind, width, side in (("ptap", 0.3, 999.4), ("ntap", 0.5, 998.64)):
+        for box in (Box(0.0, 0.0, side, 10.0), Box(0.0, 0.0, 10.0, side)):
+            rec = _ring(kind=kind, width=width, box=box)
+            assert max(rec.bbox.width, rec.bbox.height) == 1000.0
+    rec = _ring(box=Box(0.0, 0.0, 999.4, across))
+    assert rec.bbox.width * rec.bbox.height == pytest.approx(area_max(), rel=1e-12)
+
+
+@pytest.mark.parametrize("kw, phrase", [
+    (dict(box=Box(0.0, 0.0, 999.41, 10.0)), "guard ring r is 1000.01 x 10.6 µm, above the 1000 µm "
+                                            "that any side"),
+    (dict(box=Box(0.0, 0.0, 10.0, 999.41)), "guard ring r is 10.6 x 1000.01 µm, above"),
+    (dict(kind="ntap", width=0.5, box=Box(0.0, 0.0, 998.65, 10.0)), "is 1000.01 x 11.36 µm, above"),
+    (dict(box=Box(0.0, 0.0, 1000.005, 10.0)), "guard ring r: box width = 1000.005 µm is above the 1000 µm"),
+    (dict(box=Box(0.0, 0.0, 10.0, 1000.005)), "guard ring r: box height = 1000.005 µm is above"),
+    (dict(width=1000.01), "width = 1000.01 µm is above the 1000 µm"),
+    (dict(contact_pitch=1000.005), "contact_pitch = 1000.005 µm is above the 1000 µm"),
+])
+def test_sizes_just_past_a_side_are_refused(kw, phrase):
+    with pytest.raises(GuardRingError, match=re.escape(phrase)):
+        _ring(**kw)
+
+
+def test_a_ring_just_past_the_area_is_refused_in_both_orders():
+    across = round(area_max() / 1000.0 - 0.6 + 0.01, 2)
+    for box in (Box(0.0, 0.0, 999.4, across), Box(0.0, 0.0, across, 999.4)):
+        with pytest.raises(GuardRingError, match=re.escape(f"µm², above the {area_max():.10g} µm²")):
+            _ring(box=box)
 
 
 def test_a_refusal_is_a_layout_error_that_the_build_reports():

@@ -1,7 +1,8 @@
 """The Makefile with a bad kit: it stops with one clear line and leaves nothing for a later run.
 
-Each case copies the Makefile and the schematics into a temp folder and runs `make netlists`
-there (xschem only, about 1 s a cell), so the project's own build/ is never touched.
+Each case copies the Makefile and the schematics into a temp folder and runs make there
+(`make netlists` runs xschem only, about 1 s a cell), so the project's own build/ and .venv are
+never touched.
 """
 
 import os
@@ -67,3 +68,29 @@ def test_changing_the_kit_path_remakes_the_netlists(tree, kit_root):
     moved = make(tree, link, "netlists")
     assert moved.returncode == 0, moved.stdout + moved.stderr
     assert all(p.stat().st_mtime_ns > first[p.name] for p in netlists(tree))
+
+
+@pytest.mark.parametrize("target", ["study", "gmid", "setup"])
+@pytest.mark.parametrize("jobs", ["1", "3"])
+def test_the_kit_is_checked_before_anything_is_installed(tree, jobs, target):
+    for name in ("pyproject.toml", "constraints.txt"):
+        if (ROOT / name).is_file():
+            shutil.copy(ROOT / name, tree / name)
+    # Stand in for python3, so that a venv or pip step started too early leaves a mark instead.
+    shims = tree / "shims"
+    shims.mkdir()
+    mark = tree / "venv_or_pip_ran"
+    shim = shims / "python3"
+    shim.write_text(f'#!/bin/sh\ncase " $* " in *" venv "*|*" pip "*) touch {mark}; exit 1;; esac\n'
+                    f'exec {shutil.which("python3")} "$@"\n')
+    shim.chmod(0o755)
+    env = {**os.environ, "PDK_ROOT": "/nonexistent", "HOME": str(tree / "home"),
+           "PATH": f"{shims}:{os.environ['PATH']}"}
+    done = subprocess.run(["make", "-j", jobs, target], cwd=tree, env=env, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL)
+    print(f"make -j {jobs} {target}, PDK_ROOT=/nonexistent: exit {done.returncode}")
+    assert done.returncode != 0
+    assert "the sky130A kit is not under PDK_ROOT=/nonexistent" in done.stdout + done.stderr
+    assert not mark.exists(), "a venv or pip step ran before the kit check"
+    assert not (tree / ".venv").exists()
+    assert "pip" not in done.stdout + done.stderr

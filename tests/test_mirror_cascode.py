@@ -81,6 +81,17 @@ def test_bad_parameters_are_refused(kw, error, phrase):
         _mirror(**kw)
 
 
+@pytest.mark.parametrize("kw, phrase", [
+    (dict(ratio=1001), "ratio = 1001 is above the 1000 that any count"),
+    (dict(dummies=1001), "dummies = 1001 is above the 1000 that any count"),
+    (dict(ratio=300), "row stack cm_rows is 1021.68 x 16.78 µm, above the 1000 µm that any side"),
+    (dict(cascode_w=1000.01), "w = 1000.01 µm per finger is above the 1000 µm"),
+])
+def test_sizes_past_the_limits_are_refused(kw, phrase):
+    with pytest.raises(LayoutError, match=re.escape(phrase)):
+        _mirror(**kw)
+
+
 # ---- the units as placed ----------------------------------------------------------------------
 
 MIRRORS = [

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from durloom.netlist import NetlistError, find_resistor, parse_value, read_netlist
+from durloom.netlist import NetlistError, find_resistor, parse_netlist, parse_value, read_netlist
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
@@ -140,13 +140,56 @@ def test_sizes_and_counts_break_the_units_rule_with_the_file_line_and_rule(case,
 @pytest.mark.parametrize("case, rule", [
     ("netlist_l_suffix.spice", f"L=10u: {RULE}; 10u is not"),
     ("netlist_l_overflow.spice", f"L=1e999 is not a finite number; {RULE}"),
+    ("netlist_l_1e300.spice", "netlist_l_1e300.spice:4: L = 1e+300 µm is above the 1000 µm that any "
+                              "length"),
 ])
 def test_layout_command_line_refuses_the_case_without_a_traceback(tmp_path, case, rule):
     run = subprocess.run(
         [sys.executable, "-m", "durloom.layout.build", "prim_res_array_2x4",
          "--netlist", str(CASES / case), "--build", str(tmp_path)],
         cwd=ROOT, capture_output=True, text=True, timeout=120)
+    print(f"{case}: exit {run.returncode}, {run.stderr.strip()}")
     assert run.returncode == 1, (run.stdout, run.stderr)
     assert rule in run.stderr
     assert "Traceback" not in run.stdout + run.stderr
-    assert list(tmp_path.rglob("*.gds")) == []
+    assert [p for p in tmp_path.rglob("*") if p.is_file()] == [], "a refused cell wrote a file"
+
+
+# ---- size limits: a case at each limit read, one just past refused ---------------------------
+
+def _one_device(line: str):
+    return parse_netlist(f".subckt cell a b vss\n{line}\n.ends\n", "inline.spice").subckt("cell")
+
+
+NFET = "XM1 a b vss vss sky130_fd_pr__nfet_01v8"
+
+
+@pytest.mark.parametrize("line, size", [
+    ("XR1 a b vss sky130_fd_pr__res_xhigh_po_1p41 L=1000", ("l", 1000.0)),
+    ("XR1 a b vss sky130_fd_pr__res_iso_pw W=1000 L=30", ("w", 1000.0)),
+    (f"{NFET} W=1000 L=0.15 nf=1", ("w", 1000.0)),
+    (f"{NFET} W=2000 L=0.15 nf=2", ("w", 2000.0)),
+    (f"{NFET} W=1000 L=0.15 nf=1000", ("nf", 1000)),
+    ("XR1 a b vss sky130_fd_pr__res_xhigh_po_1p41 L=10 m=1000 mult=1000", ("m", 1000)),
+])
+def test_sizes_at_the_limits_are_read(line, size):
+    dev = _one_device(line).devices[0]
+    assert getattr(dev, size[0]) == size[1]
+
+
+@pytest.mark.parametrize("line, phrase", [
+    ("XR1 a b vss sky130_fd_pr__res_xhigh_po_1p41 L=1000.005",
+     "inline.spice:2: L = 1000.005 µm is above the 1000 µm that any length"),
+    ("XR1 a b vss sky130_fd_pr__res_iso_pw W=1000.01 L=30", "W = 1000.01 µm is above the 1000 µm"),
+    (f"{NFET} W=2000 L=0.15 nf=1", "W = 2000 µm per finger is above the 1000 µm"),
+    (f"{NFET} W=1000.01 L=0.15", "W = 1000.01 µm is above the 1000 µm"),
+    (f"{NFET} W=2000.02 L=0.15 nf=2", "W/nf = 1000.01 µm per finger is above the 1000 µm"),
+    (f"{NFET} W=1001 L=0.15 nf=1001", "nf = 1001 is above the 1000 that any count"),
+    ("XR1 a b vss sky130_fd_pr__res_xhigh_po_1p41 L=10 m=1001", "m = 1001 is above the 1000"),
+    ("XR1 a b vss sky130_fd_pr__res_xhigh_po_1p41 L=10 mult=1001", "mult = 1001 is above"),
+])
+def test_sizes_just_past_the_limits_are_refused(line, phrase):
+    with pytest.raises(NetlistError, match=re.escape(phrase)) as info:
+        _one_device(line)
+    if "nf=" not in line:
+        assert "per finger" not in str(info.value)

@@ -1,9 +1,7 @@
-"""The OTA's first sizing (durloom.study.ota_sizing, _gain, _report) and its report.
+"""OTA sizing
 
-The committed record reports/ota_sizing.json is held to a direct `op` of the sized devices at the
-sizing's bias (the pairs as sized and with W ÷ 4), and its branch output resistances to a direct
-simulation of the two branches (a second simulation of the hand formula's figures). The pickers,
-the limits they enforce and the hand formulas are held by small cases without the tables.
+The committed record is held to a direct `op` of the sized devices and to a direct simulation of the
+two branches. The pickers, their limits and the hand formulas are held by small cases.
 """
 
 import json
@@ -24,6 +22,7 @@ RECORD = ROOT / "reports" / "ota_sizing.json"
 REPORT = ROOT / "reports" / "ota_sizing.md"
 BUDGET = ROOT / "reports" / "frontend_budget.json"
 SPEC = ROOT / "signoff" / "frontend.limits.toml"
+BRIDGE = ROOT / "reports" / "bridge_rdac.md"
 
 
 @pytest.fixture(scope="module")
@@ -322,7 +321,103 @@ def test_the_missing_tables_fail_before_any_sizing(tmp_path):
 def test_tables_without_their_run_index_are_refused(tmp_path):
     from durloom.study.ota_sizing_report import size_ota
     with pytest.raises(ValueError, match="index.json not found"):
-        size_ota(str(tmp_path), str(BUDGET), str(SPEC))
+        size_ota(str(tmp_path), str(BUDGET), str(SPEC), str(BRIDGE))
     (tmp_path / "index.json").write_text(json.dumps({"runs": [], "grids": {}}))
     with pytest.raises(ValueError, match="no grid of nfet_01v8"):
-        size_ota(str(tmp_path), str(BUDGET), str(SPEC))
+        size_ota(str(tmp_path), str(BUDGET), str(SPEC), str(BRIDGE))
+
+
+# --- the bridge and DAC current from the sign-off -------------------------------------------------
+
+def test_the_record_takes_the_signoffs_bridge_current_and_names_its_run(record):
+    signoff = sz.read_signoff_current(BRIDGE, SPEC)
+    study = sz.read_budget(BUDGET).bridge_dac
+    assert record["currents"]["bridge_dac"] == pytest.approx(signoff.current, rel=1e-12)
+    assert abs(signoff.current - study) > 1e-3 * study
+    b = record["budget"]
+    assert b["remainder"] == pytest.approx(b["supply_max"] - signoff.current, rel=1e-12)
+    assert b["i_ota_max"] == pytest.approx((1 - sz.SUPPLY_MARGIN) * b["supply_max"] - signoff.current - b["cmfb_bias"],
+                                           rel=1e-12)
+    assert f"commit {signoff.state}" in record["bridge_dac"]["run"] and signoff.state in REPORT.read_text()
+    assert "reports/bridge_rdac.md" in REPORT.read_text()
+
+
+def test_the_committed_bridge_report_reads_its_own_figure():
+    text = BRIDGE.read_text()
+    row = next(line for line in text.splitlines() if line.startswith("| tt_27 |"))
+    signoff = sz.read_signoff_current(BRIDGE, SPEC)
+    assert signoff.current == pytest.approx(float(row.split("|")[6]) * 1e-6, rel=1e-12)
+    assert signoff.corner == "tt_27" and signoff.command.startswith("python -m durloom.bench.transfer_report")
+
+
+def _figures(supply_tt27: float) -> dict:
+    from durloom.bench.transfer_report import RDAC, TRANSFER
+    from durloom.study.limits import spec_corners
+    figs = {}
+    for i, c in enumerate(spec_corners(SPEC)):
+        f = {name: 1.0 + 0.1 * i for name in TRANSFER + RDAC}
+        f["supply_ua"] = supply_tt27 if c.name == "tt_27" else 7.0 + i
+        figs[c.name] = f
+    return figs
+
+
+def test_a_report_written_by_the_transfer_report_reads_back(tmp_path):
+    from durloom.bench.transfer_report import render
+    path = tmp_path / "bridge_rdac.md"
+    path.write_text(render(_figures(9.125), 45.0, "python -m durloom.bench.transfer_report --out x.md", "abc1234",
+                           "2026-01-02 03:04"))
+    signoff = sz.read_signoff_current(path, SPEC)
+    assert signoff.current == pytest.approx(9.125e-6, rel=1e-12)
+    assert (signoff.state, signoff.date) == ("abc1234", "2026-01-02 03:04")
+
+
+@pytest.mark.parametrize("change, match", [
+    ("absent", "not found"),
+    ("no_run_line", "no run line"),
+    ("no_row", "0 rows of tt_27"),
+    ("two_rows", "2 rows of tt_27"),
+    ("text", "is not a number"),
+    ("negative", "not a positive number"),
+    ("column", "no column 'supply \\(µA\\)'"),
+    ("short_row", "cells"),
+])
+def test_a_missing_or_garbled_bridge_report_fails(tmp_path, change, match):
+    text = BRIDGE.read_text()
+    row = next(line for line in text.splitlines() if line.startswith("| tt_27 |"))
+    cells = row.split("|")
+    edits = {
+        "no_run_line": text.replace("Run: `", "Ran: `"),
+        "no_row": text.replace(row + "\n", ""),
+        "two_rows": text.replace(row, row + "\n" + row),
+        "text": text.replace(row, "|".join(cells[:6] + [" n/a "] + cells[7:])),
+        "negative": text.replace(row, "|".join(cells[:6] + [" -8.563 "] + cells[7:])),
+        "column": text.replace("| supply (µA) |", "| supply |"),
+        "short_row": text.replace(row, "|".join(cells[:6] + cells[7:])),
+    }
+    path = tmp_path / "bridge_rdac.md"
+    if change != "absent":
+        path.write_text(edits[change])
+    with pytest.raises(ValueError, match=match):
+        sz.read_signoff_current(path, SPEC)
+    with pytest.raises(ValueError, match=match):
+        size_ota_with(tmp_path, path)
+
+
+def size_ota_with(tmp_path: Path, bridge: Path) -> None:
+    """The sizing stops on the bridge report before it reads any table."""
+    from durloom.study.ota_sizing_report import size_ota
+    tables = tmp_path / "tables"
+    tables.mkdir(exist_ok=True)
+    (tables / "index.json").write_text(json.dumps({"runs": [], "grids": {"nfet_01v8": {"l": [], "vsb": [], "vds": [],
+                                                                                    "vgs": []}}}))
+    size_ota(str(tables), str(BUDGET), str(SPEC), str(bridge))
+
+
+def test_a_supply_row_at_two_corners_is_refused(tmp_path):
+    text = SPEC.read_text()
+    old = 'corners = ["tt_27"]\nreason = "the specification states this row at 1.8 V, tt, 27 degC only"'
+    assert text.count(old) == 1
+    spec = tmp_path / "spec.toml"
+    spec.write_text(text.replace(old, 'corners = ["tt_27", "ss_27"]'))
+    with pytest.raises(ValueError, match="not at one corner"):
+        sz.read_signoff_current(BRIDGE, spec)

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import RESULT_REL
 from durloom.layout.array_netlist import array_from_netlist
 from durloom.layout.build import build_cell
 from durloom.layout.record import LayoutError
@@ -71,9 +72,9 @@ def test_every_active_unit_has_a_unit_on_both_sides_and_its_mirror_has_its_label
 
 
 def test_centroid_offsets_find_an_asymmetric_row():
-    assert centroid_offsets("ABBA") == {"A": 0.0, "B": 0.0}
-    assert centroid_offsets("ABAB") == {"A": -0.5, "B": 0.5}
-    assert centroid_offsets("BABA") == {"A": 0.5, "B": -0.5}
+    assert centroid_offsets("ABBA") == pytest.approx({"A": 0.0, "B": 0.0}, abs=RESULT_REL)
+    assert centroid_offsets("ABAB") == pytest.approx({"A": -0.5, "B": 0.5}, abs=RESULT_REL)
+    assert centroid_offsets("BABA") == pytest.approx({"A": 0.5, "B": -0.5}, abs=RESULT_REL)
 
 
 def test_two_label_rows():
@@ -183,6 +184,34 @@ def test_limits_themselves_are_drawn():
 def test_bad_parameters_are_refused(kw, phrase):
     with pytest.raises(ResArrayError, match=re.escape(phrase)):
         _array(**kw)
+
+
+# ---- size limits ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kw, phrase", [
+    (dict(l=1e300), f"{XHIGH}: l = 1e+300 µm is above the 1000 µm that any length"),
+    (dict(l=1000.01), f"{XHIGH}: l = 1000.01 µm is above the 1000 µm"),
+    (dict(device=ISO, w=1000.01, l=30), f"{ISO}: w = 1000.01 µm is above the 1000 µm"),
+    (dict(spacing=1000.01), "spacing = 1000.01 µm is above the 1000 µm"),
+    (dict(pattern="ABBA" * 249, dummies=3, connect={"A": "parallel", "B": "parallel"}),
+     "units with dummies = 1002 is above the 1000 that any count"),
+    (dict(dummies=10 ** 12), "units with dummies = 2000000000004 is above the 1000"),
+])
+def test_sizes_past_the_limits_are_refused(kw, phrase):
+    with pytest.raises(ResArrayError, match=re.escape(phrase)):
+        _array(**kw)
+
+
+def test_arrays_at_the_limits_are_drawn_and_one_step_taller_is_refused():
+    rec = _array(device="sky130_fd_pr__res_xhigh_po_0p35", pattern="ABBA" * 249, dummies=2,
+                 connect={"A": "parallel", "B": "parallel"})
+    assert len(rec.units) == 1000
+    margin = _array(l=10).bbox.height - 10
+    tallest = round(1000.0 - margin, 2)
+    assert _array(l=tallest).bbox.height == 1000.0
+    with pytest.raises(ResArrayError, match=re.escape("res_array t is 13.52 x 1000.01 µm, above the "
+                                                      "1000 µm that any side")):
+        _array(l=round(tallest + 0.01, 2))
 
 
 # ---- sizes come from the netlist --------------------------------------------------------

@@ -10,17 +10,18 @@ Cases, recorded from one run of that commit (`python -m durloom.study.tempco --b
 - tests/cases/study_decks_pre_repair.json: the run's 72 decks, machine paths as $PDK_ROOT and
   $BUILD. sweep_deck must write each one again, for every task of study_tasks.
 
-And two frozen copies, written by hand, that stay when the study changes (new repairs, a budget
-table) and reports/ is regenerated:
+And two frozen copies, taken from committed files, that stay when the study changes (new repairs,
+a budget table) and reports/ is regenerated:
 
 - tests/cases/resistor_study_pre_repair.json: a copy of reports/resistor_study.json as committed
-  at ddb98ea. The summary of the analysis must equal it at full precision, apart from command,
-  state and date.
+  at ddb98ea. The summary of the analysis must agree with it, apart from command, state and
+  date: every float within the relative tolerance RESULT_REL of tests/conftest.py, everything
+  else exactly. A fit's last bit moves with the versions of numpy and scipy.
 
 The run read the kit's resistor bodies as the kit writes them, with the diode repair only: its
 "repaired" sweeps are what the study now calls the "diode" model text (durloom.study.conditions),
 and its decks are the study's "diode" decks. They are fed to the analysis as its simulated sweeps,
-so the base design (k = 1) must come out as the run's own proposal, exactly; the summary now also
+so the base design (k = 1) must come out as the run's own proposal; the summary now also
 holds the design at the chosen scale and the budget, which the frozen copy lacks. The report's
 text was compared the same way, line by line against a frozen copy, at commit 2ef2d89 (the split,
 before any new words); the report has changed since, so that comparison is no longer made.
@@ -35,6 +36,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import assert_matches_record, result_differences
 from durloom.study.analysis import Study, analyse, read_inputs, summary
 from durloom.study.conditions import CARDS, SECTIONS, T_START, T_STEP, T_STOP
 from durloom.study.sweeps import OP_NAMES, run_name, study_tasks, sweep_deck, sweep_record, takes_noise
@@ -154,18 +156,52 @@ def recorded(kit_root) -> tuple[Study, dict]:
     return _ANALYSED[kit_root]
 
 
-def test_the_analysis_gives_the_frozen_summary_at_full_precision(recorded):
-    study, run = recorded
+def frozen_summary() -> dict:
     frozen = read_case(SUMMARY, ("generated_by", "command", "state", "date", "figures"), "durloom.study.tempco")
-    got = json.loads(json.dumps(summary(study)))
-    assert (got["command"], got["state"], got["date"]) == (run["command"], run["state"], run["date"])
     # The pre-repair summary's units and figures are the base design's now.
     assert set(frozen) == {"generated_by", "command", "state", "date", "ngspice", "positive", "negative",
                            "units", "figures"}, f"{SUMMARY.name}: not the pre-repair summary's keys"
-    for key in ("generated_by", "ngspice", "positive", "negative"):
-        assert got[key] == frozen[key], f"summary: {key} differs from {SUMMARY.name}"
-    assert got["base"]["units"] == frozen["units"], f"summary: the base design's units differ from {SUMMARY.name}"
-    assert got["base"]["figures"] == frozen["figures"], f"summary: the base design's figures differ from {SUMMARY.name}"
+    return frozen
+
+
+def compared_parts(got: dict, frozen: dict) -> dict:
+    """{part: (as analysed, as frozen)} for each part of the summary held to the frozen copy."""
+    parts = {key: (got[key], frozen[key]) for key in ("generated_by", "ngspice", "positive", "negative")}
+    parts.update({f"base {key}": (got["base"][key], frozen[key]) for key in ("units", "figures")})
+    return parts
+
+
+def test_the_analysis_gives_the_frozen_summary_within_the_tolerance(recorded):
+    study, run = recorded
+    frozen = frozen_summary()
+    got = json.loads(json.dumps(summary(study)))
+    assert (got["command"], got["state"], got["date"]) == (run["command"], run["state"], run["date"])
+    for part, (mine, theirs) in compared_parts(got, frozen).items():
+        assert_matches_record(mine, theirs, f"summary: {part} differs from {SUMMARY.name}")
+
+
+@pytest.mark.parametrize("path", [("positive", "tc1"), ("negative", "tc1"), ("base", "units", "rn", "r_unit"),
+                                  ("base", "figures", "sim", 0, "resolution"), ("base", "figures", "split", 10, "x")])
+@pytest.mark.parametrize("factor", [1 + 1e-9, 1 - 1e-9])
+def test_one_figure_moved_by_1e_9_fails(recorded, path, factor):
+    study, _ = recorded
+    frozen = frozen_summary()
+    got = json.loads(json.dumps(summary(study)))
+    *steps, last = path
+    place = got
+    for step in steps:
+        place = place[step]
+    place[last] *= factor
+
+    # Find the moved figure and no other
+    found = {part: result_differences(mine, theirs) for part, (mine, theirs) in compared_parts(got, frozen).items()}
+    part = " ".join(path[:2]) if path[0] == "base" else path[0]
+    inside = path[2:] if path[0] == "base" else path[1:]
+    where = "".join(f"[{step}]" if isinstance(step, int) else f"/{step}" for step in inside)
+    assert {key: len(lines) for key, lines in found.items() if lines} == {part: 1}
+    assert found[part][0].startswith(f"{where}: "), found[part]
+    with pytest.raises(AssertionError, match=re.escape(where)):
+        assert_matches_record(*compared_parts(got, frozen)[part], f"summary: {part}")
 
 
 def test_sweep_deck_writes_every_deck_of_the_recorded_run():

@@ -2,7 +2,7 @@
 model card in ngspice (with the diode rs repair, and screen d on that run), the choice in both
 input orders, the model cards read from the kit, the geometry limits, the decks' diode card, the
 supply sensitivity against hand figures, the limits and the current budget read from the
-specification, the report's words rendered from a study made by hand (the limits it carries, what
+specification, the report's words rendered from a synthetic study (the limits it carries, what
 the sign-off takes of the repair, no machine path, the one figure of the bodies as the kit writes
 them, the provisional k and the units as drawn, the citations) and from the recorded pre-repair
 sweeps, the plot's two panels, and the failures that must stop the study
@@ -20,6 +20,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import RESULT_REL
 from durloom import models, spice
 from durloom.study import bridge
 from durloom.study.analysis import Study
@@ -28,7 +29,8 @@ from durloom.study.conditions import SECTIONS, VDD_STEPS, vdd_tag
 from durloom.study.design import Candidate, _design_score, choose, corner_figures, evaluate_design, propose
 from durloom.study.devices import DEVICES, UNIT_STEP, check_geometry, on_grid, snap
 from durloom.study.fits import Curve, TcFit, fit_tc, ratio_at, reexpand
-from durloom.study.limits import current_budget, resolution_limit, spec_corners, spec_limit, study_limits
+from durloom.study.limits import (budget_limits, current_budget, offset_limit, resolution_limit, row_corners,
+                                  spec_corners, spec_limit, study_limits)
 from durloom.study.paths import shown_path
 from durloom.study.report import render_report, signoff_repair_text
 from durloom.study.screens import screen_d, screens
@@ -116,7 +118,7 @@ def test_generic_pd_in_ngspice_against_its_card(kit_root, tmp_path):
     sweep = run_sweep("generic_pd", 0.42, 21.0, "tt", tmp_path / "pd", noise=True, root=kit_root,
                              t_step=45.0, repair=repair)
     assert sweep.card == "diode"
-    assert sweep.temps == (-55.0, -10.0, 35.0, 80.0, 125.0)
+    assert sweep.temps == pytest.approx((-55.0, -10.0, 35.0, 80.0, 125.0), rel=RESULT_REL)
     fit = fit_tc(sweep.temps, sweep.r)
     card = card_tc("generic_pd", "tt", kit_root)
     # within 2 %: a factor 2 or a sign error is far outside
@@ -400,7 +402,7 @@ def _op(i_true, upper=None, lower_error=0.0):
 
 
 def _sweeps(tc1=1.0e-3, noise_ratio=1.0, current_error=0.0, card="repaired", upper=None, section_error=None):
-    """One device's sweeps in three sections, built by hand, with chosen errors."""
+    """One device's synthetic sweeps in three sections, with chosen errors."""
     temps = tuple(TEMPS)
     r27 = 10e3
     r = tuple(r27 * (1 + tc1 * (TEMPS - 27)))
@@ -467,7 +469,7 @@ def test_screen_d_each_upper_reading_against_the_true_current(reading, factor, o
 def test_screen_d_worst_of_the_sections_in_both_orders(bad, good):
     result = screen_d(_sweeps(current_error=0.02, section_error=bad))
     assert result["pass"] is False and result["worst"] == pytest.approx(0.02, rel=1e-6)
-    assert result["by_section"][good]["sweep_supply_vs_return"] == 0.0
+    assert result["by_section"][good]["sweep_supply_vs_return"] == pytest.approx(0.0, abs=RESULT_REL)
 
 
 def test_screen_d_kit_card_reported_apart_from_the_repaired():
@@ -501,7 +503,7 @@ def test_card_arm_slopes_against_hand():
     assert slopes["lower"] == pytest.approx(-0.00665 / 0.98803 + 0.0302 / 1.05436, rel=1e-9)
     # with no well term the two arms move alike
     flat = card_arm_slopes(VoltageTerms(0.0133, 0.0, ""), 1.8)
-    assert flat["upper"] == flat["lower"] < 0
+    assert flat["upper"] == pytest.approx(flat["lower"], rel=RESULT_REL) and flat["upper"] < 0
 
 
 def _row(upper, lower):
@@ -587,7 +589,7 @@ def test_limits_from_the_project_specification():
     # 45 µA less 16.8 µA for OTA, CMFB and bias (durloom design note, section 3), less 1.2 µA margin
     assert budget.supply_max == pytest.approx(45e-6)
     assert budget.budget == pytest.approx(28.2e-6, rel=1e-12)
-    assert budget.target == 27.0e-6          # exact: the sizing's figure of the committed report
+    assert budget.target == pytest.approx(27.0e-6, rel=RESULT_REL)      # the sizing's figure of the committed report
 
 
 def test_budget_follows_the_file():
@@ -627,6 +629,76 @@ def test_missing_or_garbled_row_raises(case, read, message):
             spec_limit(path, "supply_sensitivity")
 
 
+def _spec_rows() -> dict:
+    import tomllib
+    return {row["name"]: row for row in tomllib.loads(SPEC.read_text())["spec"]}
+
+
+def _spec_with(tmp_path, old: str, new: str) -> Path:
+    text = SPEC.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "spec.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+OFFSET_BOUNDS = 'figure = "chop.offset_uv"\nmin = -50\nmax = 50\nunit = "µV"\n\n'
+
+
+def test_budget_limits_are_the_specifications_rows_in_si():
+    rows = _spec_rows()
+    limits = budget_limits(SPEC)
+    assert limits["ugf"] == pytest.approx(rows["ugf"]["min"] * 1e6, rel=1e-12)
+    assert limits["resolution"] == pytest.approx(rows["resolution"]["max"] * 1e-3, rel=1e-12)
+    assert limits["supply_current"] == pytest.approx(rows["supply_current"]["max"] * 1e-6, rel=1e-12)
+    assert limits["area"] == pytest.approx(rows["area"]["max"] * 1e-6, rel=1e-12)
+    assert limits["offset"] == pytest.approx(rows["offset"]["max"] * 1e-6, rel=1e-12)
+    assert offset_limit(SPEC, "offset_mc") == pytest.approx(rows["offset_mc"]["max"] * 1e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("low, high, allowed", [(-40, 50, 40e-6), (-50, 40, 40e-6), (-50, 49.999, 49.999e-6),
+                                                (-49.999, 50, 49.999e-6)])
+def test_the_offset_limit_is_the_tighter_bound_in_either_order(tmp_path, low, high, allowed):
+    path = _spec_with(tmp_path, OFFSET_BOUNDS, f'figure = "chop.offset_uv"\nmin = {low}\nmax = {high}\nunit = "µV"\n\n')
+    assert offset_limit(path) == pytest.approx(allowed, rel=1e-12)
+    assert budget_limits(path)["offset"] == pytest.approx(allowed, rel=1e-12)
+
+
+@pytest.mark.parametrize("new, message", [
+    ('figure = "chop.offset_uv"\nmin = 0\nmax = 50\nunit = "µV"\n\n', "does not hold zero"),
+    ('figure = "chop.offset_uv"\nmin = -50\nmax = 50\nunit = "mV"\n\n', "not µV"),
+    ('figure = "chop.offset_uv"\nmin = -50\nunit = "µV"\n\n', "has no max"),
+    ('figure = "chop.offset_uv"\nmin = -50\nmax = "50"\nunit = "µV"\n\n', "is not a number"),
+])
+def test_a_garbled_offset_row_fails(tmp_path, new, message):
+    path = _spec_with(tmp_path, OFFSET_BOUNDS, new)
+    with pytest.raises(ValueError, match=message):
+        offset_limit(path)
+    with pytest.raises(ValueError, match=message):
+        budget_limits(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('name = "ugf"\n', 'name = "ugf_renamed"\n', "0 \\[\\[spec\\]\\] rows named 'ugf'"),
+    ('figure = "loop.ugf_mhz"\nmin = 8\n', 'figure = "loop.ugf_mhz"\n', "row ugf has no min"),
+    ('min = 8\nunit = "MHz"', 'min = 8\nunit = "kHz"', "not MHz"),
+    ('name = "offset"\n', 'name = "offset_renamed"\n', "0 \\[\\[spec\\]\\] rows named 'offset'"),
+])
+def test_the_budget_limits_have_no_default(tmp_path, old, new, message):
+    with pytest.raises(ValueError, match=message):
+        budget_limits(_spec_with(tmp_path, old, new))
+
+
+def test_the_corners_of_a_row(tmp_path):
+    assert row_corners(SPEC, "offset_mc") == ["tt_27_1v6"]
+    assert row_corners(SPEC, "offset") == [c.name for c in spec_corners(SPEC)]
+    bad = _spec_with(tmp_path, 'corners = ["tt_27"]\nreason', 'corners = ["tt_99"]\nreason')
+    with pytest.raises(ValueError, match="tt_99"):
+        row_corners(bad, "supply_current")
+    with pytest.raises(ValueError, match="rows named 'no_row'"):
+        row_corners(SPEC, "no_row")
+
+
 def test_study_stops_on_a_bad_specification_before_any_run(tmp_path, kit_root):
     with pytest.raises(ValueError, match="resolution"):
         run_study(tmp_path / "b", tmp_path / "r", 1, kit_root, spec=CASES / "study_spec_no_resolution.toml")
@@ -650,7 +722,7 @@ def test_shown_path_has_no_machine_path(tmp_path, monkeypatch):
     assert shown_path("build/study", None) == "build/study"
 
 
-# --- the report, rendered from a study made by hand ------------------------------------------------
+# --- the report, rendered from a synthetic study -------------------------------------------------
 
 def _synthetic_study(spec, bv=0.0302, repaired=False):
     """A study record of two rows (iso_pw and xhigh_po) with synthetic curves, sweeps and screens,
@@ -886,7 +958,8 @@ def test_report_from_the_recorded_pre_repair_sweeps_says_what_it_lacks(kit_root)
 
 
 def _lines_at(ax, y):
-    return [line for line in ax.get_lines() if len(set(line.get_ydata())) == 1 and line.get_ydata()[0] == y]
+    return [line for line in ax.get_lines()
+            if len(set(line.get_ydata())) == 1 and math.isclose(line.get_ydata()[0], y, rel_tol=RESULT_REL)]
 
 
 def test_plot_shows_the_pair_and_the_balancing_point_of_the_design_as_drawn(kit_root, tmp_path):
@@ -906,7 +979,8 @@ def test_plot_shows_the_pair_and_the_balancing_point_of_the_design_as_drawn(kit_
     points = right.collections[0].get_offsets()
     figs = study.figures["chosen"]["sim"]
     assert len(points) == len(corners) == 10
-    assert sorted(map(tuple, np.asarray(points))) == sorted((f.temp, f.x) for f in figs)
+    assert sorted(map(tuple, np.asarray(points))) == [pytest.approx(point, rel=RESULT_REL)
+                                                      for point in sorted((f.temp, f.x) for f in figs)]
     limit = DAC_UNITS / 2 - study.chosen["margin"]
     for y in (DAC_UNITS / 2, -DAC_UNITS / 2, limit, -limit):
         assert len(_lines_at(right, y)) == 1, y

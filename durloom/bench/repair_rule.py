@@ -1,16 +1,4 @@
-"""Which sign-off benches must run with the project's model repairs, and whether they do.
-
-A bench whose cells hold iso_pw, xhigh_po or generic_pd simulates a device that the project
-repairs (durloom design note, section 4): the diode rs repair (iso_pw, generic_pd) and the
-resistor body repair (xhigh_po, iso_pw), durloom.models.NEEDS_REPAIR. Under a plain deck the
-sign-off writes the kit's models first, and its resistor models whole, so neither repair can take
-effect: such a bench must be a command bench that runs `durloom.bench.repaired` (durloom design
-note, section 7), which includes model_repairs.spice first and leaves the kit's resistor models
-out. This module reads the sign-off
-configuration and the cells' schematic netlists and lists every bench that breaks the rule.
-
-    python -m durloom.bench.repair_rule signoff/frontend.toml     exit 1 and one line per fault
-"""
+"""Model repair rule for sign-off benches."""
 
 from __future__ import annotations
 

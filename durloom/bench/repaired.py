@@ -1,31 +1,4 @@
-"""Run one bench deck under the sign-off's header with the project's model repairs in force.
-
-    python -m durloom.bench.repaired benches/tb_bridge.spice            (as a sign-off command)
-    python -m durloom.bench.repaired benches/tb_bridge.spice --card kit  (the kit's cards as is)
-
-The sign-off writes the kit's model files first in a plain deck, and ngspice keeps the first
-definition of a subcircuit, so a repair included after them does nothing (durloom design note,
-section 4). A bench whose cells hold iso_pw, xhigh_po or generic_pd is therefore a command bench
-(durloom design note, section 7) that runs this module. It works in the run folder that the
-sign-off gives ($SIGNOFF_DIR), writes every repair there from the kit's own files
-(durloom.models.model_repairs: the diode rs repair and the resistor body repair), and runs the
-deck, whose first three includes are, in this order:
-
-    .include model_repairs.spice       the repairs (comments only with --card kit)
-    .include header.spice              $SIGNOFF_HEADER: models, temperature, vdd, seed
-    .include cells.spice               $SIGNOFF_NETLIST: the extracted cells
-
-ngspice reads the deck with the header's lines in place of its include (the deck in the run
-folder shows them), and, with the repairs, the header's line that includes the kit's
-models_resistors.spice left out as a comment: model_repairs.spice holds that file whole with the
-two bodies repaired, and ngspice 45 cannot read both (it cannot redefine a subcircuit that holds
-`.param` lines). The run's log must show every repair in force (durloom.models.check_repairs_taken).
-
-The deck writes its figures with one `print NAME ... > figures.txt` line; this module reads that
-file strictly and prints `name = value` lines, which the sign-off judges. Any failure (a missing
-variable or file, an ngspice error, a repair not in force, a missing or garbled figure) exits
-non-zero with one line on stderr: a figure that was not computed is never printed.
-"""
+"""Bench runner with the model repairs in force."""
 
 from __future__ import annotations
 

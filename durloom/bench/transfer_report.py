@@ -1,14 +1,4 @@
-"""reports/bridge_rdac.md: the bridge transfer and RDAC benches' figures at every corner, from a
-sign-off run, with the bridge and DAC supply current at tt 27 °C and what it leaves of the
-supply_current row for the OTA, CMFB and bias.
-
-    python -m durloom.bench.transfer_report --runs build/signoff/frontend/spec --out reports/bridge_rdac.md
-
-It reads each bench's figures.txt in the sign-off's run folders (<runs>/<bench>/<corner>/), for
-every corner of the specification; a missing folder, file or figure, or a value that is not a
-finite number, stops it with the corner and the file named. The words say what the benches do
-(benches/tb_bridge_rdac.spice, benches/tb_rdac.spice; durloom design note, section 7).
-"""
+"""Bridge and RDAC transfer report."""
 
 from __future__ import annotations
 

@@ -1,17 +1,4 @@
-"""bridge: the Wheatstone bridge of the front end (durloom design note, section 2), from res_array only.
-
-    vdd - Rp - sump - Rn - vss        vdd - Rn - sumn - Rp - vss
-
-One array holds the two Rp (iso_pw in a deep n-well whose terminal is vdd), one the two Rn
-(xhigh_po on the substrate, whose p+ ring is vss, the only tap of the substrate). In each
-array the resistor of arm p is label A and that of arm n label B, interdigitated ABBA..., so
-that a gradient moves both arms alike. Both arrays put their bottom tracks in one order
-(vdd, sump, sumn, vss) and stand side by side with those tracks at one height; straight met2
-joins them, and the joins carry the port labels in the top cell.
-
-Every size, the number of units and their series or parallel connection come from the
-schematic's netlist; this module chooses only the placement.
-"""
+"""Bridge block."""
 
 from __future__ import annotations
 
@@ -19,6 +6,7 @@ from dataclasses import dataclass
 
 from ..layout.array_netlist import array_from_netlist
 from ..layout.geometry import Pin, box, snap, union
+from ..layout.limits import check_extent
 from ..layout.magic import render
 from ..layout.record import Layout, LayoutError
 from ..layout.resarray import TRACK, two_label_row
@@ -79,6 +67,7 @@ def bridge_layout(cell: str, sub: Subckt) -> Layout:
         pins.append(Pin(net, "metal2", join))
     labels = [(pin.name, pin.layer, pin.box) for pin in pins]
     bbox = union([rp.bbox, rn.bbox.moved(dx, dy)] + [b for _, b in shapes])
+    check_extent(cell, bbox.width, bbox.height, LayoutError)
 
     top = render("block.tcl.j2", name=cell, about="Rp array left, Rn array right",
                  instances=instances, shapes=shapes, labels=labels)

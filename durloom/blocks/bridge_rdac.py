@@ -1,29 +1,4 @@
-"""bridge_rdac: the Wheatstone bridge and the 3-bit RDAC with its CMOS switches (durloom design
-note, section 2), from the project's primitives only.
-
-    +----------------------------------------------------------------------------+
-    | RDAC array: 20 labels x 8 segments of xhigh_po, one row, ring vss           |
-    |   S + reverse(S), S = each label's first 4 segments, p and n alternating     |
-    |   bottom tracks: sump sumn vss, the switch nodes, the half units' mid nets   |
-    +----------------------------------------------------------------------------+
-      | met3 risers: sump sumn vss        | met3 risers: one per switch node
-    +---------------------------+   +------------------------------+
-    | bridge (bridge_layout)    |   | switch row: 19 inverters     |
-    | tracks vdd sump sumn vss  |===| vdd rail, outputs, vss rail  |
-    +---------------------------+   +------------------------------+
-      bit ports labelled on the gate strips at the bottom edge
-
-The RDAC's resistors are one res_array: each DAC unit is a label, a chain from its switch node
-to its summing node; each half-LSB unit is two labels, switch node to the mid net and mid net to
-the summing node. Each label lies in two mirrored chunks, so every label's centroid is the row's
-centre and a gradient moves both sides alike. The bridge is drawn by bridge_layout and placed
-below the RDAC's tracks, beside the switch row; its vss track meets the row's vss rail and its
-vdd track reaches the vdd rail by met2. Every link that crosses met2 tracks rises on met3, with
-a via2 only where it lands: met3 carries nothing else in this cell.
-
-Sizes, segment counts and which switch drives which chain come from the schematic's netlist
-(durloom design note, section 5); this module chooses only the placement and the wiring.
-"""
+"""Bridge and RDAC block."""
 
 from __future__ import annotations
 
@@ -33,6 +8,7 @@ from dataclasses import dataclass
 
 from ..layout.array_netlist import array_from_netlist
 from ..layout.geometry import Box, Pin, box, snap, union
+from ..layout.limits import check_extent
 from ..layout.magic import render
 from ..layout.record import Layout, LayoutError
 from ..layout.resarray import ArrayRecord
@@ -267,6 +243,7 @@ def draw_bridge_rdac(cell: str, sub: Subckt) -> BridgeRdac:
     cells = (f"{array.name}_dev", array.name, *bridge.cells, f"{row.nfet.name}_dev", row.nfet.name,
              f"{row.pfet.name}_dev", row.pfet.name, cell)
     bbox = union([a_box, b_box, row.bbox] + [b for _, b in shapes])
+    check_extent(cell, bbox.width, bbox.height, LayoutError)
     parts = ((array, ax, ay), (bridge, bx, by),
              *((rec, c, y) for c in row.centres for rec, y in ((row.nfet, row.n_y), (row.pfet, row.p_y))))
     layout = Layout(cell=cell, tcl=tcl, cells=cells, bbox=bbox, pins=tuple(pins), parts=parts)

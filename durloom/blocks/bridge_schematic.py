@@ -1,14 +1,4 @@
-"""The `bridge` cell's xschem schematic, written from the resistor study's chosen units.
-
-    python -m durloom.blocks.bridge_schematic --study reports/resistor_study.json --out xschem/bridge.sch
-
-The bridge (durloom design note, section 2) is two arms, vdd - Rp - sump - Rn - vss and
-vdd - Rn - sumn - Rp - vss. Each resistor is a chain of equal series units; the study's summary
-(its "units" record: device, w, l and count of Rp's and Rn's units at the chosen scale) gives
-them. Rp is iso_pw with its deep n-well terminal at vdd; Rn is xhigh_po of the study's width with
-its substrate terminal at vss. The layout generator (durloom/blocks/bridge.py) reads every size
-from this schematic's netlist, so the schematic is the one place the values are drawn.
-"""
+"""Bridge schematic writer."""
 
 from __future__ import annotations
 

@@ -1,20 +1,4 @@
-"""The `rdac` schematic and symbol (xschem), written from the resistor study's DAC unit.
-
-    python -m durloom.blocks.rdac_schematic --study reports/resistor_study.json --out xschem
-
-The 3-bit RDAC of the front end (durloom design note, section 2; the paper, sections II.A and
-III.A): per side 8 DAC units and a half-LSB unit, each from its own switch node to the side's
-summing node (sump, sumn). A DAC unit is a chain of the study's DAC segments (xhigh_po, the
-negative-TC type, its "dac_unit" record: width, length and count); the half-LSB unit is two such
-chains in series (twice the resistance, half the step). Every switch node is driven by a CMOS
-inverter (pfet_01v8 to vdd, nfet_01v8 to vss): a unit's far end is the inverse of its bit, so
-d = 1 ties the unit to vss and d = 0 to vdd. The p side's half unit takes dh; the n side's takes
-dh through one more inverter, so that the two half units always sit on opposite rails. The
-xhigh_po substrate terminals and the nfets' bodies are vss, the pfets' bodies vdd.
-
-The switch sizes are this module's (SWITCH_N, SWITCH_P): minimum length, so that the on-resistance
-stays a small fraction of the megohm unit at every corner (the `rdac` bench prints it).
-"""
+"""RDAC schematic and symbol writer."""
 
 from __future__ import annotations
 

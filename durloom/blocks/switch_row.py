@@ -1,26 +1,4 @@
-"""switch_row: the RDAC's CMOS switches, one inverter per switch node, in a row.
-
-Each inverter is an nfet below a pfet, both from `durloom.layout.fet` with the sizes the
-schematic gives (durloom design note, section 5):
-
-    met2 vdd rail          the pfets' source bars, joined
-    pfet                   n-well ring, its left met1 strapped (via1, met2) up to the vdd rail
-    met1 pfet gate bar
-    met2 output bar        the nfet's drain bar and the pfet's drain bar are one bar
-    nfet                   p+ ring on the substrate, its left met1 strapped down to the vss rail
-    met1 nfet gate bar
-    met2 vss rail          the nfets' source bars, joined
-    met1 gate strips       down to the row's bottom edge, where a bit port is labelled
-
-A met1 strip left of each inverter joins its two gate bars and, for a gate that is a port, runs
-on down across the vss rail to the row's bottom edge. Two neighbours on one gate (dh drives the
-p side's half unit and the inverter that makes dhb) share the right one's strip. An output that
-drives the next inverter's gates (dhb) runs along its bar to that inverter's strip, with a via1.
-Every other output is a switch node: the parent lands a riser on its bar.
-
-The rings are spaced for the n-well rule (nwell.2a, 1.27 µm between separate wells); each pfet
-keeps its own well.
-"""
+"""RDAC switch row."""
 
 from __future__ import annotations
 
@@ -28,6 +6,7 @@ from dataclasses import dataclass
 
 from ..layout.fet import FetRecord, fet_from_netlist
 from ..layout.geometry import Box, box, snap, union
+from ..layout.limits import check_count
 from ..layout.record import LayoutError
 from ..netlist import Device, Subckt
 
@@ -120,6 +99,7 @@ def switch_row(name: str, inverters: tuple, ports: set, x0: float, vss_y: float,
     """
     if not inverters:
         raise LayoutError(f"{name}: no switches to place")
+    check_count(f"{name}: switches", len(inverters), LayoutError)
     nfet = _one_cell(f"{name}_mn", [i.nfet for i in inverters], gate="bottom", drain="top",
                      source="bottom")
     pfet = _one_cell(f"{name}_mp", [i.pfet for i in inverters], gate="bottom", drain="bottom",

@@ -1,8 +1,4 @@
-"""A res_array whose labels are resistors of the schematic (durloom design note, section 5).
-
-Device, W, L, the number of units and series or parallel all come from the netlist; the caller
-chooses only the pattern, the dummies and which nets each label joins.
-"""
+"""Resistor array from the schematic."""
 
 from __future__ import annotations
 

@@ -1,12 +1,4 @@
-"""Lay out one cell from its schematic's netlist.
-
-    python -m durloom.layout.build CELL --netlist build/netlist/CELL.spice --build build
-
-Each cell maps to its generator in the one registry, durloom.cells. The generator reads every
-device size from the netlist (durloom design note, section 5) and chooses only the placement
-(pattern, dummies, wiring); LVS then holds layout and schematic together. Exit 1 with a message
-on any failure.
-"""
+"""Lay out one cell from its netlist."""
 
 from __future__ import annotations
 
@@ -16,6 +8,7 @@ from pathlib import Path
 
 from ..cells import GENERATORS
 from ..netlist import NetlistError, read_netlist
+from .limits import check_extent
 from .magic import MagicError, run_magic
 from .record import Layout, LayoutError
 from .resarray import ResArrayError
@@ -33,6 +26,7 @@ def build_cell(cell: str, netlist: Path, build: Path) -> Layout:
     if pinned != ports:
         raise LayoutError(f"{cell}: the layout labels {sorted(pinned)}, the schematic's ports "
                           f"are {sorted(ports)}")
+    check_extent(f"{cell}: the layout", layout.bbox.width, layout.bbox.height, LayoutError)
     run_magic(cell, layout.tcl, list(layout.cells), build)
     return layout
 

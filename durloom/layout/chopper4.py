@@ -1,34 +1,4 @@
-"""chopper4: four equal switches that pass (a, b) to (c, d): on phi1 a-c and b-d, on phi2 a-d and
-b-c. Each switch is one nfet unit drawn by durloom.layout.fet, gate and drain on top, source
-below, in its own tap ring on the substrate (the body, net vss).
-
-Floor plan (x to the right, y up; the pattern "1243" shown, one row):
-
-    met2  d      ............[d riser]..............[d riser]   level 2 of the top channel
-    met2  c      [c riser]............[c riser]..........        level 1
-    met2  phi1 ======================   phi2 ======================   level 0: one height
-    row          S1 (a-c)   S2 (b-d)   S4 (b-c)   S3 (a-d)
-    met2  b                 ======================                 level 0 of the bottom channel
-    met2  a      ==============================================    level 1
-
-Switch 1 is a-c on phi1, 2 is b-d on phi1, 3 is a-d on phi2, 4 is b-c on phi2. The pattern
-"1243" reads as its own mirror when phi1 and phi2, c and d are swapped (1 <-> 3, 2 <-> 4): the
-phi1 half and the phi2 half are one drawing moved by two unit pitches. So each clock has the
-same track, the same two gate risers, and is crossed by the same signals: its own units' drain
-bars (one c, one d) inside the units, and one c and one d drain riser under its track. Why the
-clocks share one height: a clock stacked above the other would climb one pitch further and cross
-the other's track; the offset row sees the difference between the two phases' injected charge
-(durloom design note, section 6; architecture, section 3, "Chopper charge injection").
-
-Each unit's terminal reaches its net's met2 track by a met1 riser with a via1 at both ends, as in
-durloom.layout.unit_rows (same offsets Q and widths): the gate riser at the unit's centre less Q,
-the drain riser at the centre plus Q, the source riser at the centre. The tracks carry the port
-labels, painted in this (top) cell; vss is labelled on the first unit's left ring met1.
-
-Not done: a transmission gate (pfet units with phi1b and phi2b in a second row); dummy units at
-the row's ends (the end units see a neighbour on one side only); nf > 1 fingers under l = 0.26 µm
-(fet refuses them).
-"""
+"""Four-switch chopper primitive."""
 
 from __future__ import annotations
 
@@ -37,6 +7,7 @@ from dataclasses import dataclass
 from ..netlist import Subckt
 from .fet import FetRecord, fet, fet_rules
 from .geometry import Box, Pin, box, snap, union
+from .limits import check_extent
 from .magic import render
 from .record import Layout, LayoutError
 from .unit_rows import CLEAR, GAP, PITCH, Q, RISER, TRACK, VIA_END, Placed, check_nets, \
@@ -193,6 +164,7 @@ def chopper4(name: str, device: str, w: float, l: float, nf: int = 1, pattern: s
                  + [Pin(nets["vss"], "metal1", body)])
     shapes = [(layer, b) for _, layer, b in wires] + [("metal1", body)]
     bbox = union([unit.bbox.moved(x, 0.0) for x in xs] + [b for _, b in shapes])
+    check_extent(f"chopper4 {name}", bbox.width, bbox.height, ChopperError)
     tcl = unit.tcl + render(
         "block.tcl.j2", name=name,
         about=f"chopper4 {pattern}, {device} W {w} L {l} nf {nf}, pitch {pitch} um",

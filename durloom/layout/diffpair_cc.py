@@ -1,32 +1,4 @@
-"""diffpair_cc: a common-centroid differential pair of two equal transistors A and B, in units
-laid out by a pattern, with dummy units at both ends of every row and a guard ring around all.
-
-    ----------------- guard ring (ptap for nfets, ntap in an n-well for pfets): b -----------------
-    |  channel 2   met2 tracks: row 1's gates and drains (ga gb da db) and s            straps  |
-    |  row 1       D  B  A  A  B  D        pattern "ABBA/BAAB": rows bottom up,           | | |  |
-    |  channel 1   tracks: row 0's gates and drains, row 1's sources                      | | |  |
-    |  row 0       D  A  B  B  A  D        split at "/"                                   | | |  |
-    |  channel 0   track: row 0's sources (s)                                            | | |  |
-    ---------------------------------------------------------------------------------------------
-
-A unit is one fet cell (durloom.layout.fet) of nf fingers of width w, in its own tap ring; all
-units, dummies included, are placements of that one cell on one column grid, wired by
-durloom.layout.unit_rows. The units of a label are wired in parallel: A's gates to ga, drains to
-da; B's to gb and db; every source to s. A dummy unit's gate, drain and source go to s, so that
-LVS drops it. The bodies are the units' rings and the guard ring: one net b, through the
-substrate for nfets, through one n-well over the whole pair for pfets.
-
-Cells (a layout rule finds the pair by them, durloom design note, section 6):
-    <name>            the top: the two below, and the port labels on met1
-    <name>_pair       every transistor of the pair and its wiring (units <name>_unit)
-    <name>_ring       the guard ring, around <name>_pair's bounding box
-
-The pattern: rows of the letters A and B, split by "/", every row as long, A and B equally many.
-In one row the pattern must read the same from either end (ABBA, ABBAABBA): each label's units
-then lie mirrored about the row's centre, and their centroids coincide. With several rows the
-centroids of A and B, by column and row, must coincide (ABBA/BAAB). A gradient across the pair,
-to first order, then shifts A and B alike.
-"""
+"""Common-centroid differential pair."""
 
 from __future__ import annotations
 
@@ -36,6 +8,7 @@ from ..netlist import Subckt
 from .fet import FetRecord, fet, fet_rules
 from .geometry import Box, Pin, union
 from .guard_ring import GuardRing, guard_ring
+from .limits import check_count
 from .magic import render
 from .record import Layout, LayoutError
 from .unit_rows import Placed, Row, RowStack, check_nets, kit_device, kit_transistors, unit_rows
@@ -161,6 +134,7 @@ def diffpair_cc(
     if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 1:
         raise DiffPairError(f"dummies = {dummies!r}: a whole number, 1 or more (a row without "
                             "end dummies leaves its end units with one neighbour)")
+    check_count("dummies", dummies, DiffPairError)
     if not isinstance(ring, bool):
         raise DiffPairError(f"ring = {ring!r}: True or False")
     nets = check_nets(nets, PORTS, DiffPairError)

@@ -1,46 +1,4 @@
-"""fet: one kit MOS transistor of nf fingers, drawn by Magic's generator inside its own tap ring,
-with met1 and met2 straps that bring gate, drain and source out on the sides asked for.
-
-Floor plan (x to the right, y up, origin at the centre of the ring; gate "top", drain "top",
-source "bottom" shown):
-
-    met2 drain bar        track 1 on top: drain stubs (met2) rise over the gate
-    met1 gate bar         track 0 on top: the gate strap runs up from the contact row
-    ----- tap ring -----  p+ on the substrate (nfet) or n+ in the n-well (pfet): the body
-    |  gate contacts   |  one row, on the gate's side (the generator's topc or botc)
-    |  S D S ... D S   |  contact columns, fingers between them; met1 column over each
-    ----- tap ring -----
-    met2 source bar       track 0 at the bottom: source stubs (met2) drop from the columns
-
-Magic's generator (sky130A.tcl, procedures sky130_fd_pr__nfet_01v8_draw and the others, mos_draw,
-mos_device, guard_ring) draws the fingers, one row of gate contacts, an li, mcon and met1
-column over every diffusion contact, and the ring with mcon and met1 on its left and right
-sides. It joins nothing: the straps are painted in the fet's own cell. The gate contacts are
-joined by a met1 plate that runs from the contact row across the ring (which has no met1 on
-that side) to the gate bar. Each diffusion column gets a via1 at the end facing its net's side
-and a met2 stub from there to its net's bar, across the gate plate where the two share a side.
-The body is the ring's met1 on the left (a label) and on the right (same net).
-
-Columns alternate source, drain, source from the left, so that with nf even both outer
-diffusions are source and the drain carries the smaller junction. Dummies are extra fingers of
-the same generator call at each end, sharing the diffusion: a dummy's columns go to the net of
-the end column beside them (the source, or with nf odd the drain on the right), and its gate is
-tied by met1 to its outer column, so that gate, drain and source are one net and LVS drops it.
-
-The geometry below restates the generator's parameters and rules (its ruleset: contact 0.17 µm,
-gate to diffusion contact 0.145 µm, gate to poly contact 0.275 µm, 0.32 µm for the pfets); the
-rendered Tcl reads the generator's parameters back, holds the device cell's bounding box and
-every met1 terminal to the record, and stops on a difference, so that a kit update cannot move
-the wiring unseen.
-
-An nfet's ring taps the substrate, and two nets that both tap it are one net in LVS: in a parent
-every nfet's body is the one substrate net (an nfet on another body needs a deep n-well, not
-done). A pfet's ring taps only its n-well; its cell alone leaves the substrate untied.
-
-Not done: drain and source on one side (it needs a third metal); nf + 2 dummies above 1 with l
-under 0.26 µm (the generator then alternates the gate contacts between top and bottom, its
-min_allc); m above 1 (rows of devices); a device without its ring; other kit devices.
-"""
+"""Base FET primitive."""
 
 from __future__ import annotations
 
@@ -49,6 +7,7 @@ from dataclasses import dataclass
 
 from ..netlist import Subckt
 from .geometry import Box, Pin, box, on_grid, snap, union
+from .limits import check_count, check_extent, check_length
 from .magic import render
 from .record import LayoutError
 
@@ -155,6 +114,7 @@ def _check_size(device: str, what: str, value, least: float) -> None:
         raise FetError(f"{device}: {what} = {value!r} µm is not a finite positive number")
     if value < least - 1e-9:
         raise FetError(f"{device}: {what} = {value} µm is below the minimum {least} µm")
+    check_length(f"{device}: {what}", value, FetError, per_finger=what == "w")
     # Half of w and l must stay on the 5 nm grid, or Magic rounds every edge of the finger.
     if not on_grid(value / 2):
         raise FetError(f"{device}: {what} = {value} µm is not a multiple of 10 nm")
@@ -163,6 +123,7 @@ def _check_size(device: str, what: str, value, least: float) -> None:
 def _whole(what: str, value, least: int) -> int:
     if isinstance(value, bool) or not isinstance(value, int) or value < least:
         raise FetError(f"{what} = {value!r}: a whole number, {least} or more")
+    check_count(what, value, FetError)
     return value
 
 
@@ -337,6 +298,7 @@ def fet(
             Pin(nets["body"], "metal1", ring_m1[0]))
     label_list = tuple((p.name, p.layer, p.box) for p in pins) if labels else ()
     bbox = union([ring_box] + [b for _, b in shapes])
+    check_extent(f"fet {name}", bbox.width, bbox.height, FetError)
 
     params = {
         "w": w, "l": l, "nf": fingers, "m": 1,

@@ -1,9 +1,4 @@
-"""Boxes, pins and the manufacturing grid. All coordinates in µm.
-
-SKY130 masks are written on a 5 nm grid; Magic's internal unit in the kit's set-up is the same
-5 nm. Every coordinate a generator hands to Magic goes through snap() so that no rounding
-happens inside Magic, where an off-grid edge would move silently.
-"""
+"""Boxes, pins and the mask grid."""
 
 from __future__ import annotations
 

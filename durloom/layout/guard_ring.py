@@ -1,33 +1,4 @@
-"""guard_ring: a closed ring of substrate or well tap around a box, painted by the primitive.
-
-    +---------------------------+   tap (p+ on the substrate, or n+ in the n-well), width w
-    | o   o   o   o   o   o   o |   licon and mcon, one of each at every o, at the pitch
-    |   +-------------------+   |   li over the tap, as wide as the tap
-    | o |                   | o |   met1 over the tap centre line, as wide as the tap and at
-    |   |        box        |   |        least 0.23 µm (mcon 0.17 µm plus 0.03 µm each side)
-    | o |                   | o |
-    |   +-------------------+   |   kind "ntap": the n-well covers the box and the ring, and
-    | o   o   o   o   o   o   o |        stands 0.18 µm beyond the tap (diff/tap.10)
-    +---------------------------+
-
-The box is the ring's inner tap edge. Contacts sit on the tap's centre line, each side's run
-centred on that side and kept one pitch from the corners, so that a corner's two neighbours stay a
-pitch apart and each contact has 0.12 µm of tap along the ring (licon.7; the kit's own ring,
-Magic's sky130::guard_ring, also leaves the corners bare). One mcon stands on each licon.
-
-Kit rules that set the limits (sky130A, as Magic's tech file states them):
-  tap width    0.17 µm: licon.1 (0.17 µm contact); a tap needs no enclosure across the ring
-               (licon.7 asks 0.12 µm in one direction only), and li.1 is 0.17 µm. The kit's own
-               ring is 0.17 µm wide.
-  pitch        0.36 µm: mcon 0.17 µm wide and 0.19 µm apart (mcon.2) over every licon, which
-               itself needs 0.17 + 0.17 µm (licon.2).
-The grid: the ring's centre line sits at half the width from the box, so the width is a multiple
-of 10 nm; the box's corners and the pitch are on the 5 nm grid.
-
-A ring alone holds no device: its one net is the substrate (ptap) or the well (ntap). Two nets
-that both tap the substrate are one net in LVS (durloom design note, section 4), so a ptap ring
-carries the substrate's one ground.
-"""
+"""Tap guard ring primitive."""
 
 from __future__ import annotations
 
@@ -35,6 +6,7 @@ import math
 from dataclasses import dataclass
 
 from .geometry import Box, Pin, box, on_grid, snap, union
+from .limits import check_extent, check_length
 from .magic import render
 from .record import LayoutError
 
@@ -124,8 +96,12 @@ def guard_ring(
                              "negative; the corners are lower left, then upper right")
     if not all(on_grid(v) for v in corners):
         raise GuardRingError(f"box ({box.x0}, {box.y0}) - ({box.x1}, {box.y1}) µm is off the 5 nm grid")
+    check_length(f"guard ring {name}: box width", box.width, GuardRingError)
+    check_length(f"guard ring {name}: box height", box.height, GuardRingError)
     width = _number("width", width)
     pitch = _number("contact_pitch", contact_pitch)
+    check_length("width", width, GuardRingError)
+    check_length("contact_pitch", pitch, GuardRingError)
     if width < TAP_MIN - 1e-9:
         raise GuardRingError(f"width = {width} µm is below the kit's {TAP_MIN} µm for a contacted "
                              "tap (licon.1)")
@@ -140,6 +116,13 @@ def guard_ring(
 
     tap_layer, cont_layer, well_layer = KINDS[kind]
     half = snap(width / 2)
+    m_half = snap(max(width, METAL_MIN) / 2)
+
+    # Check the drawn extent before any contact is placed
+    reach = max(width + (WELL_OVER_TAP if well_layer else 0.0), half + m_half)
+    extent = box.grown(reach)
+    check_extent(f"guard ring {name}", extent.width, extent.height, GuardRingError)
+
     outer = box.grown(width)
     centre = box.grown(half)            # the tap's centre line
     # Each side's run stays a pitch from the corners' centre points.
@@ -161,7 +144,6 @@ def guard_ring(
         return [Box(o.x0, o.y0, o.x1, i.y0), Box(o.x0, i.y1, o.x1, o.y1),
                 Box(o.x0, i.y0, i.x0, i.y1), Box(i.x1, i.y0, o.x1, i.y1)]
 
-    m_half = snap(max(width, METAL_MIN) / 2)
     m_outer, m_inner = centre.grown(m_half), centre.grown(-m_half)
     shapes = []
     if well_layer:

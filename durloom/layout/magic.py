@@ -1,15 +1,4 @@
-"""Render Magic Tcl from the jinja2 templates in templates/, and run Magic in batch.
-
-One Magic process per top cell, in the cell's own run folder build/cells/CELL/, where the
-script and Magic's log stay for reading. It writes build/mag/*.mag (the top cell and the
-cells under it, all named after the top so that cells built in parallel never share a file)
-and build/gds/CELL.gds.
-
-Magic reports most mistakes (an unknown layer, a generator's refusal) as text and carries on,
-so the run is judged on its text as well as on its exit code: a line that looks like an error
-and is not on the short list of known harmless lines fails the build, and so does a missing
-or stale output file.
-"""
+"""Magic script rendering and batch runs."""
 
 from __future__ import annotations
 

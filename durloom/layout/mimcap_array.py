@@ -1,32 +1,4 @@
-"""mimcap_array: two capacitors A and B made of identical cap_mim_m3_1 units in a common-centroid
-grid, with a ring of dummy units and a p+ tap ring on the substrate (durloom design note,
-section 6).
-
-Floor plan (x to the right, y up; unit (row 0, column 0) is the lower-left dummy):
-
-    D D D D D D        row rows+1: dummies
-    D A B B A D        each active row: its units, then a channel above it holding four met4
-    D B A A B D          tracks (a_top, b_top, a_bot, b_bot from the bottom), full width
-    D D D D D D        row 0: dummies
-  a_bot a_top ... b_top b_bot   met5 spines: A's on the left, B's on the right, mirror images
-
-Magic's generator draws one unit (`magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1`, its
-parameters in a dict, nx = ny = 1); every unit is an instance of that one cell. The unit's top
-plate is the generator's met4 over the capacitor; its bottom plate is met3 with the generator's
-via3 column on the right. A met4 pad widens that column so that a via4 can land on it.
-
-Equal wire per unit: every active unit has the same two met5 stubs, one from a via4 on its top
-plate and one from a via4 on its bottom pad, both running up across the whole channel above its
-row; each drops a via4 only on the track of its net. Every stub therefore has the same length
-and crosses the same four tracks, whichever capacitor it belongs to. A's tracks run from their
-spines on the left to the right edge of the array, B's from the left edge to their spines on
-the right: the same length, mirrored. Dummies have their two plates joined by met4 over the
-unit, so LVS drops them; they are not tied to any port (see the report's open items).
-
-The unit geometry below restates the generator's procedures (Magic's sky130A.tcl,
-sky130::sky130_fd_pr__cap_mim_m3_1_draw, cap_draw and cap_device); the rendered Tcl checks the
-device cell's box against it and stops on a difference.
-"""
+"""Common-centroid MIM capacitor array."""
 
 from __future__ import annotations
 
@@ -38,12 +10,14 @@ from pathlib import Path
 
 from .geometry import Box, Pin, snap, union
 from .guard_ring import guard_ring
+from .limits import check_count, check_extent
 from .magic import render
 from .record import Layout, LayoutError
 
 __all__ = ["MimcapError", "DEVICE", "kit_limits", "UnitPlace", "MimcapRecord", "mimcap_array",
-           "parse_pattern", "centroids", "default_pattern", "unit_geometry", "mimcap_from_netlist",
-           "hand_capacitance"]
+           "parse_pattern", "centroids", "default_pattern", "unit_geometry", "check_unit",
+           "mimcap_from_netlist",
+           "hand_capacitance", "mimcap_unit", "unit_from_netlist"]
 
 DEVICE = "sky130_fd_pr__cap_mim_m3_1"
 _KIT_TCL = "libs.tech/magic/sky130A.tcl"
@@ -118,6 +92,7 @@ class UnitGeometry:
     half_w: float      # half the device box: met3 reaches ±half_w
     half_h: float
     cap: Box           # the capacitor (mimcap)
+    cap_contact: Box   # the capacitor contact (mimcc) under the top plate's met4
     top: Box           # the top plate's met4
     contact: Box       # the bottom contact's met4 strip
     via_y: float       # both via4 centres
@@ -150,7 +125,8 @@ def unit_geometry(w: float, l: float) -> UnitGeometry:
               snap(via_y + M4_PAD / 2))
     right = max(half_w, pad.x1, bot_via_x + M5 / 2)
     left = min(-half_w, top_via_x - M5 / 2)
-    return UnitGeometry(w=w, l=l, half_w=half_w, half_h=half_h, cap=cap, top=top,
+    return UnitGeometry(w=w, l=l, half_w=half_w, half_h=half_h, cap=cap,
+                        cap_contact=cap.grown(-_CAP_SURROUND), top=top,
                         contact=contact, via_y=via_y, top_via_x=top_via_x, bot_via_x=bot_via_x,
                         pad=pad, right=snap(right), left=snap(left))
 
@@ -162,6 +138,7 @@ def parse_pattern(pattern: str, rows: int, columns: int) -> tuple:
     for name, v in (("rows", rows), ("columns", columns)):
         if isinstance(v, bool) or not isinstance(v, int) or v < 1:
             raise MimcapError(f"{name} = {v!r}: an empty grid (a whole number of 1 or more needed)")
+        check_count(name, v, MimcapError)
     lines = tuple(pattern.split("/"))
     if len(lines) != rows or any(len(r) != columns for r in lines):
         raise MimcapError(f"pattern {pattern!r} is not {rows} rows of {columns} units")
@@ -188,9 +165,15 @@ def centroids(lines: tuple) -> dict:
 
 
 def default_pattern(rows: int, columns: int) -> str:
-    """ABBA/BAAB…: each row mirror-symmetric, rows alternating; needs an even column count."""
-    if columns % 2 or columns < 2 or rows < 1:
+    """ABBA/BAAB… where the columns divide by four, else a checkerboard of an even row count."""
+    if columns % 2 or columns < 2 or rows < 1 or (columns % 4 and rows % 2):
         raise MimcapError(f"no default common-centroid pattern for {rows} x {columns}")
+    check_count("rows", rows, MimcapError)
+    check_count("columns", columns, MimcapError)
+
+    # A mirrored row of 4n+2 columns holds unequal counts, so those grids alternate A and B.
+    if columns % 4:
+        return "/".join("".join("AB"[(r + c) % 2] for c in range(columns)) for r in range(rows))
     row = "".join("AB"[((c if c < columns // 2 else columns - 1 - c)) % 2]
                   for c in range(columns))
     other = row.translate(str.maketrans("AB", "BA"))
@@ -228,9 +211,8 @@ class MimcapRecord:
                       bbox=self.bbox, pins=self.pins)
 
 
-def mimcap_array(name: str, w: float, l: float, rows: int, columns: int,
-                 pattern: str | None = None, kit_root: str | os.PathLike | None = None) -> MimcapRecord:
-    """Units of w × l µm in rows × columns (dummies not counted), placed as the pattern says."""
+def check_unit(w: float, l: float, kit_root: str | os.PathLike | None = None) -> None:
+    """Refuse a unit that the kit's generator would clamp, or one off the grid."""
     for what, v in (("w", w), ("l", l)):
         if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
             raise MimcapError(f"unit {what} = {v!r} µm is not a finite number")
@@ -243,6 +225,12 @@ def mimcap_array(name: str, w: float, l: float, rows: int, columns: int,
                           f"{limits['wmax']} x {limits['lmax']} µm (wmax, lmax)")
     if snap(w) != w or snap(l) != l:
         raise MimcapError(f"unit {w} x {l} µm is off the 5 nm grid")
+
+
+def mimcap_array(name: str, w: float, l: float, rows: int, columns: int,
+                 pattern: str | None = None, kit_root: str | os.PathLike | None = None) -> MimcapRecord:
+    """Units of w × l µm in rows × columns (dummies not counted), placed as the pattern says."""
+    check_unit(w, l, kit_root)
     if pattern is None:
         pattern = default_pattern(rows, columns)
     lines = parse_pattern(pattern, rows, columns)
@@ -254,6 +242,8 @@ def mimcap_array(name: str, w: float, l: float, rows: int, columns: int,
     px = snap(g.right - g.left + COLUMN_GAP)
     channel = 2 * CHANNEL_CLEAR + (len(TRACKS) - 1) * TRACK_PITCH + M4_PAD
     py = snap(2 * g.half_h + channel)
+    check_extent(f"mimcap_array {name}: the units with their dummy ring",
+                 (columns + 1) * px + g.right - g.left, (rows + 1) * py + 2 * g.half_h, MimcapError)
     grid = ["D" * (columns + 2)] + ["D" + line + "D" for line in lines] + ["D" * (columns + 2)]
     units = []
     for r, line in enumerate(grid):
@@ -368,3 +358,57 @@ def hand_capacitance(w: float, l: float, units: int, ca: float, dw: float) -> fl
     if w <= 0 or l <= 0 or ca <= 0 or units < 1:
         raise MimcapError(f"no capacitor of w={w}, l={l}, ca={ca}, {units} units")
     return units * ca * (w + dw) * (l + dw)
+
+
+# A probe's met4 tab: a capacitor contact of 0.6 µm plus met4's 5 nm surround, reaching 1 µm
+# beyond the bottom plate so that its label lies over no met3.
+TAB = 0.61
+TAB_ONTO_CONTACT = 0.605
+TAB_REACH = 1.00
+
+
+def mimcap_unit(name: str, w: float, l: float, probe_contact: Box | None = None,
+                kit_root: str | os.PathLike | None = None) -> Layout:
+    """One unit as the array draws it, with ports top (its met4 over the top plate) and bot (the
+    met4 strip of its bottom contact).
+
+    With probe_contact (a box in the unit's coordinates) the cell is a probe of the extraction,
+    not a cell to use. The generator's met4 over the top plate is erased, the capacitor contact
+    is drawn again as that box only, and top leaves on a met4 tab over the box's left end."""
+    check_unit(w, l, kit_root)
+    g = unit_geometry(w, l)
+    device_box = Box(-g.half_w, -g.half_h, g.half_w, g.half_h)
+    top = Pin("top", "metal4", g.top)
+    if probe_contact is not None:
+        inside = g.cap_contact
+        if not (inside.x0 <= probe_contact.x0 < probe_contact.x1 <= inside.x1
+                and inside.y0 <= probe_contact.y0 < probe_contact.y1 <= inside.y1):
+            raise MimcapError(f"{name}: the probe's contact {probe_contact} is not within the "
+                              f"capacitor contact's place {inside}")
+        top = Pin("top", "metal4", Box(snap(-g.half_w - TAB_REACH), snap(probe_contact.cy - TAB / 2),
+                                       snap(probe_contact.x0 + TAB_ONTO_CONTACT),
+                                       snap(probe_contact.cy + TAB / 2)))
+    pins = (top, Pin("bot", "metal4", g.contact))
+    tcl = render("mimcap_unit.tcl.j2", name=name, device=DEVICE, w=w, l=l, device_box=device_box,
+                 erase=g.top if probe_contact is not None else None, contact=probe_contact,
+                 shapes=[(p.layer, p.box) for p in pins],
+                 labels=[(p.name, p.layer, p.box) for p in pins])
+    return Layout(cell=name, tcl=tcl, cells=(f"{name}_unit", name),
+                  bbox=union([device_box] + [p.box for p in pins]), pins=pins)
+
+
+def unit_from_netlist(sub, cell: str, probe_contact: Box | None = None, kit_root=None) -> Layout:
+    """The one-unit test cell from its schematic: ports top and bot, one cap_mim_m3_1 of MF 1."""
+    caps = [d for d in sub.devices if d.model.lower() == DEVICE]
+    others = [d.name for d in sub.devices if d.model.lower() != DEVICE]
+    if others or len(caps) != 1:
+        raise MimcapError(f"{cell}: the schematic must hold exactly one {DEVICE} and nothing else; "
+                          f"found {len(caps)} capacitors and {others or 'no other devices'}")
+    cap = caps[0]
+    if tuple(cap.nodes) != ("top", "bot"):
+        raise MimcapError(f"{cell}: the unit must run from top (c0) to bot (c1); the schematic "
+                          f"has {' '.join(cap.nodes)}")
+    if cap.m != 1 or cap.w is None or cap.l is None:
+        raise MimcapError(f"{cell}: one unit of given W and L needed; the schematic has W={cap.w} "
+                          f"L={cap.l} MF={cap.m}")
+    return mimcap_unit(cell, cap.w, cap.l, probe_contact=probe_contact, kit_root=kit_root)

@@ -1,40 +1,4 @@
-"""mirror_cascode: the simple (four-transistor) cascode current mirror, its input
-diode-connected at both levels, the reference and output units interdigitated so that they share
-the gradient.
-
-            iin                   iout
-             |                     |
-         +---+                     |
-         |  M3 ||--+-------------|| M4     cascodes: cascode w, l; gates on iin
-         +--|  |   |   iin         |
-             |  n1 |               | n2
-         +---+                     |
-         |  M1 ||--+-------------|| M2     mirror: w, l; gates on n1
-         +--|                      |
-             s                     s       the rail; bodies on b
-
-M1 and M3 are the input (label A), M2 and M4 the output (label B). The output is `ratio` times
-the input, unit for unit: the input has k units in each row, the output ratio k. Rows (durloom
-.layout.unit_rows), bottom up:
-
-    channel 2    iin, iout, s     row 1's gates and drains (the dummies' on s)
-    row 1        D  cascode units in the pattern  D
-    channel 1    n1, n2, s        row 0's gates and drains, row 1's sources: one set of tracks
-    row 0        D  mirror units in the pattern  D
-    channel 0    s                row 0's sources
-
-Both rows take one pattern, so each cascode stands over the mirror unit it carries. The default
-pattern puts the input's units at the centre and reads the same from either end, so the input's
-and the output's centroids coincide: ratio even, one input unit (1:4 is BBABB); ratio odd, two
-(1:1 is ABBA, 1:3 BABBBBAB). Dummy units at both ends of each row have gate, drain and source on s.
-
-The simple form is chosen: its input sits two VGS above s, and its output needs VGS + VDS,sat
-(2 VGS - VT) to keep M2 and M4 saturated. The low-voltage (wide-swing) form gains a VT of output
-swing but needs a bias for the cascodes' gates, which this primitive does not draw.
-
-Cells: <name> the top (ports iin, iout, s, b labelled on met1), <name>_rows the units and their
-wiring, <name>_mirror and <name>_cascode the two fet cells.
-"""
+"""Cascode current mirror primitive."""
 
 from __future__ import annotations
 
@@ -43,6 +7,7 @@ from dataclasses import dataclass
 from ..netlist import Subckt
 from .fet import FetRecord, fet, fet_rules
 from .geometry import Box, Pin
+from .limits import check_count
 from .magic import render
 from .record import Layout, LayoutError
 from .unit_rows import Placed, Row, RowStack, check_nets, kit_device, kit_transistors, unit_rows
@@ -92,6 +57,7 @@ class Mirror:
 def _whole(what: str, value, least: int) -> int:
     if isinstance(value, bool) or not isinstance(value, int) or value < least:
         raise MirrorError(f"{what} = {value!r}: a whole number, {least} or more")
+    check_count(what, value, MirrorError)
     return value
 
 

@@ -1,9 +1,4 @@
-"""The record that every cell generator returns, and the error it raises.
-
-A generator is a function of the cell's name and its schematic subcircuit (durloom design note,
-section 5); it returns a Layout: the Magic Tcl that draws the cell and every cell below it, the
-cells to save (the top last), the bounding box and the labelled pins.
-"""
+"""Layout record and its error."""
 
 from __future__ import annotations
 

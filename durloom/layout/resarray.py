@@ -1,39 +1,4 @@
-"""res_array: a row of identical kit resistors, interdigitated by label, with dummies at both
-ends, one shared guard ring, and its own wiring. The pattern reads the same from either end
-(ABBA, ABBAABBA): each label's units sit mirrored about the row's centre.
-
-Floor plan (x to the right, y up, origin at the centre of the row):
-
-    top tracks (met2)      label ends that land on top, each on a full-width track
-                           inner nets of series chains that land on top, packed into rows
-    ----- guard ring -----
-    | D  A  B  B  A  D |   units: vertical bodies at pitch w + spacing; met1 pads at both ends
-    ----- guard ring -----
-    bottom tracks (met2)   every port net of the array (label ends, the ring's net), full width
-                           inner nets of series chains that land below, packed into rows
-
-Magic's generator draws all units, dummies included, as one device cell with nx units and one
-ring (`guard 1`): for poly resistors a p+ tap ring on the substrate, for iso_pw the deep n-well
-with its n-well and n-tap ring. The ring's net is the body terminal of every unit (the substrate
-for poly, the deep n-well for iso_pw), and the dummies have both ends tied to it, so that LVS
-drops them. Met1 stubs run from each pad straight out across the ring to the tracks; a via1
-joins a stub to the track of its net. A label end that lands on top also gets a met1 riser at
-the left, outside the ring, down to its bottom track, so that a block finds every port at the
-bottom.
-
-A port net keeps a track across the whole cell, because a parent cell reaches it from the side.
-An inner net of a series chain is no port: nothing outside the array reaches it, and met2 beyond
-its outermost stubs would carry no current and only take a row. Its met2 therefore spans its own
-stubs and no more, and inner nets share a row wherever their spans keep the row spacing apart
-(pack_rows). A label laid out in two mirrored chunks (AABB...BBAA) then costs one row for its
-long net from the left chunk to the right one, and its short nets between neighbours fit on rows
-that other nets already hold.
-
-The unit geometry below restates the kit generator's own parameters (Magic's sky130A.tcl,
-procedures sky130_fd_pr__res_xhigh_po_*_draw, sky130_fd_pr__res_iso_pw_draw, res_draw,
-res_device and guard_ring); the rendered Tcl checks Magic's result against it and stops on a
-difference, so a kit update cannot shift the wiring unseen.
-"""
+"""Resistor array primitive."""
 
 from __future__ import annotations
 
@@ -42,6 +7,7 @@ from collections import Counter
 from dataclasses import dataclass
 
 from .geometry import Box, Pin, box, on_grid, snap, union
+from .limits import check_count, check_extent, check_length
 from .magic import render
 
 __all__ = ["ResArrayError", "DeviceRules", "device_rules", "ArrayRecord", "Track", "res_array",
@@ -73,6 +39,8 @@ class DeviceRules:
     ring_kind: str          # "ptap" on the substrate, "ntap" on deep n-well
 
 
+# Restate the generator's unit geometry (sky130A.tcl, res_draw and guard_ring). The rendered Tcl
+# checks Magic's result against it and stops on a difference, so a kit update cannot move the wiring.
 _CONTACT = 0.17
 _POLY_WIDTHS = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}
 
@@ -328,6 +296,8 @@ def res_array(
         raise ResArrayError(f"{device}: w = {w} µm is below the minimum {rules.w_min} µm")
     if l < rules.l_min - 1e-9:
         raise ResArrayError(f"{device}: l = {l} µm is below the minimum {rules.l_min} µm")
+    check_length(f"{device}: w", w, ResArrayError)
+    check_length(f"{device}: l", l, ResArrayError)
     for value, what in ((w, "w"), (l, "l")):
         # The row is centred on the origin: half of every size must stay on the 5 nm grid.
         if not on_grid(value / 2):
@@ -335,9 +305,11 @@ def res_array(
     if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
         raise ResArrayError(f"dummies = {dummies!r}: a whole number of units, 0 or more")
     _check_pattern(pattern)
+    check_count("units with dummies", len(pattern) + 2 * dummies, ResArrayError)
     spacing = rules.spacing if spacing is None else spacing
     if spacing <= 0 or not on_grid(spacing / 2):
         raise ResArrayError(f"spacing = {spacing} µm: positive and a multiple of 10 nm")
+    check_length("spacing", spacing, ResArrayError)
     label_set = sorted(set(pattern))
     if set(connect) != set(label_set):
         raise ResArrayError(f"connect names labels {sorted(connect)}, the pattern has {label_set}")
@@ -496,6 +468,7 @@ def res_array(
                  for net in bottom_ports)
     label_list = tuple((pin.name, pin.layer, pin.box) for pin in pins) if labels else ()
     bbox = union([ring_box] + [b for _, b in shapes])
+    check_extent(f"res_array {name}", bbox.width, bbox.height, ResArrayError)
 
     params = {"w": w, "l": l, "nx": n, "m": 1, "guard": 1, "res_spacing": spacing,
               "viagl": 100, "viagr": 100, "viagt": 0, "viagb": 0}

@@ -1,5 +1,4 @@
-"""Test cells of the primitives: each primitive drawn alone at a size, with its own DRC and LVS
-items in the sign-off (durloom design note, section 6)."""
+"""Test cells of the primitives."""
 
 from __future__ import annotations
 
@@ -11,13 +10,14 @@ from .fet import fet_from_netlist, fet_rules
 from .geometry import Box, snap, union
 from .guard_ring import guard_ring
 from .magic import render
-from .mimcap_array import mimcap_from_netlist
+from .mimcap_array import mimcap_from_netlist, unit_from_netlist
 from .mirror_cascode import mirror_from_netlist
 from .record import Layout, LayoutError
 from .unit_rows import Placed
 
 __all__ = ["prim_res_array", "prim_res_array_rdac", "prim_fet", "prim_guard_ring",
-           "prim_diffpair_cc", "prim_mirror_cascode", "prim_chopper4", "prim_mimcap_array"]
+           "prim_diffpair_cc", "prim_mirror_cascode", "prim_chopper4", "prim_mimcap_array",
+           "prim_mimcap_unit"]
 
 
 def prim_res_array(cell: str, sub: Subckt, pattern: str) -> Layout:
@@ -109,6 +109,11 @@ def prim_mimcap_array(cell: str, sub: Subckt, pattern: str) -> Layout:
     """mimcap_array test cell: the schematic's two capacitors between ports a_top-a_bot and
     b_top-b_bot, a ring of dummy units, a p+ tap ring on vss."""
     return mimcap_from_netlist(sub, cell, pattern).layout()
+
+
+def prim_mimcap_unit(cell: str, sub: Subckt) -> Layout:
+    """One bare mimcap_array unit between ports top and bot, with its met4 over the top plate."""
+    return unit_from_netlist(sub, cell)
 
 
 def prim_chopper4(cell: str, sub: Subckt) -> Layout:

@@ -1,32 +1,4 @@
-"""unit_rows: rows of fet units on one column grid, with met2 tracks between the rows and met1
-straps at the right that join each net's tracks. The common-centroid pair and the cascode mirror
-are drawn with it.
-
-Floor plan (x to the right, y up; two rows shown):
-
-    channel 2   met2 tracks: row 1's gate and drain nets
-    row 1       units, each a fet cell (its own tap ring): gate and drain bars on top, source below
-    channel 1   met2 tracks: row 0's gate and drain nets, row 1's source nets
-    row 0       units
-    channel 0   met2 tracks: row 0's source nets
-                                                              | | | met1 straps, one per net,
-                                                              right of the units
-
-Every unit is one placement of its row's fet cell (durloom.layout.fet), drawn with gate and
-drain on top and source at the bottom. A unit's terminal reaches its net's track by a met1 riser
-0.26 µm wide: the gate riser rises from the gate bar (met1) at the unit's centre less Q, the
-drain riser from a via1 on the drain bar at the centre plus Q, the source riser drops from a via1
-on the source bar at the centre. A via1 joins each riser to its track; a riser crosses the other
-tracks of its channel in met1 under their met2. All rows share one column pitch, so a channel's
-risers from below (centre ± Q) and from above (centre) never meet.
-
-A net's tracks in different channels are joined by its strap; a strap is also where a parent
-labels the net. The rows' bodies are the units' rings: on the substrate for nfets (one net
-through the substrate), in n-wells for pfets, which a well painted over the whole stack joins.
-
-The caller chooses each unit's label and the nets of each label; dummies are a label whose three
-terminals go to one net, so that LVS drops them.
-"""
+"""Rows of FET units and their tracks."""
 
 from __future__ import annotations
 
@@ -34,6 +6,7 @@ from dataclasses import dataclass
 
 from .fet import FetRecord, fet_rules
 from .geometry import Box, box, snap, union
+from .limits import check_count, check_extent
 from .magic import render
 from .record import LayoutError
 
@@ -120,6 +93,7 @@ def unit_rows(name: str, rows: list, order: tuple, well: bool) -> tuple:
     if len(count) != 1:
         raise LayoutError(f"{name}: rows of {sorted(count)} units; every row has as many units")
     n = count.pop()
+    check_count(f"{name}: units", n * len(rows), LayoutError)
     for r in rows:
         sides = {t: r.unit.sides[t] for t in TERMINAL_SIDES}
         if sides != TERMINAL_SIDES:
@@ -163,6 +137,10 @@ def unit_rows(name: str, rows: list, order: tuple, well: bool) -> tuple:
     units_x1 = max(snap(xs[-1] + r.unit.bbox.x1) for r in rows)
     used = [net for net in order if any(net in t for t in tracks)]
     strap_x = {net: snap(units_x1 + CLEAR + k * PITCH) for k, net in enumerate(used)}
+
+    # Check the stack's extent before the wiring is traced
+    right = max(units_x1, *(x + TRACK for x in strap_x.values()))
+    check_extent(f"row stack {name}", right - units_x0, top, LayoutError)
 
     shapes: list = []
 

@@ -1,27 +1,4 @@
-"""Repairs of the kit's model text that the project's decks load before the kit's models.
-
-Two repairs, each generated at run time from the kit's own file under $PDK_ROOT and never
-committed, each changing only named tokens of text cut strictly out of that file:
-
-- the diode rs repair (durloom.models.diodes): pw2dn's and pd2nw's `rs = {900*1e-12}`, which
-  ngspice 45 divides by an area in µm² and so breaks Kirchhoff's current law, set to 0
-  (models_diodes.spice; `diode_rs_repair`, `diode_rs_repair.spice`). It redefines the two
-  subcircuits: ngspice keeps the first definition, so it comes before the kit's models.
-- the resistor body repair (durloom.models.bodies): xhigh_po's card TC, which ngspice 45 drops on
-  its body `r = {expression of v()}`, written into that expression with temper about the card's
-  tnom, and `noisy=1` on the bodies of xhigh_po and iso_pw, which ngspice otherwise reads as
-  noiseless (models_resistors.spice; `body_repair`, `resistor_body_repair.spice`). It replaces
-  the kit's whole models_resistors.spice: ngspice 45 cannot redefine a subcircuit that holds
-  `.param` lines, so the deck must not load the kit's file as well.
-
-`model_repairs` writes both into `model_repairs.spice`, the one file a deck includes before the
-kit's models; the deck then loads the kit's section without models_resistors.spice (`model_lines`,
-or the sign-off's header through `leave_out_kit_resistors`). `check_repairs_taken` checks a run
-for all of it (ALL_REPAIRED_SUBCKTS), `check_repair_taken` for the diode repair alone.
-A changed, missing or doubled kit text raises a ModelRepairError (DiodeRepairError is the same
-class, the name the diode repair's callers use; BodyRepairError is the body repair's own).
-The strict cut both share is durloom.models.cut; the deck side is durloom.models.deck.
-"""
+"""Repairs of the kit's model text."""
 
 from durloom.models.bodies import (BODY_ELEMENT, BODY_KIT, BODY_REPAIR_FILE, ISO_PW, KIT_RESISTOR_FILE, NOISY,
                                    REPAIRED_BODIES, RESBODY_KIT, XHIGH_PO, BodyCut, BodyRepairError, body_repair,

@@ -1,11 +1,4 @@
-"""The strict cut that every repair of the kit's model text shares.
-
-A repair copies whole subcircuits out of one kit file and changes named tokens in them. This
-module finds the kit file (under `root`, else $PDK_ROOT), cuts one subcircuit from `.subckt` to
-its `.ends`, splits a cut into statements, and writes a generated file. A missing kit file, a
-missing or doubled subcircuit, or one without its `.ends` raises the repair's error: a changed kit
-is looked at again, not repaired blindly.
-"""
+"""Strict cut of the kit's model text."""
 
 from __future__ import annotations
 

@@ -1,14 +1,4 @@
-"""A repair file in a deck: the line that loads it, the kit's resistor file left out, and the check
-that a run took a redefinition.
-
-ngspice keeps the first definition of a subcircuit and ignores a later one with a warning
-("redefinition of .subckt NAME, ignored"). A repair that redefines (the diode repair) therefore
-takes effect only when it is included before the first line that loads the kit's models, and a
-run shows it in force when ngspice reported every repaired subcircuit as an ignored redefinition.
-A repair that replaces a kit file (the resistor body repair) takes effect only when the deck does
-not load that kit file at all: `leave_out_kit_resistors` turns its line into a comment and
-`kit_resistor_lines` finds any line that still loads it.
-"""
+"""Repair files in a deck."""
 
 from __future__ import annotations
 

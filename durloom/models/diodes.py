@@ -1,24 +1,4 @@
-"""The diode rs repair: the kit's pw2dn and pd2nw subcircuits with their rs set to 0.
-
-The kit's parasitic junctions pw2dn (isolated p-well to deep n-well: iso_pw,
-the 16 V drain-extended FETs) and pd2nw (p+ diffusion to n-well: generic_pd) carry
-`rs = {900*1e-12}` in their `.model diodeint` (libs.tech/combined/continuous/models_diodes.spice).
-ngspice 45 divides that series resistance by the instance area, which the kit passes in µm² as a
-plain number: about 1e-11 ohm for a resistor unit, a conductance near 1e11 S beside 100 kohm
-resistors. The solution then breaks Kirchhoff's current law by microamperes at every terminal away
-from 0 V, with SPARSE and with KLU (design review, "Met on the way: iso_pw breaks Kirchhoff's
-current law"). A series resistance of 1e-11 ohm in a reverse-biased junction has no physical effect,
-so the repair sets it to 0 and leaves every other line of the two subcircuits as the kit wrote it.
-
-ngspice keeps the first definition of a subcircuit and ignores a later one with a warning
-("redefinition of .subckt ..., ignored"). The repair file therefore takes effect only when it is
-included before the kit's `.lib` line; `repair_include` gives that line. The file is generated at
-run time from the kit under $PDK_ROOT and is never committed: no kit text is kept in the repository.
-
-The cut is strict (durloom.models.cut). A missing kit file, a missing or doubled subcircuit, or an
-rs line that is not exactly the expected one, exactly once, raises DiodeRepairError: a changed kit
-must be looked at again, not repaired blindly.
-"""
+"""Diode rs repair."""
 
 from __future__ import annotations
 

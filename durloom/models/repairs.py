@@ -1,15 +1,4 @@
-"""Every repair of the kit's model text in one file, the kit's models to load beside it, the check
-that a run took it, and the devices that need it.
-
-`model_repairs` writes `model_repairs.spice`: the diode rs repair (durloom.models.diodes), which
-redefines two subcircuits of the kit's models_diodes.spice, and the resistor body repair
-(durloom.models.bodies), which replaces the kit's models_resistors.spice whole. A deck includes it
-before the kit's models and loads the kit's section without models_resistors.spice:
-`model_lines(section)` gives those lines for the project's decks (the form the sign-off's header
-has), and durloom.models.leave_out_kit_resistors turns the sign-off's header into them.
-`check_repairs_taken` with ALL_REPAIRED_SUBCKTS shows the whole file in force in a run. Either
-repair's error stops the whole file: nothing is written unless both cut cleanly.
-"""
+"""Model repair file and its checks."""
 
 from __future__ import annotations
 

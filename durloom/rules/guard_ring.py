@@ -1,31 +1,4 @@
-"""guard_ring: every device of a differential pair lies inside a closed tap ring of its kind.
-
-A pair is a cell whose name ends in `_pair` (the diffpair primitive puts its transistors there).
-Each placed instance of it is checked in its top cell's coordinates. Its devices are its gate
-regions, poly AND diff anywhere below the pair cell. A gate is a pfet's when it overlaps nwell,
-an nfet's otherwise. The nfet gates need a p-tap ring (tap AND psdm), the pfet gates an n-tap
-ring (tap AND nsdm). The ring is taken from the whole top cell, so that it may be drawn in the
-parent, in a `<cell>_ring` subcell or anywhere else.
-
-A ring is closed when its merged tap polygon has a hole, and it holds the pair when one such
-polygon's holes contain every gate of the kind. A gap of any width opens the hole; sides that
-meet only at a corner do too (the merge keeps kissing corners apart): tap that touches at a point
-is no ring. Tap beside the pair, a ring around some of the gates, and a ring of the other kind
-are misses.
-
-Layers (sky130A): nwell 64/20, diff 65/20, tap 65/44, poly 66/20, nsdm 93/44, psdm 94/20, as
-the kit's KLayout layer properties and DRC deck name them ($PDK_ROOT/sky130A/libs.tech/klayout/,
-tech/sky130A.lyp and drc/sky130A_mr.drc) and as Magic writes them (the fet test cells' own rings
-pass, tests/test_guard_ring_rule.py). The ring's licon 66/44, li 67/20 and met1 68/20 are not
-checked here: whether the ring is tied to its net is LVS's.
-
-    python -m durloom.rules.guard_ring build/gds/*.gds
-
-Exit 0: every pair inside its ring, one count line on stdout. Exit 1: one line per miss on
-stdout, each with "guard ring missing or open around pair", "guard ring of the wrong kind around
-pair" or "has no gate (poly over diff)". Exit 2: a GDS that is missing or cannot be read, or no
-klayout module; one line on stderr each. No line of a clean run holds a miss phrase.
-"""
+"""Guard-ring rule for differential pairs."""
 
 from __future__ import annotations
 

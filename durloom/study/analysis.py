@@ -1,11 +1,4 @@
-"""Everything after the runs: from the sweep records (durloom.study.sweeps) and what the study reads
-of the specification and the kit (Inputs, read_inputs), fit, screen, choose, size and take the
-supply terms (analyse), into the Study record that the report, the plot and the JSON files are
-written from; and the summary that reports/resistor_study.json holds.
-
-analyse reads no file and runs nothing, so the analysis can run again from recorded sweeps:
-tests/test_study_split.py does so from the sweeps of a recorded run.
-"""
+"""Analysis of the study's sweeps."""
 
 from __future__ import annotations
 

@@ -1,16 +1,4 @@
-"""The paper's bridge equations: the resistors' temperature model, the bridge output, the DAC's
-balancing point, the RDAC-loaded TC and the thermal-noise resolution.
-
-Source: "A 0.25 mm²-Resistor-Based Temperature Sensor With an Inaccuracy of 0.12 °C (3σ) From
--55 °C to 125 °C" (Pan and Makinwa, IEEE JSSC 2018), section II.A, equations (1) and (2), and
-section II.B, equations (5), (6) and (7). Units are SI throughout: ohms, 1/K, volts, seconds,
-kelvin.
-
-Sign convention: a TC keeps its sign. The paper's Rn is non-silicided n-poly, whose TC1 is
-negative, so TCn1 enters equation (7) as a negative number and TCp1,new - TCn1 adds the two
-magnitudes. Passing the magnitude of a negative TC (the sign trap) gives a resolution about three
-times worse with the paper's own values.
-"""
+"""Bridge equations of the paper (Pan and Makinwa, JSSC 2018)."""
 
 from __future__ import annotations
 
@@ -97,6 +85,9 @@ def resolution(rp: float, rn: float, rdac: float, tcp1: float, tcn1: float, vdd:
         raise ValueError(f"ota_noise is a share of noise power and cannot be negative, got {ota_noise}")
     r1 = rdac1(rp, rn, rdac)
     r_new = rp * r1 / (rp + r1)
+
+    # Take tcn1 with its sign, negative for Rn, so that the difference adds both magnitudes.
+    # Passing its magnitude makes the resolution about three times worse with the paper's values.
     sensitivity = tcp1_new(rp, r1, tcp1, tcn1) - tcn1
     if sensitivity <= 0:
         raise ValueError(f"TCp1,new - TCn1 = {sensitivity:.3g}/K: the bridge has no positive sensitivity")

@@ -1,43 +1,4 @@
-"""The front end's budget against the resistor scale k: bridge and DAC, Cint, OTA current, noise, area.
-
-durloom design note, section 3; the plan's rule "The integrator's budget decides the design".
-Every resistor of the study's base design (k = 1: the least worst-corner resolution at the study's
-current target) is multiplied by k. X does not move; the bridge and DAC current and the DAC step
-fall by 1/k, the resistors' noise resolution rises by √k, the resistor area grows by k. For each k
-and each usable output window of the OTA (per side), each figure is taken at its own worst corner,
-and the corner is named:
-
-- DAC step: VDD / (8 RDAC) at each corner; the largest.
-- Cint (drawn, at the kit's nominal MIM density): the integrator holds `steps` DAC steps over one
-  clock `t_clk` within the window at every corner, C(corner) = Cint · ca(corner) / ca(nom), so
-  Cint = steps · t_clk · max over corners of (I_step · ca(nom) / ca) / window.
-- OTA current for the UGF with Cint as load: gm = 2π · f_ugf · (1 + ugf_margin) · Cint · ca / ca(nom)
-  per side at the hottest corner with the highest MIM density; the OTA's current is
-  2 gm / (gm/I) for its two sides, gm/I the current-reuse pair's at that temperature. `ibias` is a
-  constant current from a neighbour, so this current also flows at tt 27 °C.
-- Total at tt 27 °C: bridge and DAC (with the ½-LSB unit) / k + OTA + CMFB and bias.
-- Resolution (equation (7) of the paper, through the study's bridge-only figure, times √k) at its
-  worst corner, (a) with the paper's 30 % OTA-noise allowance and (b) with the OTA's thermal noise
-  from the gm above: the share of noise power is γ / (gm · Rs), Rs = Rp‖Rn‖RDAC of one summing node
-  at that corner. Derivation: per side the resistors give 4kT/Rs of current noise; each side's
-  devices give 4kTγ/gm of input voltage noise, two sides in series for the difference; a
-  differential voltage v at the virtual grounds drives a differential current v/Rs; so
-  (2 · 4kTγ/(gm Rs²)) / (2 · 4kT/Rs) = γ/(gm Rs). Both carry the decimation filter's noise
-  bandwidth (sinc2, 1.33). Chopping removes the devices' flicker noise; the tails' and the CMFB's
-  noise is common mode.
-- Area: each resistor's units drawn at the base design's unit length, their count scaled by k,
-  each unit's footprint the array's pitch (w + spacing) times its drawn length with both heads
-  (the geometry res_array draws, durloom.layout.resarray), times `area_overhead` for rings,
-  dummies and tracks; the two Cint at the nominal MIM density times `cap_overhead`.
-- Chopper offset by hand: a mismatch Δq of the charge each edge injects at the two summing nodes,
-  demodulated by the output chopper, is a current 2 f_chop Δq into the integrator, the same as an
-  input offset V = 2 f_chop Δq Rs. Rs grows with k, so the offset per femtocoulomb grows with k.
-
-The choice: on a grid of k, under the design window, the k whose tightest margin (resolution
-against the resolution row, total current against the supply_current row, area against the area
-row) is largest; it must be at least `margin`. The resolution margin takes the worse of (a) and
-(b). The UGF's margin is the sizing's: the OTA is sized for f_ugf (1 + ugf_margin) at every k.
-"""
+"""Front-end budget against the resistor scale."""
 
 from __future__ import annotations
 
@@ -48,7 +9,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from durloom.layout.resarray import device_rules
-from durloom.study import bridge
 from durloom.study.limits import CAP_SECTIONS
 
 __all__ = ["BudgetError", "CornerValues", "Assumptions", "BudgetRow", "Choice", "mim_card", "mim_densities", "source_resistance",
@@ -85,11 +45,12 @@ class CornerValues:
 
 @dataclass(frozen=True)
 class Assumptions:
-    """Figures the budget takes as given; each is printed with the table."""
+    """Figures the budget takes as given; each is printed with the table. f_ugf is the ugf row's
+    minimum, read from the specification (durloom.study.limits.budget_limits)."""
 
+    f_ugf: float                  # Hz
     steps: float = 1.5            # DAC steps the integrator holds over one clock (codes n-1, n+1)
     t_clk: float = 2e-6           # s: one clock of the modulator (500 kHz)
-    f_ugf: float = 8e6            # Hz: the ugf row's minimum
     ugf_margin: float = 0.10      # the OTA is sized for f_ugf (1 + ugf_margin)
     gm_per_i: float = 31.0        # S/A: (gm_n + gm_p)/I of the current-reuse pair at 125 °C
     gm_temp: float = 125.0        # °C: the temperature that gm/I holds at
@@ -121,8 +82,9 @@ class BudgetRow:
     resolution_ota: float          # K rms, worst corner, the OTA's thermal noise from gm
     resolution_ota_corner: str
     ota_share: float               # γ/(gm Rs) at resolution_ota_corner
-    rs: float                      # ohm, Rp‖Rn‖RDAC at tt 27 °C (for the offset)
-    offset_per_fc: float           # V of input offset per fC of charge mismatch, at tt 27 °C
+    rs: float                      # ohm, Rp‖Rn‖RDAC at rs_corner (for the offset)
+    rs_corner: str                 # the corner where Rs is largest
+    offset_per_fc: float           # V of input offset per fC of charge mismatch, at rs_corner
     area_res: float                # µm²
     area_cap: float                # µm²
 
@@ -183,7 +145,7 @@ def mim_densities(root: str | os.PathLike | None = None, kit: str = "sky130A") -
 
 
 def resistor_area(units: dict, k: float, overhead: float, dac_units: int = 8) -> float:
-    """µm² of the bridge's and the DAC's resistors at scale k (an estimate; see the module's text).
+    """µm² of the bridge's and the DAC's resistors at scale k (an estimate, durloom design note, section 3).
 
     units: the study's unit records "rp", "rn" and "dac_unit", each with device, w, l and count
     (series units per resistor). Two Rp and two Rn; per side dac_units DAC units and the ½-LSB
@@ -223,8 +185,9 @@ def _check_corners(base: list[CornerValues], caps: dict) -> None:
 
 
 def budget_row(k: float, window: float, base: list[CornerValues], current_tt27: float, units: dict,
-               densities: dict, a: Assumptions = Assumptions(), nominal: str = "tt_27") -> BudgetRow:
-    """The figures at scale k and usable window `window` (V per side); see the module's text."""
+               densities: dict, a: Assumptions, nominal: str = "tt_27") -> BudgetRow:
+    """The figures at scale k and usable window `window` (V per side), each at its own worst corner
+    (durloom design note, section 3)."""
     k = _finite_positive("k", k)
     window = _finite_positive("window", window)
     current_tt27 = _finite_positive("current_tt27", current_tt27)
@@ -257,23 +220,27 @@ def budget_row(k: float, window: float, base: list[CornerValues], current_tt27: 
     ota = {c.corner: c.resolution_bridge * math.sqrt(k * (1 + share[c.corner]) * a.bandwidth) for c in base}
     paper_corner = max(paper, key=lambda n: (paper[n], n))
     ota_corner = max(ota, key=lambda n: (ota[n], n))
-    rs_nom = rs(by_name[nominal])
+
+    # Take the offset per fC at the largest source resistance
+    rs_corner = max(by_name, key=lambda n: (rs(by_name[n]), n))
+    rs_worst = rs(by_name[rs_corner])
+
     return BudgetRow(
         k=k, window=window, step=steps[step_corner], step_corner=step_corner, cint=cint,
         cint_corner=cint_corner, gm=gm, ugf_corner=ugf.corner, i_ota=i_ota, i_bridge_dac=i_bridge,
         i_total=i_total, resolution_paper=paper[paper_corner], resolution_paper_corner=paper_corner,
         resolution_ota=ota[ota_corner], resolution_ota_corner=ota_corner, ota_share=share[ota_corner],
-        rs=rs_nom, offset_per_fc=2 * a.f_chop * 1e-15 * rs_nom,
+        rs=rs_worst, rs_corner=rs_corner, offset_per_fc=2 * a.f_chop * 1e-15 * rs_worst,
         area_res=resistor_area(units, k, a.area_overhead, a.dac_units),
         area_cap=2 * cint / nom * a.cap_overhead)
 
 
-def budget_table(base, current_tt27, units, densities, a: Assumptions = Assumptions(),
+def budget_table(base, current_tt27, units, densities, a: Assumptions,
                  ks=K_TABLE, windows=WINDOWS) -> list[BudgetRow]:
     return [budget_row(k, w, base, current_tt27, units, densities, a) for w in windows for k in ks]
 
 
-def margins(row: BudgetRow, limits: dict, a: Assumptions = Assumptions()) -> dict:
+def margins(row: BudgetRow, limits: dict, a: Assumptions) -> dict:
     """1 - figure/limit for each row the choice keeps margin on (limits in SI: K, A, m²).
 
     The UGF's margin is the sizing's own: the OTA's current is sized for f_ugf (1 + ugf_margin),
@@ -295,7 +262,7 @@ def margins(row: BudgetRow, limits: dict, a: Assumptions = Assumptions()) -> dic
 FREE = ("resolution", "supply_current", "area")   # the margins that k moves
 
 
-def choose_k(base, current_tt27, units, densities, limits: dict, a: Assumptions = Assumptions(),
+def choose_k(base, current_tt27, units, densities, limits: dict, a: Assumptions,
              window: float = DESIGN_WINDOW, margin: float = 0.10, k_min: float = 1.0,
              k_max: float = 5.0, k_step: float = 0.1) -> Choice:
     """The k on a grid whose tightest margin of resolution, current and area is largest (the

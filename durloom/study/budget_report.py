@@ -1,11 +1,4 @@
-"""reports/frontend_budget.md, .json and .png: the budget table against the resistor scale k.
-
-The words are the template's (templates/frontend_budget.md.j2); the figures are durloom.study.budget's,
-computed by the resistor study's run (durloom.study.tempco) from its base design and written with
-that run's command, commit and date. The JSON holds every row of the table and the choice, for
-the tests; the plot shows the total current and the worst resolution against k, one curve per
-window.
-"""
+"""Front-end budget report"""
 
 from __future__ import annotations
 

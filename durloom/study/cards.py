@@ -1,7 +1,4 @@
-"""The kit's model cards, read as text: each studied resistor's TC as its card states it and about
-27 °C (CardTc, card_tc), iso_pw's voltage terms av and bv (VoltageTerms, voltage_terms), and the
-devices whose kit subcircuit holds a diode that durloom.models' rs repair replaces
-(repaired_devices). The card parser evaluates plain arithmetic only."""
+"""The kit's model cards read as text."""
 
 from __future__ import annotations
 

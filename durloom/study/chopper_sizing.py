@@ -1,13 +1,4 @@
-"""Chopper switch sizing: on-resistance at every corner against the source resistance, the charge
-injected per edge by hand against a transient, and the offset that its mismatch gives.
-
-    python -m durloom.study.chopper_sizing --build build/chopper --report reports
-
-Each deck runs on the schematic netlists of the chopper4 test cells (build/netlist/, made by
-`make netlists`) with one section of the kit's combined library. The source resistance is the
-bridge's Rp‖Rn‖RDAC of one summing node at the budget's scale k (reports/frontend_budget.json).
-Writes reports/chopper_sizing.md (durloom design note, section 6).
-"""
+"""Chopper switch sizing"""
 
 from __future__ import annotations
 
@@ -15,8 +6,8 @@ import argparse
 import datetime
 import json
 import math
+import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -24,12 +15,15 @@ from pathlib import Path
 from ..netlist import read_netlist
 from ..spice import SpiceError, lib_statement, pdk_root, read_values, run_deck
 from .budget import source_resistance
-from .limits import spec_corners
+from .chopper_mismatch import (A_BETA, MC_COUNT, kit_vt_matching, monte_carlo_vt, offset_from_mismatch,
+                               worst_offset)
+from .limits import offset_limit, row_corners, spec_corners
 from .paths import shown_path
+from .tempco import _git_state
 
 __all__ = ["CELLS", "CHOSEN", "Condition", "conditions", "kit_tox", "cox",
-           "ron_deck", "charge_deck", "hand_charge", "offset_from_mismatch", "run", "main",
-           "F_CHOP", "C_HOLD", "T_EDGE", "A_VT", "A_BETA", "FACTOR", "OFFSET_LIMIT"]
+           "ron_deck", "charge_deck", "hand_charge", "run", "main",
+           "F_CHOP", "C_HOLD", "T_EDGE", "FACTOR", "OFFSET_ROW"]
 
 CELLS = ("prim_chopper4_n_w1_l0p15", "prim_chopper4_n_lvt_w4_l0p15")
 CHOSEN = "prim_chopper4_n_lvt_w4_l0p15"
@@ -38,10 +32,8 @@ F_CHOP = 500e3          # Hz, the chop bench's clock
 C_HOLD = 1e-12          # F on each side of the switch in the charge deck
 T_EDGE = 1e-9           # s, the clock's fall time in the charge deck
 V_STEP = 1e-3           # V across the switch for its on-resistance
-A_VT = 5e-3 * 1e-6      # V·m: Pelgrom coefficient of Vt assumed for the 1.8 V nfets (5 mV·µm)
-A_BETA = 0.01 * 1e-6    # m: of the current factor (1 %·µm), assumed
 FACTOR = 1.5            # hand charge within this factor of the transient's; 2 either way leaves it
-OFFSET_LIMIT = 50e-6    # V: the offset row's ±50 µV (mean ± 3σ)
+OFFSET_ROW = "offset_mc"    # the specification's row on the offset's mean ± 3σ
 EPS0 = 8.854e-12
 EPS_OX = 3.9
 KB = 1.380649e-23
@@ -134,41 +126,29 @@ def hand_charge(w: float, l: float, tox: float, vgs: float, vth: float) -> float
     return -(w * 1e-6) * (l * 1e-6) * cox(tox) * max(vgs - vth, 0.0)
 
 
-def offset_from_mismatch(w: float, l: float, tox: float, vov: float, rs: float) -> dict:
-    """σ of the charge mismatch that one summing node sees per edge (half of each switch's
-    channel charge, two switches), and the offset 2 f_chop Δq Rs at 3σ."""
-    area = (w * 1e-6) * (l * 1e-6)
-    q = area * cox(tox) * vov
-    s_vt = math.sqrt(2) * A_VT / math.sqrt(area)            # between two switches
-    s_beta = math.sqrt(2) * A_BETA / math.sqrt(area)
-    s_dq = 0.5 * math.hypot(area * cox(tox) * s_vt, q * s_beta)
-    return {"sigma_dvt": s_vt, "sigma_dq": s_dq, "dq_3s": 3 * s_dq,
-            "vos_3s": 2 * F_CHOP * 3 * s_dq * rs}
-
-
-def _state() -> str:
-    try:
-        out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                             text=True, timeout=10)
-        return out.stdout.strip() or "unknown"
-    except OSError:
-        return "unknown"
-
-
 def run(spec: Path, budget_path: Path, netlist_dir: Path, build: Path) -> dict:
+    # Read the budget, the limit and the netlists
     try:
         budget = json.loads(Path(budget_path).read_text())
     except (OSError, json.JSONDecodeError) as exc:
         raise ValueError(f"frontend budget {budget_path}: {exc}") from None
     k, rs = source_resistance(budget)
+    limit = offset_limit(spec, OFFSET_ROW)
+    limit_corners = row_corners(spec, OFFSET_ROW)
     netlists = {c: Path(netlist_dir) / f"{c}.spice" for c in CELLS}
     for c, p in netlists.items():
         if not p.is_file():
             raise ValueError(f"{p}: no netlist of {c} (make netlists)")
+    model, w, l = _switch(CHOSEN, netlists[CHOSEN])
+    tox = kit_tox(model)
+    matching = kit_vt_matching(model)
+
+    # Run the on-resistance deck at every condition
     rows = []
     for cond in conditions(spec):
         if cond.res_corner not in rs:
             raise ValueError(f"frontend budget: no resistors at {cond.res_corner}")
+        print(f"chopper_sizing: on-resistance at {cond.name}", flush=True)
         d = Path(build) / f"ron_{cond.name}"
         run_deck(ron_deck(cond, netlists), d, "ron")
         names = [f"{n}{i}" for i in range(len(CELLS)) for n in ("ron", "vth")]
@@ -179,11 +159,12 @@ def run(spec: Path, budget_path: Path, netlist_dir: Path, build: Path) -> dict:
         rows.append({"cond": cond, "rs": rs[cond.res_corner],
                      "ron": {c: v[f"ron{i}"] for i, c in enumerate(CELLS)},
                      "vth": {c: v[f"vth{i}"] for i, c in enumerate(CELLS)}})
-    model, w, l = _switch(CHOSEN, netlists[CHOSEN])
-    tox = kit_tox(model)
+
+    # Run the charge decks at tt 27 °C
     vdd = 1.8
     charge = {}
     for tag, bias in (("on", vdd / 2), ("overlap", vdd)):
+        print(f"chopper_sizing: charge per edge, sides at {bias:g} V", flush=True)
         d = Path(build) / f"charge_{tag}"
         run_deck(charge_deck(CHOSEN, netlists[CHOSEN], vdd, bias, "q"), d, "q")
         v = read_values(d / "q.txt", ["va0", "vc0", "va1", "vc1"])
@@ -192,12 +173,21 @@ def run(spec: Path, budget_path: Path, netlist_dir: Path, build: Path) -> dict:
     vth = tt["vth"][CHOSEN]
     q_hand = hand_charge(w, l, tox, vdd / 2, vth)
     q_sim = sum(charge["on"]) - sum(charge["overlap"])
-    mism = offset_from_mismatch(w, l, tox, vdd / 2 - vth, rs["tt_27"])
-    worst = max(rows, key=lambda r: r["ron"][CHOSEN] / r["rs"])
-    mism_worst = offset_from_mismatch(w, l, tox, vdd / 2 - vth, max(rs.values()))
+
+    # Check the kit's matching constant against its own Monte Carlo
+    print(f"chopper_sizing: Vt of {MC_COUNT} {model} in the kit's mismatch section", flush=True)
+    monte_carlo = monte_carlo_vt(model, w, l, Path(build) / "mismatch")
+    monte_carlo["hand"] = matching.per_device / math.sqrt(w * l)
+
+    # Compute the offset at each condition's own Vt and Rs
+    offsets = {r["cond"].name: offset_from_mismatch(w, l, cox(tox), max(r["cond"].vdd / 2 - r["vth"][CHOSEN], 0.0),
+                                                    r["rs"], matching.a_vt, F_CHOP) for r in rows}
+    checked = worst_offset({name: offsets[name] for name in limit_corners})
+    worst = max(rows, key=lambda r: (r["ron"][CHOSEN] / r["rs"], r["cond"].name))
     return {"k": k, "rs": rs, "rows": rows, "model": model, "w": w, "l": l, "tox": tox,
-            "vth": vth, "q_hand": q_hand, "q_sim": q_sim, "charge": charge, "mismatch": mism,
-            "mismatch_worst_rs": mism_worst, "rs_max": max(rs.values()), "worst": worst}
+            "vth": vth, "q_hand": q_hand, "q_sim": q_sim, "charge": charge, "matching": matching,
+            "monte_carlo": monte_carlo, "offsets": offsets, "offset_worst": worst_offset(offsets),
+            "limit": limit, "offset_corner": checked, "worst": worst}
 
 
 def _k(x: float) -> str:
@@ -206,6 +196,11 @@ def _k(x: float) -> str:
 
 def report(res: dict, command: str, state: str, date: str) -> str:
     kt = lambda t: KB * (t + 273.15)  # noqa: E731
+    off, worst, m, mc = res["offsets"], res["offset_worst"], res["matching"], res["monte_carlo"]
+    rs_of = {r["cond"].name: r["rs"] for r in res["rows"]}
+    checked = res["offset_corner"]
+    device = m.device.replace("sky130_fd_pr__", "")
+    ss_125 = next(r for r in res["rows"] if r["cond"].name == "ss_125")
     L = [
         "# Chopper switch sizing",
         "",
@@ -233,9 +228,10 @@ def report(res: dict, command: str, state: str, date: str) -> str:
         f"- Charge per edge at tt 27 °C, 1.8 V: {res['q_hand'] * 1e15:.2f} fC by hand, "
         f"{res['q_sim'] * 1e15:.2f} fC by the transient (ratio {res['q_hand'] / res['q_sim']:.2f}; "
         f"the note holds the two within a factor {FACTOR:g}, so that a factor of 2 either way is caught).",
-        f"- Offset from the charge mismatch at 3σ: {res['mismatch']['vos_3s'] * 1e6:.1f} µV at "
-        f"tt 27 °C (Rs {_k(res['rs']['tt_27'])}), {res['mismatch_worst_rs']['vos_3s'] * 1e6:.1f} µV "
-        f"at the largest Rs ({_k(res['rs_max'])}), against the offset row's ±{OFFSET_LIMIT * 1e6:.0f} µV.",
+        f"- Offset from the charge mismatch at 3σ: {off[worst]['vos_3s'] * 1e6:.1f} µV at {worst} "
+        f"(Rs {_k(rs_of[worst])}), the largest of the rows below, and "
+        f"{off[checked]['vos_3s'] * 1e6:.1f} µV at {checked}, where the {OFFSET_ROW} row allows "
+        f"±{res['limit'] * 1e6:g} µV. The Vt mismatch is the kit's own ({m.parameter}).",
         "",
         "## On-resistance at VDD/2",
         "",
@@ -257,7 +253,7 @@ def report(res: dict, command: str, state: str, date: str) -> str:
         "Noise: per side 4kT·Ron of the switch against 4kT·Rs of the source, one temperature, so "
         "the share is Ron/Rs (last but one column). At the resolution row's worst corner (ss "
         "125 °C, reports/frontend_budget.md) the share is "
-        f"{100 * next(r for r in res['rows'] if r['cond'].name == 'ss_125')['ron'][CHOSEN] / next(r for r in res['rows'] if r['cond'].name == 'ss_125')['rs']:.1f} %, "
+        f"{100 * ss_125['ron'][CHOSEN] / ss_125['rs']:.1f} %, "
         f"√(4kT·Rs) there {math.sqrt(4 * kt(125) * res['rs']['ss_125']) * 1e9:.1f} nV/√Hz.",
         "",
         "## Charge injected per edge",
@@ -289,16 +285,36 @@ def report(res: dict, command: str, state: str, date: str) -> str:
         "",
         "## Offset from the charge mismatch",
         "",
-        "Each summing node takes half the channel charge of one switch per edge; the offset row "
-        "sees the difference between the two nodes, Δq = ½ ΔQ between two switches. Pelgrom, with "
-        f"A_Vt = {A_VT * 1e9:g} mV·µm and A_β = {A_BETA * 1e8:g} %·µm assumed (not the kit's "
-        "mismatch section; to be replaced by a Monte Carlo run of the chop bench): "
-        f"σ(ΔVt) = {res['mismatch']['sigma_dvt'] * 1e3:.2f} mV between two switches, "
-        f"σ(Δq) = {res['mismatch']['sigma_dq'] * 1e18:.1f} aC, 3σ {res['mismatch']['dq_3s'] * 1e18:.1f} aC. "
-        f"V_os = 2 f_chop Δq Rs at f_chop = {F_CHOP / 1e3:g} kHz: "
-        f"{res['mismatch']['vos_3s'] * 1e6:.1f} µV at tt 27 °C (Rs {_k(res['rs']['tt_27'])}), "
-        f"{res['mismatch_worst_rs']['vos_3s'] * 1e6:.1f} µV at the largest Rs of the corners "
-        f"({_k(res['rs_max'])}); limit ±{OFFSET_LIMIT * 1e6:.0f} µV (mean ± 3σ).",
+        "Each summing node takes half the channel charge of one switch per edge, and the offset row "
+        "sees the difference between the two nodes, Δq = ½ ΔQ between two switches.",
+        "",
+        f"The kit gives the Vt mismatch of {device} as {m.parameter} = {m.per_device * 1e3:g} mV·µm "
+        f"({m.source}). The subcircuit adds {m.parameter} · AGAUSS(0, 1, 1) / √(W·L·mult) to each "
+        "device's Vt (its delvto, W and L in µm), so one device has σ(Vt) = sw_mm_vth0 / √(W·L) and "
+        "two devices differ by σ(ΔVt) = √2 · sw_mm_vth0 / √(W·L). Pelgrom's A_Vt is therefore "
+        f"√2 · sw_mm_vth0 = {m.a_vt * 1e9:.2f} mV·µm. The kit's own Monte Carlo of {mc['count']} "
+        f"devices W {res['w']:g} µm L {res['l']:g} µm (section {mc['section']}, seed {mc['seed']}) gives "
+        f"σ(Vt) = {mc['sigma'] * 1e3:.2f} mV against {mc['hand'] * 1e3:.2f} mV by the formula "
+        f"(ratio {mc['sigma'] / mc['hand']:.3f}).",
+        "",
+        "The kit's models vary Vt alone (the mulu0 and deltox mismatch lines of the subcircuit are "
+        f"comments), so the current factor's mismatch is assumed at A_β = {A_BETA * 1e8:g} %·µm. "
+        f"Between two switches σ(ΔVt) = {off[worst]['sigma_dvt'] * 1e3:.2f} mV. The offset is "
+        f"V_os = 2 f_chop Δq Rs at f_chop = {F_CHOP / 1e3:g} kHz, with each row's own Vt and Rs "
+        "and the gate at VDD.",
+        "",
+        "| corner | Rs | VGS − Vt | σ(Δq) | V_os, 3σ |",
+        "|---|---|---|---|---|",
+    ]
+    for r in res["rows"]:
+        name = r["cond"].name
+        L.append(f"| {name} | {_k(r['rs'])} | {(r['cond'].vdd / 2 - r['vth'][CHOSEN]) * 1e3:.0f} mV | "
+                 f"{off[name]['sigma_dq'] * 1e18:.1f} aC | {off[name]['vos_3s'] * 1e6:.1f} µV |")
+    L += [
+        "",
+        f"The largest is {off[worst]['vos_3s'] * 1e6:.1f} µV at {worst}. The {OFFSET_ROW} row holds the "
+        f"mean ± 3σ of its samples at {checked} within ±{res['limit'] * 1e6:g} µV, and the table gives "
+        f"{off[checked]['vos_3s'] * 1e6:.1f} µV there.",
         "",
         "Not counted here: the overlap charge's mismatch and the clocks' edge skew (the layout "
         "draws both phases alike, durloom design note, section 6); the chop bench on the extracted "
@@ -322,9 +338,10 @@ def main(argv=None) -> int:
     except (ValueError, SpiceError, OSError) as exc:
         print(f"durloom.study.chopper_sizing: {exc}", file=sys.stderr)
         return 1
-    command = ("python -m durloom.study.chopper_sizing --build "
-               f"{shown_path(a.build)} --report {shown_path(a.report)}")
-    text = report(res, command, _state(), datetime.datetime.now().strftime("%Y-%m-%d %H:%M"))
+    words = list(argv if argv is not None else sys.argv[1:])
+    command = "python -m durloom.study.chopper_sizing " + " ".join(
+        shown_path(w) if os.path.isabs(w) else w for w in words)
+    text = report(res, command, _git_state(Path.cwd()), datetime.datetime.now().strftime("%Y-%m-%d %H:%M"))
     a.report.mkdir(parents=True, exist_ok=True)
     (a.report / "chopper_sizing.md").write_text(text)
     print(f"wrote {shown_path(a.report / 'chopper_sizing.md')}")

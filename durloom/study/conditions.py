@@ -1,6 +1,4 @@
-"""The resistor study's bench conditions, shared by the decks (durloom.study.sweeps), the analysis
-and the report: the temperatures, the voltages, the model sections, the supply steps and the
-model texts. Nothing here reads a file."""
+"""Bench conditions of the resistor study."""
 
 from __future__ import annotations
 

@@ -1,8 +1,4 @@
-"""The bridge from the chosen pair: the choice of the positive and negative resistor (choose),
-the paper's figures at each of the specification's corners (corner_figures, evaluate_design), and
-the search for Rn/Rp and RDAC/Rn under the DAC range and the current budget, rounded to whole
-series units for layout (propose). The paper: sections II.A, II.B, II.E and III.A/B, through
-durloom.study.bridge."""
+"""Bridge design from the chosen pair."""
 
 from __future__ import annotations
 

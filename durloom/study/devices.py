@@ -1,5 +1,4 @@
-"""The kit resistors the study sweeps, the geometry the kit allows them, and the layout grid the
-proposed units are snapped to."""
+"""Resistors the study sweeps."""
 
 from __future__ import annotations
 

@@ -1,6 +1,4 @@
-"""TC1 and TC2 from R(T): the least-squares fit about 27 °C, the re-expansion of a card's TCs
-about another temperature, and each device's R(T) per section normalised to R(tt, 27 °C) (Curve),
-read between the swept temperatures by a cubic spline or by the card's TCs."""
+"""TC fits and R(T) curves."""
 
 from __future__ import annotations
 

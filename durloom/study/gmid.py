@@ -1,19 +1,4 @@
-"""Operating-point (gm/ID) tables of four kit transistors, from ngspice DC sweeps.
-
-One deck per device, model section (tt, ss, ff) and temperature, in its own run folder
-(build/gmid/<device>_<corner>_<temp>/). The deck instantiates the kit's subcircuit (X) once per
-channel length and source-body voltage, all sharing one gate and one drain source, and sweeps VGS
-(inner) and VDS (outer) with a nested `dc`. The figures are the BSIM4 device quantities of the
-transistor inside the kit's wrapper, read as `@m.<x>.msky130_fd_pr__<device>[gm]` (and gds, gmbs,
-id, cgg) at every sweep point: no numerical differentiation. A p-channel device is swept with its
-gate and drain driven to the negative of the sweep sources, so every table holds magnitudes
-(VSG, VSD, VBS of a pfet). The FETs need no model repair (durloom design note, section 4: the
-repairs concern resistors and two diodes), so each deck loads the kit's section with a plain `.lib`.
-
-W is fixed (5 µm, one finger): a sized device is drawn as nf fingers of that width, so the kit's
-bins and its width-dependent terms see the table's finger. The records and their files are in
-durloom.study.gmid_table, the lookups in durloom.study.gmid_lookup.
-"""
+"""gm/ID tables of the kit's FETs."""
 
 from __future__ import annotations
 
@@ -210,6 +195,7 @@ def make_tables(build: str | os.PathLike, jobs: int = 3, root: str | os.PathLike
     def work(task):
         d, c, t = task
         run_table(d, c, t, build / run_name(d, c, t), full_grid(d), root, kit, source=source)
+        print(f"gmid: {run_name(d, c, t)} done", flush=True)
         return run_name(d, c, t)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:

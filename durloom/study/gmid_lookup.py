@@ -1,15 +1,4 @@
-"""Lookups in the gm/ID tables (durloom.study.gmid), by interpolation, never extrapolation.
-
-At one device, L (a value of the table's grid), VDS and VSB (inside the grid), section and
-temperature: given gm/ID, or ID/W, or VGS, the operating point's ID/W, gm/gds, fT = gm/(2π Cgg),
-VGS and Cgg/W. Between grid values of VDS and VSB the curves over VGS are blended linearly (the
-positive quantities on a log scale); along VGS, ID, gm and gds interpolate on a log scale and Cgg
-and gmbs linearly, so that a 10 mV step in weak inversion costs well under 1 %.
-
-gm/ID is read on the branch above its peak (VGS from the peak to the top of the sweep); a gm/ID
-above the peak, below the value at the top of the sweep, or reached at two VGS more than two grid
-steps apart (deep weak inversion, where gm/ID is flat, or a short device's bump) is refused.
-"""
+"""Lookups in the gm/ID tables."""
 
 from __future__ import annotations
 

@@ -1,6 +1,4 @@
-"""The gm/ID tables as records and files: the Table record, its table.json (written by
-durloom.study.gmid) and a strict reader. A missing file, text that is not JSON, a wrong shape, an
-axis out of order, or a value that is not a finite positive number is a GmidError."""
+"""gm/ID table records and files."""
 
 from __future__ import annotations
 

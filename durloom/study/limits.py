@@ -1,6 +1,4 @@
-"""What the study reads of the specification (signoff/frontend.limits.toml): its corners with the
-resistor section each implies, its [[spec]] rows, and the bridge and DAC's share of the
-supply_current row. A missing or garbled row is an error, raised before any run."""
+"""Limits read from the specification"""
 
 from __future__ import annotations
 
@@ -11,7 +9,8 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 __all__ = ["Corner", "spec_corners", "spec_limit", "CurrentBudget", "current_budget", "resolution_limit",
-           "budget_limits", "study_limits", "CAP_SECTIONS", "OTA_CMFB_BIAS_UA", "BIAS_MARGIN_UA"]
+           "offset_limit", "row_corners", "budget_limits", "study_limits", "CAP_SECTIONS", "OTA_CMFB_BIAS_UA",
+           "BIAS_MARGIN_UA"]
 
 SECTION_OF_RES = {None: "tt", "nominal": "tt", "high": "hh", "low": "ll"}
 # The supply_current row covers bridge, DAC and OTA. The OTA, its CMFB and the bias take this share
@@ -68,19 +67,7 @@ def spec_limit(path: str | os.PathLike, name: str, need: tuple[str, ...] = ("min
     needed bound missing, a bound that is not a finite number, min above max, or no unit: an error.
     """
     path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"specification {path} not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as exc:
-        raise ValueError(f"{path}: not a TOML file: {exc}") from None
-    specs = data.get("spec", [])
-    if not isinstance(specs, list):
-        raise ValueError(f"{path}: 'spec' is not a list of [[spec]] rows")
-    rows = [r for r in specs if isinstance(r, dict) and r.get("name") == name]
-    if len(rows) != 1:
-        raise ValueError(f"{path}: {len(rows)} [[spec]] rows named {name!r}, not one")
-    row = rows[0]
+    row = _spec_row(path, name)
     out: dict = {}
     for key in ("min", "max"):
         value = row.get(key)
@@ -101,7 +88,42 @@ def spec_limit(path: str | os.PathLike, name: str, need: tuple[str, ...] = ("min
     return out
 
 
+def _spec_row(path: Path, name: str) -> dict:
+    """The one [[spec]] row named `name`."""
+    if not path.is_file():
+        raise ValueError(f"specification {path} not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as exc:
+        raise ValueError(f"{path}: not a TOML file: {exc}") from None
+    specs = data.get("spec", [])
+    if not isinstance(specs, list):
+        raise ValueError(f"{path}: 'spec' is not a list of [[spec]] rows")
+    rows = [r for r in specs if isinstance(r, dict) and r.get("name") == name]
+    if len(rows) != 1:
+        raise ValueError(f"{path}: {len(rows)} [[spec]] rows named {name!r}, not one")
+    return rows[0]
+
+
+def row_corners(spec: str | os.PathLike, name: str) -> list[str]:
+    """The corners a [[spec]] row holds at: its own list, or else every corner of the specification.
+    A list naming a corner that the specification lacks is an error."""
+    path = Path(spec)
+    row = _spec_row(path, name)
+    every = [c.name for c in spec_corners(path)]
+    own = row.get("corners")
+    if own is None:
+        return every
+    if not isinstance(own, list) or not own or not all(isinstance(c, str) for c in own):
+        raise ValueError(f"{path}: row {name}: corners = {own!r} is not a list of names")
+    unknown = [c for c in own if c not in every]
+    if unknown:
+        raise ValueError(f"{path}: row {name} names corners {unknown} that the specification lacks")
+    return list(own)
+
+
 _MICROAMPERE = ("µA", "\u03bcA", "uA")     # the micro sign, the Greek mu, or a plain u
+_MICROVOLT = ("µV", "\u03bcV", "uV")
 
 
 @dataclass(frozen=True)
@@ -118,7 +140,7 @@ class CurrentBudget:
 def current_budget(spec: str | os.PathLike) -> CurrentBudget:
     """The budget from the specification's supply_current max (in µA) less OTA_CMFB_BIAS_UA.
 
-    The sums run in µA, the row's unit, so that 45 µA gives 28.2 and 27.0 µA exactly as written.
+    The sums run in µA, the row's unit, so that the budget and the target come out exactly as written.
     A row in another unit, or one that leaves no current above the margin, is an error.
     """
     row = spec_limit(spec, "supply_current", need=("max",))
@@ -152,21 +174,34 @@ def resolution_limit(spec: str | os.PathLike) -> dict:
     return row
 
 
-_UNITS_SI = {"mK": ("resolution", 1e-3), "µA": ("supply_current", 1e-6), "mm²": ("area", 1e-6),
-             "MHz": ("ugf", 1e6)}
+def offset_limit(spec: str | os.PathLike, name: str = "offset") -> float:
+    """The offset a row allows either way, in V: the smaller of -min and max of a row in µV that
+    holds zero. Both bounds are needed, since a chopper offset has either sign."""
+    row = spec_limit(spec, name, need=("min", "max"))
+    if row["unit"] not in _MICROVOLT:
+        raise ValueError(f"{spec}: row {name} is in {row['unit']!r}, not µV")
+    if not row["min"] < 0 < row["max"]:
+        raise ValueError(f"{spec}: row {name}: {row['min']:g} … {row['max']:g} µV does not hold zero")
+    return min(-row["min"], row["max"]) * 1e-6
+
+
+# Row, its unit, the scale to SI and the bound the budget keeps margin on
+_BUDGET_ROWS = (("resolution", "mK", 1e-3, "max"), ("supply_current", "µA", 1e-6, "max"),
+                ("area", "mm²", 1e-6, "max"), ("ugf", "MHz", 1e6, "min"))
 
 
 def budget_limits(spec: str | os.PathLike) -> dict:
     """The rows the front end's budget keeps margin on, in SI units: resolution (K, its max),
-    supply_current (A, max), area (m², max) and ugf (Hz, min). A row in another unit is an error."""
+    supply_current (A, max), area (m², max), ugf (Hz, min), and offset (V, either way, from
+    offset_limit). A row in another unit is an error."""
     out = {}
-    for unit, (name, scale) in _UNITS_SI.items():
-        need = ("min",) if name == "ugf" else ("max",)
-        row = spec_limit(spec, name, need=need)
+    for name, unit, scale, bound in _BUDGET_ROWS:
+        row = spec_limit(spec, name, need=(bound,))
         if row["unit"] != unit and not (unit == "µA" and row["unit"] in _MICROAMPERE):
             raise ValueError(f"{spec}: row {name} is in {row['unit']!r}, not {unit}")
-        value = row[need[0]] * scale
+        value = row[bound] * scale
         if not value > 0:
-            raise ValueError(f"{spec}: row {name}: {need[0]} {row[need[0]]:g} {unit} is not positive")
+            raise ValueError(f"{spec}: row {name}: {bound} {row[bound]:g} {unit} is not positive")
         out[name] = value
+    out["offset"] = offset_limit(spec)
     return out

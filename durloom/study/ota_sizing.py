@@ -1,8 +1,4 @@
-"""First sizing of the first integrator's current-reuse OTA from the gm/ID tables:
-`python -m durloom.study.ota_sizing --tables build/gmid --report reports` writes
-reports/ota_sizing.md and .json. The work is split by job: the inputs (ota_sizing_inputs), the
-input pair (ota_sizing_pair), the gain plan (ota_sizing_gain) and the report (ota_sizing_report);
-their names are re-exported here."""
+"""First sizing of the current-reuse OTA."""
 
 from __future__ import annotations
 
@@ -27,13 +23,15 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--report", required=True, help="report folder, e.g. reports")
     parser.add_argument("--budget", default="reports/frontend_budget.json", help="the front-end budget")
     parser.add_argument("--spec", default="signoff/frontend.limits.toml", help="the specification")
+    parser.add_argument("--bridge-rdac", default="reports/bridge_rdac.md",
+                        help="the sign-off's bridge and RDAC report (make transfer-report)")
     args = parser.parse_args(argv)
     words = list(argv if argv is not None else sys.argv[1:])
     # The command goes into committed files: no machine path in it.
     command = "python -m durloom.study.ota_sizing " + " ".join(
         w if not os.path.isabs(w) else os.path.relpath(w) for w in words)
     try:
-        record = size_ota(args.tables, args.budget, args.spec, command, _git_state(Path.cwd()))
+        record = size_ota(args.tables, args.budget, args.spec, args.bridge_rdac, command, _git_state(Path.cwd()))
         md, js = write_report(record, args.report)
     except (GmidError, ValueError, OSError) as exc:
         print(f"ota_sizing: error: {exc}", file=sys.stderr)

@@ -1,20 +1,4 @@
-"""The gain plan of the current-reuse stage: cascodes, their gain at each corner and the output
-window they leave, from the gm/ID tables.
-
-Per side: output — nfet_01v8 cascode — NMOS input — NMOS tail, and output — pfet_01v8_lvt
-cascode — PMOS input — PMOS tail. The cascode gates follow the input pair (tracking bias: each
-input device's VDS is held at V* + VDS_MARGIN at every corner, V* = 2/(gm/ID)), so the inputs'
-drains sit at VDD/2 − VGS_n + VDS_n and VDD/2 + VSG_p − VSD_p. The NMOS cascode's body is the
-substrate; each PMOS cascode sits in its own n-well tied to its source (VSB 0: tied to VDD its
-body bias would pass 0.8 V at the hot corners, and gmbs would not help it).
-
-Table figures: every device's gm, gmbs, gds and Cgg at its own VDS, VSB and density. Hand
-calculation: R_out = r_in + r_c + (gm_c + gmbs_c) r_c r_in per branch and A = (gm_n + gm_p)
-(R_n ‖ R_p); the gain a swing needs, from the toggle bench's criterion (charge error per clock
-under 1 % of a DAC step: the summing node moves by V_out/A, which changes the current through Rs
-by V_out/(A Rs), so A ≥ V_out/(0.01 Rs I_step)); the phase-margin rule on a cascode's fT; and the
-gain booster's gain and current.
-"""
+"""Gain plan of the current-reuse OTA."""
 
 from __future__ import annotations
 
@@ -35,7 +19,7 @@ __all__ = ["Cascodes", "size_cascodes", "cascode_ft", "choose_cascode_l", "branc
 
 N_CASC, P_CASC = "nfet_01v8", "pfet_01v8_lvt"
 CASCODE_L = (1.0, 2.0, 4.0)     # µm, the plan's candidate cascode lengths
-CHARGE_ERROR = 0.01             # of a DAC step per clock: the usable window's criterion (architecture, section 2)
+CHARGE_ERROR = 0.01             # of a DAC step per clock: the usable window's criterion (durloom design note, section 3)
 # A cascode's source node makes a pole near its fT (Cgg stands in for that node's capacitance: more than
 # the cascode's share in weak inversion, less the junctions). At 4 × the UGF a pole costs 14° of phase.
 FT_FACTOR = 4.0

@@ -1,20 +1,20 @@
-"""What the OTA's sizing reads besides the tables: the specification's corners (and the project's
-stretch corner, ss −55 °C at 1.6 V) and the front-end budget's figures (reports/frontend_budget.json).
-A missing or garbled input is an error, raised before any sizing."""
+"""Inputs of the OTA sizing."""
 
 from __future__ import annotations
 
 import json
 import math
 import os
-from dataclasses import dataclass
+import re
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from durloom.study.budget import source_resistance
-from durloom.study.limits import spec_corners
+from durloom.study.limits import row_corners, spec_corners
+from durloom.study.paths import shown_path
 
 __all__ = ["OtaCorner", "ota_corners", "read_spec_corners", "Budget", "read_budget", "SUPPLY_MARGIN",
-           "PROCESS_OF_SECTION"]
+           "PROCESS_OF_SECTION", "SignoffCurrent", "read_signoff_current", "with_signoff_current"]
 
 SUPPLY_MARGIN = 0.10         # of the supply_current row: the budget's own margin (reports/frontend_budget.md)
 PROCESS_OF_SECTION = {"tt": "tt", "hh": "ss", "ll": "ff"}
@@ -49,9 +49,10 @@ class Budget:
     i_ota_budget: float       # A, the budget's OTA current (at 31 S/A)
     gm_per_i_budget: float    # S/A
     cmfb_bias: float          # A
-    bridge_dac: float         # A at tt 27 °C, as drawn
+    bridge_dac: float         # A at tt 27 °C: the figure the sizing uses
+    bridge_dac_source: str    # the run that made bridge_dac
+    bridge_dac_study: float   # A at tt 27 °C, the study's figure as drawn
     supply_max: float         # A, the supply_current row
-    remainder: float          # A left for OTA, CMFB and bias at tt 27 °C
     window: float             # V per side, the budget's assumption
     k: float
     rs_step: dict             # corner name -> (Rs, I_step) at the chosen k: ohm, A
@@ -60,6 +61,11 @@ class Budget:
     @property
     def f_target(self) -> float:
         return self.f_ugf * (1 + self.ugf_margin)
+
+    @property
+    def remainder(self) -> float:
+        """What the supply_current row leaves for OTA, CMFB and bias at tt 27 °C."""
+        return self.supply_max - self.bridge_dac
 
     @property
     def i_ota_max(self) -> float:
@@ -101,8 +107,9 @@ def read_budget(path: str | os.PathLike) -> Budget:
                   gm_per_i_budget=_number(data, "assumptions", "gm_per_i"),
                   cmfb_bias=_number(data, "assumptions", "i_cmfb_bias"),
                   bridge_dac=_number(data, "chosen", "current_tt27"),
-                  supply_max=_number(data, "limits", "supply_current"),
-                  remainder=_number(data, "chosen", "remainder_tt27"), window=_number(data, "choice", "window"),
+                  bridge_dac_source="the resistor study, as drawn",
+                  bridge_dac_study=_number(data, "chosen", "current_tt27"),
+                  supply_max=_number(data, "limits", "supply_current"), window=_number(data, "choice", "window"),
                   k=k, rs_step=rs_step,
                   source=f"`{data.get('command', '?')}`, commit {data.get('state', '?')}, {data.get('date', '?')}")
 
@@ -111,3 +118,70 @@ def read_spec_corners(spec: str | os.PathLike) -> list[OtaCorner]:
     """ota_corners. Each corner's process is the one its resistor section pairs with: limits.spec_corners
     refuses a specification whose corners pair them otherwise (ss with high, ff with low)."""
     return ota_corners(spec)
+
+
+@dataclass(frozen=True)
+class SignoffCurrent:
+    """The bridge and DAC supply current of the sign-off's bridge_rdac bench at one corner."""
+
+    current: float       # A
+    corner: str
+    command: str         # the report's generator command
+    state: str           # the commit of the sign-off run
+    date: str
+    source: str          # the report it was read from
+
+    @property
+    def run(self) -> str:
+        return (f"the sign-off's `bridge_rdac` bench at {self.corner} ({self.source}, commit {self.state}, "
+                f"{self.date})")
+
+
+_RUN_LINE = re.compile(r"^Run: `(?P<command>[^`]+)` on the sign-off's run folders; commit (?P<state>[^;]+); "
+                       r"(?P<date>\d{4}-\d\d-\d\d \d\d:\d\d)\. Written by durloom\.bench\.transfer_report\b", re.M)
+_SUPPLY_COLUMN = "supply (µA)"
+
+
+def read_signoff_current(path: str | os.PathLike, spec: str | os.PathLike) -> SignoffCurrent:
+    """The bridge and DAC supply current at the supply_current row's one corner, from the report
+    that durloom.bench.transfer_report writes of a sign-off run (reports/bridge_rdac.md). A missing
+    report, run line, column or row, a doubled row or a figure that is not a positive number is an error."""
+    corners = row_corners(spec, "supply_current")
+    if len(corners) != 1:
+        raise ValueError(f"{spec}: row supply_current holds at {corners}, not at one corner")
+    corner = corners[0]
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} not found: the sign-off's bridge and DAC current is unknown "
+                         "(make transfer-report writes it after a sign-off run)")
+    text = path.read_text(errors="replace")
+    run = _RUN_LINE.search(text)
+    if not run:
+        raise ValueError(f"{path}: no run line written by durloom.bench.transfer_report")
+
+    # Find the column in the corners' table, then the one row of the corner
+    header = [line for line in text.splitlines() if line.startswith("| corner |")]
+    if len(header) != 1:
+        raise ValueError(f"{path}: {len(header)} tables of corners, not one")
+    cells = [c.strip() for c in header[0].strip().strip("|").split("|")]
+    if cells.count(_SUPPLY_COLUMN) != 1:
+        raise ValueError(f"{path}: the corners' table has no column {_SUPPLY_COLUMN!r}")
+    column = cells.index(_SUPPLY_COLUMN)
+    rows = [line for line in text.splitlines() if re.match(rf"^\|\s*{re.escape(corner)}\s*\|", line)]
+    if len(rows) != 1:
+        raise ValueError(f"{path}: {len(rows)} rows of {corner}, not one")
+    values = [c.strip() for c in rows[0].strip().strip("|").split("|")]
+    if len(values) != len(cells):
+        raise ValueError(f"{path}: the row of {corner} has {len(values)} cells, the header {len(cells)}")
+    try:
+        value = float(values[column])
+    except ValueError:
+        raise ValueError(f"{path}: {corner} supply {values[column]!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{path}: {corner} supply {values[column]!r} is not a positive number")
+    return SignoffCurrent(value * 1e-6, corner, run["command"], run["state"].strip(), run["date"], shown_path(path))
+
+
+def with_signoff_current(budget: Budget, signoff: SignoffCurrent) -> Budget:
+    """The budget with the sign-off's bridge and DAC current in place of the study's."""
+    return replace(budget, bridge_dac=signoff.current, bridge_dac_source=signoff.run)

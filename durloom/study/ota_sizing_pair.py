@@ -1,21 +1,4 @@
-"""The input pair of the first integrator's current-reuse OTA, sized from the gm/ID tables.
-
-The input stage per side: an nfet_01v8 and a pfet_01v8_lvt whose gates take the same input and
-whose drains meet at the output through a cascode each, so one current I per side gives
-gm_n + gm_p (the architecture, section 2; the lvt PMOS because pfet_01v8 does not fit at 1.6 V,
-design review DR4). An NMOS tail (nfet_01v8) and a PMOS tail (pfet_01v8) carry 2I each. The
-PMOS pair's n-well is tied to VDD, not to the pair's source: its body bias is then the PMOS
-tail's VSD, which is large at the hot and fast corners (where the lvt's |VT| collapses and the
-output needs room) and near zero at ss −55 °C, 1.6 V (where the tails need it).
-
-What the tables give (table figures): every device's VGS, gm, gds, gmbs and Cgg at its current
-density, VDS and VSB at each corner's process and temperature. What is hand calculation: the
-single-pole UGF (gm_n + gm_p) / (2π (Cint at the corner's MIM density + Cgg_n + Cgg_p)), the
-tails' VDS by Kirchhoff's voltage law, the cascode gain formula and the window's gain need
-(durloom.study.ota_sizing_gain). `ibias` is constant (the architecture, section 2), so the
-current sized for the worst corner flows at every corner, and each corner is read at the sized
-current density ID/W, not at a fixed gm/ID.
-"""
+"""Input pair of the current-reuse OTA."""
 
 from __future__ import annotations
 

@@ -1,7 +1,4 @@
-"""reports/ota_sizing.md and .json: the OTA's first sizing, written by one run of
-`python -m durloom.study.ota_sizing`. The words are the template's (templates/ota_sizing.md.j2);
-every figure is computed here from the gm/ID tables (durloom.study.gmid), the front-end budget
-(reports/frontend_budget.json) and the specification's corners. The JSON holds the same record."""
+"""OTA sizing report."""
 
 from __future__ import annotations
 
@@ -18,6 +15,7 @@ from durloom.study import ota_sizing_gain as gn
 from durloom.study.gmid import W_FINGER
 from durloom.study.gmid_lookup import at_gm_id, at_id_w
 from durloom.study.limits import spec_limit
+from durloom.study.ota_sizing_inputs import read_signoff_current, with_signoff_current
 from durloom.study.report import TEMPLATES
 
 __all__ = ["size_ota", "render", "write_report", "saturated", "TEMPLATE", "GENERATOR"]
@@ -63,8 +61,10 @@ def _gain_record(r: gn.GainRow) -> dict:
             "ft_n": r.ft_n, "ft_p": r.ft_p}
 
 
-def size_ota(tables_dir: str, budget_path: str, spec: str, command: str = "", state: str = "") -> dict:
-    """The whole sizing as one record (SI units)."""
+def size_ota(tables_dir: str, budget_path: str, spec: str, bridge_path: str, command: str = "",
+             state: str = "") -> dict:
+    """The whole sizing as one record (SI units), with the bridge and DAC current of the sign-off
+    run that `bridge_path` (reports/bridge_rdac.md) reports."""
     index = Path(tables_dir) / "index.json"
     if not index.is_file():
         raise ValueError(f"{index} not found: the tables' run is unknown (make gmid writes it)")
@@ -73,7 +73,8 @@ def size_ota(tables_dir: str, budget_path: str, spec: str, command: str = "", st
     if not isinstance(grid, dict) or not all(k in grid for k in ("l", "vsb", "vds", "vgs")):
         raise ValueError(f"{index}: no grid of {sz.N_DEV}")
     corners = sz.read_spec_corners(spec)
-    budget = sz.read_budget(budget_path)
+    signoff = read_signoff_current(bridge_path, spec)
+    budget = with_signoff_current(sz.read_budget(budget_path), signoff)
     dc_gain = spec_limit(spec, "dc_gain", need=("min",))
     if dc_gain["unit"] != "dB":
         raise ValueError(f"{spec}: row dc_gain is in {dc_gain['unit']!r}, not dB")
@@ -120,6 +121,7 @@ def size_ota(tables_dir: str, budget_path: str, spec: str, command: str = "", st
         "tables": {**{k: table_source.get(k) for k in ("command", "state", "date", "ngspice", "wall_s", "jobs")},
                    "grid": grid, "runs": len(table_source.get("runs", []))},
         "budget": {**asdict(budget), "f_target": budget.f_target, "i_ota_max": budget.i_ota_max,
+                   "remainder": budget.remainder,
                    "c_high": budget.cint * budget.density["high"] / budget.density["nom"]},
         "constants": {"vds_margin": sz.VDS_MARGIN, "ugf_corner": list(sz.UGF_CORNER), "search_l": list(sz.SEARCH_L),
                       "search_gm_id_n": list(sz.SEARCH_GM_ID_N), "search_gm_id_p": list(sz.SEARCH_GM_ID_P),
@@ -135,6 +137,7 @@ def size_ota(tables_dir: str, budget_path: str, spec: str, command: str = "", st
         "pair": {"n": {"device": sz.N_DEV, "l": pair.l_n, "nf": pair.nf_n, "w": pair.w_n},
                  "p": {"device": sz.P_DEV, "l": pair.l_p, "nf": pair.nf_p, "w": pair.w_p},
                  "i_side": pair.i_side, "i_ota": i_ota},
+        "bridge_dac": {**asdict(signoff), "run": signoff.run},
         "currents": {"ota": i_ota, "cmfb_bias": budget.cmfb_bias, "bridge_dac": budget.bridge_dac, "total": total,
                      "margin": 1 - total / budget.supply_max},
         "points": [{**_point_record(p, pair),

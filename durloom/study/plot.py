@@ -1,11 +1,4 @@
-"""reports/resistor_study.png, two panels from the Study record.
-
-Left: R(T)/R(27 °C) of every candidate at tt, the chosen pair drawn thicker and labelled, and the
-negative resistor by its card. Right: the DAC's balancing point X(T) of the design as drawn (the
-base design times the provisional k; the base design where the run has no k) over the sweep's
-temperatures in the three resistor sections, simulated TCs (version i), with the specification's
-ten corners as points, the DAC's range ±DAC_UNITS/2 and the design limit (one unit of margin).
-"""
+"""Resistor study plot."""
 
 from __future__ import annotations
 

@@ -1,12 +1,4 @@
-"""reports/resistor_study.md, written from the jinja2 template templates/resistor_study.md.j2.
-
-The words are the template's; this module picks the figures out of the Study record (the base
-design and the design as drawn at the provisional k, their worst corners and ranges of X, the one
-figure of ngspice reading the resistor bodies as the kit writes them, the rows that fail a screen,
-what the sign-off takes of the repair) and gives the template the number formats as filters: si
-(engineering prefixes), tc, tc2, mk, pct_per_v, limit_text, fmt (a Python format spec) and line (a
-block of the template as one line of the report, its lines joined by single spaces).
-"""
+"""Resistor study report."""
 
 from __future__ import annotations
 

@@ -1,7 +1,4 @@
-"""The four screens of each candidate (the bench is described in durloom.study.tempco): (a) the
-simulated TC1 against the card's, (b) the noise against 4kT/R, (c) the `.op` against the sweep at
-27 °C, (d) every reading of one current against the others, with the repaired diode card and, apart,
-with the kit's card as is."""
+"""Screens of the resistor candidates."""
 
 from __future__ import annotations
 

@@ -1,6 +1,4 @@
-"""The supply dependence of the bridge: R of each arm per volt of VDD, simulated (arm_slopes) and
-by iso_pw's card (card_arm_slopes), and the balance point's move per volt of VDD in kelvin per volt
-(supply_sensitivity), against the specification's supply_sensitivity row."""
+"""Supply dependence of the bridge."""
 
 from __future__ import annotations
 

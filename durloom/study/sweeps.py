@@ -1,7 +1,4 @@
-"""The study's decks and their runs: one deck per device, width, model section and diode card
-(sweep_deck), run by ngspice in its own folder and read strictly (run_sweep) into a Sweep record,
-and the study's list of such runs (study_tasks). Everything after the runs reads Sweep records
-only (durloom.study.analysis), so it can run again from recorded sweeps without ngspice."""
+"""Decks and runs of the resistor study."""
 
 from __future__ import annotations
 

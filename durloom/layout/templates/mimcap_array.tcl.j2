@@ -1,20 +1,8 @@
+{% from "mimcap_unit.tcl.j2" import device_cell %}
 # ---- mimcap_array {{ name }}: {{ device }} units {{ w }} x {{ l }} um, pattern {{ pattern }} (rows from the bottom)
 durloom_new_cell {{ name }}
 box values 0 0 0 0
-magic::gencell sky130::{{ device }} {{ name }}_gen w {{ w }} l {{ l }} nx 1 ny 1
-set children [cellname list children {{ name }}]
-if {[llength $children] != 1} {
-    error "{{ name }}: expected one device cell from the generator, found: $children"
-}
-cellname rename [lindex $children 0] {{ name }}_unit
-# The generator centres its device box on the cell's origin; checked against the prediction.
-load {{ name }}_unit
-select top cell
-durloom_expect_box "{{ name }} unit" {{ device_box.x0 }} {{ device_box.y0 }} {{ device_box.x1 }} {{ device_box.y1 }}
-load {{ name }}
-select cell {{ name }}_gen
-delete
-select clear
+{{ device_cell(name, device, w, l, device_box) -}}
 {% for u in units %}
 getcell {{ name }}_unit child 0 0 parent {{ "%.3f"|format(u.x) }}um {{ "%.3f"|format(u.y) }}um
 {% endfor %}

@@ -61,8 +61,9 @@ Each figure at its own worst corner of the specification's ten, named in the tab
   as res_array draws them, × {{ a.area_overhead | fmt('g') }}; two Rp, two Rn and per side 8 DAC units plus the ½-LSB unit (two DAC units);
   two Cint at the nominal density × {{ a.cap_overhead | fmt('g') }}. Against the area row's {{ (b.limits.area * 1e6) | fmt('g') }} mm² for the whole front end.
 - Chopper offset by hand: a mismatch Δq of the charge injected per edge at the two summing nodes, demodulated, is a current 2 f_chop Δq
-  into the integrator: an input offset V_os = 2 f_chop Δq Rs. Rs = Rp‖Rn‖RDAC grows as k, so the offset per fC of mismatch grows as k,
-  and so does the temperature error it makes (the bridge's signal current per kelvin falls as 1/k).
+  into the integrator: an input offset V_os = 2 f_chop Δq Rs, with Rs = Rp‖Rn‖RDAC at the corner where it is largest. Rs grows as k,
+  so the offset per fC of mismatch grows as k, and so does the temperature error it makes (the bridge's signal current per kelvin
+  falls as 1/k).
 
 ## Base design (k = 1)
 
@@ -81,10 +82,10 @@ DAC unit {{ b.base_units.dac_unit.count }} × the same as Rn's unit; bridge and 
 {% for w in windows %}
 ### Usable window ±{{ w | fmt('g') }} V per side
 
-| k | step (corner) | Cint (corner) | gm/side | OTA | bridge + DAC | total | resolution, paper's allowance (corner) | resolution, OTA from gm (share) | resistor area | Cint area | V_os per fC |
+| k | step (corner) | Cint (corner) | gm/side | OTA | bridge + DAC | total | resolution, paper's allowance (corner) | resolution, OTA from gm (share) | resistor area | Cint area | V_os per fC (corner) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 {% for x in b.table if x.window == w %}
-| {{ x.k | fmt('g') }} | {{ (x.step * 1e6) | fmt('.3f') }} µA ({{ x.step_corner }}) | {{ (x.cint * 1e12) | fmt('.2f') }} pF ({{ x.cint_corner }}) | {{ (x.gm * 1e6) | fmt('.0f') }} µS | {{ (x.i_ota * 1e6) | fmt('.1f') }} µA | {{ (x.i_bridge_dac * 1e6) | fmt('.2f') }} µA | {{ (x.i_total * 1e6) | fmt('.1f') }} µA | {{ (x.resolution_paper * 1e3) | fmt('.3f') }} mK ({{ x.resolution_paper_corner }}) | {{ (x.resolution_ota * 1e3) | fmt('.3f') }} mK ({{ (x.ota_share * 100) | fmt('.1f') }} %) | {{ x.area_res | fmt(',.0f') }} µm² | {{ x.area_cap | fmt(',.0f') }} µm² | {{ (x.offset_per_fc * 1e6) | fmt('.1f') }} µV |
+| {{ x.k | fmt('g') }} | {{ (x.step * 1e6) | fmt('.3f') }} µA ({{ x.step_corner }}) | {{ (x.cint * 1e12) | fmt('.2f') }} pF ({{ x.cint_corner }}) | {{ (x.gm * 1e6) | fmt('.0f') }} µS | {{ (x.i_ota * 1e6) | fmt('.1f') }} µA | {{ (x.i_bridge_dac * 1e6) | fmt('.2f') }} µA | {{ (x.i_total * 1e6) | fmt('.1f') }} µA | {{ (x.resolution_paper * 1e3) | fmt('.3f') }} mK ({{ x.resolution_paper_corner }}) | {{ (x.resolution_ota * 1e3) | fmt('.3f') }} mK ({{ (x.ota_share * 100) | fmt('.1f') }} %) | {{ x.area_res | fmt(',.0f') }} µm² | {{ x.area_cap | fmt(',.0f') }} µm² | {{ (x.offset_per_fc * 1e6) | fmt('.1f') }} µV ({{ x.rs_corner }}) |
 {% endfor %}
 
 {% endfor %}
@@ -100,9 +101,9 @@ The UGF's margin is the sizing's own: the OTA is sized for {{ (a.f_ugf * (1 + a.
 k = {{ c.k | fmt('g') }}: {% for name, m in c.margins.items() %}{{ name }} {{ (m * 100) | fmt('.1f') }} %{{ ", " if not loop.last else "." }}{% endfor %}
  Tightest: {{ c.tightest }}.
 
-Chopper offset at this k: {{ (r.offset_per_fc * 1e6) | fmt('.1f') }} µV per fC of charge mismatch (Rs {{ r.rs | si('Ω') }} at tt 27 °C);
-the offset row's ±50 µV allows {{ (50e-6 / r.offset_per_fc) | fmt('.2f') }} fC of mismatch per edge. The chopper's sizing note
-compares this with the switches' charge.
+Chopper offset at this k: {{ (r.offset_per_fc * 1e6) | fmt('.1f') }} µV per fC of charge mismatch at {{ r.rs_corner }}, where Rs is
+largest ({{ r.rs | si('Ω') }}). The offset row's ±{{ (b.limits.offset * 1e6) | fmt('g') }} µV allows {{ (b.limits.offset / r.offset_per_fc) | fmt('.2f') }} fC of mismatch per edge there.
+The chopper's sizing note compares this with the switches' charge.
 
 ## Not done here
 

@@ -21,7 +21,8 @@ Tables: `{{ r.tables.command }}` (commit {{ r.tables.state }}, {{ r.tables.date 
 W {{ r.constants.w_finger | fmt('g') }} µm, one finger, L {{ gr.l | join(', ') }} µm (nfet_01v8's; the least L is each device's own), VSB {{ gr.vsb | join(', ') }} V,
 VDS {{ gr.vds[0] | fmt('g') }} to {{ gr.vds[1] | fmt('g') }} V by {{ (gr.vds[2] * 1000) | fmt('g') }} mV, VGS {{ gr.vgs[0] | fmt('g') }} to {{ gr.vgs[1] | fmt('g') }} V by {{ (gr.vgs[2] * 1000) | fmt('g') }} mV,
 sections tt, ss and ff at −55, 27 and 125 °C; the BSIM4 quantities of the transistor inside the kit's subcircuit
-(durloom.study.gmid). Budget: reports/frontend_budget.json, {{ b.source }}.
+(durloom.study.gmid). Budget: reports/frontend_budget.json, {{ b.source }}. Bridge and DAC current:
+{{ r.bridge_dac.run }}.
 The OTA is not drawn here: this is its sizing. Nothing below is a simulation of the OTA. Units: V, A, S, F with
 prefixes; temperatures in °C; corners as the specification names them (signoff/frontend.limits.toml).
 
@@ -33,7 +34,7 @@ prefixes; temperatures in °C; corners as the specification names them (signoff/
   (the budget's figure: {{ (b.i_ota_budget * 1e6) | fmt('.1f') }} µA at {{ b.gm_per_i_budget | fmt('g') }} S/A).
 - UGF with Cint as load, single-pole hand formula on table gm and Cgg: least {{ (w.ugf / 1e6) | fmt('.2f') }} MHz at {{ w.corner }}
   (sized for {{ (b.f_target / 1e6) | fmt('g') }} MHz, the ugf row's {{ (b.f_ugf / 1e6) | fmt('g') }} MHz with {{ (b.ugf_margin * 100) | fmt('g') }} % margin).
-- Supply at tt 27 °C, 1.8 V: {{ (cu.total * 1e6) | fmt('.2f') }} µA with bridge and DAC and the 3 µA CMFB and bias allowance
+- Supply at tt 27 °C, 1.8 V: {{ (cu.total * 1e6) | fmt('.2f') }} µA with bridge and DAC ({{ (cu.bridge_dac * 1e6) | fmt('.3f') }} µA, the sign-off's) and the {{ (b.cmfb_bias * 1e6) | fmt('g') }} µA CMFB and bias allowance
   ({{ (cu.margin * 100) | fmt('.1f') }} % under the supply_current row's {{ (b.supply_max * 1e6) | fmt('g') }} µA).
 {% set spec_tails_off = r.points | rejectattr('corner', 'equalto', 'ss_m55_1v6') | rejectattr('tails_saturated') | map(attribute='corner') | list %}
 - Headroom (DR4): at ss −55 °C, 1.6 V the tails get {{ by_name['ss_m55_1v6'].vds_tail_n | fmt('.3f') }} V (NMOS) and
@@ -62,7 +63,8 @@ prefixes; temperatures in °C; corners as the specification names them (signoff/
 | UGF sized for | {{ (b.f_target / 1e6) | fmt('g') }} MHz | the ugf row with the budget's {{ (b.ugf_margin * 100) | fmt('g') }} % margin |
 | the budget's gm per side at 125 °C | {{ (b.gm_budget * 1e6) | fmt('.0f') }} µS | 2π · {{ (b.f_target / 1e6) | fmt('g') }} MHz · Cint (high density) |
 | the budget's OTA current | {{ (b.i_ota_budget * 1e6) | fmt('.2f') }} µA | 2 gm / {{ b.gm_per_i_budget | fmt('g') }} S/A |
-| left at tt 27 °C for OTA, CMFB and bias | {{ (b.remainder * 1e6) | fmt('.2f') }} µA | the row's {{ (b.supply_max * 1e6) | fmt('g') }} µA less bridge and DAC as drawn ({{ (b.bridge_dac * 1e6) | fmt('.2f') }} µA) |
+| bridge and DAC at {{ r.bridge_dac.corner }} | {{ (b.bridge_dac * 1e6) | fmt('.3f') }} µA | the sign-off's `bridge_rdac` bench on the extracted bridge_rdac ({{ r.bridge_dac.source }}); the study's figure as drawn is {{ (b.bridge_dac_study * 1e6) | fmt('.3f') }} µA |
+| left at tt 27 °C for OTA, CMFB and bias | {{ (b.remainder * 1e6) | fmt('.2f') }} µA | the row's {{ (b.supply_max * 1e6) | fmt('g') }} µA less bridge and DAC |
 | CMFB and bias | {{ (b.cmfb_bias * 1e6) | fmt('g') }} µA | the budget's allowance |
 | OTA current allowed here | {{ (b.i_ota_max * 1e6) | fmt('.2f') }} µA | keeps the row's {{ (r.constants.supply_margin * 100) | fmt('g') }} % margin, as the budget does |
 
@@ -189,7 +191,7 @@ A patch that keeps nf and cuts each finger to {{ (r.constants.w_finger / 4) | fm
 - No simulation of the OTA: every gain, window and UGF above is a hand formula on table figures. The loop, toggle and idd
   benches judge the drawn OTA.
 - The CMFB, the bias generator (the cascodes' replica), the boosters and the choppers are not sized; their currents are the
-  budget's 3 µA allowance and the boosters' hand estimate.
+  budget's {{ (b.cmfb_bias * 1e6) | fmt('g') }} µA allowance and the boosters' hand estimate.
 - Mismatch, noise and phase margin are not computed; the phase margin is held only by the cascodes' fT rule. The UGF's
   load leaves out the output node's own junctions (the cascodes' drains).
 - The tables hold one finger width ({{ r.constants.w_finger | fmt('g') }} µm); a device drawn with other fingers is read at its own density only.

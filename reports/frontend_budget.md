@@ -1,6 +1,6 @@
 # Front-end budget against the resistor scale
 
-Run: `python -m durloom.study.tempco --build build/study --report reports --jobs 2`; commit c07e470; 2026-12-20 23:09. Written by durloom.study.budget_report from
+Run: `python -m durloom.study.tempco --build build/study --report reports`; commit d22b666, uncommitted work tree; 2026-12-21 03:33. Written by durloom.study.budget_report from
 the resistor study's run (reports/resistor_study.md, same run); every figure below is from that run and
 from the hand formulas of durloom.study.budget (durloom design note, section 3). Table and choice in
 machine-readable form: `reports/frontend_budget.json`; plot: `reports/frontend_budget.png`.
@@ -57,8 +57,9 @@ Each figure at its own worst corner of the specification's ten, named in the tab
   as res_array draws them, × 1.2; two Rp, two Rn and per side 8 DAC units plus the ½-LSB unit (two DAC units);
   two Cint at the nominal density × 1.3. Against the area row's 0.2 mm² for the whole front end.
 - Chopper offset by hand: a mismatch Δq of the charge injected per edge at the two summing nodes, demodulated, is a current 2 f_chop Δq
-  into the integrator: an input offset V_os = 2 f_chop Δq Rs. Rs = Rp‖Rn‖RDAC grows as k, so the offset per fC of mismatch grows as k,
-  and so does the temperature error it makes (the bridge's signal current per kelvin falls as 1/k).
+  into the integrator: an input offset V_os = 2 f_chop Δq Rs, with Rs = Rp‖Rn‖RDAC at the corner where it is largest. Rs grows as k,
+  so the offset per fC of mismatch grows as k, and so does the temperature error it makes (the bridge's signal current per kelvin
+  falls as 1/k).
 
 ## Base design (k = 1)
 
@@ -83,45 +84,45 @@ DAC unit 20 × the same as Rn's unit; bridge and DAC 27.29 µA at tt 27 °C.
 
 ### Usable window ±0.25 V per side
 
-| k | step (corner) | Cint (corner) | gm/side | OTA | bridge + DAC | total | resolution, paper's allowance (corner) | resolution, OTA from gm (share) | resistor area | Cint area | V_os per fC |
+| k | step (corner) | Cint (corner) | gm/side | OTA | bridge + DAC | total | resolution, paper's allowance (corner) | resolution, OTA from gm (share) | resistor area | Cint area | V_os per fC (corner) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 2.968 µA (ff_125) | 40.02 pF (ff_125) | 2467 µS | 159.2 µA | 27.29 µA | 189.5 µA | 0.245 mK (ss_125) | 0.216 mK (1.1 %) | 32,261 µm² | 52,022 µm² | 33.6 µV |
-| 1.5 | 1.979 µA (ff_125) | 26.68 pF (ff_125) | 1645 µS | 106.1 µA | 18.19 µA | 127.3 µA | 0.300 mK (ss_125) | 0.264 mK (1.1 %) | 48,391 µm² | 34,681 µm² | 50.4 µV |
-| 2 | 1.484 µA (ff_125) | 20.01 pF (ff_125) | 1234 µS | 79.6 µA | 13.65 µA | 96.2 µA | 0.346 mK (ss_125) | 0.305 mK (1.1 %) | 64,522 µm² | 26,011 µm² | 67.2 µV |
-| 2.5 | 1.187 µA (ff_125) | 16.01 pF (ff_125) | 987 µS | 63.7 µA | 10.92 µA | 77.6 µA | 0.387 mK (ss_125) | 0.341 mK (1.1 %) | 80,652 µm² | 20,809 µm² | 84.0 µV |
-| 3 | 0.989 µA (ff_125) | 13.34 pF (ff_125) | 822 µS | 53.1 µA | 9.10 µA | 65.2 µA | 0.424 mK (ss_125) | 0.374 mK (1.1 %) | 96,783 µm² | 17,341 µm² | 100.8 µV |
-| 3.5 | 0.848 µA (ff_125) | 11.43 pF (ff_125) | 705 µS | 45.5 µA | 7.80 µA | 56.3 µA | 0.458 mK (ss_125) | 0.404 mK (1.1 %) | 112,913 µm² | 14,863 µm² | 117.6 µV |
-| 4 | 0.742 µA (ff_125) | 10.00 pF (ff_125) | 617 µS | 39.8 µA | 6.82 µA | 49.6 µA | 0.489 mK (ss_125) | 0.431 mK (1.1 %) | 129,044 µm² | 13,005 µm² | 134.4 µV |
-| 4.5 | 0.660 µA (ff_125) | 8.89 pF (ff_125) | 548 µS | 35.4 µA | 6.06 µA | 44.4 µA | 0.519 mK (ss_125) | 0.458 mK (1.1 %) | 145,174 µm² | 11,560 µm² | 151.2 µV |
-| 5 | 0.594 µA (ff_125) | 8.00 pF (ff_125) | 493 µS | 31.8 µA | 5.46 µA | 40.3 µA | 0.547 mK (ss_125) | 0.482 mK (1.1 %) | 161,305 µm² | 10,404 µm² | 168.0 µV |
+| 1 | 2.968 µA (ff_125) | 40.02 pF (ff_125) | 2467 µS | 159.2 µA | 27.29 µA | 189.5 µA | 0.245 mK (ss_125) | 0.216 mK (1.1 %) | 32,261 µm² | 52,022 µm² | 41.4 µV (ss_m55) |
+| 1.5 | 1.979 µA (ff_125) | 26.68 pF (ff_125) | 1645 µS | 106.1 µA | 18.19 µA | 127.3 µA | 0.300 mK (ss_125) | 0.264 mK (1.1 %) | 48,391 µm² | 34,681 µm² | 62.1 µV (ss_m55) |
+| 2 | 1.484 µA (ff_125) | 20.01 pF (ff_125) | 1234 µS | 79.6 µA | 13.65 µA | 96.2 µA | 0.346 mK (ss_125) | 0.305 mK (1.1 %) | 64,522 µm² | 26,011 µm² | 82.7 µV (ss_m55) |
+| 2.5 | 1.187 µA (ff_125) | 16.01 pF (ff_125) | 987 µS | 63.7 µA | 10.92 µA | 77.6 µA | 0.387 mK (ss_125) | 0.341 mK (1.1 %) | 80,652 µm² | 20,809 µm² | 103.4 µV (ss_m55) |
+| 3 | 0.989 µA (ff_125) | 13.34 pF (ff_125) | 822 µS | 53.1 µA | 9.10 µA | 65.2 µA | 0.424 mK (ss_125) | 0.374 mK (1.1 %) | 96,783 µm² | 17,341 µm² | 124.1 µV (ss_m55) |
+| 3.5 | 0.848 µA (ff_125) | 11.43 pF (ff_125) | 705 µS | 45.5 µA | 7.80 µA | 56.3 µA | 0.458 mK (ss_125) | 0.404 mK (1.1 %) | 112,913 µm² | 14,863 µm² | 144.8 µV (ss_m55) |
+| 4 | 0.742 µA (ff_125) | 10.00 pF (ff_125) | 617 µS | 39.8 µA | 6.82 µA | 49.6 µA | 0.489 mK (ss_125) | 0.431 mK (1.1 %) | 129,044 µm² | 13,005 µm² | 165.5 µV (ss_m55) |
+| 4.5 | 0.660 µA (ff_125) | 8.89 pF (ff_125) | 548 µS | 35.4 µA | 6.06 µA | 44.4 µA | 0.519 mK (ss_125) | 0.458 mK (1.1 %) | 145,174 µm² | 11,560 µm² | 186.2 µV (ss_m55) |
+| 5 | 0.594 µA (ff_125) | 8.00 pF (ff_125) | 493 µS | 31.8 µA | 5.46 µA | 40.3 µA | 0.547 mK (ss_125) | 0.482 mK (1.1 %) | 161,305 µm² | 10,404 µm² | 206.8 µV (ss_m55) |
 
 ### Usable window ±0.45 V per side
 
-| k | step (corner) | Cint (corner) | gm/side | OTA | bridge + DAC | total | resolution, paper's allowance (corner) | resolution, OTA from gm (share) | resistor area | Cint area | V_os per fC |
+| k | step (corner) | Cint (corner) | gm/side | OTA | bridge + DAC | total | resolution, paper's allowance (corner) | resolution, OTA from gm (share) | resistor area | Cint area | V_os per fC (corner) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 2.968 µA (ff_125) | 22.23 pF (ff_125) | 1371 µS | 88.4 µA | 27.29 µA | 118.7 µA | 0.245 mK (ss_125) | 0.217 mK (2.1 %) | 32,261 µm² | 28,901 µm² | 33.6 µV |
-| 1.5 | 1.979 µA (ff_125) | 14.82 pF (ff_125) | 914 µS | 59.0 µA | 18.19 µA | 80.1 µA | 0.300 mK (ss_125) | 0.265 mK (2.1 %) | 48,391 µm² | 19,267 µm² | 50.4 µV |
-| 2 | 1.484 µA (ff_125) | 11.12 pF (ff_125) | 685 µS | 44.2 µA | 13.65 µA | 60.9 µA | 0.346 mK (ss_125) | 0.306 mK (2.1 %) | 64,522 µm² | 14,451 µm² | 67.2 µV |
-| 2.5 | 1.187 µA (ff_125) | 8.89 pF (ff_125) | 548 µS | 35.4 µA | 10.92 µA | 49.3 µA | 0.387 mK (ss_125) | 0.343 mK (2.1 %) | 80,652 µm² | 11,560 µm² | 84.0 µV |
-| 3 | 0.989 µA (ff_125) | 7.41 pF (ff_125) | 457 µS | 29.5 µA | 9.10 µA | 41.6 µA | 0.424 mK (ss_125) | 0.375 mK (2.1 %) | 96,783 µm² | 9,634 µm² | 100.8 µV |
-| 3.5 | 0.848 µA (ff_125) | 6.35 pF (ff_125) | 392 µS | 25.3 µA | 7.80 µA | 36.1 µA | 0.458 mK (ss_125) | 0.405 mK (2.1 %) | 112,913 µm² | 8,257 µm² | 117.6 µV |
-| 4 | 0.742 µA (ff_125) | 5.56 pF (ff_125) | 343 µS | 22.1 µA | 6.82 µA | 31.9 µA | 0.489 mK (ss_125) | 0.433 mK (2.1 %) | 129,044 µm² | 7,225 µm² | 134.4 µV |
-| 4.5 | 0.660 µA (ff_125) | 4.94 pF (ff_125) | 305 µS | 19.7 µA | 6.06 µA | 28.7 µA | 0.519 mK (ss_125) | 0.460 mK (2.1 %) | 145,174 µm² | 6,422 µm² | 151.2 µV |
-| 5 | 0.594 µA (ff_125) | 4.45 pF (ff_125) | 274 µS | 17.7 µA | 5.46 µA | 26.1 µA | 0.547 mK (ss_125) | 0.485 mK (2.1 %) | 161,305 µm² | 5,780 µm² | 168.0 µV |
+| 1 | 2.968 µA (ff_125) | 22.23 pF (ff_125) | 1371 µS | 88.4 µA | 27.29 µA | 118.7 µA | 0.245 mK (ss_125) | 0.217 mK (2.1 %) | 32,261 µm² | 28,901 µm² | 41.4 µV (ss_m55) |
+| 1.5 | 1.979 µA (ff_125) | 14.82 pF (ff_125) | 914 µS | 59.0 µA | 18.19 µA | 80.1 µA | 0.300 mK (ss_125) | 0.265 mK (2.1 %) | 48,391 µm² | 19,267 µm² | 62.1 µV (ss_m55) |
+| 2 | 1.484 µA (ff_125) | 11.12 pF (ff_125) | 685 µS | 44.2 µA | 13.65 µA | 60.9 µA | 0.346 mK (ss_125) | 0.306 mK (2.1 %) | 64,522 µm² | 14,451 µm² | 82.7 µV (ss_m55) |
+| 2.5 | 1.187 µA (ff_125) | 8.89 pF (ff_125) | 548 µS | 35.4 µA | 10.92 µA | 49.3 µA | 0.387 mK (ss_125) | 0.343 mK (2.1 %) | 80,652 µm² | 11,560 µm² | 103.4 µV (ss_m55) |
+| 3 | 0.989 µA (ff_125) | 7.41 pF (ff_125) | 457 µS | 29.5 µA | 9.10 µA | 41.6 µA | 0.424 mK (ss_125) | 0.375 mK (2.1 %) | 96,783 µm² | 9,634 µm² | 124.1 µV (ss_m55) |
+| 3.5 | 0.848 µA (ff_125) | 6.35 pF (ff_125) | 392 µS | 25.3 µA | 7.80 µA | 36.1 µA | 0.458 mK (ss_125) | 0.405 mK (2.1 %) | 112,913 µm² | 8,257 µm² | 144.8 µV (ss_m55) |
+| 4 | 0.742 µA (ff_125) | 5.56 pF (ff_125) | 343 µS | 22.1 µA | 6.82 µA | 31.9 µA | 0.489 mK (ss_125) | 0.433 mK (2.1 %) | 129,044 µm² | 7,225 µm² | 165.5 µV (ss_m55) |
+| 4.5 | 0.660 µA (ff_125) | 4.94 pF (ff_125) | 305 µS | 19.7 µA | 6.06 µA | 28.7 µA | 0.519 mK (ss_125) | 0.460 mK (2.1 %) | 145,174 µm² | 6,422 µm² | 186.2 µV (ss_m55) |
+| 5 | 0.594 µA (ff_125) | 4.45 pF (ff_125) | 274 µS | 17.7 µA | 5.46 µA | 26.1 µA | 0.547 mK (ss_125) | 0.485 mK (2.1 %) | 161,305 µm² | 5,780 µm² | 206.8 µV (ss_m55) |
 
 ### Usable window ±0.6 V per side
 
-| k | step (corner) | Cint (corner) | gm/side | OTA | bridge + DAC | total | resolution, paper's allowance (corner) | resolution, OTA from gm (share) | resistor area | Cint area | V_os per fC |
+| k | step (corner) | Cint (corner) | gm/side | OTA | bridge + DAC | total | resolution, paper's allowance (corner) | resolution, OTA from gm (share) | resistor area | Cint area | V_os per fC (corner) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 2.968 µA (ff_125) | 16.67 pF (ff_125) | 1028 µS | 66.3 µA | 27.29 µA | 96.6 µA | 0.245 mK (ss_125) | 0.217 mK (2.7 %) | 32,261 µm² | 21,676 µm² | 33.6 µV |
-| 1.5 | 1.979 µA (ff_125) | 11.12 pF (ff_125) | 685 µS | 44.2 µA | 18.19 µA | 65.4 µA | 0.300 mK (ss_125) | 0.266 mK (2.7 %) | 48,391 µm² | 14,451 µm² | 50.4 µV |
-| 2 | 1.484 µA (ff_125) | 8.34 pF (ff_125) | 514 µS | 33.2 µA | 13.65 µA | 49.8 µA | 0.346 mK (ss_125) | 0.307 mK (2.7 %) | 64,522 µm² | 10,838 µm² | 67.2 µV |
-| 2.5 | 1.187 µA (ff_125) | 6.67 pF (ff_125) | 411 µS | 26.5 µA | 10.92 µA | 40.4 µA | 0.387 mK (ss_125) | 0.344 mK (2.7 %) | 80,652 µm² | 8,670 µm² | 84.0 µV |
-| 3 | 0.989 µA (ff_125) | 5.56 pF (ff_125) | 343 µS | 22.1 µA | 9.10 µA | 34.2 µA | 0.424 mK (ss_125) | 0.377 mK (2.7 %) | 96,783 µm² | 7,225 µm² | 100.8 µV |
-| 3.5 | 0.848 µA (ff_125) | 4.76 pF (ff_125) | 294 µS | 18.9 µA | 7.80 µA | 29.7 µA | 0.458 mK (ss_125) | 0.407 mK (2.7 %) | 112,913 µm² | 6,193 µm² | 117.6 µV |
-| 4 | 0.742 µA (ff_125) | 4.17 pF (ff_125) | 257 µS | 16.6 µA | 6.82 µA | 26.4 µA | 0.489 mK (ss_125) | 0.435 mK (2.7 %) | 129,044 µm² | 5,419 µm² | 134.4 µV |
-| 4.5 | 0.660 µA (ff_125) | 3.71 pF (ff_125) | 228 µS | 14.7 µA | 6.06 µA | 23.8 µA | 0.519 mK (ss_125) | 0.461 mK (2.7 %) | 145,174 µm² | 4,817 µm² | 151.2 µV |
-| 5 | 0.594 µA (ff_125) | 3.33 pF (ff_125) | 206 µS | 13.3 µA | 5.46 µA | 21.7 µA | 0.547 mK (ss_125) | 0.486 mK (2.7 %) | 161,305 µm² | 4,335 µm² | 168.0 µV |
+| 1 | 2.968 µA (ff_125) | 16.67 pF (ff_125) | 1028 µS | 66.3 µA | 27.29 µA | 96.6 µA | 0.245 mK (ss_125) | 0.217 mK (2.7 %) | 32,261 µm² | 21,676 µm² | 41.4 µV (ss_m55) |
+| 1.5 | 1.979 µA (ff_125) | 11.12 pF (ff_125) | 685 µS | 44.2 µA | 18.19 µA | 65.4 µA | 0.300 mK (ss_125) | 0.266 mK (2.7 %) | 48,391 µm² | 14,451 µm² | 62.1 µV (ss_m55) |
+| 2 | 1.484 µA (ff_125) | 8.34 pF (ff_125) | 514 µS | 33.2 µA | 13.65 µA | 49.8 µA | 0.346 mK (ss_125) | 0.307 mK (2.7 %) | 64,522 µm² | 10,838 µm² | 82.7 µV (ss_m55) |
+| 2.5 | 1.187 µA (ff_125) | 6.67 pF (ff_125) | 411 µS | 26.5 µA | 10.92 µA | 40.4 µA | 0.387 mK (ss_125) | 0.344 mK (2.7 %) | 80,652 µm² | 8,670 µm² | 103.4 µV (ss_m55) |
+| 3 | 0.989 µA (ff_125) | 5.56 pF (ff_125) | 343 µS | 22.1 µA | 9.10 µA | 34.2 µA | 0.424 mK (ss_125) | 0.377 mK (2.7 %) | 96,783 µm² | 7,225 µm² | 124.1 µV (ss_m55) |
+| 3.5 | 0.848 µA (ff_125) | 4.76 pF (ff_125) | 294 µS | 18.9 µA | 7.80 µA | 29.7 µA | 0.458 mK (ss_125) | 0.407 mK (2.7 %) | 112,913 µm² | 6,193 µm² | 144.8 µV (ss_m55) |
+| 4 | 0.742 µA (ff_125) | 4.17 pF (ff_125) | 257 µS | 16.6 µA | 6.82 µA | 26.4 µA | 0.489 mK (ss_125) | 0.435 mK (2.7 %) | 129,044 µm² | 5,419 µm² | 165.5 µV (ss_m55) |
+| 4.5 | 0.660 µA (ff_125) | 3.71 pF (ff_125) | 228 µS | 14.7 µA | 6.06 µA | 23.8 µA | 0.519 mK (ss_125) | 0.461 mK (2.7 %) | 145,174 µm² | 4,817 µm² | 186.2 µV (ss_m55) |
+| 5 | 0.594 µA (ff_125) | 3.33 pF (ff_125) | 206 µS | 13.3 µA | 5.46 µA | 21.7 µA | 0.547 mK (ss_125) | 0.486 mK (2.7 %) | 161,305 µm² | 4,335 µm² | 206.8 µV (ss_m55) |
 
 The UGF's corner is ss_125 in every row (the hottest corner with the highest MIM density).
 
@@ -134,9 +135,9 @@ The UGF's margin is the sizing's own: the OTA is sized for 8.8 MHz at every k.
 
 k = 3.2: resolution 12.5 %, supply_current 13.0 %, area 43.9 %, ugf 10.0 %. Tightest: resolution.
 
-Chopper offset at this k: 107.5 µV per fC of charge mismatch (Rs 107.5 kΩ at tt 27 °C);
-the offset row's ±50 µV allows 0.47 fC of mismatch per edge. The chopper's sizing note
-compares this with the switches' charge.
+Chopper offset at this k: 132.4 µV per fC of charge mismatch at ss_m55, where Rs is
+largest (132.4 kΩ). The offset row's ±50 µV allows 0.38 fC of mismatch per edge there.
+The chopper's sizing note compares this with the switches' charge.
 
 ## Not done here
 

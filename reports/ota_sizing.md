@@ -1,13 +1,14 @@
 # First sizing of the first integrator's current-reuse OTA
 
-Run: `python -m durloom.study.ota_sizing --tables build/gmid --report reports`; commit 04c49b3; 2026-12-21 00:19. Written by durloom.study.ota_sizing from
+Run: `python -m durloom.study.ota_sizing --tables build/gmid --report reports`; commit d22b666, uncommitted work tree; 2026-12-21 03:47. Written by durloom.study.ota_sizing from
 the gm/ID tables and the front-end budget; do not edit. Record: `ota_sizing.json` beside this file (same run).
-Tables: `python -m durloom.study.gmid --build build/gmid --jobs 3` (commit 04c49b3, 2026-12-21 00:16, ngspice-45,
-147 s with 3 workers, 36 decks): nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt,
+Tables: `python -m durloom.study.gmid --build build/gmid --jobs 2` (commit d22b666, uncommitted work tree, 2026-12-21 03:38, ngspice-45,
+360 s with 2 workers, 36 decks): nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt,
 W 5 µm, one finger, L 0.15, 0.5, 1.0, 2.0, 4.0 µm (nfet_01v8's; the least L is each device's own), VSB 0.0, 0.2, 0.4, 0.6, 0.8 V,
 VDS 0.05 to 1.2 V by 50 mV, VGS 0 to 1.8 V by 10 mV,
 sections tt, ss and ff at −55, 27 and 125 °C; the BSIM4 quantities of the transistor inside the kit's subcircuit
-(durloom.study.gmid). Budget: reports/frontend_budget.json, `python -m durloom.study.tempco --build build/study --report reports --jobs 2`, commit c07e470, 2026-12-20 23:09.
+(durloom.study.gmid). Budget: reports/frontend_budget.json, `python -m durloom.study.tempco --build build/study --report reports`, commit d22b666, uncommitted work tree, 2026-12-21 03:33. Bridge and DAC current:
+the sign-off's `bridge_rdac` bench at tt_27 (reports/bridge_rdac.md, commit 5bfd227, 2026-12-20 23:28).
 The OTA is not drawn here: this is its sizing. Nothing below is a simulation of the OTA. Units: V, A, S, F with
 prefixes; temperatures in °C; corners as the specification names them (signoff/frontend.limits.toml).
 
@@ -19,8 +20,8 @@ prefixes; temperatures in °C; corners as the specification names them (signoff/
   (the budget's figure: 27.6 µA at 31 S/A).
 - UGF with Cint as load, single-pole hand formula on table gm and Cgg: least 8.80 MHz at ss_125
   (sized for 8.8 MHz, the ugf row's 8 MHz with 10 % margin).
-- Supply at tt 27 °C, 1.8 V: 40.22 µA with bridge and DAC and the 3 µA CMFB and bias allowance
-  (10.6 % under the supply_current row's 45 µA).
+- Supply at tt 27 °C, 1.8 V: 40.35 µA with bridge and DAC (8.563 µA, the sign-off's) and the 3 µA CMFB and bias allowance
+  (10.3 % under the supply_current row's 45 µA).
 - Headroom (DR4): at ss −55 °C, 1.6 V the tails get 0.094 V (NMOS) and
   0.061 V (PMOS): **below their V* there** (the project's stretch corner).
   At the specification's ten corners both tails stay at or above their V*.
@@ -28,7 +29,7 @@ prefixes; temperatures in °C; corners as the specification names them (signoff/
   that is **below the dc_gain row's 70 dB at every corner**.
   The proposed plan boosts the PMOS cascodes: 73.6 to 78.8 dB at the window's centre,
   with the CMFB holding the outputs there; at VDD/2 it gives 67.7 dB at ff 125 °C. Its boosters take
-  6.9 µA (hand estimate): **47.09 µA in all, over the 45 µA row**.
+  6.9 µA (hand estimate): **47.22 µA in all, over the 45 µA row**.
 - Usable window per side (charge error per clock under 1 % of a DAC step, hand criterion on table
   gains): at ff 125 °C ±0.210 V about the window's centre and
   ±0.090 V about VDD/2, against the ±0.45 V the budget assumed (k = 3.2,
@@ -47,9 +48,10 @@ prefixes; temperatures in °C; corners as the specification names them (signoff/
 | UGF sized for | 8.8 MHz | the ugf row with the budget's 10 % margin |
 | the budget's gm per side at 125 °C | 428 µS | 2π · 8.8 MHz · Cint (high density) |
 | the budget's OTA current | 27.63 µA | 2 gm / 31 S/A |
-| left at tt 27 °C for OTA, CMFB and bias | 36.56 µA | the row's 45 µA less bridge and DAC as drawn (8.44 µA) |
+| bridge and DAC at tt_27 | 8.563 µA | the sign-off's `bridge_rdac` bench on the extracted bridge_rdac (reports/bridge_rdac.md); the study's figure as drawn is 8.438 µA |
+| left at tt 27 °C for OTA, CMFB and bias | 36.44 µA | the row's 45 µA less bridge and DAC |
 | CMFB and bias | 3 µA | the budget's allowance |
-| OTA current allowed here | 29.06 µA | keeps the row's 10 % margin, as the budget does |
+| OTA current allowed here | 28.94 µA | keeps the row's 10 % margin, as the budget does |
 
 ## Method: what is a table figure and what is a hand estimate
 
@@ -71,7 +73,7 @@ prefixes; temperatures in °C; corners as the specification names them (signoff/
 Search: L 0.5, 1.0, 2.0 µm for each pair, gm/ID at ss 125 °C 14, 15, 16, 17, 18 S/A (NMOS)
 and 8, 9, 10, 11, 12, 13, 14 S/A (PMOS); W from the targets at ss 125 °C (rounded up to a multiple of 4 fingers:
 the common-centroid pattern, and W ÷ 4 stays whole fingers), then the current that puts the least UGF at 8.8 MHz.
-Of 315 candidates, 16 fit 29.06 µA; the one chosen has the
+Of 315 candidates, 13 fit 28.94 µA; the one chosen has the
 most room at its worst corner of the specification, room being VGS_n + VSG_p less the V* of the inputs and cascodes and
 four margins (the output window summed over both directions): 201 mV.
 
@@ -152,7 +154,7 @@ Gain in dB; "triode" where a cascode leaves the table's least VDS (0.05 V).
 | tt_27_1v6 | 61.8 | ±0.210 V | 0.695 V | 62.7 | ±0.290 V |
 | ss_m55_1v6 | 63.4 | ±0.385 V | 0.748 V | 63.5 | ±0.425 V |
 
-### PMOS cascodes boosted (proposed): boosters 6.9 µA, 47.09 µA in all (-4.6 % against 45 µA)
+### PMOS cascodes boosted (proposed): boosters 6.9 µA, 47.22 µA in all (-4.9 % against 45 µA)
 
 | corner | gain at VDD/2 | window at VDD/2 | centre | gain at centre | window at centre |
 |---|---|---|---|---|---|
@@ -168,7 +170,7 @@ Gain in dB; "triode" where a cascode leaves the table's least VDS (0.05 V).
 | tt_27_1v6 | 77.5 | ±0.310 V | 0.750 V | 77.6 | ±0.355 V |
 | ss_m55_1v6 | 78.7 | ±0.490 V | 0.818 V | 78.7 | ±0.510 V |
 
-### Both cascodes boosted: boosters 17.7 µA, 57.96 µA in all (-28.8 % against 45 µA)
+### Both cascodes boosted: boosters 17.7 µA, 58.09 µA in all (-29.1 % against 45 µA)
 
 | corner | gain at VDD/2 | window at VDD/2 | centre | gain at centre | window at centre |
 |---|---|---|---|---|---|
@@ -190,7 +192,7 @@ with fT down to 4.2 MHz: the phase margin rules them out.
 
 The plan: NMOS cascode L 2 µm, PMOS cascode L 1 µm, cascode gates from a replica of the input pair, the PMOS
 cascodes gain-boosted, the CMFB holding the outputs at the window's centre. By the hand formula it reaches 70 dB at the centre at every corner;
-by its hand estimate it does not close the current budget (47.09 µA against 45 µA). Its window is in the
+by its hand estimate it does not close the current budget (47.22 µA against 45 µA). Its window is in the
 summary; what follows from both is for the lead (below).
 
 ## Quarter-W fault (DR7)

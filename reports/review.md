@@ -40,4 +40,4 @@ it. The second review's four cases are in `doc/design_review.rst`.
 | PR2 | the swing rule read as a 70 dB window | not built yet | the `toggle` bench and the OTA's gain plan (durloom design note, section 10, items 5 and 6) |
 | PR3 | plain decks on cells that hold repaired devices | `durloom.bench.repair_rule`, run by `tests/test_bench_repaired.py` on `signoff/frontend.toml`: every bench on a cell holding iso_pw, xhigh_po or generic_pd must run `durloom.bench.repaired`. | held for the benches built so far |
 | PR4 | a constant-gm bias claimed to save 18 % | not built yet | `ibias` is a constant bench source in every bench (durloom design note, section 10, item 6) |
-| PR5 | the MIM check compared the extraction with its own card | Bench `mimcap` (plain deck, every corner) measures A and B of the extracted `prim_mimcap_array_4x4` by an AC run under the sign-off's header; `tests/test_mimcap_array.py` holds each to the card's area term by hand at its cap corner within 5 %: it reads +6.0 % at tt, +5.3 % at ss (cap high) and +6.9 % at ff (cap low), about 99 fF of extracted wire capacitance between each capacitor's own plates (`reports/mimcap_array.md`). | built; the 5 % check is a listed miss (durloom:miss:mimcap_c_vs_card) |
+| PR5 | the MIM check compared the extraction with its own card | Bench `mimcap` (plain deck, every corner) measures A and B of the extracted `prim_mimcap_array_4x4` by an AC run under the sign-off's header, and bench `mimcap_unit` the bare unit `prim_mimcap_unit_10x10`, whose post script reads the extraction's own 9.49 fF between the unit's plates (Magic's double count under the capacitor, durloom design note, section 4). `tests/test_mimcap_array.py` holds each capacitor within 5 % of units · (the card's area term + that coupling) at its cap corner: +1.3 % at tt, +1.2 % at ss (cap high), +1.5 % at ff (cap low); before the coupling was added it read +6.0, +5.3 and +6.9 % against the card alone. Probes of the bare unit (`durloom.bench.mimcap_probe`): 9.55 fF with the met4 over the plate erased and the contact kept, 0.24 fF with the contact cut to 0.6 µm. `make mimcap-report`, 2026-12-21 (`reports/mimcap_array.md`). | held; the listed miss durloom:miss:mimcap_c_vs_card is gone |
