@@ -1,6 +1,6 @@
 # Chopper switch sizing
 
-Run: `python -m durloom.study.chopper_sizing --build build/chopper --report reports`; commit d22b666, uncommitted work tree; 2026-12-21 03:59. Written by durloom.study.chopper_sizing; every figure below is from that run. Decks: ngspice 45, the kit's combined library, one FET section per corner (tt, ss, ff), on the schematic netlists of the chopper4 test cells (`make netlists`). Source resistance: Rp‖Rn‖RDAC of one summing node, the base design of reports/frontend_budget.json times its chosen scale k = 3.2.
+Run: `python -m durloom.study.chopper_sizing --build build/chopper --report reports`; commit 41de0e6, uncommitted work tree; 2026-12-21 04:25. Written by durloom.study.chopper_sizing; every figure below is from that run. Decks: ngspice 45, the kit's combined library, one FET section per corner (tt, ss, ff), on the schematic netlists of the chopper4 test cells (`make netlists`). Source resistance: Rp‖Rn‖RDAC of one summing node, the base design of reports/frontend_budget.json times its chosen scale k = 3.2.
 
 ## Choice
 

@@ -1,6 +1,6 @@
 # Front-end budget against the resistor scale
 
-Run: `python -m durloom.study.tempco --build build/study --report reports`; commit d22b666, uncommitted work tree; 2026-12-21 03:33. Written by durloom.study.budget_report from
+Run: `python -m durloom.study.tempco --build build/study --report reports`; commit 41de0e6, uncommitted work tree; 2026-12-21 04:21. Written by durloom.study.budget_report from
 the resistor study's run (reports/resistor_study.md, same run); every figure below is from that run and
 from the hand formulas of durloom.study.budget (durloom design note, section 3). Table and choice in
 machine-readable form: `reports/frontend_budget.json`; plot: `reports/frontend_budget.png`.

@@ -1,9 +1,9 @@
 # MIM array: capacitance against the card
 
-Written by `durloom.bench.mimcap_report` from `make mimcap-report` at commit d22b666 with
-uncommitted changes, 2026-12-21. You reproduce every figure here with `make mimcap-report`, which
-runs the sign-off's `mimcap` and `mimcap_unit` benches at every corner (`signoff sim`), draws and
-extracts the probes of `durloom.bench.mimcap_probe`, and writes this file again.
+Written by `durloom.bench.mimcap_report` from `make mimcap-report` at commit 41de0e6, 2026-12-21.
+You reproduce every figure here with `make mimcap-report`, which runs the sign-off's `mimcap` and
+`mimcap_unit` benches at every corner (`signoff sim`), draws and extracts the probes of
+`durloom.bench.mimcap_probe`, and writes this file again.
 
 `prim_mimcap_array_4x4` holds capacitors A and B, each of 8 cap_mim_m3_1 units of 10 × 10 µm, placed
 ABBA/BAAB/BAAB/ABBA inside a ring of dummy units. `prim_mimcap_unit_10x10` is one bare unit of the

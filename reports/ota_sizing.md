@@ -1,13 +1,13 @@
 # First sizing of the first integrator's current-reuse OTA
 
-Run: `python -m durloom.study.ota_sizing --tables build/gmid --report reports`; commit d22b666, uncommitted work tree; 2026-12-21 03:47. Written by durloom.study.ota_sizing from
+Run: `python -m durloom.study.ota_sizing --tables build/gmid --report reports`; commit 41de0e6, uncommitted work tree; 2026-12-21 04:24. Written by durloom.study.ota_sizing from
 the gm/ID tables and the front-end budget; do not edit. Record: `ota_sizing.json` beside this file (same run).
-Tables: `python -m durloom.study.gmid --build build/gmid --jobs 2` (commit d22b666, uncommitted work tree, 2026-12-21 03:38, ngspice-45,
-360 s with 2 workers, 36 decks): nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt,
+Tables: `python -m durloom.study.gmid --build build/gmid --jobs 3` (commit 41de0e6, 2026-12-21 04:16, ngspice-45,
+214 s with 3 workers, 36 decks): nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt,
 W 5 µm, one finger, L 0.15, 0.5, 1.0, 2.0, 4.0 µm (nfet_01v8's; the least L is each device's own), VSB 0.0, 0.2, 0.4, 0.6, 0.8 V,
 VDS 0.05 to 1.2 V by 50 mV, VGS 0 to 1.8 V by 10 mV,
 sections tt, ss and ff at −55, 27 and 125 °C; the BSIM4 quantities of the transistor inside the kit's subcircuit
-(durloom.study.gmid). Budget: reports/frontend_budget.json, `python -m durloom.study.tempco --build build/study --report reports`, commit d22b666, uncommitted work tree, 2026-12-21 03:33. Bridge and DAC current:
+(durloom.study.gmid). Budget: reports/frontend_budget.json, `python -m durloom.study.tempco --build build/study --report reports`, commit 41de0e6, uncommitted work tree, 2026-12-21 04:21. Bridge and DAC current:
 the sign-off's `bridge_rdac` bench at tt_27 (reports/bridge_rdac.md, commit 5bfd227, 2026-12-20 23:28).
 The OTA is not drawn here: this is its sizing. Nothing below is a simulation of the OTA. Units: V, A, S, F with
 prefixes; temperatures in °C; corners as the specification names them (signoff/frontend.limits.toml).

@@ -1,6 +1,6 @@
 # Resistor temperature study
 
-Run: `python -m durloom.study.tempco --build build/study --report reports`; commit d22b666, uncommitted work tree; 2026-12-21 03:33; ngspice-45; models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, sections tt, hh (high resistors) and ll (low). Machine-readable results: `build/study/study.json`. Figures below are from this run only.
+Run: `python -m durloom.study.tempco --build build/study --report reports`; commit 41de0e6, uncommitted work tree; 2026-12-21 04:21; ngspice-45; models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, sections tt, hh (high resistors) and ll (low). Machine-readable results: `build/study/study.json`. Figures below are from this run only.
 
 ## Summary
 
