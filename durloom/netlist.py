@@ -16,6 +16,7 @@ __all__ = [
     "Netlist",
     "Resistor",
     "parse_value",
+    "logical_lines",
     "read_netlist",
     "parse_netlist",
     "find_resistor",
@@ -135,7 +136,7 @@ def _count(text: str, what: str, where: str) -> int:
     return int(value)
 
 
-def _logical_lines(text: str, path: str):
+def logical_lines(text: str, path: str):
     """Join '+' continuations; drop comments and blank lines. Yields (line number, text)."""
     current = None
     start = 0
@@ -216,7 +217,7 @@ def _instance(tokens: list[str], number: int, path: str) -> Device:
 def parse_netlist(text: str, path: str = "<netlist>") -> Netlist:
     subckts: dict = {}
     current = None
-    for number, line in _logical_lines(text, path):
+    for number, line in logical_lines(text, path):
         tokens = line.split()
         head = tokens[0].lower()
         if head == ".subckt":

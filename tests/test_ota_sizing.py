@@ -22,7 +22,8 @@ RECORD = ROOT / "reports" / "ota_sizing.json"
 REPORT = ROOT / "reports" / "ota_sizing.md"
 BUDGET = ROOT / "reports" / "frontend_budget.json"
 SPEC = ROOT / "signoff" / "frontend.limits.toml"
-BRIDGE = ROOT / "reports" / "bridge_rdac.md"
+BRIDGE = ROOT / "reports" / "bridge_rdac.json"
+BRIDGE_REPORT = ROOT / "reports" / "bridge_rdac.md"
 
 
 @pytest.fixture(scope="module")
@@ -339,15 +340,15 @@ def test_the_record_takes_the_signoffs_bridge_current_and_names_its_run(record):
     assert b["i_ota_max"] == pytest.approx((1 - sz.SUPPLY_MARGIN) * b["supply_max"] - signoff.current - b["cmfb_bias"],
                                            rel=1e-12)
     assert f"commit {signoff.state}" in record["bridge_dac"]["run"] and signoff.state in REPORT.read_text()
-    assert "reports/bridge_rdac.md" in REPORT.read_text()
+    assert "reports/bridge_rdac.json" in REPORT.read_text()
 
 
-def test_the_committed_bridge_report_reads_its_own_figure():
-    text = BRIDGE.read_text()
-    row = next(line for line in text.splitlines() if line.startswith("| tt_27 |"))
+def test_the_committed_figures_are_the_committed_reports():
+    row = next(line for line in BRIDGE_REPORT.read_text().splitlines() if line.startswith("| tt_27 |"))
     signoff = sz.read_signoff_current(BRIDGE, SPEC)
-    assert signoff.current == pytest.approx(float(row.split("|")[6]) * 1e-6, rel=1e-12)
+    assert signoff.current == pytest.approx(float(row.split("|")[6]) * 1e-6, rel=5e-4)
     assert signoff.corner == "tt_27" and signoff.command.startswith("python -m durloom.bench.transfer_report")
+    assert f"commit {signoff.state};" in BRIDGE_REPORT.read_text()
 
 
 def _figures(supply_tt27: float) -> dict:
@@ -361,42 +362,48 @@ def _figures(supply_tt27: float) -> dict:
     return figs
 
 
-def test_a_report_written_by_the_transfer_report_reads_back(tmp_path):
-    from durloom.bench.transfer_report import render
-    path = tmp_path / "bridge_rdac.md"
-    path.write_text(render(_figures(9.125), 45.0, "python -m durloom.bench.transfer_report --out x.md", "abc1234",
-                           "2026-01-02 03:04"))
-    signoff = sz.read_signoff_current(path, SPEC)
+def _written(tmp_path: Path, supply_tt27: float) -> Path:
+    from durloom.bench.transfer_report import record
+    path = tmp_path / "bridge_rdac.json"
+    path.write_text(json.dumps(record(_figures(supply_tt27), "python -m durloom.bench.transfer_report --out x.md",
+                                      "abc1234", "2026-01-02 03:04")))
+    return path
+
+
+def test_figures_written_by_the_transfer_report_read_back(tmp_path):
+    signoff = sz.read_signoff_current(_written(tmp_path, 9.125), SPEC)
     assert signoff.current == pytest.approx(9.125e-6, rel=1e-12)
     assert (signoff.state, signoff.date) == ("abc1234", "2026-01-02 03:04")
 
 
 @pytest.mark.parametrize("change, match", [
     ("absent", "not found"),
-    ("no_run_line", "no run line"),
-    ("no_row", "0 rows of tt_27"),
-    ("two_rows", "2 rows of tt_27"),
-    ("text", "is not a number"),
-    ("negative", "not a positive number"),
-    ("column", "no column 'supply \\(µA\\)'"),
-    ("short_row", "cells"),
+    ("not_json", "not a JSON file"),
+    ("other_writer", "not written by durloom.bench.transfer_report"),
+    ("no_state", "no state of the run"),
+    ("no_corner", "no figures at tt_27"),
+    ("text", "is not a positive number"),
+    ("negative", "is not a positive number"),
+    ("nan", "is not a positive number"),
 ])
-def test_a_missing_or_garbled_bridge_report_fails(tmp_path, change, match):
-    text = BRIDGE.read_text()
-    row = next(line for line in text.splitlines() if line.startswith("| tt_27 |"))
-    cells = row.split("|")
+def test_missing_or_garbled_bridge_figures_fail(tmp_path, change, match):
+    path = _written(tmp_path, 8.563)
+    data = json.loads(path.read_text())
     edits = {
-        "no_run_line": text.replace("Run: `", "Ran: `"),
-        "no_row": text.replace(row + "\n", ""),
-        "two_rows": text.replace(row, row + "\n" + row),
-        "text": text.replace(row, "|".join(cells[:6] + [" n/a "] + cells[7:])),
-        "negative": text.replace(row, "|".join(cells[:6] + [" -8.563 "] + cells[7:])),
-        "column": text.replace("| supply (µA) |", "| supply |"),
-        "short_row": text.replace(row, "|".join(cells[:6] + cells[7:])),
+        "other_writer": lambda d: d.update(generated_by="durloom.study.tempco"),
+        "no_state": lambda d: d.pop("state"),
+        "no_corner": lambda d: d["corners"].pop("tt_27"),
+        "text": lambda d: d["corners"]["tt_27"].update(supply_ua="8.563"),
+        "negative": lambda d: d["corners"]["tt_27"].update(supply_ua=-8.563),
+        "nan": lambda d: d["corners"]["tt_27"].update(supply_ua=float("nan")),
     }
-    path = tmp_path / "bridge_rdac.md"
-    if change != "absent":
-        path.write_text(edits[change])
+    if change == "absent":
+        path.unlink()
+    elif change == "not_json":
+        path.write_text("| tt_27 | 8.563 |\n")
+    else:
+        edits[change](data)
+        path.write_text(json.dumps(data))
     with pytest.raises(ValueError, match=match):
         sz.read_signoff_current(path, SPEC)
     with pytest.raises(ValueError, match=match):

@@ -3,6 +3,7 @@ Run folders written here (tests/cases is not needed: each case is a few figures.
 
 from __future__ import annotations
 
+import json
 from pathlib import Path
 
 import pytest
@@ -58,3 +59,15 @@ def test_the_command_line_fails_with_one_line(tmp_path, capsys):
     assert tr.main(["--runs", str(tmp_path / "none"), "--out", str(tmp_path / "r.md"),
                     "--spec", str(ROOT / "signoff" / "frontend.limits.toml")]) == 1
     assert "transfer_report:" in capsys.readouterr().err and not (tmp_path / "r.md").exists()
+
+
+def test_the_command_line_writes_the_report_and_its_figures(tmp_path, capsys):
+    spec = ROOT / "signoff" / "frontend.limits.toml"
+    corners = {c: (8.563 if c == "tt_27" else 9.0, 0.5) for c in
+               ("tt_27", "tt_m55", "tt_125", "ss_m55", "ss_27", "ss_125", "ff_m55", "ff_27", "ff_125", "tt_27_1v6")}
+    runs = _runs(tmp_path / "runs", corners)
+    assert tr.main(["--runs", str(runs), "--out", str(tmp_path / "r.md"), "--spec", str(spec)]) == 0
+    data = json.loads((tmp_path / "r.json").read_text())
+    assert data["generated_by"].startswith(tr.GENERATOR) and set(data["corners"]) == set(corners)
+    assert data["corners"]["tt_27"]["supply_ua"] == pytest.approx(8.563, rel=1e-12)
+    assert "**8.563 µA**" in (tmp_path / "r.md").read_text()

@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from durloom.netlist import NetlistError, parse_value
+from durloom.netlist import NetlistError, logical_lines, parse_value
 
 __all__ = ["CouplingError", "DEVICE", "plate_coupling", "main"]
 
@@ -20,27 +20,20 @@ class CouplingError(ValueError):
 
 def _subckt_lines(text: str, cell: str) -> list[str]:
     lines, inside, found = [], False, False
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            if found:
-                raise CouplingError(f"subcircuit {cell} is defined twice")
-            inside = found = True
-            continue
-        if inside and head == ".ends":
-            inside = False
-            continue
-        if inside:
-            if line.startswith("+"):
-                if not lines:
-                    raise CouplingError(f"{cell}: continuation '+' with no line before it")
-                lines[-1] += " " + line[1:].strip()
-            else:
+    try:
+        for _, line in logical_lines(text, cell):
+            words = line.split()
+            head = words[0].lower()
+            if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+                if found:
+                    raise CouplingError(f"subcircuit {cell} is defined twice")
+                inside = found = True
+            elif inside and head == ".ends":
+                inside = False
+            elif inside:
                 lines.append(line)
+    except NetlistError as err:
+        raise CouplingError(str(err)) from None
     if not found:
         raise CouplingError(f"no subcircuit {cell}")
     if inside:

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import datetime as _dt
+import json
 import math
 import subprocess
 import sys
@@ -12,11 +13,12 @@ from pathlib import Path
 from durloom import spice
 from durloom.study.limits import budget_limits, spec_corners
 
-__all__ = ["TRANSFER", "RDAC", "read_runs", "render", "main"]
+__all__ = ["TRANSFER", "RDAC", "GENERATOR", "read_runs", "render", "record", "main"]
 
 TRANSFER = ("x", "xn", "code", "step_ua", "supply_ua", "rp_kohm", "rn_kohm", "rdac_kohm", "kcl_residual_na")
 RDAC = ("unit_kohm", "ron_p_pct", "ron_n_pct")
 NOMINAL = "tt_27"
+GENERATOR = "durloom.bench.transfer_report"
 
 
 def read_runs(runs: str | Path, corners: list[str]) -> dict:
@@ -90,6 +92,12 @@ def render(figs: dict, supply_max_ua: float, command: str, state: str, date: str
     return "\n".join(lines)
 
 
+def record(figs: dict, command: str, state: str, date: str) -> dict:
+    """The report's figures as JSON, for the programs that take them (the OTA sizing)."""
+    return {"generated_by": f"{GENERATOR} (python -m {GENERATOR}); do not edit", "command": command,
+            "state": state, "date": date, "corners": figs}
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m durloom.bench.transfer_report", description=__doc__.splitlines()[0])
     parser.add_argument("--runs", default="build/signoff/frontend/spec")
@@ -101,11 +109,17 @@ def main(argv: list[str] | None = None) -> int:
         supply_max_ua = budget_limits(args.spec)["supply_current"] * 1e6
         figs = read_runs(args.runs, corners)
         command = "python -m durloom.bench.transfer_report " + " ".join(argv if argv is not None else sys.argv[1:])
-        text = render(figs, supply_max_ua, command.strip(), _state(), _dt.datetime.now().strftime("%Y-%m-%d %H:%M"))
+        state, date = _state(), _dt.datetime.now().strftime("%Y-%m-%d %H:%M")
+        text = render(figs, supply_max_ua, command.strip(), state, date)
     except (spice.SpiceError, ValueError, OSError) as exc:
         print(f"transfer_report: {exc}", file=sys.stderr)
         return 1
-    Path(args.out).write_text(text)
+
+    # Write the report and its figures beside it
+    out = Path(args.out)
+    out.write_text(text)
+    out.with_suffix(".json").write_text(json.dumps(record(figs, command.strip(), state, date), indent=1) + "\n")
+    print(f"transfer_report: wrote {out} and {out.with_suffix('.json')}")
     return 0
 
 

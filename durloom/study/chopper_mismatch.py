@@ -16,7 +16,7 @@ __all__ = ["KitMatching", "kit_vt_matching", "mismatch_deck", "monte_carlo_vt", 
 
 # The kit's models vary Vt alone: the mulu0 and deltox mismatch lines of its FET subcircuits are
 # comments. The current factor's mismatch is therefore assumed, so that the hand figure is not low.
-A_BETA = 0.01 * 1e-6    # m (1 %·µm)
+A_BETA = 0.01 * 1e-6    # m, one device (1 %·µm): √2 times this between two, unlike KitMatching.a_vt
 MC_SECTION = "tt_mm"    # the combined library's typical section with mismatch switched on
 MC_COUNT = 400
 MC_SEED = 7

@@ -298,7 +298,8 @@ def report(res: dict, command: str, state: str, date: str) -> str:
         f"(ratio {mc['sigma'] / mc['hand']:.3f}).",
         "",
         "The kit's models vary Vt alone (the mulu0 and deltox mismatch lines of the subcircuit are "
-        f"comments), so the current factor's mismatch is assumed at A_β = {A_BETA * 1e8:g} %·µm. "
+        f"comments), so the current factor's mismatch is assumed at {A_BETA * 1e8:g} %·µm per device, "
+        f"{math.sqrt(2) * A_BETA * 1e8:.2f} %·µm between two devices as Pelgrom's A_β. "
         f"Between two switches σ(ΔVt) = {off[worst]['sigma_dvt'] * 1e3:.2f} mV. The offset is "
         f"V_os = 2 f_chop Δq Rs at f_chop = {F_CHOP / 1e3:g} kHz, with each row's own Vt and Rs "
         "and the gate at VDD.",

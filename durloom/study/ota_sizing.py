@@ -23,8 +23,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--report", required=True, help="report folder, e.g. reports")
     parser.add_argument("--budget", default="reports/frontend_budget.json", help="the front-end budget")
     parser.add_argument("--spec", default="signoff/frontend.limits.toml", help="the specification")
-    parser.add_argument("--bridge-rdac", default="reports/bridge_rdac.md",
-                        help="the sign-off's bridge and RDAC report (make transfer-report)")
+    parser.add_argument("--bridge-rdac", default="reports/bridge_rdac.json",
+                        help="the sign-off's bridge and RDAC figures (make transfer-report)")
     args = parser.parse_args(argv)
     words = list(argv if argv is not None else sys.argv[1:])
     # The command goes into committed files: no machine path in it.

@@ -5,7 +5,6 @@ from __future__ import annotations
 import json
 import math
 import os
-import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -137,15 +136,13 @@ class SignoffCurrent:
                 f"{self.date})")
 
 
-_RUN_LINE = re.compile(r"^Run: `(?P<command>[^`]+)` on the sign-off's run folders; commit (?P<state>[^;]+); "
-                       r"(?P<date>\d{4}-\d\d-\d\d \d\d:\d\d)\. Written by durloom\.bench\.transfer_report\b", re.M)
-_SUPPLY_COLUMN = "supply (µA)"
+_WRITER = "durloom.bench.transfer_report"
 
 
 def read_signoff_current(path: str | os.PathLike, spec: str | os.PathLike) -> SignoffCurrent:
-    """The bridge and DAC supply current at the supply_current row's one corner, from the report
-    that durloom.bench.transfer_report writes of a sign-off run (reports/bridge_rdac.md). A missing
-    report, run line, column or row, a doubled row or a figure that is not a positive number is an error."""
+    """The bridge and DAC supply current at the supply_current row's one corner, from the figures
+    that durloom.bench.transfer_report writes of a sign-off run (reports/bridge_rdac.json). A missing
+    file, writer, run or corner, or a figure that is not a positive number, is an error."""
     corners = row_corners(spec, "supply_current")
     if len(corners) != 1:
         raise ValueError(f"{spec}: row supply_current holds at {corners}, not at one corner")
@@ -154,32 +151,23 @@ def read_signoff_current(path: str | os.PathLike, spec: str | os.PathLike) -> Si
     if not path.is_file():
         raise ValueError(f"{path} not found: the sign-off's bridge and DAC current is unknown "
                          "(make transfer-report writes it after a sign-off run)")
-    text = path.read_text(errors="replace")
-    run = _RUN_LINE.search(text)
-    if not run:
-        raise ValueError(f"{path}: no run line written by durloom.bench.transfer_report")
-
-    # Find the column in the corners' table, then the one row of the corner
-    header = [line for line in text.splitlines() if line.startswith("| corner |")]
-    if len(header) != 1:
-        raise ValueError(f"{path}: {len(header)} tables of corners, not one")
-    cells = [c.strip() for c in header[0].strip().strip("|").split("|")]
-    if cells.count(_SUPPLY_COLUMN) != 1:
-        raise ValueError(f"{path}: the corners' table has no column {_SUPPLY_COLUMN!r}")
-    column = cells.index(_SUPPLY_COLUMN)
-    rows = [line for line in text.splitlines() if re.match(rf"^\|\s*{re.escape(corner)}\s*\|", line)]
-    if len(rows) != 1:
-        raise ValueError(f"{path}: {len(rows)} rows of {corner}, not one")
-    values = [c.strip() for c in rows[0].strip().strip("|").split("|")]
-    if len(values) != len(cells):
-        raise ValueError(f"{path}: the row of {corner} has {len(values)} cells, the header {len(cells)}")
     try:
-        value = float(values[column])
-    except ValueError:
-        raise ValueError(f"{path}: {corner} supply {values[column]!r} is not a number") from None
-    if not (math.isfinite(value) and value > 0):
-        raise ValueError(f"{path}: {corner} supply {values[column]!r} is not a positive number")
-    return SignoffCurrent(value * 1e-6, corner, run["command"], run["state"].strip(), run["date"], shown_path(path))
+        data = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as exc:
+        raise ValueError(f"{path}: not a JSON file: {exc}") from None
+    if not isinstance(data, dict) or not str(data.get("generated_by", "")).startswith(_WRITER):
+        raise ValueError(f"{path}: not written by {_WRITER}")
+    run = {key: data.get(key) for key in ("command", "state", "date")}
+    blank = [key for key, value in run.items() if not isinstance(value, str) or not value.strip()]
+    if blank:
+        raise ValueError(f"{path}: no {', '.join(blank)} of the run")
+    figures = data.get("corners")
+    if not isinstance(figures, dict) or not isinstance(figures.get(corner), dict):
+        raise ValueError(f"{path}: no figures at {corner}")
+    value = figures[corner].get("supply_ua")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{path}: {corner} supply_ua {value!r} is not a positive number")
+    return SignoffCurrent(value * 1e-6, corner, run["command"], run["state"], run["date"], shown_path(path))
 
 
 def with_signoff_current(budget: Budget, signoff: SignoffCurrent) -> Budget:

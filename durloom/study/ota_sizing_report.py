@@ -64,7 +64,7 @@ def _gain_record(r: gn.GainRow) -> dict:
 def size_ota(tables_dir: str, budget_path: str, spec: str, bridge_path: str, command: str = "",
              state: str = "") -> dict:
     """The whole sizing as one record (SI units), with the bridge and DAC current of the sign-off
-    run that `bridge_path` (reports/bridge_rdac.md) reports."""
+    run that `bridge_path` (reports/bridge_rdac.json) holds."""
     index = Path(tables_dir) / "index.json"
     if not index.is_file():
         raise ValueError(f"{index} not found: the tables' run is unknown (make gmid writes it)")
