@@ -6,7 +6,7 @@
 #   make check-rings   the project's guard-ring rule on every built layout (durloom.rules)
 #   make gmid       the operating-point tables of four transistors into build/gmid (minutes);
 #                   GMID_JOBS=N sets its ngspice workers, 1 to 3 (default 3)
-#   make transfer-report   reports/bridge_rdac.md from the last sign-off run
+#   make transfer-report   reports/bridge_rdac.md and .json from the last sign-off run
 #   make mimcap-report     reports/mimcap_array.md: the MIM benches at every corner and the
 #                          probes of the extraction's double count (a minute)
 # One Magic process and one ngspice thread per cell; cells build in parallel with make -j.

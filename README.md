@@ -39,12 +39,12 @@ fresh set-up computes what CI computed. The venv is made again when `pyproject.t
     make gmid              # gm/ID tables of four 1.8 V FETs into build/gmid (3 min); then
     .venv/bin/python -m durloom.study.ota_sizing --tables build/gmid --report reports
                            # the OTA's first sizing: reports/ota_sizing.md and .json, with the
-                           # bridge and DAC current that reports/bridge_rdac.md gives
+                           # bridge and DAC current of reports/bridge_rdac.json
     .venv/bin/python -m durloom.study.chopper_sizing --build build/chopper --report reports
                            # after `make netlists`: the chopper switch sizing (2.5 min),
                            # reports/chopper_sizing.md
-    make transfer-report   # after `make`: reports/bridge_rdac.md from the sign-off's bridge_rdac
-                           # and rdac benches (X, step, supply current at every corner)
+    make transfer-report   # after `make`: reports/bridge_rdac.md and .json from the sign-off's
+                           # bridge_rdac and rdac benches (X, step, supply current at every corner)
     make mimcap-report     # reports/mimcap_array.md: the MIM array and its bare unit against the
                            # card at every corner, with the probes of the extraction's double count
 

@@ -93,7 +93,7 @@ the grid, 8 per resistor; the DAC unit 8 segments of 250.46 µm), the bridge and
 tt 27 °C, leaving 36.56 µA of the
 45 µA for OTA, CMFB and bias (resistor temperature study and front-end budget, one run, named in
 the reports). On the extracted bridge_rdac the sign-off's `bridge_rdac` bench reads 8.563 µA at
-tt_27 (reports/bridge_rdac.md, from the sign-off run at commit 5bfd227), and the OTA's sizing
+tt_27 (reports/bridge_rdac.md and .json, from the sign-off run at commit 9757be1; 5bfd227 gave the same figure), and the OTA's sizing
 takes that figure. At k = 3.2 a charge mismatch of the chopper gives 132 µV of offset per fC at
 ss −55 °C, where Rs is largest (132 kΩ), so the offset row allows 0.38 fC per edge. The window
 is an assumption until the OTA is sized; its figure is on
@@ -452,7 +452,8 @@ study (Python) → report → xschem schematic (sizes typed here only) → xsche
   of `durloom.blocks.rdac_schematic`. The layout adds no resistance that a megohm unit would
   notice.
   `durloom.bench.transfer_report` writes both benches' figures into `reports/bridge_rdac.md` with
-  the bridge and DAC current at tt_27 and what it leaves of the 45 µA.
+  the bridge and DAC current at tt_27 and what it leaves of the 45 µA, and the same figures into
+  `reports/bridge_rdac.json`, from which the OTA sizing takes its bridge and DAC current.
 - Bench `mimcap` (plain deck, every corner, `benches/tb_mimcap_array.spice`): five copies of the
   extracted `prim_mimcap_array_4x4` in one AC run at 1 MHz. In each copy one terminal is driven
   with 1 V AC and every other terminal is held at AC ground by its own 0 V source, so the current

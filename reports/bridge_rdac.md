@@ -1,6 +1,6 @@
 # Bridge and RDAC at every corner
 
-Run: `python -m durloom.bench.transfer_report --runs build/signoff/frontend/spec --out reports/bridge_rdac.md` on the sign-off's run folders; commit 5bfd227; 2026-12-20 23:28. Written by durloom.bench.transfer_report from the `bridge_rdac` bench (benches/tb_bridge_rdac.spice) and the `rdac` bench (benches/tb_rdac.spice) on the extracted bridge_rdac, every model repair in force (durloom design note, sections 4 and 7).
+Run: `python -m durloom.bench.transfer_report --runs build/signoff/frontend/spec --out reports/bridge_rdac.md` on the sign-off's run folders; commit 9757be1; 2026-12-21 05:17. Written by durloom.bench.transfer_report from the `bridge_rdac` bench (benches/tb_bridge_rdac.spice) and the `rdac` bench (benches/tb_rdac.spice) on the extracted bridge_rdac, every model repair in force (durloom design note, sections 4 and 7).
 
 ## Summary
 

@@ -1,6 +1,6 @@
 # Chopper switch sizing
 
-Run: `python -m durloom.study.chopper_sizing --build build/chopper --report reports`; commit 41de0e6, uncommitted work tree; 2026-12-21 04:25. Written by durloom.study.chopper_sizing; every figure below is from that run. Decks: ngspice 45, the kit's combined library, one FET section per corner (tt, ss, ff), on the schematic netlists of the chopper4 test cells (`make netlists`). Source resistance: Rp‖Rn‖RDAC of one summing node, the base design of reports/frontend_budget.json times its chosen scale k = 3.2.
+Run: `python -m durloom.study.chopper_sizing --build build/chopper --report reports`; commit 9757be1, uncommitted work tree; 2026-12-21 05:20. Written by durloom.study.chopper_sizing; every figure below is from that run. Decks: ngspice 45, the kit's combined library, one FET section per corner (tt, ss, ff), on the schematic netlists of the chopper4 test cells (`make netlists`). Source resistance: Rp‖Rn‖RDAC of one summing node, the base design of reports/frontend_budget.json times its chosen scale k = 3.2.
 
 ## Choice
 
@@ -51,7 +51,7 @@ Each summing node takes half the channel charge of one switch per edge, and the 
 
 The kit gives the Vt mismatch of nfet_01v8_lvt as sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.456 mV·µm ($PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice). The subcircuit adds sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt · AGAUSS(0, 1, 1) / √(W·L·mult) to each device's Vt (its delvto, W and L in µm), so one device has σ(Vt) = sw_mm_vth0 / √(W·L) and two devices differ by σ(ΔVt) = √2 · sw_mm_vth0 / √(W·L). Pelgrom's A_Vt is therefore √2 · sw_mm_vth0 = 7.72 mV·µm. The kit's own Monte Carlo of 400 devices W 4 µm L 0.15 µm (section tt_mm, seed 7) gives σ(Vt) = 7.20 mV against 7.04 mV by the formula (ratio 1.022).
 
-The kit's models vary Vt alone (the mulu0 and deltox mismatch lines of the subcircuit are comments), so the current factor's mismatch is assumed at A_β = 1 %·µm. Between two switches σ(ΔVt) = 9.96 mV. The offset is V_os = 2 f_chop Δq Rs at f_chop = 500 kHz, with each row's own Vt and Rs and the gate at VDD.
+The kit's models vary Vt alone (the mulu0 and deltox mismatch lines of the subcircuit are comments), so the current factor's mismatch is assumed at 1 %·µm per device, 1.41 %·µm between two devices as Pelgrom's A_β. Between two switches σ(ΔVt) = 9.96 mV. The offset is V_os = 2 f_chop Δq Rs at f_chop = 500 kHz, with each row's own Vt and Rs and the gate at VDD.
 
 | corner | Rs | VGS − Vt | σ(Δq) | V_os, 3σ |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # First sizing of the first integrator's current-reuse OTA
 
-Run: `python -m durloom.study.ota_sizing --tables build/gmid --report reports`; commit 41de0e6, uncommitted work tree; 2026-12-21 04:24. Written by durloom.study.ota_sizing from
+Run: `python -m durloom.study.ota_sizing --tables build/gmid --report reports`; commit 9757be1, uncommitted work tree; 2026-12-21 05:18. Written by durloom.study.ota_sizing from
 the gm/ID tables and the front-end budget; do not edit. Record: `ota_sizing.json` beside this file (same run).
 Tables: `python -m durloom.study.gmid --build build/gmid --jobs 3` (commit 41de0e6, 2026-12-21 04:16, ngspice-45,
 214 s with 3 workers, 36 decks): nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt,
@@ -8,7 +8,7 @@ W 5 µm, one finger, L 0.15, 0.5, 1.0, 2.0, 4.0 µm (nfet_01v8's; the least L is
 VDS 0.05 to 1.2 V by 50 mV, VGS 0 to 1.8 V by 10 mV,
 sections tt, ss and ff at −55, 27 and 125 °C; the BSIM4 quantities of the transistor inside the kit's subcircuit
 (durloom.study.gmid). Budget: reports/frontend_budget.json, `python -m durloom.study.tempco --build build/study --report reports`, commit 41de0e6, uncommitted work tree, 2026-12-21 04:21. Bridge and DAC current:
-the sign-off's `bridge_rdac` bench at tt_27 (reports/bridge_rdac.md, commit 5bfd227, 2026-12-20 23:28).
+the sign-off's `bridge_rdac` bench at tt_27 (reports/bridge_rdac.json, commit 9757be1, 2026-12-21 05:17).
 The OTA is not drawn here: this is its sizing. Nothing below is a simulation of the OTA. Units: V, A, S, F with
 prefixes; temperatures in °C; corners as the specification names them (signoff/frontend.limits.toml).
 
@@ -48,7 +48,7 @@ prefixes; temperatures in °C; corners as the specification names them (signoff/
 | UGF sized for | 8.8 MHz | the ugf row with the budget's 10 % margin |
 | the budget's gm per side at 125 °C | 428 µS | 2π · 8.8 MHz · Cint (high density) |
 | the budget's OTA current | 27.63 µA | 2 gm / 31 S/A |
-| bridge and DAC at tt_27 | 8.563 µA | the sign-off's `bridge_rdac` bench on the extracted bridge_rdac (reports/bridge_rdac.md); the study's figure as drawn is 8.438 µA |
+| bridge and DAC at tt_27 | 8.563 µA | the sign-off's `bridge_rdac` bench on the extracted bridge_rdac (reports/bridge_rdac.json); the study's figure as drawn is 8.438 µA |
 | left at tt 27 °C for OTA, CMFB and bias | 36.44 µA | the row's 45 µA less bridge and DAC |
 | CMFB and bias | 3 µA | the budget's allowance |
 | OTA current allowed here | 28.94 µA | keeps the row's 10 % margin, as the budget does |

@@ -50,7 +50,7 @@ it. The second review's four cases are in `doc/design_review.rst`.
 | RV9 | a test compared fitted floats bit for bit, so `make test` failed with the system's `python3` (3.13.5, numpy 2.5.5, scipy 1.18.1) | `tests/test_study_split.py`: the summary is held to the frozen copy with every float within `RESULT_REL` = 1e-10 relative (`tests/conftest.py`; 28 floats moved between the two Pythons, at most 1.34e-13), and `test_one_figure_moved_by_1e_9_fails` moves each of five figures by ±1e-9 and must find exactly that one. `tests/test_result_tolerance.py` tests the comparison (just inside and just past in both orders, NaN, a recorded zero, missing and extra parts). The other exact float comparisons of computed results in `test_bench_repaired.py`, `test_resarray.py`, `test_tempco.py`, `test_budget.py` and `test_chopper_sizing.py` use the same tolerance. `constraints.txt` pins the 19 packages of the venv, `make` installs from it, and `PYTHON` chooses the interpreter (README, "Use"); `tests/test_constraints.py` holds the pins to pyproject.toml, the imports and the venv. `.ci/run` on clean clones with the usual PATH and with the system's PATH alone, whose `python3` is 3.13.5 (`reports/timing.md`). | held |
 | RV10 | the extraction counts MIM capacitance twice | The bare unit `prim_mimcap_unit_10x10` (drc, lvs and pex pass in `signoff run`) and bench `mimcap_unit`, whose post script `durloom.bench.mimcap_coupling` reads 9.49 fF between the unit's plates from the run's own extracted netlist. The MIM check's hand figure is units · (the card's area term + that coupling): A reads +1.33 % at tt, +1.17 % at ss and +1.51 % at ff, within 5 % (`tests/test_mimcap_array.py`, `make mimcap-report`, `reports/mimcap_array.md`). Probes (`durloom.bench.mimcap_probe`): 9.55 fF with the met4 over the plate erased and the capacitor contact kept, 0.24 fF with the contact cut to a 0.6 µm square, so Magic reads the contact as met4 too and the issue's "met4 erased" probe did not reproduce as written. Every bench on an extracted Cint of 10 µm units reads about 4.6 % high (durloom design note, section 4). | held; durloom:miss:mimcap_c_vs_card is gone |
 | RV11 | limits typed a second time | `durloom.study.limits` reads the offset row (`offset_limit`, the tighter bound), the corners of a row (`row_corners`) and the ugf row for the budget with no default; `OFFSET_LIMIT`, the template's `50e-6` and `f_ugf = 8e6` are gone. `tests/test_tempco.py` (`test_the_offset_limit_is_the_tighter_bound_in_either_order`, `test_a_garbled_offset_row_fails`, `test_the_budget_limits_have_no_default`), `tests/test_budget.py::test_the_ugf_has_no_default`, `tests/test_chopper_sizing.py::test_a_specification_without_the_offset_row_stops_the_run`. | held |
-| RV12 | figures said to be at their worst corner were not | The budget's offset per fC takes Rs at its largest corner, named (41.4 µV/fC at k = 1 and 132 µV/fC at k = 3.2, ss_m55; `reports/frontend_budget.md`; `tests/test_budget.py::test_the_offset_corner_moves_just_past_the_largest_rs` in both orders). The chopper note reads nfet_01v8_lvt's `sw_mm_vth0` from the kit's global models (5.456 mV·µm per device, A_Vt = 7.72 mV·µm) and checks it against 400 devices of the kit's own Monte Carlo (ratio 1.022; `tests/test_chopper_sizing.py::test_the_kits_monte_carlo_gives_its_constant`). The OTA sizing takes 8.563 µA for bridge and DAC from the sign-off's `bridge_rdac` bench (`reports/bridge_rdac.md`, its run named in `reports/ota_sizing.md`; `tests/test_ota_sizing.py::test_the_record_takes_the_signoffs_bridge_current_and_names_its_run`, `test_a_missing_or_garbled_bridge_report_fails`). | held |
+| RV12 | figures said to be at their worst corner were not | The budget's offset per fC takes Rs at its largest corner, named (41.4 µV/fC at k = 1 and 132 µV/fC at k = 3.2, ss_m55; `reports/frontend_budget.md`; `tests/test_budget.py::test_the_offset_corner_moves_just_past_the_largest_rs` in both orders). The chopper note reads nfet_01v8_lvt's `sw_mm_vth0` from the kit's global models (5.456 mV·µm per device, A_Vt = 7.72 mV·µm) and checks it against 400 devices of the kit's own Monte Carlo (ratio 1.022; `tests/test_chopper_sizing.py::test_the_kits_monte_carlo_gives_its_constant`). The OTA sizing takes 8.563 µA for bridge and DAC from the sign-off's `bridge_rdac` bench (`reports/bridge_rdac.json`, written by `make transfer-report` beside its table, its run named in `reports/ota_sizing.md`; `tests/test_ota_sizing.py::test_the_record_takes_the_signoffs_bridge_current_and_names_its_run`, `test_missing_or_garbled_bridge_figures_fail`). | held |
 | RV13 | sizes without an upper bound | `durloom.layout.limits`: no bounding box above the specification's `area_drawn`, no length above 1 mm, no count above 1000, stated once with the reason (durloom design note, section 5). `tests/test_size_limits.py`; `tests/test_netlist.py::test_layout_command_line_refuses_the_case_without_a_traceback` (L = 1e300: one line, exit 1, no GDS); `tests/test_guard_ring.py::test_a_10_mm_box_is_refused_at_once`; `tests/test_fet.py::test_a_2000_um_finger_from_the_netlist_is_refused_per_finger`; a case just past each limit in the tests of every primitive. `tests/test_make.py::test_the_kit_is_checked_before_anything_is_installed` (`make study`, `gmid` and `setup` with a wrong PDK_ROOT, one and three jobs). | held |
 
 The repair issue's other items:
