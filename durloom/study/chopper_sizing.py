@@ -317,9 +317,10 @@ def report(res: dict, command: str, state: str, date: str) -> str:
         f"mean ± 3σ of its samples at {checked} within ±{res['limit'] * 1e6:g} µV, and the table gives "
         f"{off[checked]['vos_3s'] * 1e6:.1f} µV there.",
         "",
-        "Not counted here: the overlap charge's mismatch and the clocks' edge skew (the layout "
-        "draws both phases alike, durloom design note, section 6); the chop bench on the extracted "
-        "front end measures the whole.",
+        "The offset table counts the random mismatch of the channel charge alone. Not counted "
+        "here: the overlap charge's mismatch, the clocks' edge skew and their coupling through the "
+        "wiring (the clocks' wiring couples more to c than to d, durloom design note, section 6); "
+        "the chop bench on the extracted front end measures the whole.",
         "",
     ]
     return "\n".join(L)

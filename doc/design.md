@@ -367,16 +367,23 @@ study (Python) → report → xschem schematic (sizes typed here only) → xsche
   27.12 × 16.78 µm). drc, lvs and pex pass for all six new test cells in `signoff run`.
 - `chopper4` (`durloom/layout/chopper4.py`): four equal switches that pass (a, b) to (c, d), on
   phi1 a–c and b–d, on phi2 a–d and b–c, each one nfet unit drawn by `fet` (its own ring on the
-  substrate, body vss). One row in the order a–c φ1, b–d φ1, b–c φ2, a–d φ2; the order reads the
-  same when phi1 and phi2, c and d are swapped, so the φ2 half is the φ1 half moved by two unit
-  pitches. Both clock tracks run at one height, because a clock stacked above the other would climb
-  one pitch further and cross the other's track, and the offset follows the difference between
-  the two phases' injected charge. Each clock has the same length of metal (12.59 µm)
-  and crosses c twice and d twice, a and b never (computed from the record in
-  `tests/test_chopper4.py`). The switch is nfet_01v8_lvt W 4 µm L 0.15 µm: at VDD/2 its Ron is at
-  most 1.31 kΩ over the specification's corners and 6.26 kΩ at ss −55 °C, 1.6 V (4.7 % of Rs
-  there), while nfet_01v8 W 1 µm reads 727 kΩ there (`reports/chopper_sizing.md`, with the charge
-  per edge by hand against a transient and the offset from its mismatch). Test cells
+  substrate, body vss). One row in the order a–c φ1, b–d φ1, b–c φ2, a–d φ2; the order of the
+  units reads the same when phi1 and phi2, c and d are swapped. Both clock tracks run at one
+  height, because a clock stacked above the other would climb one pitch further and cross the
+  other's track. Each clock has the same length of metal (12.59 µm) and crosses c twice and d
+  twice, a and b never (computed from the record in `tests/test_chopper4.py`). The wiring is not
+  alike for c and d. c's met2 track lies next to both clock tracks and d's behind it, one pitch
+  further out, so phi1 couples 0.83 fF to c and 0.55 fF to d, and phi2 0.74 fF and 0.68 fF, while
+  a and b see 0.08 fF from each clock (extracted `prim_chopper4_n_lvt_w4_l0p15`, sign-off run at
+  c5ba452). With a and b at the summing nodes, the running clocks pump 2·f_chop·VDD·0.23 fF into
+  them (0.42 nA at 1.8 V, 0.37 nA at 1.6 V). By the formula of section 3, with Rs = Rp‖Rn‖RDAC of
+  the extracted `bridge_rdac` (reports/bridge_rdac.json: 131 kΩ at ss −55 °C, 127 kΩ at ss 27 °C),
+  that is about 55 µV of offset at ss −55 °C and 54 µV at ss 27 °C, which fails the offset row.
+  With c and d at the summing nodes this charge alternates in sign and does not build up. The
+  switch is nfet_01v8_lvt W 4 µm L 0.15 µm: at VDD/2 its Ron is at most 1.31 kΩ over the nine
+  1.8 V corners, 1.7 kΩ at tt_27_1v6 and 6.26 kΩ at ss −55 °C, 1.6 V (4.7 % of Rs there), while
+  nfet_01v8 W 1 µm reads 727 kΩ there (`reports/chopper_sizing.md`, with the charge per edge by
+  hand against a transient and the offset from its mismatch). Test cells
   `prim_chopper4_n_w1_l0p15` (9.64 × 8.39 µm) and `prim_chopper4_n_lvt_w4_l0p15` (9.64 × 11.39 µm);
   drc, lvs and pex pass. vss is labelled on the first unit's left ring met1. Not built: a
   transmission-gate variant, and end dummies (the end units see a neighbour on one side only).

@@ -70,4 +70,4 @@ The kit's models vary Vt alone (the mulu0 and deltox mismatch lines of the subci
 
 The largest is 10.0 µV at ss_m55. The offset_mc row holds the mean ± 3σ of its samples at tt_27_1v6 within ±50 µV, and the table gives 8.2 µV there.
 
-Not counted here: the overlap charge's mismatch and the clocks' edge skew (the layout draws both phases alike, durloom design note, section 6); the chop bench on the extracted front end measures the whole.
+The offset table counts the random mismatch of the channel charge alone. Not counted here: the overlap charge's mismatch, the clocks' edge skew and their coupling through the wiring (the clocks' wiring couples more to c than to d, durloom design note, section 6); the chop bench on the extracted front end measures the whole.
