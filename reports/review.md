@@ -3,7 +3,8 @@
 One row for each finding of the design reviews of 2026-12-20: the review of the plan (DR1 to
 DR10, held before any work was filed), the review of the first landing (RV1 to RV8) and the review
 of the plan's integrator budget (PR1 to PR5); and of the review of the landings of 2026-12-21 (RV9
-to RV14) with the other items of its repair issue. Each row names the test or run that shows it, or
+to RV13) with the other items of its repair issue, and a later finding on the chopper's documents
+(RV14). Each row names the test or run that shows it, or
 "not built yet" and the step of the order of work (durloom design note, section 10) that will build
 it. The second review's four cases are in `doc/design_review.rst`.
 
@@ -52,7 +53,7 @@ it. The second review's four cases are in `doc/design_review.rst`.
 | RV11 | limits typed a second time | `durloom.study.limits` reads the offset row (`offset_limit`, the tighter bound), the corners of a row (`row_corners`) and the ugf row for the budget with no default; `OFFSET_LIMIT`, the template's `50e-6` and `f_ugf = 8e6` are gone. `tests/test_tempco.py` (`test_the_offset_limit_is_the_tighter_bound_in_either_order`, `test_a_garbled_offset_row_fails`, `test_the_budget_limits_have_no_default`), `tests/test_budget.py::test_the_ugf_has_no_default`, `tests/test_chopper_sizing.py::test_a_specification_without_the_offset_row_stops_the_run`. | held |
 | RV12 | figures said to be at their worst corner were not | The budget's offset per fC takes Rs at its largest corner, named (41.4 µV/fC at k = 1 and 132 µV/fC at k = 3.2, ss_m55; `reports/frontend_budget.md`; `tests/test_budget.py::test_the_offset_corner_moves_just_past_the_largest_rs` in both orders). The chopper note reads nfet_01v8_lvt's `sw_mm_vth0` from the kit's global models (5.456 mV·µm per device, A_Vt = 7.72 mV·µm) and checks it against 400 devices of the kit's own Monte Carlo (ratio 1.022; `tests/test_chopper_sizing.py::test_the_kits_monte_carlo_gives_its_constant`). The OTA sizing takes 8.563 µA for bridge and DAC from the sign-off's `bridge_rdac` bench (`reports/bridge_rdac.json`, written by `make transfer-report` beside its table, its run named in `reports/ota_sizing.md`; `tests/test_ota_sizing.py::test_the_record_takes_the_signoffs_bridge_current_and_names_its_run`, `test_missing_or_garbled_bridge_figures_fail`). | held |
 | RV13 | sizes without an upper bound | `durloom.layout.limits`: no bounding box above the specification's `area_drawn`, no length above 1 mm, no count above 1000, stated once with the reason (durloom design note, section 5). `tests/test_size_limits.py`; `tests/test_netlist.py::test_layout_command_line_refuses_the_case_without_a_traceback` (L = 1e300: one line, exit 1, no GDS); `tests/test_guard_ring.py::test_a_10_mm_box_is_refused_at_once`; `tests/test_fet.py::test_a_2000_um_finger_from_the_netlist_is_refused_per_finger`; a case just past each limit in the tests of every primitive. `tests/test_make.py::test_the_kit_is_checked_before_anything_is_installed` (`make study`, `gmid` and `setup` with a wrong PDK_ROOT, one and three jobs). | held |
-| RV14 | Ron bound left out tt_27_1v6; chopper4's clocks couple more to c than to d | durloom design note, section 6: 0.42 nA pumped, about 55 µV at ss −55 °C with a and b at the summing nodes | offset row open |
+| RV14 | Ron bound left out tt_27_1v6; clocks couple more to c than d | sign-off extraction at c5ba452: 0.42 nA, about 55 µV at ss −55 °C with a and b at summing nodes (durloom design note, section 6) | offset row open |
 
 The repair issue's other items:
 
